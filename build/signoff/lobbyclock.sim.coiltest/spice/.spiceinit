@@ -1,6 +1,0 @@
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '/work/main' )

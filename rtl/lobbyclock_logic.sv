@@ -1,53 +1,290 @@
-// Fractional divider logic
+// lobbyclock logic top
 
 `timescale 1ns/1ps
 
 module lobbyclock_logic #(
-    parameter int unsigned FRAC   = 40960,
-    parameter int unsigned OFFSET = 240,
+    parameter int unsigned RATIO        = 15,
+    parameter int unsigned FRAC         = 40960,
     // 1/256 code steps per unit residue, 49648 being 640 ps over 3.3 ps
-    parameter int          GAIN   = 49648
+    parameter int          GAIN         = 49648,
+    parameter int unsigned OFFSET       = 240,
+    parameter int unsigned BAND         = 4,
+    parameter int unsigned ICP          = 3,
+    parameter int unsigned BAL          = 8,
+    parameter bit          START_LOCKED = 0,
+    parameter bit          LMS          = 1,
+    parameter int unsigned RUN_LENGTH   = 48,
+    parameter int unsigned ICP_TARGET   = 24
 ) (
-    input  logic       clk_div,
-    input  logic       clk_ref,
-    input  logic       rst_n,
-    input  logic       late,
-    output logic [4:0] ratio,
-    output logic [7:0] code,
-    output logic       late_sampled
+    input  logic        clk_div,
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        late,
+    input  logic        reg_write,
+    input  logic [3:0]  reg_address,
+    input  logic [15:0] reg_data,
+    output logic [4:0]  ratio,
+    output logic [7:0]  code,
+    output logic [2:0]  bank,
+    output logic [2:0]  icp,
+    output logic [3:0]  bal,
+    output logic [1:0]  force_code,
+    output logic        late_used,
+    output logic        gain_up,
+    output logic        gain_down,
+    output logic        locked,
+    output logic [7:0]  status,
+    output logic [15:0] reg_read_data
 );
 
+    // Registers
+    logic [4:0]  ratio_integer;
+    logic [15:0] fraction;
+    logic [16:0] gain_preset;
+    logic [7:0]  offset;
+    logic [2:0]  band_preset;
+    logic [2:0]  icp_preset;
+    logic [3:0]  bal_preset;
+    logic        run_presets;
+    logic        lms_enable;
+    logic        restart;
+    logic [7:0]  run_length;
+    logic [7:0]  icp_target;
+    logic        fraction_zero;
+
+    // Reference-clock side
+    logic        count_start;
+    logic        search_count_start;
+    logic        sequencer_count_start;
+    logic        count_long;
+    logic        search_count_long;
+    logic        count_busy;
+    logic        count_done;
+    logic [11:0] count;
+    logic        div_alive;
+    logic        search_start;
+    logic        search_done;
+    logic        search_no_bracket;
+    logic [2:0]  search_bank;
+    logic        searching;
+    logic [2:0]  chosen_bank;
+    logic        offset_run;
+    logic        lms_run;
+    logic        monitor_run;
+    logic        run_armed;
+    logic        run_trip;
+    logic signed [9:0] phase_sum;
+    logic        sum_bounded;
+    logic        div_stalled;
+    logic        div_stall_event;
+    logic        ref_missing;
+    logic        locked_ref;
+    logic        cal_fail;
+    logic        lost_lock;
+    logic        divider_lost;
+    logic        reference_lost;
+    logic        gain_converged_ref;
+    logic        gain_limit_ref;
+
+    // Divider-clock side
     logic        carry;
     logic [15:0] residue;
     logic [7:0]  code_next;
     logic [7:0]  code_divided;
-    logic signed [16:0] gain;
+    logic signed [17:0] gain;
+    logic        gain_limit;
+    logic        gain_converged;
+    logic [3:0]  bal_divided;
+    logic        lms_run_div;
+    logic        offset_run_div;
+    logic        ref_missing_div;
 
-    // Accumulate fraction
-    mash1 #(.WIDTH(16)) accumulator (
+    regs #(
+        .RATIO_RESET    (RATIO),
+        .FRACTION_RESET (FRAC),
+        .GAIN_RESET     (GAIN),
+        .OFFSET_RESET   (OFFSET),
+        .BAND_RESET     (BAND),
+        .ICP_RESET      (ICP),
+        .BAL_RESET      (BAL),
+        .START_LOCKED   (START_LOCKED),
+        .LMS_RESET      (LMS),
+        .RUN_LENGTH_RESET (RUN_LENGTH),
+        .ICP_TARGET_RESET (ICP_TARGET)
+    ) registers (
+        .clk           (clk_ref),
+        .rst_n         (rst_n),
+        .write         (reg_write),
+        .address       (reg_address),
+        .write_data    (reg_data),
+        .read_data     (reg_read_data),
+        .ratio_integer (ratio_integer),
+        .fraction      (fraction),
+        .gain_preset   (gain_preset),
+        .offset        (offset),
+        .band_preset   (band_preset),
+        .icp_preset    (icp_preset),
+        .bal_preset    (bal_preset),
+        .run_presets   (run_presets),
+        .lms_enable    (lms_enable),
+        .restart       (restart),
+        .run_length    (run_length),
+        .icp_target    (icp_target),
+        .status        (status),
+        .bank          (bank),
+        .icp           (icp),
+        .bal           (bal),
+        .gain          (gain[16:1]),
+        .phase_sum     (phase_sum),
+        .count         (count)
+    );
+
+    assign fraction_zero = fraction == 16'd0;
+
+    // Counter shared by the search and the sequencer
+    assign count_start = searching ? search_count_start : sequencer_count_start;
+    assign count_long  = searching ? search_count_long : 1'b1;
+
+    freq_counter #(.WIDTH(12)) counter (
+        .clk_div     (clk_div),
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .start       (count_start),
+        .long_window (count_long),
+        .busy        (count_busy),
+        .done        (count_done),
+        .count       (count),
+        .div_alive   (div_alive)
+    );
+
+    bank_search search (
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .start       (search_start),
+        .count_done  (count_done),
+        .count       (count),
+        .stall       (div_stalled),
+        .count_start (search_count_start),
+        .count_long  (search_count_long),
+        .bank        (search_bank),
+        .done        (search_done),
+        .no_bracket  (search_no_bracket)
+    );
+
+    sequencer #(
+        .START_LOCKED (START_LOCKED),
+        .BAND_RESET   (BAND),
+        .ICP_RESET    (ICP)
+    ) control (
+        .clk_ref           (clk_ref),
+        .rst_n             (rst_n),
+        .restart           (restart),
+        .run_presets       (run_presets),
+        .lms_enable        (lms_enable),
+        .band_preset       (band_preset),
+        .icp_preset        (icp_preset),
+        .icp_target        (icp_target),
+        .fraction_zero     (fraction_zero),
+        .count_done        (count_done),
+        .count             (count),
+        .search_done       (search_done),
+        .search_no_bracket (search_no_bracket),
+        .search_bank       (search_bank),
+        .run_trip          (run_trip),
+        .sum_bounded       (sum_bounded),
+        .ref_missing       (ref_missing),
+        .div_stall_event   (div_stall_event),
+        .gain_converged    (gain_converged_ref),
+        .gain_limit        (gain_limit_ref),
+        .count_start       (sequencer_count_start),
+        .search_start      (search_start),
+        .searching         (searching),
+        .force_code        (force_code),
+        .bank              (chosen_bank),
+        .icp               (icp),
+        .offset_run        (offset_run),
+        .lms_run           (lms_run),
+        .monitor_run       (monitor_run),
+        .run_armed         (run_armed),
+        .locked            (locked_ref),
+        .cal_fail          (cal_fail),
+        .lost_lock         (lost_lock),
+        .divider_lost      (divider_lost),
+        .reference_lost    (reference_lost)
+    );
+
+    assign bank = searching ? search_bank : chosen_bank;
+
+    lock_monitor monitor (
+        .clk_ref         (clk_ref),
+        .clk_div         (clk_div),
+        .rst_n           (rst_n),
+        .late_used       (late_used),
+        .div_alive       (div_alive),
+        .monitor_run     (monitor_run),
+        .run_armed       (run_armed),
+        .run_length      (run_length),
+        .run_trip        (run_trip),
+        .phase_sum       (phase_sum),
+        .sum_bounded     (sum_bounded),
+        .div_stalled     (div_stalled),
+        .div_stall_event (div_stall_event),
+        .ref_missing_div (ref_missing_div),
+        .ref_missing     (ref_missing)
+    );
+
+    // Bring the divider side's flags to the reference clock
+    synchronizer #(.WIDTH(2)) flag_sync (
+        .clk   (clk_ref),
+        .rst_n (rst_n),
+        .in    ({gain_converged, gain_limit}),
+        .out   ({gain_converged_ref, gain_limit_ref})
+    );
+
+    // Bring the run enables to the divider clock. They start set when the
+    // presets put the logic straight into lock, so the loops run from the
+    // first divider edge.
+    synchronizer #(.WIDTH(2), .RESET_VALUE({START_LOCKED && LMS, START_LOCKED})) run_sync (
+        .clk   (clk_div),
+        .rst_n (rst_n),
+        .in    ({lms_run, offset_run}),
+        .out   ({lms_run_div, offset_run_div})
+    );
+
+    // Accumulate the fraction
+    mash1 #(.WIDTH(16), .RESET_FRACTION(FRAC)) accumulator (
         .clk     (clk_div),
         .rst_n   (rst_n),
-        .frac    (16'(FRAC)),
+        .frac    (fraction),
         .carry   (carry),
         .residue (residue)
     );
 
     // Select modulus 16 on carry, else 15
-    assign ratio = carry ? 5'b10000 : 5'b01111;
+    assign ratio = ratio_integer + 5'(carry);
 
-    // Gain preset, to be driven by the sign-LMS
-    assign gain = 17'(GAIN);
-
-    // Map residue to code
-    dtc_code #(
-        .RESIDUE_WIDTH (16),
-        .GAIN_WIDTH    (17),
-        .GAIN_FRACTION (8)
-    ) mapper (
-        .residue (residue),
-        .offset  (8'(OFFSET)),
-        .gain    (gain),
-        .code    (code_next)
+    dtc_lms #(
+        .GAIN_RESET (GAIN),
+        .BAL_RESET  (BAL)
+    ) calibration (
+        .clk_div        (clk_div),
+        .rst_n          (rst_n),
+        .residue        (residue),
+        .fraction_zero  (fraction_zero),
+        .offset         (offset),
+        .gain_preset    (gain_preset),
+        .bal_preset     (bal_preset),
+        .lms_run        (lms_run_div),
+        .offset_run     (offset_run_div),
+        .late           (late),
+        .code_next      (code_next),
+        .gain           (gain),
+        .late_used      (late_used),
+        .gain_up        (gain_up),
+        .gain_down      (gain_down),
+        .gain_limit     (gain_limit),
+        .gain_converged (gain_converged),
+        .bal            (bal_divided)
     );
 
     // Register the code of the residue held before this edge
@@ -58,22 +295,23 @@ module lobbyclock_logic #(
             code_divided <= code_next;
     end
 
-    // Hand the code over on the falling edge of clk_ref, because the DTC takes
-    // a new code only while the reference is low. In lock this edge comes about
-    // 4 ns after clk_div, which is the margin of this crossing.
+    // Hand the code and balance over on the falling edge of clk_ref, because
+    // the DTC takes a new code only while the reference is low. In lock this
+    // edge comes about 4 ns after clk_div, which is the margin of this crossing.
     always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             code <= 8'(OFFSET);
-        else
+            bal  <= 4'(BAL);
+        end else begin
             code <= code_divided;
+            bal  <= bal_divided;
+        end
     end
 
-    // Record detector decision
-    always_ff @(posedge clk_div or negedge rst_n) begin
-        if (!rst_n)
-            late_sampled <= 1'b0;
-        else
-            late_sampled <= late;
-    end
+    // Drop lock at once when the reference stops, since clk_ref then stands
+    assign locked = locked_ref && !ref_missing_div;
+
+    assign status = {run_armed, gain_converged_ref, reference_lost, divider_lost,
+                     gain_limit_ref, cal_fail, lost_lock, locked};
 
 endmodule

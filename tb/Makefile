@@ -1,7 +1,7 @@
 # Logic testbench
 
 BUILD := ../build/logic
-RTL := ../rtl/mash1.sv ../rtl/dtc_code.sv ../rtl/lobbyclock_logic.sv
+RTL := $(addprefix ../,$(shell cat ../rtl/sources.f))
 
 .PHONY: check
 

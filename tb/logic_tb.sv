@@ -31,24 +31,33 @@ module logic_tb;
     // Alternate the detector decision so the recorded copy can be checked
     always @(negedge clk_ref) late <= ~late;
 
-    // Logic at three fractions
+    // Logic at three fractions, gain held at its preset
     logic [4:0] ratio_58, ratio_12, ratio_tiny;
     logic [7:0] code_58, code_12, code_tiny;
     logic       late_58, late_12, late_tiny;
 
-    lobbyclock_logic #(.FRAC(40960), .OFFSET(OFFSET), .GAIN(GAIN)) dut_58 (
+    lobbyclock_logic #(.FRAC(40960), .OFFSET(OFFSET), .GAIN(GAIN), .START_LOCKED(1), .LMS(0)) dut_58 (
         .clk_div (clk_div), .clk_ref (clk_ref), .rst_n (rst_n), .late (late),
-        .ratio (ratio_58), .code (code_58), .late_sampled (late_58)
+        .reg_write (1'b0), .reg_address (4'd0), .reg_data (16'd0),
+        .ratio (ratio_58), .code (code_58), .late_used (late_58),
+        .bank (), .icp (), .bal (), .force_code (), .gain_up (), .gain_down (), .locked (),
+        .status (), .reg_read_data ()
     );
 
-    lobbyclock_logic #(.FRAC(32768), .OFFSET(OFFSET), .GAIN(GAIN)) dut_12 (
+    lobbyclock_logic #(.FRAC(32768), .OFFSET(OFFSET), .GAIN(GAIN), .START_LOCKED(1), .LMS(0)) dut_12 (
         .clk_div (clk_div), .clk_ref (clk_ref), .rst_n (rst_n), .late (late),
-        .ratio (ratio_12), .code (code_12), .late_sampled (late_12)
+        .reg_write (1'b0), .reg_address (4'd0), .reg_data (16'd0),
+        .ratio (ratio_12), .code (code_12), .late_used (late_12),
+        .bank (), .icp (), .bal (), .force_code (), .gain_up (), .gain_down (), .locked (),
+        .status (), .reg_read_data ()
     );
 
-    lobbyclock_logic #(.FRAC(1), .OFFSET(OFFSET), .GAIN(GAIN)) dut_tiny (
+    lobbyclock_logic #(.FRAC(1), .OFFSET(OFFSET), .GAIN(GAIN), .START_LOCKED(1), .LMS(0)) dut_tiny (
         .clk_div (clk_div), .clk_ref (clk_ref), .rst_n (rst_n), .late (late),
-        .ratio (ratio_tiny), .code (code_tiny), .late_sampled (late_tiny)
+        .reg_write (1'b0), .reg_address (4'd0), .reg_data (16'd0),
+        .ratio (ratio_tiny), .code (code_tiny), .late_used (late_tiny),
+        .bank (), .icp (), .bal (), .force_code (), .gain_up (), .gain_down (), .locked (),
+        .status (), .reg_read_data ()
     );
 
     // Code mapper alone

@@ -1,0 +1,194 @@
+// Real-number block models of the loop
+
+`timescale 1ns/1ps
+
+package plant_models;
+
+    localparam int NAMES = 46;
+
+    // Plant file values, in SI units, in the order of plant_name()
+    real value [NAMES];
+
+    function automatic string plant_name(input int index);
+        if (index < 4)
+            return index == 0 ? "f_ref" : index == 1 ? "vdd" : index == 2 ? "vtune_min" : "vtune_max";
+        if (index < 12)
+            return $sformatf("icp_a_code%0d", index - 4);
+        case (index)
+            12: return "cp_mismatch";
+            13: return "t_reset_s";
+            14: return "r_ohm";
+            15: return "c1_f";
+            16: return "c2_f";
+            default: ;
+        endcase
+        if (index < 25)
+            return $sformatf("band_f_vmid_hz_%0d", index - 17);
+        if (index < 33)
+            return $sformatf("band_kvco_hz_per_v_%0d", index - 25);
+        if (index < 41)
+            return $sformatf("band_kvco2_hz_per_v2_%0d", index - 33);
+        case (index)
+            41: return "dtc_offset_s";
+            42: return "dtc_step_s";
+            43: return "dtc_inl_s";
+            44: return "sampler_offset_s";
+            default: return "sampler_noise_s";
+        endcase
+    endfunction
+
+    // Read a plant file; every name is required and nothing else may stand
+    task automatic load_plant(input string path);
+        int    file;
+        int    fields;
+        int    line_number;
+        int    index;
+        string line;
+        string name;
+        string extra;
+        real   number;
+        bit    seen [NAMES];
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "plant: cannot open %s", path);
+        foreach (seen[i])
+            seen[i] = 1'b0;
+        line_number = 0;
+
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0)
+                continue;
+            line_number++;
+
+            // Drop the comment and skip blank lines
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] == "#") begin
+                    line = line.substr(0, i - 1);
+                    break;
+                end
+            name = "";
+            extra = "";
+            fields = $sscanf(line, "%s %g %s", name, number, extra);
+            if (fields <= 0 || name == "")
+                continue;
+            if (fields != 2)
+                $fatal(1, "plant: %s line %0d does not read as one name and one number", path, line_number);
+
+            index = -1;
+            for (int i = 0; i < NAMES; i++)
+                if (plant_name(i) == name)
+                    index = i;
+            if (index < 0)
+                $fatal(1, "plant: %s line %0d has the unknown name %s", path, line_number, name);
+            if (seen[index])
+                $fatal(1, "plant: %s gives %s twice", path, name);
+            seen[index] = 1'b1;
+            value[index] = number;
+        end
+        $fclose(file);
+
+        foreach (seen[i])
+            if (!seen[i])
+                $fatal(1, "plant: %s lacks %s", path, plant_name(i));
+        if (value[0] <= 0 || value[1] <= 0 || value[14] <= 0 || value[15] <= 0 || value[16] <= 0 || value[42] <= 0)
+            $fatal(1, "plant: %s has a reference, supply, filter or DTC step that is not positive", path);
+        $display("plant: read %0d values from %s", NAMES, path);
+    endtask
+
+    // Change one value after loading, for the bench's corner cases
+    task automatic set_value(input int index, input real number);
+        value[index] = number;
+    endtask
+
+    function automatic real f_ref();
+        return value[0];
+    endfunction
+
+    function automatic real vdd();
+        return value[1];
+    endfunction
+
+    function automatic real vtune_min();
+        return value[2];
+    endfunction
+
+    function automatic real vtune_max();
+        return value[3];
+    endfunction
+
+    function automatic real t_reset();
+        return value[13];
+    endfunction
+
+    // Oscillator frequency along vtune, referred to vdd / 2
+    function automatic real oscillator_hz(input int band, input real vtune);
+        real offset;
+        offset = vtune - value[1] / 2;
+        return value[17 + band] + value[25 + band] * offset + value[33 + band] * offset * offset;
+    endfunction
+
+    // Filter: charge shares from C2 into C1 through R
+    function automatic real filter_tau();
+        return value[14] * value[15] * value[16] / (value[15] + value[16]);
+    endfunction
+
+    function automatic real c1();
+        return value[15];
+    endfunction
+
+    function automatic real c2();
+        return value[16];
+    endfunction
+
+    // Pump currents; the balance trim adds 1 % of Icp a step to the up source
+    function automatic real pump_up_a(input int icp, input int bal);
+        return value[4 + icp] * (1 + value[12] / 2 + (bal - 8) * 0.01);
+    endfunction
+
+    function automatic real pump_down_a(input int icp);
+        return value[4 + icp] * (1 - value[12] / 2);
+    endfunction
+
+    // Forced vtune from the pump's ladder taps
+    function automatic real forced_volts(input logic [1:0] force_code);
+        case (force_code)
+            2'b01:   return value[1] / 2;
+            2'b10:   return value[1] / 2 - value[1] / 6;
+            default: return value[1] / 2 + value[1] / 6;
+        endcase
+    endfunction
+
+    // DTC delay with a bow-shaped INL
+    function automatic real dtc_delay_s(input int code);
+        real centred;
+        centred = 2.0 * code / 255.0 - 1.0;
+        return value[41] + code * value[42] + value[43] * (1 - centred * centred);
+    endfunction
+
+    function automatic real dtc_step_s();
+        return value[42];
+    endfunction
+
+    function automatic real sampler_offset_s();
+        return value[44];
+    endfunction
+
+    function automatic real sampler_noise_s();
+        return value[45];
+    endfunction
+
+    // Sampler resolve time, which grows as the input shrinks
+    function automatic real sampler_delay_s(input real error);
+        real size, delay;
+        size = error < 0 ? -error : error;
+        if (size >= 10e-12)
+            return 100e-12;
+        if (size < 1e-18)
+            return 4e-9;
+        delay = 100e-12 + 150e-12 * $ln(10e-12 / size);
+        return delay > 4e-9 ? 4e-9 : delay;
+    endfunction
+
+endpackage

@@ -1,0 +1,154 @@
+// Lock monitor and watchdogs
+
+`timescale 1ns/1ps
+
+module lock_monitor #(
+    parameter int SUM_WINDOW = 256,
+    parameter int SUM_BOUND  = 64,
+    parameter int STALL_CYCLES = 4,
+    parameter int REF_MISSING_CYCLES = 4
+) (
+    input  logic              clk_ref,
+    input  logic              clk_div,
+    input  logic              rst_n,
+    input  logic              late_used,
+    input  logic              div_alive,
+    input  logic              monitor_run,
+    input  logic              run_armed,
+    input  logic [7:0]        run_length,
+    output logic              run_trip,
+    output logic signed [9:0] phase_sum,
+    output logic              sum_bounded,
+    output logic              div_stalled,
+    output logic              div_stall_event,
+    output logic              ref_missing_div,
+    output logic              ref_missing
+);
+
+    logic              sign_synced;
+    logic              sign_previous;
+    logic [7:0]        run;
+    logic signed [9:0] sum;
+    logic [7:0]        sum_cycles;
+    logic [2:0]        quiet_cycles;
+    logic [1:0]        ref_gray;
+    logic [1:0]        gray_synced;
+    logic [1:0]        gray_previous;
+    logic [2:0]        missing_cycles;
+
+    // Bring the decision over to the reference clock
+    synchronizer sign_sync (
+        .clk   (clk_ref),
+        .rst_n (rst_n),
+        .in    (late_used),
+        .out   (sign_synced)
+    );
+
+    // Measure runs of one sign
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            sign_previous <= 1'b0;
+            run           <= '0;
+            run_trip      <= 1'b0;
+        end else begin
+            sign_previous <= sign_synced;
+            if (!monitor_run) begin
+                run      <= '0;
+                run_trip <= 1'b0;
+            end else begin
+                if (sign_synced != sign_previous)
+                    run <= 8'd1;
+                else if (run != 8'hff)
+                    run <= run + 1'b1;
+                run_trip <= run_armed && run >= run_length;
+            end
+        end
+    end
+
+    // Sum the signs over a window
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            sum         <= '0;
+            sum_cycles  <= '0;
+            phase_sum   <= '0;
+            sum_bounded <= 1'b0;
+        end else if (!monitor_run) begin
+            sum         <= '0;
+            sum_cycles  <= '0;
+            sum_bounded <= 1'b0;
+        end else begin
+            sum        <= sum + (sign_synced ? 10'sd1 : -10'sd1);
+            sum_cycles <= sum_cycles + 1'b1;
+            if (sum_cycles == 8'(SUM_WINDOW - 1)) begin
+                sum         <= '0;
+                phase_sum   <= sum;
+                sum_bounded <= sum <= SUM_BOUND && sum >= -SUM_BOUND;
+            end
+        end
+    end
+
+    // Watch for a stalled divider
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            quiet_cycles    <= '0;
+            div_stalled     <= 1'b0;
+            div_stall_event <= 1'b0;
+        end else begin
+            div_stall_event <= 1'b0;
+            if (div_alive) begin
+                quiet_cycles <= '0;
+                div_stalled  <= 1'b0;
+            end else if (quiet_cycles != 3'(STALL_CYCLES)) begin
+                quiet_cycles <= quiet_cycles + 1'b1;
+            end else begin
+                div_stalled     <= 1'b1;
+                div_stall_event <= !div_stalled;
+            end
+        end
+    end
+
+    // Count reference edges in Gray code for the divider side. A lone toggle
+    // is not enough, because the divider edge wanders across the reference
+    // edge under the fraction and two toggles a divider cycle look like none.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            ref_gray <= 2'b00;
+        else
+            ref_gray <= {ref_gray[0], !ref_gray[1]};
+    end
+
+    synchronizer #(.WIDTH(2)) gray_sync (
+        .clk   (clk_div),
+        .rst_n (rst_n),
+        .in    (ref_gray),
+        .out   (gray_synced)
+    );
+
+    // Watch for a missing reference on the divider clock
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_previous   <= 2'b00;
+            missing_cycles  <= '0;
+            ref_missing_div <= 1'b0;
+        end else begin
+            gray_previous <= gray_synced;
+            if (gray_synced != gray_previous) begin
+                missing_cycles  <= '0;
+                ref_missing_div <= 1'b0;
+            end else if (missing_cycles != 3'(REF_MISSING_CYCLES)) begin
+                missing_cycles <= missing_cycles + 1'b1;
+            end else begin
+                ref_missing_div <= 1'b1;
+            end
+        end
+    end
+
+    // Tell the sequencer once the reference is back
+    synchronizer missing_sync (
+        .clk   (clk_ref),
+        .rst_n (rst_n),
+        .in    (ref_missing_div),
+        .out   (ref_missing)
+    );
+
+endmodule

@@ -1,0 +1,281 @@
+// Start-up and lock sequencer
+
+`timescale 1ns/1ps
+
+module sequencer #(
+    parameter bit          START_LOCKED   = 0,
+    parameter int unsigned BAND_RESET     = 4,
+    parameter int unsigned ICP_RESET      = 3,
+    parameter int          BIAS_CYCLES    = 64,
+    parameter int          FORCE_CYCLES   = 64,
+    parameter int          RELEASE_CYCLES = 512,
+    parameter int          HOLD_CYCLES    = 256,
+    parameter int          FREQUENCY_TRIES = 8
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        restart,
+    input  logic        run_presets,
+    input  logic        lms_enable,
+    input  logic [2:0]  band_preset,
+    input  logic [2:0]  icp_preset,
+    input  logic [7:0]  icp_target,
+    input  logic        fraction_zero,
+    input  logic        count_done,
+    input  logic [11:0] count,
+    input  logic        search_done,
+    input  logic        search_no_bracket,
+    input  logic [2:0]  search_bank,
+    input  logic        run_trip,
+    input  logic        sum_bounded,
+    input  logic        ref_missing,
+    input  logic        div_stall_event,
+    input  logic        gain_converged,
+    input  logic        gain_limit,
+    output logic        count_start,
+    output logic        search_start,
+    output logic        searching,
+    output logic [1:0]  force_code,
+    output logic [2:0]  bank,
+    output logic [2:0]  icp,
+    output logic        offset_run,
+    output logic        lms_run,
+    output logic        monitor_run,
+    output logic        run_armed,
+    output logic        locked,
+    output logic        cal_fail,
+    output logic        lost_lock,
+    output logic        divider_lost,
+    output logic        reference_lost
+);
+
+    localparam logic [1:0] RELEASED    = 2'b00;
+    localparam logic [1:0] FORCE_MID   = 2'b01;
+    localparam logic [1:0] FORCE_LOW   = 2'b10;
+    localparam logic [1:0] FORCE_HIGH  = 2'b11;
+    localparam logic [11:0] LONG_TARGET = 12'd1024;
+
+    typedef enum logic [3:0] {
+        SETTLE, SEARCH, GAIN_LOW, GAIN_HIGH, RECENTRE, RELEASE, FREQUENCY, HOLD, LOCKED, FAIL
+    } state_t;
+
+    state_t      state;
+    logic [10:0] wait_left;
+    logic        counting;
+    logic [11:0] low_count;
+    logic [11:0] tuning_counts;
+    logic [2:0]  icp_trimmed;
+    logic [3:0]  tries;
+    logic        count_off;
+
+    // Pick the Icp code that brings the measured gain nearest the target:
+    // code c is taken while (13 + 2c) x counts <= 20 x target.
+    always_comb begin
+        icp_trimmed = '0;
+        for (int code_step = 1; code_step < 8; code_step++)
+            if (16'(13 + 2 * code_step) * 16'(tuning_counts) <= 16'(20) * 16'(icp_target))
+                icp_trimmed = 3'(code_step);
+    end
+
+    assign tuning_counts = count - low_count;
+    assign count_off     = count > LONG_TARGET + 12'd1 || count < LONG_TARGET - 12'd1;
+
+    assign searching   = state == SEARCH;
+    assign locked      = state == LOCKED;
+    assign offset_run  = state == RELEASE || state == FREQUENCY || state == HOLD || state == LOCKED;
+    assign lms_run     = state == LOCKED && lms_enable;
+    assign monitor_run = state == LOCKED;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            if (START_LOCKED) begin
+                state      <= LOCKED;
+                force_code <= RELEASED;
+            end else begin
+                state      <= SETTLE;
+                force_code <= FORCE_MID;
+            end
+            bank           <= 3'(BAND_RESET);
+            icp            <= 3'(ICP_RESET);
+            wait_left      <= 11'(BIAS_CYCLES);
+            counting       <= 1'b0;
+            count_start    <= 1'b0;
+            search_start   <= 1'b0;
+            low_count      <= '0;
+            tries          <= '0;
+            run_armed      <= 1'b0;
+            cal_fail       <= 1'b0;
+            lost_lock      <= 1'b0;
+            divider_lost   <= 1'b0;
+            reference_lost <= 1'b0;
+        end else begin
+            count_start  <= 1'b0;
+            search_start <= 1'b0;
+
+            // Record what went wrong
+            if (div_stall_event)
+                divider_lost <= 1'b1;
+            if (ref_missing)
+                reference_lost <= 1'b1;
+            if (gain_limit)
+                cal_fail <= 1'b1;
+
+            if (restart) begin
+                if (run_presets) begin
+                    state      <= LOCKED;
+                    force_code <= RELEASED;
+                end else begin
+                    state      <= SETTLE;
+                    force_code <= FORCE_MID;
+                end
+                bank      <= band_preset;
+                icp       <= icp_preset;
+                wait_left <= 11'(BIAS_CYCLES);
+                counting  <= 1'b0;
+                run_armed <= 1'b0;
+                cal_fail  <= 1'b0;
+                lost_lock <= 1'b0;
+                divider_lost   <= 1'b0;
+                reference_lost <= 1'b0;
+            end else if (ref_missing || (div_stall_event && state != SEARCH)) begin
+                // Restart from vmid after a lost clock
+                if (state == LOCKED)
+                    lost_lock <= 1'b1;
+                state      <= SETTLE;
+                force_code <= FORCE_MID;
+                wait_left  <= 11'(BIAS_CYCLES);
+                counting   <= 1'b0;
+                run_armed  <= 1'b0;
+            end else begin
+                case (state)
+                    // Let the bias settle with vtune at vmid
+                    SETTLE: begin
+                        force_code <= FORCE_MID;
+                        if (wait_left == 0) begin
+                            search_start <= 1'b1;
+                            state        <= SEARCH;
+                        end else begin
+                            wait_left <= wait_left - 1'b1;
+                        end
+                    end
+
+                    SEARCH: if (search_done) begin
+                        bank <= search_bank;
+                        if (search_no_bracket) begin
+                            cal_fail <= 1'b1;
+                            state    <= FAIL;
+                        end else begin
+                            force_code <= FORCE_LOW;
+                            wait_left  <= 11'(FORCE_CYCLES);
+                            state      <= GAIN_LOW;
+                        end
+                    end
+
+                    // Count at vmid - 0.3 V and vmid + 0.3 V
+                    GAIN_LOW: if (!counting) begin
+                        if (wait_left == 0) begin
+                            count_start <= 1'b1;
+                            counting    <= 1'b1;
+                        end else begin
+                            wait_left <= wait_left - 1'b1;
+                        end
+                    end else if (count_done) begin
+                        low_count  <= count;
+                        counting   <= 1'b0;
+                        force_code <= FORCE_HIGH;
+                        wait_left  <= 11'(FORCE_CYCLES);
+                        state      <= GAIN_HIGH;
+                    end
+
+                    GAIN_HIGH: if (!counting) begin
+                        if (wait_left == 0) begin
+                            count_start <= 1'b1;
+                            counting    <= 1'b1;
+                        end else begin
+                            wait_left <= wait_left - 1'b1;
+                        end
+                    end else if (count_done) begin
+                        counting <= 1'b0;
+                        if (count <= low_count) begin
+                            cal_fail   <= 1'b1;
+                            force_code <= FORCE_MID;
+                            state      <= FAIL;
+                        end else begin
+                            icp        <= icp_trimmed;
+                            force_code <= FORCE_MID;
+                            wait_left  <= 11'(FORCE_CYCLES);
+                            state      <= RECENTRE;
+                        end
+                    end
+
+                    // Release from vmid, not from the last forced voltage,
+                    // so the pull-in stays clear of the divider's top
+                    RECENTRE: if (wait_left == 0) begin
+                        force_code <= RELEASED;
+                        wait_left  <= 11'(RELEASE_CYCLES);
+                        tries      <= '0;
+                        state      <= RELEASE;
+                    end else begin
+                        wait_left <= wait_left - 1'b1;
+                    end
+
+                    // Let the loop pull in with the offset loop running
+                    RELEASE: if (wait_left == 0) begin
+                        state <= FREQUENCY;
+                    end else begin
+                        wait_left <= wait_left - 1'b1;
+                    end
+
+                    // Qualify frequency lock by the counter
+                    FREQUENCY: if (!counting) begin
+                        count_start <= 1'b1;
+                        counting    <= 1'b1;
+                    end else if (count_done) begin
+                        counting <= 1'b0;
+                        if (!count_off) begin
+                            wait_left <= 11'(HOLD_CYCLES);
+                            state     <= HOLD;
+                        end else if (tries == 4'(FREQUENCY_TRIES - 1)) begin
+                            cal_fail   <= 1'b1;
+                            force_code <= FORCE_MID;
+                            state      <= FAIL;
+                        end else begin
+                            tries <= tries + 1'b1;
+                        end
+                    end
+
+                    HOLD: if (wait_left == 0) begin
+                        state <= LOCKED;
+                    end else begin
+                        wait_left <= wait_left - 1'b1;
+                    end
+
+                    // Watch the lock, arming the run criterion once the gain holds
+                    LOCKED: begin
+                        if (sum_bounded && (gain_converged || fraction_zero || !lms_enable))
+                            run_armed <= 1'b1;
+                        if (!counting) begin
+                            count_start <= 1'b1;
+                            counting    <= 1'b1;
+                        end else if (count_done) begin
+                            counting <= 1'b0;
+                        end
+                        if (run_trip || (count_done && counting && count_off)) begin
+                            lost_lock  <= 1'b1;
+                            run_armed  <= 1'b0;
+                            counting   <= 1'b0;
+                            force_code <= FORCE_MID;
+                            wait_left  <= 11'(BIAS_CYCLES);
+                            state      <= SETTLE;
+                        end
+                    end
+
+                    FAIL: force_code <= FORCE_MID;
+
+                    default: state <= SETTLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

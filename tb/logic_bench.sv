@@ -1,0 +1,688 @@
+// Logic testbench around the real-number plant
+
+`timescale 1ns/1ps
+
+module logic_bench;
+
+    import plant_models::*;
+
+    localparam int GAIN_TOLERANCE = 512;   // two code steps at full residue
+    localparam int LOL_LIMIT = 64;
+
+    // Status bits
+    localparam int LOCKED = 0;
+    localparam int LOST_LOCK = 1;
+    localparam int CAL_FAIL = 2;
+    localparam int GAIN_LIMIT = 3;
+    localparam int DIVIDER_LOST = 4;
+    localparam int REFERENCE_LOST = 5;
+    localparam int GAIN_CONVERGED = 6;
+    localparam int RUN_ARMED = 7;
+
+    logic        rst_n = 1'b1;
+    logic        reg_write = 1'b0;
+    logic [3:0]  reg_address = '0;
+    logic [15:0] reg_data = '0;
+    logic        clk_ref, clk_div, late;
+    logic [4:0]  ratio;
+    logic [7:0]  code;
+    logic [2:0]  bank, icp;
+    logic [3:0]  bal;
+    logic [1:0]  force_code;
+    logic        late_used, gain_up, gain_down, locked;
+    logic [7:0]  status;
+    logic [15:0] read_data;
+
+    lobbyclock_logic dut (
+        .clk_div (clk_div), .clk_ref (clk_ref), .rst_n (rst_n), .late (late),
+        .reg_write (reg_write), .reg_address (reg_address), .reg_data (reg_data),
+        .ratio (ratio), .code (code), .bank (bank), .icp (icp), .bal (bal),
+        .force_code (force_code), .late_used (late_used), .gain_up (gain_up),
+        .gain_down (gain_down), .locked (locked), .status (status), .reg_read_data (read_data)
+    );
+
+    plant loop (
+        .ratio (ratio), .code (code), .bank (bank), .icp (icp), .bal (bal),
+        .force_code (force_code), .clk_ref (clk_ref), .clk_div (clk_div), .late (late)
+    );
+
+    // Second copy for the reset test of the co-simulation wrapper
+    logic       cosim_clk_div = 1'b0;
+    logic       cosim_clk_ref = 1'b0;
+    logic       cosim_rst_n = 1'b1;
+    logic [4:0] cosim_ratio;
+    logic [7:0] cosim_code;
+    logic [2:0] cosim_bank, cosim_icp;
+    logic [3:0] cosim_bal;
+    logic [1:0] cosim_force;
+    logic       cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked;
+
+    lobbyclock_cosim cosim (
+        .clk_div (cosim_clk_div), .clk_ref (cosim_clk_ref), .rst_n (cosim_rst_n), .late (1'b0),
+        .ratio (cosim_ratio), .code (cosim_code), .bank (cosim_bank), .icp (cosim_icp),
+        .bal (cosim_bal), .force_code (cosim_force), .late_used (cosim_late_used),
+        .gain_up (cosim_gain_up), .gain_down (cosim_gain_down), .locked (cosim_locked)
+    );
+
+    string plant_typical;
+    string plant_slow;
+    int    failures = 0;
+    int    counter_reading = -1;
+    int    worst_lol = -1;
+    int    worst_dead_reference = -1;
+    int    reset_unknowns = 0;
+    int    sweep_step_mhz = 1;
+    int    longest_run = 0;
+    int    case_run = 0;
+    string only = "";
+    string case_name;
+
+    // Checks
+
+    task automatic fail(input string message);
+        failures++;
+        $display("logic_bench: FAIL %s: %s", case_name, message);
+    endtask
+
+    task automatic check(input bit condition, input string message);
+        if (!condition)
+            fail(message);
+    endtask
+
+    function automatic real ideal_gain(input real total_ratio);
+        return 2.0 / (total_ratio * f_ref()) / dtc_step_s() * 256.0;
+    endfunction
+
+    function automatic int gain_now();
+        return int'(dut.gain);
+    endfunction
+
+    // Register access on the reference clock
+    task automatic write_register(input int address, input int data);
+        @(negedge clk_ref);
+        reg_address = 4'(address);
+        reg_data = 16'(data);
+        reg_write = 1'b1;
+        @(negedge clk_ref);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk_ref);
+    endtask
+
+    // Band nearest the target at vmid, and the vtune that reaches it
+    function automatic int nearest_band(input real target_hz);
+        int  best;
+        real distance, best_distance;
+        best = 0;
+        best_distance = 1e30;
+        for (int band = 0; band < 8; band++) begin
+            distance = oscillator_hz(band, vdd() / 2) - target_hz;
+            if (distance < 0)
+                distance = -distance;
+            if (distance < best_distance) begin
+                best_distance = distance;
+                best = band;
+            end
+        end
+        return best;
+    endfunction
+
+    function automatic real lock_volts(input int band, input real target_hz);
+        real low, high, middle;
+        low = -0.5;
+        high = vdd() + 0.5;
+        for (int i = 0; i < 60; i++) begin
+            middle = (low + high) / 2;
+            if (oscillator_hz(band, middle) < target_hz)
+                low = middle;
+            else
+                high = middle;
+        end
+        return (low + high) / 2;
+    endfunction
+
+    // Reset the logic and stop the plant; reload a clean file
+    task automatic begin_case(input string name, input string plant_path);
+        case_name = name;
+        case_run = 0;
+        $display("logic_bench: case %s", name);
+        loop.running = 1'b0;
+        #30;
+        rst_n = 1'b0;
+        load_plant(plant_path);
+        loop.reference_on = 1'b1;
+        loop.reference_scale = 1.0;
+        loop.divider_max_hz = 1.0e12;
+        loop.noise_on = 1'b1;
+        loop.frozen = 1'b0;
+        loop.align_request = 1'b0;
+        loop.start_vtune = -1.0;
+        loop.seed = 20261;
+    endtask
+
+    // Start the plant once the case has set its values, then release reset
+    task automatic run_plant();
+        #10;
+        loop.running = 1'b1;
+        #20;
+        rst_n = 1'b1;
+    endtask
+
+    // Split a total ratio over the divide-by-2 and the MMD
+    task automatic write_ratio(input real total_ratio);
+        int ratio_integer, fraction;
+        ratio_integer = int'($floor(total_ratio / 2));
+        fraction = int'($floor((total_ratio / 2 - ratio_integer) * 65536 + 0.5));
+        write_register(0, ratio_integer);
+        write_register(1, fraction);
+    endtask
+
+    // Calibrate from reset and wait for lock; returns the lock cycle or -1
+    task automatic cold_start(input real total_ratio, input int gain_preset, input int limit,
+                              output int lock_cycle);
+        write_ratio(total_ratio);
+        write_register(4, gain_preset / 2);
+        write_register(2, 3'b110);
+        lock_cycle = -1;
+        for (int cycle = 0; cycle < limit && lock_cycle < 0; cycle++) begin
+            @(posedge clk_ref);
+            if (locked)
+                lock_cycle = cycle;
+        end
+        if (lock_cycle >= 0)
+            $display("logic_bench:   locked after %0d cycles in band %0d, icp %0d, vtune %.3f V",
+                     lock_cycle, bank, icp, loop.vtune);
+    endtask
+
+    // Start in lock from presets, the plant held at the lock point until then
+    task automatic warm_start(input real total_ratio, input int gain_preset);
+        real target;
+        int  band;
+        target = total_ratio * f_ref();
+        band = nearest_band(target);
+        loop.start_vtune = lock_volts(band, target);
+        loop.frozen = 1'b1;
+        write_ratio(total_ratio);
+        write_register(4, gain_preset / 2);
+        write_register(3, {4'd8, 3'd3, 3'(band)});
+        write_register(2, 3'b111);
+        @(posedge clk_ref);
+        loop.frozen = 1'b0;
+        loop.align_request = 1'b1;
+        $display("logic_bench:   started in lock at %.4f GHz, band %0d, vtune %.3f V, gain preset %0d",
+                 target * 1e-9, band, loop.start_vtune, gain_preset);
+    endtask
+
+    // Run while watching lock, vtune and the code; returns lock drops
+    task automatic hold_lock(input int count, output int drops);
+        int  cycle;
+        int  run;
+        bit  was_locked;
+        bit  sign;
+        drops = 0;
+        run = 0;
+        sign = late_used;
+        was_locked = locked;
+        for (cycle = 0; cycle < count; cycle++) begin
+            @(posedge clk_ref);
+            run = late_used == sign ? run + 1 : 1;
+            sign = late_used;
+            if (locked && run > longest_run)
+                longest_run = run;
+            if (locked && run > case_run)
+                case_run = run;
+            if (was_locked && !locked)
+                drops++;
+            was_locked = locked;
+            if (locked && (loop.vtune < vtune_min() || loop.vtune > vtune_max()))
+                fail($sformatf("vtune %.3f V outside the window in lock", loop.vtune));
+            if (locked && (code == 8'd0 || code == 8'd255))
+                fail($sformatf("code %0d at an end of its range in lock", code));
+        end
+    endtask
+
+    // Step the reference by a share and count the cycles to the flag
+    task automatic step_reference(input real share, output int flagged);
+        flagged = -1;
+        loop.reference_scale = 1.0 / (1.0 + share);
+        for (int cycle = 0; cycle < 1000 && flagged < 0; cycle++) begin
+            @(posedge clk_ref);
+            if (!locked)
+                flagged = cycle + 1;
+        end
+    endtask
+
+    task automatic record_lol(input int flagged);
+        if (flagged < 0) begin
+            fail("a 1 % reference step was never flagged");
+            worst_lol = 1000;
+        end else begin
+            if (flagged > worst_lol)
+                worst_lol = flagged;
+            check(flagged <= LOL_LIMIT, $sformatf("1 %% step flagged after %0d cycles", flagged));
+        end
+    endtask
+
+    // Converge the gain and report where it settled
+    task automatic converge(input real total_ratio, input int limit, output int cycles_taken,
+                            output int settled_gain);
+        longint sum;
+        int     samples;
+        cycles_taken = -1;
+        for (int cycle = 0; cycle < limit && cycles_taken < 0; cycle += 64) begin
+            cycles(64);
+            if (status[GAIN_CONVERGED] && status[RUN_ARMED])
+                cycles_taken = cycle + 64;
+        end
+
+        // Average over a while to see through the dither
+        sum = 0;
+        samples = 0;
+        repeat (256) begin
+            @(posedge clk_ref);
+            sum += gain_now();
+            samples++;
+        end
+        settled_gain = int'(sum / samples);
+    endtask
+
+    // Cases
+
+    task automatic reset_test();
+        int unknown;
+        case_name = "reset";
+        $display("logic_bench: case reset");
+
+        // Pulse the reset with both clocks stopped, as the co-simulation starts
+        #0.11 rst_n = 1'b0;
+        cosim_rst_n = 1'b0;
+        #0.9;
+        unknown = 0;
+        unknown += (^ratio) === 1'bx;
+        unknown += (^code) === 1'bx;
+        unknown += (^bank) === 1'bx;
+        unknown += (^icp) === 1'bx;
+        unknown += (^bal) === 1'bx;
+        unknown += (^force_code) === 1'bx;
+        unknown += (^{late_used, gain_up, gain_down, locked}) === 1'bx;
+        unknown += (^status) === 1'bx;
+        unknown += (^read_data) === 1'bx;
+        unknown += (^cosim_ratio) === 1'bx;
+        unknown += (^cosim_code) === 1'bx;
+        unknown += (^{cosim_bank, cosim_icp, cosim_bal, cosim_force}) === 1'bx;
+        unknown += (^{cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked}) === 1'bx;
+        rst_n = 1'b1;
+        cosim_rst_n = 1'b1;
+
+        // Clock the wrapper after reset and watch every output
+        for (int edge_index = 0; edge_index < 40; edge_index++) begin
+            #5 cosim_clk_ref = 1'b1;
+            #0.6 cosim_clk_div = 1'b1;
+            #2 cosim_clk_div = 1'b0;
+            #2.4 cosim_clk_ref = 1'b0;
+            if ((^{cosim_ratio, cosim_code, cosim_bank, cosim_icp, cosim_bal, cosim_force,
+                   cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked}) === 1'bx)
+                unknown++;
+        end
+        check(cosim_locked === 1'b1, "the wrapper is not locked from its presets");
+        check(cosim_ratio == 5'd15 || cosim_ratio == 5'd16, "the wrapper's ratio is neither 15 nor 16");
+        check(cosim_force == 2'b00, "the wrapper does not release vtune");
+        reset_unknowns = unknown;
+        $display("logic_bench:   %0d unknown output groups after reset", unknown);
+    endtask
+
+    task automatic typical_cold_start();
+        int lock_cycle, drops;
+        begin_case("cold start at 31.25, counter in lock", plant_typical);
+        run_plant();
+        cold_start(31.25, 49648, 20000, lock_cycle);
+        check(lock_cycle >= 0, "no lock");
+        if (lock_cycle < 0)
+            return;
+
+        // Read one whole count window of the counter in lock
+        @(posedge dut.count_done);
+        @(posedge dut.count_done);
+        counter_reading = int'(dut.count);
+        $display("logic_bench:   counter reads %0d over 1024 reference cycles", counter_reading);
+        check(counter_reading >= 1023 && counter_reading <= 1025, "counter outside 1024 +- 1");
+
+        hold_lock(2000, drops);
+        check(drops == 0, $sformatf("%0d false losses of lock", drops));
+        check(status[RUN_ARMED], "run criterion not armed");
+    endtask
+
+    // R2: fractions with the gain 30 % off each way
+    task automatic r2_fractions();
+        real ratios [4] = '{31.25, 31.0, 31.5, 30.0 + 2.0 / 65536};
+        string names [4] = '{"5/8", "1/2", "3/4", "1/65536"};
+        real presets [2] = '{0.7, 1.3};
+        for (int index = 0; index < 4; index++) begin
+            foreach (presets[which]) begin
+                int  taken, settled, drops, ideal;
+                real total;
+                total = ratios[index];
+                begin_case($sformatf("R2 fraction %s, gain preset %.0f %%", names[index],
+                                     (presets[which] - 1) * 100), plant_typical);
+                run_plant();
+                ideal = int'(ideal_gain(total));
+                warm_start(total, int'(ideal * presets[which]));
+                if (index < 3) begin
+                    converge(total, 6000, taken, settled);
+                    $display("logic_bench:   gain %0d against %0d after %0d cycles", settled, ideal, taken);
+                    check(taken >= 0, "gain never called converged");
+                    check(settled - ideal <= GAIN_TOLERANCE && ideal - settled <= GAIN_TOLERANCE,
+                          $sformatf("gain %0d is more than two code steps from %0d", settled, ideal));
+                    check(!status[GAIN_LIMIT], "gain at a limit");
+                end else begin
+                    // One wrap in 65536 cycles: the gain must hold between wraps
+                    int start_gain;
+                    start_gain = gain_now();
+                    hold_lock(4000, drops);
+                    $display("logic_bench:   gain %0d held from %0d over 4000 cycles without a wrap; convergence needs about 60 wraps and is not run here",
+                             gain_now(), start_gain);
+                    check(gain_now() == start_gain, "gain moved without a wrap");
+                    check(drops == 0, "lock lost");
+                end
+            end
+        end
+    endtask
+
+    // R3: Kvco 30 % off each way; the Icp trim must hold the loop gain
+    task automatic r3_kvco();
+        real scales [2] = '{0.7, 1.3};
+        real nominal_product;
+        int  nominal_icp;
+        int  lock_cycle, drops;
+
+        begin_case("R3 Kvco nominal", plant_typical);
+        run_plant();
+        cold_start(31.25, 49648, 20000, lock_cycle);
+        check(lock_cycle >= 0, "no lock");
+        nominal_icp = icp;
+        nominal_product = plant_models::value[4 + icp] * plant_models::value[25 + bank];
+
+        foreach (scales[which]) begin
+            real product, share;
+            begin_case($sformatf("R3 Kvco %.0f %%", (scales[which] - 1) * 100), plant_typical);
+            for (int band = 0; band < 8; band++) begin
+                set_value(25 + band, plant_models::value[25 + band] * scales[which]);
+                set_value(33 + band, plant_models::value[33 + band] * scales[which]);
+            end
+            run_plant();
+            cold_start(31.25, 49648, 20000, lock_cycle);
+            check(lock_cycle >= 0, "no lock");
+            product = plant_models::value[4 + icp] * plant_models::value[25 + bank];
+            share = product / nominal_product;
+            $display("logic_bench:   icp code %0d against %0d at nominal, loop gain %.2f of nominal",
+                     icp, nominal_icp, share);
+            check(share >= 0.75 && share <= 1.22, "loop gain outside 0.75 to 1.22 of nominal");
+            hold_lock(1000, drops);
+            check(drops == 0, "lock lost");
+        end
+    endtask
+
+    // R4: the divider stops above a set frequency during the search
+    task automatic r4_divider_stop();
+        int lock_cycle, quiet, worst_quiet, stalls;
+        begin_case("R4 divider stops above 3.17 GHz, target 3.15 GHz", plant_typical);
+        loop.divider_max_hz = 3.17e9;
+        run_plant();
+        write_ratio(31.5);
+        write_register(2, 3'b110);
+        quiet = 0;
+        worst_quiet = 0;
+        stalls = 0;
+        lock_cycle = -1;
+        for (int cycle = 0; cycle < 20000 && lock_cycle < 0; cycle++) begin
+            int edges_before;
+            edges_before = int'(loop.div_edges);
+            @(posedge clk_ref);
+            if (loop.div_edges == edges_before) begin
+                quiet++;
+                if (quiet == 3)
+                    stalls++;
+            end else begin
+                quiet = 0;
+            end
+            if (quiet > worst_quiet)
+                worst_quiet = quiet;
+            if (locked)
+                lock_cycle = cycle;
+        end
+        $display("logic_bench:   %0d stalls, longest %0d cycles, status %b, lock after %0d cycles in band %0d",
+                 stalls, worst_quiet, status, lock_cycle, bank);
+        check(stalls > 0, "the divider never stopped, so the case did not test the watchdog");
+        check(worst_quiet <= LOL_LIMIT, "no recovery within 64 cycles");
+        check(status[DIVIDER_LOST], "divider status bit not set");
+        check(lock_cycle >= 0, "no lock after the stalls");
+    endtask
+
+    // R5: fraction 0 and 31.25 with pump mismatch, sampler offset and noise
+    task automatic r5_offsets();
+        real ratios [2] = '{30.0, 31.25};
+        real mismatches [4] = '{0.05, -0.05, 0.05, -0.05};
+        real offsets [4] = '{2e-12, -2e-12, -2e-12, 2e-12};
+        bit  noises [4] = '{1, 0, 0, 1};
+        foreach (ratios[index]) begin
+            foreach (mismatches[which]) begin
+                int lock_cycle, drops, flagged;
+                begin_case($sformatf("R5 ratio %.2f, mismatch %+.0f %%, offset %+.0f ps, noise %s",
+                                     ratios[index], mismatches[which] * 100, offsets[which] * 1e12,
+                                     noises[which] ? "on" : "off"), plant_typical);
+                set_value(12, mismatches[which]);
+                set_value(44, offsets[which]);
+                loop.noise_on = noises[which];
+                run_plant();
+                warm_start(ratios[index], int'(ideal_gain(ratios[index])));
+                cycles(3000);
+                check(locked, "lock not flagged");
+                check(status[RUN_ARMED], "run criterion not armed");
+                hold_lock(10000, drops);
+                $display("logic_bench:   %0d false losses of lock in 10000 cycles, longest one-sign run %0d, balance %0d",
+                         drops, case_run, bal);
+                check(drops == 0, "false loss of lock");
+                step_reference(which % 2 == 0 ? 0.01 : -0.01, flagged);
+                $display("logic_bench:   1 %% step flagged after %0d cycles", flagged);
+                record_lol(flagged);
+            end
+        end
+    endtask
+
+    // R7: slow-corner bands, targets over 3.00 to 3.15 GHz
+    task automatic r7_sweep();
+        int  misses, searched;
+        real worst_margin;
+        case_name = "R7 sweep";
+        misses = 0;
+        searched = 0;
+        worst_margin = 1.0;
+        $display("logic_bench: case R7 slow-corner bands, targets 3000 to 3150 MHz in %0d MHz steps", sweep_step_mhz);
+        for (int target_mhz = 3000; target_mhz <= 3150; target_mhz += sweep_step_mhz) begin
+            real total, target, volts, margin;
+            int  fraction;
+            total = target_mhz / 100.0;
+            fraction = int'($floor((total / 2 - 15) * 65536 + 0.5));
+            target = 2 * (15 + fraction / 65536.0) * 100e6;
+            case_name = $sformatf("R7 target %0d MHz", target_mhz);
+            loop.running = 1'b0;
+            #30;
+            rst_n = 1'b0;
+            load_plant(plant_slow);
+            loop.reference_scale = 1.0;
+            loop.divider_max_hz = 1.0e12;
+            loop.start_vtune = -1.0;
+            #10 loop.running = 1'b1;
+            #20 rst_n = 1'b1;
+            write_ratio(total);
+            write_register(2, 3'b110);
+            @(posedge dut.search_done);
+            @(posedge clk_ref);
+            volts = lock_volts(bank, target);
+            margin = volts - vtune_min();
+            if (vtune_max() - volts < margin)
+                margin = vtune_max() - volts;
+            if (margin < worst_margin)
+                worst_margin = margin;
+            searched++;
+            if (margin < 0.05 || status[CAL_FAIL]) begin
+                misses++;
+                fail($sformatf("band %0d locks at %.3f V, %.0f mV inside the window", bank, volts, margin * 1e3));
+            end
+            if (target_mhz % 25 == 0)
+                $display("logic_bench:   %0d MHz: band %0d, lock at %.3f V", target_mhz, bank, volts);
+        end
+        $display("logic_bench:   %0d targets, %0d within 50 mV of the window's ends, least margin %.0f mV",
+                 searched, misses, worst_margin * 1e3);
+    endtask
+
+    // R8: slow sampler, gain 30 % off at 5/8 and 1/2
+    task automatic r8_sampler();
+        real ratios [2] = '{31.25, 31.0};
+        real presets [2] = '{0.7, 1.3};
+        foreach (ratios[index]) begin
+            foreach (presets[which]) begin
+                int taken, settled, ideal;
+                begin_case($sformatf("R8 slow sampler, ratio %.2f, gain preset %.0f %%", ratios[index],
+                                     (presets[which] - 1) * 100), plant_typical);
+                set_value(45, 0);
+                set_value(44, 0);
+                run_plant();
+                ideal = int'(ideal_gain(ratios[index]));
+                warm_start(ratios[index], int'(ideal * presets[which]));
+                converge(ratios[index], 6000, taken, settled);
+                $display("logic_bench:   gain %0d against %0d after %0d cycles, latest resolve %.2f ns",
+                         settled, ideal, taken, sampler_delay_s(loop.decision_error_s) * 1e9);
+                check(taken >= 0, "gain never called converged");
+                check(settled - ideal <= GAIN_TOLERANCE && ideal - settled <= GAIN_TOLERANCE,
+                      $sformatf("gain %0d is more than two code steps from %0d", settled, ideal));
+            end
+        end
+    endtask
+
+    // R12: near-integer and usual ratios with the gain 10 % and 30 % off
+    task automatic r12_ratios();
+        real ratios [4] = '{30.0, 30.01, 31.0, 31.25};
+        real presets [4] = '{0.7, 0.9, 1.1, 1.3};
+        foreach (ratios[index]) begin
+            foreach (presets[which]) begin
+                int taken, settled, ideal, drops, flagged, fraction;
+                real total;
+                fraction = int'($floor((ratios[index] / 2 - 15) * 65536 + 0.5));
+                total = 2 * (15 + fraction / 65536.0);
+                begin_case($sformatf("R12 ratio %.2f, gain preset %+.0f %%", ratios[index],
+                                     (presets[which] - 1) * 100), plant_typical);
+                run_plant();
+                ideal = int'(ideal_gain(total));
+                warm_start(total, int'(ideal * presets[which]));
+                converge(total, 20000, taken, settled);
+                if (fraction == 0) begin
+                    $display("logic_bench:   gain held at %0d at fraction 0, armed after %0d cycles", settled, taken);
+                    check(settled == int'(ideal * presets[which]) / 2 * 2, "gain moved at fraction 0");
+                end else begin
+                    $display("logic_bench:   gain %0d against %0d after %0d cycles", settled, ideal, taken);
+                    check(settled - ideal <= GAIN_TOLERANCE && ideal - settled <= GAIN_TOLERANCE,
+                          $sformatf("gain %0d is more than two code steps from %0d", settled, ideal));
+                end
+                check(taken >= 0, "run criterion never armed");
+                hold_lock(2000, drops);
+                check(drops == 0, "false loss of lock");
+                step_reference(which % 2 == 0 ? 0.01 : -0.01, flagged);
+                $display("logic_bench:   %0d false losses of lock in 2000 cycles, longest one-sign run %0d, 1 %% step flagged after %0d cycles",
+                         drops, case_run, flagged);
+                record_lol(flagged);
+            end
+        end
+    endtask
+
+    // Reference stops in lock
+    task automatic dead_reference();
+        int  flagged;
+        real stopped;
+        begin_case("dead reference", plant_typical);
+        run_plant();
+        warm_start(31.25, int'(ideal_gain(31.25)));
+        cycles(3000);
+        check(locked, "not locked before the reference stops");
+        loop.reference_on = 1'b0;
+        @(posedge clk_ref);
+        stopped = $realtime;
+        flagged = -1;
+        for (int edge_index = 0; edge_index < 200 && flagged < 0; edge_index++) begin
+            @(posedge clk_div or negedge locked);
+            if (!locked)
+                flagged = int'($ceil(($realtime - stopped) / 10.0));
+        end
+        $display("logic_bench:   loss of lock %0d reference periods after the last reference edge", flagged);
+        check(flagged >= 0 && flagged <= LOL_LIMIT, "dead reference not flagged within 64 cycles");
+        worst_dead_reference = flagged < 0 ? 1000 : flagged;
+
+        // Bring the reference back; the logic must search again and lock
+        loop.running = 1'b0;
+        #30;
+        loop.reference_on = 1'b1;
+        loop.running = 1'b1;
+        for (int cycle = 0; cycle < 20000 && !locked; cycle++)
+            @(posedge clk_ref);
+        check(status[REFERENCE_LOST], "reference status bit not set");
+        check(locked, "no lock after the reference came back");
+        $display("logic_bench:   status %b after the reference came back", status);
+    endtask
+
+    // Calibration that cannot succeed must be flagged
+    task automatic calibration_failures();
+        int lock_cycle;
+        begin_case("no band brackets 3.30 GHz", plant_typical);
+        run_plant();
+        cold_start(33.0, 49648, 12000, lock_cycle);
+        $display("logic_bench:   status %b, band %0d", status, bank);
+        check(lock_cycle < 0, "locked to a target no band brackets");
+        check(status[CAL_FAIL], "calibration failure not flagged");
+        check(bank == 3'd0, "not stopped on the nearest band");
+
+        begin_case("DTC step 2.0 ps, gain beyond its range", plant_typical);
+        set_value(42, 2.0e-12);
+        run_plant();
+        warm_start(31.25, 60000);
+        cycles(4000);
+        $display("logic_bench:   gain %0d, ideal %.0f, status %b", gain_now(), ideal_gain(31.25), status);
+        check(status[GAIN_LIMIT], "gain limit not flagged");
+        check(status[CAL_FAIL], "calibration failure not flagged at the gain limit");
+    endtask
+
+    initial begin
+        if (!$value$plusargs("plant=%s", plant_typical))
+            plant_typical = "tests/cases/plant_tt.txt";
+        if (!$value$plusargs("plant_slow=%s", plant_slow))
+            plant_slow = "tests/cases/plant_slow.txt";
+        if (!$value$plusargs("sweep_step=%d", sweep_step_mhz))
+            sweep_step_mhz = 1;
+
+        if ($value$plusargs("case=%s", only))
+            $display("logic_bench: only the %s cases", only);
+
+        reset_test();
+        if (only == "" || only == "counter") typical_cold_start();
+        if (only == "" || only == "R2") r2_fractions();
+        if (only == "" || only == "R3") r3_kvco();
+        if (only == "" || only == "R4") r4_divider_stop();
+        if (only == "" || only == "R5") r5_offsets();
+        if (only == "" || only == "R7") r7_sweep();
+        if (only == "" || only == "R8") r8_sampler();
+        if (only == "" || only == "R12") r12_ratios();
+        if (only == "" || only == "dead") dead_reference();
+        if (only == "" || only == "calibration") calibration_failures();
+
+        $display("logic_bench: longest one-sign run in lock %0d cycles, run criterion at %0d", longest_run,
+                 dut.run_length);
+        $display("count = %0d", counter_reading);
+        $display("lol_cycles = %0d", worst_lol);
+        $display("dead_reference_cycles = %0d", worst_dead_reference);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

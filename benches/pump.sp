@@ -25,8 +25,8 @@ vdn dn_src 0 0
 vicp0 icp0_src 0 {vdd}
 vicp1 icp1_src 0 {vdd}
 vicp2 icp2_src 0 0
-vbal0 bal0_src 0 0
-vbal1 bal1_src 0 0
+vbal0 bal0_src 0 {vdd}
+vbal1 bal1_src 0 {vdd}
 vbal2 bal2_src 0 0
 vbal3 bal3_src 0 {vdd}
 vf0 f0_src 0 pwl(0 0 0.5u 0 0.5001u {vdd} 2.5u {vdd} 2.5001u 0 4.5u 0 4.5001u {vdd})
@@ -143,6 +143,8 @@ echo "icp_code7_ua = $&icp_code7_ua"
 alter vicp2 dc = 0
 
 * step the balance code from 0 to 15
+alter vbal0 dc = 0
+alter vbal1 dc = 0
 alter vbal3 dc = 0
 destroy all
 op
@@ -156,8 +158,6 @@ destroy all
 op
 let bal_step_pct = 100 * (i(vtm) * 1e6 - $up_bal0) / (15 * $up_mid)
 echo "bal_step_pct = $&bal_step_pct"
-alter vbal0 dc = 0
-alter vbal1 dc = 0
 alter vbal2 dc = 0
 alter vup dc = 0
 

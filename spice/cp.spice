@@ -49,14 +49,14 @@ xnr nrc nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 xoff pref released vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * source the up current with balance legs
-xup pc pref vdd vdd sky130_fd_pr__pfet_01v8 w=210.2 l=1 ad=60.96 as=60.96 pd=421 ps=421 ; 0.92 of Icp, the balance code adds 0 to 0.15
-xbl0 bl0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 ; 1 % of Icp
+xup pc pref vdd vdd sky130_fd_pr__pfet_01v8 w=210.2 l=1 ad=60.96 as=60.96 pd=421 ps=421 ; 0.92 of Icp, the balance code adds 0 to 0.30
+xbl0 bl0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4.48 l=1 ad=1.299 as=1.299 pd=9.54 ps=9.54 ; 2 % of Icp, so the range covers the switches' charge at every corner
 xbs0 pc bal0b bl0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbl1 bl1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4.48 l=1 ad=1.299 as=1.299 pd=9.54 ps=9.54
+xbl1 bl1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8.96 l=1 ad=2.598 as=2.598 pd=18.5 ps=18.5
 xbs1 pc bal1b bl1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbl2 bl2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8.96 l=1 ad=2.598 as=2.598 pd=18.5 ps=18.5
+xbl2 bl2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=17.92 l=1 ad=5.197 as=5.197 pd=36.42 ps=36.42
 xbs2 pc bal2b bl2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbl3 bl3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=17.92 l=1 ad=5.197 as=5.197 pd=36.42 ps=36.42
+xbl3 bl3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=35.84 l=1 ad=10.39 as=10.39 pd=72.26 ps=72.26
 xbs3 pc bal3b bl3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xupc psrc pcas pc vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 ad=64.96 as=64.96 pd=448.6 ps=448.6
 

@@ -1,63 +1,6 @@
 * divide-by-2 on the oscillator, loaded by the lane converters
+.include $ROOT/benches/oscillator_fixture.spice
 .options method=trap
-
-* supplies, split to read the oscillator and divider power
-vdd vdd 0 {vdd}
-vvco vdd_vco 0 {vdd}
-vdiv vdd_div 0 {vdd}
-
-* reference current
-xbias vdd 0 bias bias
-
-* tuning voltage and bank code through kit buffers
-vvt vtune 0 0.9
-vbank0 bank0_src 0 0
-vbank1 bank1_src 0 0
-vbank2 bank2_src 0 0
-xbb0 bank0_src 0 0 vdd vdd bank0 sky130_fd_sc_hd__buf_2
-xbb1 bank1_src 0 0 vdd vdd bank1 sky130_fd_sc_hd__buf_2
-xbb2 bank2_src 0 0 vdd vdd bank2 sky130_fd_sc_hd__buf_2
-
-* tank and divider
-xcoil tank_p tank_n coil
-xvco vdd_vco 0 tank_p tank_n vtune bank0 bank1 bank2 bias vco
-xdiv vdd_div 0 tank_p tank_n i_p i_n q_p q_n bias div2
-
-* routes to the lanes
-cw_route_i_p i_p 0 40f ; 400 um to four lanes and the divider
-cw_route_i_n i_n 0 40f ; 400 um
-cw_route_q_p q_p 0 40f ; 400 um to four lanes and the dummy
-cw_route_q_n q_n 0 40f ; 400 um
-
-* I converters: four lanes at 0 and 180 degrees, then the MMD
-xci1 vdd 0 i_p i_n ph0_1 bias cml2cmos
-xci2 vdd 0 i_p i_n ph0_2 bias cml2cmos
-xci3 vdd 0 i_p i_n ph0_3 bias cml2cmos
-xci4 vdd 0 i_p i_n ph0_4 bias cml2cmos
-xci5 vdd 0 i_n i_p ph180_1 bias cml2cmos
-xci6 vdd 0 i_n i_p ph180_2 bias cml2cmos
-xci7 vdd 0 i_n i_p ph180_3 bias cml2cmos
-xci8 vdd 0 i_n i_p ph180_4 bias cml2cmos
-xci9 vdd 0 i_p i_n mmd_ck bias cml2cmos
-
-* Q converters: four lanes at 90 and 270 degrees, then the dummy
-xcq1 vdd 0 q_p q_n ph90_1 bias cml2cmos
-xcq2 vdd 0 q_p q_n ph90_2 bias cml2cmos
-xcq3 vdd 0 q_p q_n ph90_3 bias cml2cmos
-xcq4 vdd 0 q_p q_n ph90_4 bias cml2cmos
-xcq5 vdd 0 q_n q_p ph270_1 bias cml2cmos
-xcq6 vdd 0 q_n q_p ph270_2 bias cml2cmos
-xcq7 vdd 0 q_n q_p ph270_3 bias cml2cmos
-xcq8 vdd 0 q_n q_p ph270_4 bias cml2cmos
-xcq9 vdd 0 q_p q_n dummy_ck bias cml2cmos
-
-* Tilt the tank and the divider state at the start. A symmetric operating
-* point would otherwise hold both for many cycles.
-.ic v(tank_p)=0.91 v(tank_n)=0.89 v(i_p)=1.7 v(i_n)=1.5
-
-* Guide the operating point. From a zero guess the varactor model overflows
-* its cosh() in the first Newton steps.
-.nodeset v(tank_p)=0.95 v(tank_n)=0.95 v(xvco.tail)=0.17
 
 .control
 set num_threads=1
@@ -115,6 +58,19 @@ foreach case 0 1 2
   end
   let fin = 24 / (tb - ta) / 1e9
   let fout = 12 / (ib - ia) / 1e9
+
+  * count divider edges over the input cycles, since a free-running latch pair still gives a period
+  let last = length(time) - 1
+  let later = time[1,last]
+  let window = (later gt ta) and (later le tb)
+  let above_i = vi gt 0
+  let rises_i = (above_i[1,last] gt above_i[0,last-1]) * window
+  let edges_i = floor(mean(rises_i) * length(rises_i) + 0.5)
+  if edges_i <> 12
+    echo "error: code $&code, vtune $&vt V: $&edges_i divider edges over 24 input cycles, 12 expected"
+    let count = $failures + 1
+    set failures = $&count
+  end
   let ratio = fout / fin
   if abs(ratio - 0.5) > ratio_worst
     let ratio_worst = abs(ratio - 0.5)

@@ -32,9 +32,9 @@ xbck270 ck270_src 0 0 vdd_src vdd_src ck270 sky130_fd_sc_hd__clkbuf_4
 .subckt cml_source vdd vss in_p in_n out_p out_n bias
 xm1 out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2 out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=600 l=1 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 ; 3 mA for about 0.5 V swing
-xr1 vdd out_p vss sky130_fd_pr__res_high_po_5p73 l=1.6
-xr2 vdd out_n vss sky130_fd_pr__res_high_po_5p73 l=1.6
+xmtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=370 l=1 nf=1 ad=107.3 as=107.3 pd=740.58 ps=740.58 ; 1.85 mA, the divider's own tail
+xr1 vdd out_p vss sky130_fd_pr__res_high_po_5p73 l=3.2 ; the divider's load, about 0.75 V swing
+xr2 vdd out_n vss sky130_fd_pr__res_high_po_5p73 l=3.2
 .ends
 xsrci vdd_src 0 ck0 ck180 i_p i_n bias_src cml_source
 xsrcq vdd_src 0 ck90 ck270 q_p q_n bias_src cml_source

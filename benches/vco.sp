@@ -1,132 +1,89 @@
 * oscillator tuning bands loaded by the divide-by-2
+.include $ROOT/benches/oscillator_fixture.spice
 .options method=trap
-
-* supplies, split to read the oscillator and divider power
-vdd vdd 0 {vdd}
-vvco vdd_vco 0 {vdd}
-vdiv vdd_div 0 {vdd}
-
-* reference current
-xbias vdd 0 bias bias
-
-* tuning voltage and bank code through kit buffers
-vvt vtune 0 0.9
-vbank0 bank0_src 0 0
-vbank1 bank1_src 0 0
-vbank2 bank2_src 0 0
-xbb0 bank0_src 0 0 vdd vdd bank0 sky130_fd_sc_hd__buf_2
-xbb1 bank1_src 0 0 vdd vdd bank1 sky130_fd_sc_hd__buf_2
-xbb2 bank2_src 0 0 vdd vdd bank2 sky130_fd_sc_hd__buf_2
-
-* tank and divider
-xcoil tank_p tank_n coil
-xvco vdd_vco 0 tank_p tank_n vtune bank0 bank1 bank2 bias vco
-xdiv vdd_div 0 tank_p tank_n i_p i_n q_p q_n bias div2
-
-* routes to the lanes
-cw_route_i_p i_p 0 40f ; 400 um to four lanes and the divider
-cw_route_i_n i_n 0 40f ; 400 um
-cw_route_q_p q_p 0 40f ; 400 um to four lanes and the dummy
-cw_route_q_n q_n 0 40f ; 400 um
-
-* I converters: four lanes at 0 and 180 degrees, then the MMD
-xci1 vdd 0 i_p i_n ph0_1 bias cml2cmos
-xci2 vdd 0 i_p i_n ph0_2 bias cml2cmos
-xci3 vdd 0 i_p i_n ph0_3 bias cml2cmos
-xci4 vdd 0 i_p i_n ph0_4 bias cml2cmos
-xci5 vdd 0 i_n i_p ph180_1 bias cml2cmos
-xci6 vdd 0 i_n i_p ph180_2 bias cml2cmos
-xci7 vdd 0 i_n i_p ph180_3 bias cml2cmos
-xci8 vdd 0 i_n i_p ph180_4 bias cml2cmos
-xci9 vdd 0 i_p i_n mmd_ck bias cml2cmos
-
-* Q converters: four lanes at 90 and 270 degrees, then the dummy
-xcq1 vdd 0 q_p q_n ph90_1 bias cml2cmos
-xcq2 vdd 0 q_p q_n ph90_2 bias cml2cmos
-xcq3 vdd 0 q_p q_n ph90_3 bias cml2cmos
-xcq4 vdd 0 q_p q_n ph90_4 bias cml2cmos
-xcq5 vdd 0 q_n q_p ph270_1 bias cml2cmos
-xcq6 vdd 0 q_n q_p ph270_2 bias cml2cmos
-xcq7 vdd 0 q_n q_p ph270_3 bias cml2cmos
-xcq8 vdd 0 q_n q_p ph270_4 bias cml2cmos
-xcq9 vdd 0 q_p q_n dummy_ck bias cml2cmos
-
-* Tilt the tank and the divider state at the start. A symmetric operating
-* point would otherwise hold both for many cycles.
-.ic v(tank_p)=0.91 v(tank_n)=0.89 v(i_p)=1.7 v(i_n)=1.5
-
-* Guide the operating point. From a zero guess the varactor model overflows
-* its cosh() in the first Newton steps.
-.nodeset v(tank_p)=0.95 v(tank_n)=0.95 v(xvco.tail)=0.17
 
 .control
 set num_threads=1
 set failures = 0
 
-* result arrays, kept in the constant plot
-let vsup = 0
-let fgrid = vector(40)
+* window and result arrays
+let vsup = @vdd[dc]
+let vmid = vsup / 2
+let half = (vsup - 0.8) / 2
+let fgrid = vector(24)
 let swing_least = 10
 let swing_lock = 10
 let power_most = 0
-
-* read the supply of this corner
-let vsup = @vdd[dc]
-let step = (vsup - 0.8) / 4
-echo "supply $&vsup V, tuning window 0.4 V to vdd - 0.4 V in five points"
+let div2_errors = 0
+echo "supply $&vsup V, tuning window 0.4 V to vdd - 0.4 V in three points a band"
 echo "code vtune_v freq_ghz" > tuning_curves.dat
 
-* sweep every band over the window
+* Start every point from its own operating point. A vtune or bank step inside
+* one run leaves the varactor gates off their bias for tens of ns.
 foreach code 0 1 2 3 4 5 6 7
-  let bit0 = $code % 2
-  let bit1 = floor($code / 2) % 2
-  let bit2 = floor($code / 4) % 2
-  alter vbank0 dc = vsup * bit0
-  alter vbank1 dc = vsup * bit1
-  alter vbank2 dc = vsup * bit2
-  foreach point 0 1 2 3 4
-    let vt = 0.4 + $point * step
+  alter vbank0 dc = vsup * ($code % 2)
+  alter vbank1 dc = vsup * (floor($code / 2) % 2)
+  alter vbank2 dc = vsup * (floor($code / 4) % 2)
+  foreach point 0 1 2
+    let vt = 0.4 + $point * half
     alter vvt dc = vt
-    tran 6.4p 9n
+    tran 6.4p 5.2n
 
-    * average the period over 16 cycles after start-up
+    * average the period over 8 cycles after start-up
     let vdiff = v(tank_p) - v(tank_n)
     let ta = -1
     let tb = -1
-    meas tran ta when vdiff=0 rise=8
-    meas tran tb when vdiff=0 rise=24
+    meas tran ta when vdiff=0 rise=5
+    meas tran tb when vdiff=0 rise=13
     if ta < 0 or tb < 0
       echo "error: no steady oscillation at code $code, vtune $&vt V"
       let count = $failures + 1
       set failures = $&count
-    else
-      let f = 16 / (tb - ta) / 1e9
-      let index = $code * 5 + $point
-      let fgrid[index] = f
-
-      * swing and supply power over the same cycles
-      let swing = -1
-      let ivco = 1
-      meas tran swing max vdiff from=$&ta to=$&tb
-      meas tran ivco avg i(vvco) from=$&ta to=$&tb
-      if swing < 0 or ivco > 0
-        echo "error: swing or power measure failed at code $code"
-        let count = $failures + 1
-        set failures = $&count
-      end
-      let pvco = -ivco * vsup * 1e3
-      if swing < swing_least
-        let swing_least = swing
-      end
-      if f >= 3.0 and f <= 3.15 and swing < swing_lock
-        let swing_lock = swing
-      end
-      if pvco > power_most
-        let power_most = pvco
-      end
-      echo "code $code vtune $&vt V: $&f GHz, swing $&swing V, $&pvco mW"
-      echo "$code $&vt $&f" >> tuning_curves.dat
+      destroy $curplot
+      continue
     end
+    let f = 8 / (tb - ta) / 1e9
+    let fgrid[$code * 3 + $point] = f
+
+    * Count the divider and MMD converter rising edges over the same cycles.
+    * Sampled sign changes catch glitches that a when-measure would skip.
+    let last = length(time) - 1
+    let later = time[1,last]
+    let window = (later gt ta) and (later le tb)
+    let above_i = (v(i_p) - v(i_n)) gt 0
+    let rises_i = (above_i[1,last] gt above_i[0,last-1]) * window
+    let edges_i = floor(mean(rises_i) * length(rises_i) + 0.5)
+    let above_mmd = v(mmd_ck) gt vmid
+    let rises_mmd = (above_mmd[1,last] gt above_mmd[0,last-1]) * window
+    let edges_mmd = floor(mean(rises_mmd) * length(rises_mmd) + 0.5)
+    let miss = abs(edges_i - 4) + abs(edges_mmd - 4)
+    if miss > 0
+      echo "error: code $code, vtune $&vt V: $&edges_i divider and $&edges_mmd converter edges over 8 tank cycles, 4 expected"
+    end
+    let div2_errors = div2_errors + miss
+
+    * swing and supply power over the same cycles
+    let swing = -1
+    let ivco = 1
+    meas tran swing max vdiff from=$&ta to=$&tb
+    meas tran ivco avg i(vvco) from=$&ta to=$&tb
+    if swing < 0 or ivco > 0
+      echo "error: swing or power measure failed at code $code"
+      let count = $failures + 1
+      set failures = $&count
+    end
+    let pvco = -ivco * vsup * 1e3
+    if swing < swing_least
+      let swing_least = swing
+    end
+    if f >= 3.0 and f <= 3.15 and swing < swing_lock
+      let swing_lock = swing
+    end
+    if pvco > power_most
+      let power_most = pvco
+    end
+    echo "code $code vtune $&vt V: $&f GHz, swing $&swing V, $&pvco mW, $&edges_i and $&edges_mmd edges"
+    echo "$code $&vt $&f" >> tuning_curves.dat
     destroy $curplot
   end
 end
@@ -136,14 +93,14 @@ if $failures > 0
   quit 1
 end
 
-* band edges
+* band edges and window-end gain
 let flo = vector(8)
 let fhi = vector(8)
 let kvco = vector(8)
 foreach code 0 1 2 3 4 5 6 7
-  let flo[$code] = fgrid[$code * 5]
-  let fhi[$code] = fgrid[$code * 5 + 4]
-  let kvco[$code] = (fgrid[$code * 5 + 3] - fgrid[$code * 5 + 1]) / (2 * step) * 1e3
+  let flo[$code] = fgrid[$code * 3]
+  let fhi[$code] = fgrid[$code * 3 + 2]
+  let kvco[$code] = (fhi[$code] - flo[$code]) / (2 * half) * 1e3
   let lo = flo[$code]
   let hi = fhi[$code]
   echo "f{$code}_lo_ghz = $&lo"
@@ -162,6 +119,40 @@ foreach code 0 1 2 3 4 5 6
   end
 end
 
+* Solve the parabola through a band's three points for each lock target, take
+* the band nearest mid-window as the bank search does, and give its local gain.
+foreach target 3000 3075 3125 3150
+  let ft = $target / 1000
+  let best = -1
+  let distance = 10
+  let vlock = 0
+  let klock = 0
+  foreach code 0 1 2 3 4 5 6 7
+    let f0 = fgrid[$code * 3]
+    let f1 = fgrid[$code * 3 + 1]
+    let f2 = fgrid[$code * 3 + 2]
+    let slope = (f2 - f0) / 2
+    let bend = (f2 - 2 * f1 + f0) / 2
+    let gap = ft - f1
+    let disc = slope * slope + 4 * bend * gap
+    if disc > 0 and slope > 0
+      let x = 2 * gap / (slope + sqrt(disc))
+      if abs(x) <= 1 and abs(x) * half < distance
+        let distance = abs(x) * half
+        let best = $code
+        let vlock = vmid + x * half
+        let klock = (slope + 2 * bend * x) / half * 1e3
+      end
+    end
+  end
+  if best < 0
+    echo "error: no band reaches $target MHz inside the window"
+    quit 1
+  end
+  echo "lock at $target MHz: band $&best, vtune $&vlock V"
+  echo "kvco_{$target}_mhz_per_v = $&klock"
+end
+
 let fmin = vecmin(flo)
 let fmax = vecmax(fhi)
 let kvco_min = vecmin(kvco)
@@ -178,5 +169,6 @@ if swing_lock > 5
 end
 echo "swing_lock_v = $&swing_lock"
 echo "vco_mw = $&power_most"
+echo "div2_errors = $&div2_errors"
 .endc
 .end

@@ -1,63 +1,6 @@
 * oscillator band reserve from -40 C to 105 C
+.include $ROOT/benches/oscillator_fixture.spice
 .options method=trap
-
-* supplies, split to read the oscillator and divider power
-vdd vdd 0 {vdd}
-vvco vdd_vco 0 {vdd}
-vdiv vdd_div 0 {vdd}
-
-* reference current
-xbias vdd 0 bias bias
-
-* tuning voltage and bank code through kit buffers
-vvt vtune 0 0.9
-vbank0 bank0_src 0 0
-vbank1 bank1_src 0 0
-vbank2 bank2_src 0 0
-xbb0 bank0_src 0 0 vdd vdd bank0 sky130_fd_sc_hd__buf_2
-xbb1 bank1_src 0 0 vdd vdd bank1 sky130_fd_sc_hd__buf_2
-xbb2 bank2_src 0 0 vdd vdd bank2 sky130_fd_sc_hd__buf_2
-
-* tank and divider
-xcoil tank_p tank_n coil
-xvco vdd_vco 0 tank_p tank_n vtune bank0 bank1 bank2 bias vco
-xdiv vdd_div 0 tank_p tank_n i_p i_n q_p q_n bias div2
-
-* routes to the lanes
-cw_route_i_p i_p 0 40f ; 400 um to four lanes and the divider
-cw_route_i_n i_n 0 40f ; 400 um
-cw_route_q_p q_p 0 40f ; 400 um to four lanes and the dummy
-cw_route_q_n q_n 0 40f ; 400 um
-
-* I converters: four lanes at 0 and 180 degrees, then the MMD
-xci1 vdd 0 i_p i_n ph0_1 bias cml2cmos
-xci2 vdd 0 i_p i_n ph0_2 bias cml2cmos
-xci3 vdd 0 i_p i_n ph0_3 bias cml2cmos
-xci4 vdd 0 i_p i_n ph0_4 bias cml2cmos
-xci5 vdd 0 i_n i_p ph180_1 bias cml2cmos
-xci6 vdd 0 i_n i_p ph180_2 bias cml2cmos
-xci7 vdd 0 i_n i_p ph180_3 bias cml2cmos
-xci8 vdd 0 i_n i_p ph180_4 bias cml2cmos
-xci9 vdd 0 i_p i_n mmd_ck bias cml2cmos
-
-* Q converters: four lanes at 90 and 270 degrees, then the dummy
-xcq1 vdd 0 q_p q_n ph90_1 bias cml2cmos
-xcq2 vdd 0 q_p q_n ph90_2 bias cml2cmos
-xcq3 vdd 0 q_p q_n ph90_3 bias cml2cmos
-xcq4 vdd 0 q_p q_n ph90_4 bias cml2cmos
-xcq5 vdd 0 q_n q_p ph270_1 bias cml2cmos
-xcq6 vdd 0 q_n q_p ph270_2 bias cml2cmos
-xcq7 vdd 0 q_n q_p ph270_3 bias cml2cmos
-xcq8 vdd 0 q_n q_p ph270_4 bias cml2cmos
-xcq9 vdd 0 q_p q_n dummy_ck bias cml2cmos
-
-* Tilt the tank and the divider state at the start. A symmetric operating
-* point would otherwise hold both for many cycles.
-.ic v(tank_p)=0.91 v(tank_n)=0.89 v(i_p)=1.7 v(i_n)=1.5
-
-* Guide the operating point. From a zero guess the varactor model overflows
-* its cosh() in the first Newton steps.
-.nodeset v(tank_p)=0.95 v(tank_n)=0.95 v(xvco.tail)=0.17
 
 .control
 set num_threads=1
@@ -71,33 +14,31 @@ let fcold = vector(24)
 let fhot = vector(24)
 echo "supply $&vsup V, three tuning points a band at -40 C and 105 C"
 
-* sweep every band at both temperatures
+* Start every point from its own operating point. A vtune or bank step inside
+* one run leaves the varactor gates off their bias for tens of ns.
 foreach celsius -40 105
   option temp = $celsius
   foreach code 0 1 2 3 4 5 6 7
-    let bit0 = $code % 2
-    let bit1 = floor($code / 2) % 2
-    let bit2 = floor($code / 4) % 2
-    alter vbank0 dc = vsup * bit0
-    alter vbank1 dc = vsup * bit1
-    alter vbank2 dc = vsup * bit2
+    alter vbank0 dc = vsup * ($code % 2)
+    alter vbank1 dc = vsup * (floor($code / 2) % 2)
+    alter vbank2 dc = vsup * (floor($code / 4) % 2)
     foreach point 0 1 2
       let vt = 0.4 + $point * half
       alter vvt dc = vt
-      tran 6.4p 9n
+      tran 6.4p 4.4n
 
-      * average the period over 16 cycles after start-up
+      * average the period over 6 cycles after start-up
       let vdiff = v(tank_p) - v(tank_n)
       let ta = -1
       let tb = -1
-      meas tran ta when vdiff=0 rise=8
-      meas tran tb when vdiff=0 rise=24
+      meas tran ta when vdiff=0 rise=5
+      meas tran tb when vdiff=0 rise=11
       if ta < 0 or tb < 0
         echo "error: no steady oscillation at $celsius C, code $code, vtune $&vt V"
         let count = $failures + 1
         set failures = $&count
       else
-        let f = 16 / (tb - ta) / 1e9
+        let f = 6 / (tb - ta) / 1e9
         let index = $code * 3 + $point
         if $celsius < 0
           let fcold[index] = f
@@ -119,12 +60,19 @@ end
 * Fit a parabola through the three points of a band and solve it for each
 * target. Beyond the window this extrapolates, so a negative reserve is an
 * estimate of the shortfall.
-let targets = vector(5) * 0.0375 + 3.0
+let targets = vector(61) * 0.0025 + 3.0
 let lockv = vector(16)
 let reserve_least = 10
 foreach direction 0 1
-  foreach target 0 1 2 3 4
-    let ft = targets[$target]
+  let worst = 10
+  let worst_target = 0
+  let worst_band = 0
+  let worst_cal = 0
+  let worst_run = 0
+  let index = 0
+  while index < 61
+    let ft = targets[index]
+    let index = index + 1
 
     * lock points in every band at both temperatures
     foreach code 0 1 2 3 4 5 6 7
@@ -172,13 +120,19 @@ foreach direction 0 1
     if reserve < reserve_least
       let reserve_least = reserve
     end
-    let ftmhz = ft * 1e3
-    let reserve_mv_now = reserve * 1e3
-    if $direction = 0
-      echo "$&ftmhz MHz, band $&best chosen at -40 C with $&vcal V, $&vrun V at 105 C, reserve $&reserve_mv_now mV"
-    else
-      echo "$&ftmhz MHz, band $&best chosen at 105 C with $&vcal V, $&vrun V at -40 C, reserve $&reserve_mv_now mV"
+    if reserve < worst
+      let worst = reserve
+      let worst_target = ft * 1e3
+      let worst_band = best
+      let worst_cal = vcal
+      let worst_run = vrun
     end
+  end
+  let worst_mv = worst * 1e3
+  if $direction = 0
+    echo "worst $&worst_target MHz, band $&worst_band chosen at -40 C with $&worst_cal V, $&worst_run V at 105 C, reserve $&worst_mv mV"
+  else
+    echo "worst $&worst_target MHz, band $&worst_band chosen at 105 C with $&worst_cal V, $&worst_run V at -40 C, reserve $&worst_mv mV"
   end
 end
 

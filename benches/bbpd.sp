@@ -4,11 +4,11 @@
 * supply the bench
 vdd vdd 0 {vdd}
 
-* drive the clocks through kit clock buffers, div one picosecond slower a cycle
+* drive the clocks through kit clock buffers, div one picosecond slower a cycle from about -10 ps
 * Sine sources are used because pulse breakpoints on the incommensurate div period stall the time step.
 * A small buffer squares each sine first, so the clock buffers see gate-driven edges as in the chip.
 vref ref_src 0 sin({vdd/2} {vdd/2} 100meg 0 0 -90)
-vdiv div_src 0 sin({vdd/2} {vdd/2} {1/10.001n} 0 0 {-90+360*28p/10.001n})
+vdiv div_src 0 sin({vdd/2} {vdd/2} {1/10.001n} 0 0 {-90+360*10p/10.001n})
 xsref ref_src 0 0 vdd vdd ref_sq sky130_fd_sc_hd__clkbuf_1
 xsdiv div_src 0 0 vdd vdd div_sq sky130_fd_sc_hd__clkbuf_1
 xbref ref_sq 0 0 vdd vdd ref_dly sky130_fd_sc_hd__clkbuf_4
@@ -21,10 +21,10 @@ xflop div late 0 0 vdd vdd sign sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-tran 5p 414n 0 5p
+tran 5p 214n 0 5p
 let half = v(vdd)[0] / 2
 let lower = (v(xdut.outp) + v(xdut.outn) - abs(v(xdut.outp) - v(xdut.outn))) / 2
-let cycles = 41
+let cycles = 21
 set failures = 0
 set skews = ( )
 set decisions = ( )

@@ -82,6 +82,10 @@ if $failures gt 0
 end
 echo "reset_ps = $reset_ps"
 echo "reset_dn_ps = $reset_dn_ps"
+
+* print the reset pulse of both outputs under one name, so the row holds each
+echo "reset_pulse_ps = $reset_ps"
+echo "reset_pulse_ps = $reset_dn_ps"
 echo "lead_up_ps = $lead_up_ps"
 echo "lead_dn_ps = $lead_dn_ps"
 echo "lag_up_ps = $lag_up_ps"

@@ -5,8 +5,10 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-RTL := rtl/mash1.sv rtl/dtc_code.sv rtl/lobbyclock_logic.sv
-LOGIC_VVP := build/logic/lobbyclock_logic.vvp
+RTL := $(shell cat rtl/sources.f)
+LOGIC_VVP := build/logic/lobbyclock_cosim.vvp
+BENCH_VVP := build/logic/logic_bench.vvp
+PLANT := model/plant_models.sv model/plant.sv
 
 .PHONY: all build test unit logic-check signoff loop corners model budget div2-layout bist datasheet plots clean
 
@@ -15,9 +17,17 @@ all: build
 # Build the co-simulation image of the logic
 build: $(LOGIC_VVP)
 
-$(LOGIC_VVP): $(RTL)
+$(LOGIC_VVP): $(RTL) benches/lobbyclock_cosim.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s lobbyclock_logic $(RTL)
+	iverilog -g2012 -o $@ -s lobbyclock_cosim -c rtl/sources.f benches/lobbyclock_cosim.sv
+
+$(BENCH_VVP): $(RTL) $(PLANT) benches/lobbyclock_cosim.sv tb/logic_bench.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s logic_bench -c rtl/sources.f $(PLANT) benches/lobbyclock_cosim.sv tb/logic_bench.sv
+
+# Run the logic bench around the real-number plant, with the reset test
+bist: $(BENCH_VVP)
+	@vvp -n $(BENCH_VVP) +plant=tests/cases/plant_tt.txt +plant_slow=tests/cases/plant_slow.txt
 
 # Run every test, then sign off each configuration
 test: build unit logic-check signoff
@@ -38,15 +48,24 @@ signoff:
 	cat signoff/pending; \
 	exit $$status
 
-# Run the whole transistor loop at one corner
+# Run the whole loop on transistors at one corner, which takes hours
 loop: build
-	$(SIGNOFF) sim signoff/lobbyclock.toml loop --corner $(CORNER)
+	LOOP_RUN=whole $(SIGNOFF) sim signoff/lobbyclock.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
 
-# Run every bench at every corner
+# Run every bench at every corner, then the block benches at the crossings
 corners: build
 	$(SIGNOFF) run signoff/lobbyclock.toml
+	$(SIGNOFF) run benches/crossings.toml
 
-model budget div2-layout bist datasheet:
+# Fit the model to the block benches at one corner and close the loop over the lock targets
+model:
+	$(SIGNOFF) sim signoff/lobbyclock.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# Print the noise budget by source
+budget:
+	$(PYTHON) -m model.budget
+
+div2-layout datasheet:
 	@echo "make $@: not built yet; the open items are in signoff/pending" >&2; exit 1
 
 plots:

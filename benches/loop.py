@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Whole loop on transistors"""
+"""Loop bench"""
 
+import math
 import os
 import re
 import resource
@@ -11,7 +12,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
+import model.bench  # noqa: E402
+import model.cycles  # noqa: E402
+import model.equations  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
@@ -20,25 +25,57 @@ T_REF = 1 / F_REF
 RATIO = 31.25
 F_TARGET = RATIO * F_REF
 FRACTION = round((RATIO / 2 - 15) * 65536)
-START_ERROR = 200e-12
-CYCLES = int(os.environ.get("LOOP_CYCLES", "50"))
-LAST = 20
+OFFSET_CODE = 240
 REF_RISE = 200e-12
 REF_SOURCE_OHMS = 50
-PRESET_ATTEMPTS = 3
+
+# Settling run
+START_ERROR = 200e-12
+SETTLE_CYCLES = 100
+LAST = 20
+
+# Transistor runs
+STEP_ERROR = 100e-12
+GAIN_ERROR = 0.7
+TRANSISTOR_CYCLES = 10
+PRERUN = 20e-9
+
+# Oscillator decks share one largest step, about 30 a period, because the
+# trapezoidal rule lowers a tank's frequency with the step and the presets must
+# agree with the top.
+OSCILLATOR_STEP = 10e-12
 PRESET_TOLERANCE = 2e6
+GATE_SETTLE = 150e-9
+GATE_NODES = ["gp", "gn", "vgate"]
+
+# The sampler's offset is at most 2 ps and it resolves about 1 ps, so smaller
+# errors carry no sign that the sampler must get right.
+SAMPLER_THRESHOLD = 5e-12
+
+LEVELS = ["spice/mmd.spice", "spice/lane_driver.spice", "spice/lobbyclock.spice"]
+LOGIC_TOP = "benches/lobbyclock_cosim.sv"
+LOGIC_SOURCES = "rtl/sources.f"
+
+# Logic outputs, most significant bit first, as the wrapper declares them
+LOGIC_OUTPUTS = (["r4", "r3", "r2", "r1", "r0"] + [f"code{bit}" for bit in range(7, -1, -1)]
+                 + ["bank2", "bank1", "bank0", "icp2", "icp1", "icp0", "bal3", "bal2", "bal1", "bal0",
+                    "force1", "force0", "late_used", "gain_up", "gain_down", "locked"])
+ANALOG_CONTROLS = ([f"code{bit}" for bit in range(8)] + [f"bank{bit}" for bit in range(3)]
+                   + [f"icp{bit}" for bit in range(3)] + [f"bal{bit}" for bit in range(4)] + ["force0", "force1"])
+RATIO_BITS = ["r0", "r1", "r2", "r3", "r4"]
+MONITORS = ["late_used", "gain_up", "gain_down"]
+
+# Nodes that bench sources drive, which take no initial condition
+UNSET_NODES = {"vdd", "vdig", "vsampler", "sd_p", "sd_n", "ref_src", "reset_level"}
 
 # Detector nodes at rest with ref low and div high, as fractions of vdd
 DETECTOR_IDLE = {
-    "xtop.xpfd.u_n": 1, "xtop.xpfd.u_a": 1, "xtop.xpfd.u_b": 1, "xtop.xpfd.u_m": 0, "xtop.xpfd.u_p": 0,
-    "xtop.xpfd.u_q": 1, "xtop.xpfd.u_t": 0, "xtop.up": 0, "xtop.upb": 1,
-    "xtop.xpfd.d_n": 1, "xtop.xpfd.d_a": 0, "xtop.xpfd.d_b": 1, "xtop.xpfd.d_m": 0.7, "xtop.xpfd.d_p": 0,
-    "xtop.xpfd.d_q": 1, "xtop.xpfd.d_t": 0, "xtop.dn": 0, "xtop.dnb": 1,
-    "xtop.xpfd.r_n": 1, "xtop.xpfd.r_s": 0, "xtop.xpfd.rst": 0,
+    "xpfd.u_n": 1, "xpfd.u_a": 1, "xpfd.u_b": 1, "xpfd.u_m": 0, "xpfd.u_p": 0,
+    "xpfd.u_q": 1, "xpfd.u_t": 0, "up": 0, "upb": 1,
+    "xpfd.d_n": 1, "xpfd.d_a": 0, "xpfd.d_b": 1, "xpfd.d_m": 0.7, "xpfd.d_p": 0,
+    "xpfd.d_q": 1, "xpfd.d_t": 0, "dn": 0, "dnb": 1,
+    "xpfd.r_n": 1, "xpfd.r_s": 0, "xpfd.rst": 0,
 }
-
-LEVELS = ["spice/mmd.spice", "spice/lane_driver.spice", "spice/lobbyclock.spice"]
-LOGIC_SOURCES = ["rtl/mash1.sv", "rtl/dtc_code.sv", "rtl/lobbyclock_logic.sv"]
 
 
 def say(text):
@@ -63,277 +100,263 @@ class Corner:
         return "\n".join(lines)
 
 
-def ngspice(corner, name, deck):
-    """Run one deck in the corner's folder and return its log. Any error stops the bench."""
+def ngspice(corner, name, deck, progress=None):
+    """Run one deck in the corner's folder and return its log. Any error stops the bench.
+
+    With progress set, the transient's time is reported at each multiple of it, read
+    from the 'Reference value' lines that ngspice writes in batch mode.
+    """
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
     say(f"running {name}")
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Report the transient's progress as it comes
+    chunks = []
+    reported = 0.0
+    with subprocess.Popen(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        while chunk := process.stdout.read(4096):
+            chunks.append(chunk)
+            if progress:
+                times = re.findall(r"Reference value :\s*(\d\.\d+e[-+]\d\d)\s", chunk)
+                now = float(times[-1]) if times else 0.0
+                if now >= reported + progress:
+                    reported = now - now % progress
+                    say(f"{name} at {now * 1e9:.0f} ns")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = "".join(chunks)
     log.write_text(text)
     bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"loop: ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+           or "Timestep too small" in line]
+    if process.returncode != 0 or bad:
+        raise SystemExit(f"loop: ngspice failed in {name} (exit {process.returncode}): {bad[:2]}; see {log}")
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    say(f"{name} took {cpu:.0f} s of CPU")
     return text
 
 
-def bits(name, value, count, vdd):
-    return "\n".join(f"v{name}{bit} {name}{bit}_in 0 {vdd * ((value >> bit) & 1)}" for bit in range(count))
+def buffered(names, supply="vdig"):
+    """Kit buffers between bench or logic levels and the IP's control inputs."""
+    return "\n".join(f"xb_{name} {name}_in 0 0 {supply} {supply} {name} sky130_fd_sc_hd__buf_2" for name in names)
 
 
-def buffered(name, count, supply="vdig"):
-    """Kit buffers between bench levels and the IP's control inputs."""
-    return "\n".join(f"xb{name}{bit} {name}{bit}_in 0 0 {supply} {supply} {name}{bit} sky130_fd_sc_hd__buf_2"
-                     for bit in range(count))
-
-
-def lane_loads(prefix=""):
-    lines = []
-    for lane in range(4):
-        for phase in (0, 90, 180, 270):
-            node = f"{prefix}l{lane}_ph{phase}"
-            lines.append(f"xs{lane}_{phase} vdd 0 {node} sd_p sd_n so{lane}_{phase}p so{lane}_{phase}n sampler")
-    return "\n".join(lines)
-
-
-# Oscillator presets
-
-def oscillator_deck(corner, vtune, band_first, band_last):
-    """Oscillator, tank and divide-by-2 with the loop's converter loads, vtune from the bench.
-
-    The lane chains and samplers behind the converters are left out to save time,
-    because they hardly load the divide-by-2 and a preset needs only to land near lock.
-    """
-    sweep = " ".join(str(band) for band in range(band_first, band_last + 1))
-    converters = []
-    for index in range(9):
-        converters.append(f"xconv_i{index} vdd 0 i_p i_n out_i{index} bias cml2cmos")
-        converters.append(f"xconv_q{index} vdd 0 q_p q_n out_q{index} bias cml2cmos")
-        converters.append(f"cw_out_i{index} out_i{index} 0 10f")
-        converters.append(f"cw_out_q{index} out_q{index} 0 10f")
-    converters = "\n".join(converters)
-    return f"""* oscillator presets
-{corner.includes(levels=False)}
-.param bank_code=0 vt={vtune}
-.options method=trap
-vdd vdd 0 {{vdd}}
-vdig vdig 0 {{vdd}}
-vtune vtune 0 {{vt}}
-vbank0 bank0_in 0 {{vdd*(bank_code-2*floor(bank_code/2))}}
-vbank1 bank1_in 0 {{vdd*(floor(bank_code/2)-2*floor(bank_code/4))}}
-vbank2 bank2_in 0 {{vdd*floor(bank_code/4)}}
-{buffered("bank", 3)}
-xbias vdd 0 bias bias
-xvco vdd 0 tank_p tank_n vtune bank0 bank1 bank2 bias vco
-xcoil tank_p tank_n coil
-xdiv2 vdd 0 tank_p tank_n i_p i_n q_p q_n bias div2
-{converters}
-cw_tank_p tank_p 0 5f
-cw_tank_n tank_n 0 5f
-cw_i_p i_p 0 20f
-cw_i_n i_n 0 20f
-cw_q_p q_p 0 20f
-cw_q_n q_n 0 20f
-.nodeset v(tank_p)=0.95 v(tank_n)=0.95 v(xvco.tail)=0.17
-.ic v(tank_p)={{vdd/2+0.01}} v(tank_n)={{vdd/2-0.01}} v(i_p)={{vdd-0.1}} v(i_n)={{vdd-0.3}}
-.save v(tank_p) v(tank_n)
-.control
-foreach band {sweep}
-  alterparam bank_code = $band
-  reset
-  tran 6p 20n 0 6p
-  let tank = v(tank_p)-v(tank_n)
-  meas tran t_first when tank=0 rise=30
-  meas tran t_last when tank=0 rise=55
-  let f_osc = 25/(t_last-t_first)
-  echo "f_band$band = $&f_osc"
-end
-.endc
-.end
-"""
-
-
-def oscillator_sweep(corner, vtune, bands, tag):
-    text = ngspice(corner, f"oscillator_{tag}", oscillator_deck(corner, vtune, bands[0], bands[-1]))
-    return {band: measure.read_figure(text, f"f_band{band}") for band in bands}
-
-
-def oscillator_presets(corner):
-    """Band whose mid-window frequency lies nearest the target, and the vtune that gives the target there."""
-    low, high = 0.4, corner.vdd - 0.4
-    at_mid = oscillator_sweep(corner, corner.vmid, range(8), "mid")
-    band = min(range(8), key=lambda band: abs(at_mid[band] - F_TARGET))
-    say(f"band {band} gives {at_mid[band] / 1e9:.4f} GHz at mid window")
-    edge = low if at_mid[band] > F_TARGET else high
-    at_edge = oscillator_sweep(corner, edge, [band], "edge")[band]
-    if not (at_edge - F_TARGET) * (at_mid[band] - F_TARGET) <= 0:
-        raise SystemExit(f"loop: band {band} does not reach {F_TARGET / 1e9:.4g} GHz within the window")
-    guess = corner.vmid + (F_TARGET - at_mid[band]) / (at_edge - at_mid[band]) * (edge - corner.vmid)
-
-    # Refine the lock voltage by bracketing secant steps
-    points = {corner.vmid: at_mid[band], edge: at_edge}
-    vtune = guess
-    for step in range(4):
-        points[vtune] = oscillator_sweep(corner, vtune, [band], f"step{step}")[band]
-        if abs(points[vtune] - F_TARGET) < 1e6:
-            break
-        below = max((v for v in points if points[v] <= F_TARGET), default=None)
-        above = min((v for v in points if points[v] >= F_TARGET), default=None)
-        if below is None or above is None:
-            raise SystemExit(f"loop: band {band} no longer brackets the target: {points}")
-        vtune = below + (F_TARGET - points[below]) / (points[above] - points[below]) * (above - below)
-    else:
-        raise SystemExit(f"loop: no vtune within 1 MHz of the target in band {band}: {points}")
-    f_check = points[vtune]
-
-    # Take the local slope from the nearest neighbours
-    others = sorted(v for v in points if v != vtune)
-    near = min(others, key=lambda v: abs(v - vtune))
-    kvco = (points[near] - f_check) / (near - vtune)
-    say(f"vtune {vtune:.4f} V gives {f_check / 1e9:.5f} GHz, Kvco {kvco / 1e6:.1f} MHz/V")
-    return band, vtune, f_check, kvco
-
-
-# DTC presets
-
-def reference_source(corner, first_edge, name="ref"):
+def reference_source(first_edge):
     """A 100 MHz clock with real edges through a source resistance, first rising edge centred at first_edge."""
     delay = first_edge - REF_RISE / 2
-    return (f"vref_src {name}_src 0 pulse(0 {{vdd}} {delay:.6e} {REF_RISE:.3e} {REF_RISE:.3e} "
-            f"{T_REF / 2 - REF_RISE:.6e} {T_REF:.6e})\nrref {name}_src {name} {REF_SOURCE_OHMS}")
+    return (f"vref_src ref_src 0 pulse(0 {{vdd}} {delay:.6e} {REF_RISE:.3e} {REF_RISE:.3e} "
+            f"{T_REF / 2 - REF_RISE:.6e} {T_REF:.6e})\nrref ref_src ref {REF_SOURCE_OHMS}")
 
 
-def dtc_deck(corner, codes):
-    sweep = " ".join(str(code) for code in codes)
-    code_sources = "\n".join(f"vcode{bit} code{bit}_in 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
-                             for bit in range(8))
-    return f"""* dtc presets
-{corner.includes(levels=False)}
-.param code=0
-.options method=trap
-vdd vdd 0 {{vdd}}
-vdig vdig 0 {{vdd}}
-{reference_source(corner, 5e-9)}
-{code_sources}
-{buffered("code", 8)}
-xbias vdd 0 bias bias
-xrefbuf ref 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
-xdtc vdd 0 ref_buf ref_dly code0 code1 code2 code3 code4 code5 code6 code7 bias dtc
-xpfd vdd 0 ref_dly div up upb dn dnb pfd
-xbbpd vdd 0 ref_dly div late bbpd
-vdiv div 0 0
-cw_ref_dly ref_dly 0 8f
-.save v(ref) v(ref_dly)
-.control
-foreach value {sweep}
-  alterparam code = $value
-  reset
-  tran 2p 24n 0 2p
-  meas tran t_in when v(ref)={corner.vdd / 2} rise=2
-  meas tran t_out when v(ref_dly)={corner.vdd / 2} rise=2
-  let delay = t_out-t_in
-  echo "delay_code$value = $&delay"
-end
-.endc
-.end
-"""
+def idle_reference():
+    return f"vref_src ref_src 0 0\nrref ref_src ref {REF_SOURCE_OHMS}"
 
 
-def dtc_presets(corner):
-    codes = [0, 128, 255]
-    text = ngspice(corner, "dtc", dtc_deck(corner, codes))
-    delays = {code: measure.read_figure(text, f"delay_code{code}") for code in codes}
-    gain = (delays[255] - delays[0]) / 255
-    if not gain > 0:
-        raise SystemExit(f"loop: the DTC delay does not rise with code ({delays})")
-    say(f"DTC delay {delays[0] * 1e12:.1f} ps at code 0, {gain * 1e12:.3f} ps per code")
-    return delays, gain
-
-
-# Whole loop
-
-def logic_image(corner, gain_code):
-    """Compile the logic with this run's presets into the run folder."""
-    image = corner.folder / "logic.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", "lobbyclock_logic",
-               f"-Plobbyclock_logic.FRAC={FRACTION}", f"-Plobbyclock_logic.GAIN={gain_code}",
-               *[str(ROOT / source) for source in LOGIC_SOURCES]]
-    done = subprocess.run(command, capture_output=True, text=True)
+def logic_image(corner, name, **parameters):
+    """Compile the logic wrapper with this run's presets into the run folder."""
+    image = corner.folder / f"{name}.vvp"
+    overrides = [f"-Plobbyclock_cosim.{key}={value}" for key, value in parameters.items()]
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "lobbyclock_cosim", *overrides,
+               "-c", str(ROOT / LOGIC_SOURCES), str(ROOT / LOGIC_TOP)]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if done.returncode != 0:
         raise SystemExit(f"loop: iverilog failed: {done.stderr.strip()}")
     return image
 
 
-def loop_deck(corner, presets, first_ref_edge=None, stop=None, hold=False):
-    """The analog top with its logic, lane loads and presets.
+def logic_block(image, div, ref, late, controls):
+    """The logic in Icarus, bridged with explicit edges, the controls it drives through kit buffers."""
+    outputs = " ".join(f"{name}_bit" for name in LOGIC_OUTPUTS)
+    analog = [name for name in LOGIC_OUTPUTS if name in controls or name in MONITORS]
+    return f"""* logic in Icarus
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["{image}"] delay=10e-12
+.model to_bit adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+.model to_level dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30e-12 t_fall=30e-12)
+vreset reset_level 0 pwl(0 {{vdd}} 0.1n {{vdd}} 0.11n 0 1n 0 1.01n {{vdd}})
+abits [reset_level {div} {ref} {late}] [rst_n clk_div clk_ref late_bit] to_bit
+alogic [clk_div clk_ref rst_n late_bit] [{outputs}] logic_rtl
+alevels [{" ".join(f"{name}_bit" for name in analog)}] [{" ".join(f"{name}_in" for name in analog)}] to_level
+{buffered([name for name in analog if name in controls])}"""
 
-    With no stop it is the operating-point deck, in which a bench source holds vtune at
-    its preset, because the pump leaves vtune floating at DC and the varactor model then
-    diverges. The transient decks start from that solution with uic, and keep the
-    source only when hold is set. No reference edge comes when first_ref_edge is None.
+
+def gain_code(presets, scale=1.0):
+    """DTC gain in 1/256 code steps per unit residue: one MMD input period over the DTC step."""
+    return round(scale * 2 / F_TARGET / presets["dtc_step"] * 256)
+
+
+def curve(presets, corner, points=9):
+    """The chosen band's fitted frequency across the tuning window."""
+    volts = np.linspace(0.4, corner.vdd - 0.4, points)
+    return [(float(vtune), float(presets["band_curve"].frequency(vtune))) for vtune in volts]
+
+
+def logic_parameters(presets, **changes):
+    parameters = {"FRAC": FRACTION, "GAIN": gain_code(presets), "OFFSET": OFFSET_CODE, "BAND": presets["band"],
+                  "ICP": presets["icp_code"], "BAL": presets["bal"], "START_LOCKED": 1, "LMS": 1}
+    return parameters | changes
+
+
+# Settling run
+
+def settling_deck(corner, presets, image, first_ref_edge, stop):
+    """DTC, detectors, pump, filter and bias on transistors, oscillator and dividers behavioural."""
+    reference = reference_source(first_ref_edge) if first_ref_edge is not None else idle_reference()
+    table = curve(presets, corner)
+    volts = " ".join(f"{vtune:.5f}" for vtune, _ in table)
+    frequencies = " ".join(f"{frequency:.6e}" for _, frequency in table)
+    saved = "v(div) v(ref_dly) v(vtune) v(late_used_in)"
+    return f"""* lobbyclock settling run
+{corner.includes(levels=False)}
+.include "{ROOT / 'benches/behavioural/models.spice'}"
+.options method=trap
+vdd vdd 0 {{vdd}}
+vdig vdig 0 {{vdd}}
+{reference}
+
+{logic_block(image, "div", "ref", "late", ANALOG_CONTROLS)}
+.model to_level_div dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30e-12 t_fall=30e-12)
+
+* Oscillator fitted to this corner's tank and divide-by-2 in the chosen band,
+* with the capacitance that its varactors put on vtune
+.model vco_fit d_osc(cntl_array=[{volts}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12)
+aosc vtune vco_out vco_fit
+cvco vtune 0 {presets['vtune_cap']:.4e}
+
+* Dividers, behavioural, with the MMD's own output buffer
+xdiv2 vco_out ck div2_model
+xmmd ck r4_bit r3_bit r2_bit r1_bit r0_bit div_bit mmd_model
+adiv [div_bit] [div_raw] to_level_div
+xdivbuf div_raw 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_2
+
+* Transistor blocks
+xbias vdd 0 bias bias
+xrefbuf ref 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
+xdtc vdd 0 ref_buf ref_dly code0 code1 code2 code3 code4 code5 code6 code7 bias dtc
+xpfd vdd 0 ref_dly div up upb dn dnb pfd
+xbbpd vdd 0 ref_dly div late bbpd
+xcp vdd 0 up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 force0 force1 bias cp
+xfilter vtune 0 loop_filter
+cw_ref_dly ref_dly 0 8f
+cw_div div 0 15f
+cw_vtune vtune 0 10f
+
+.ic v(vtune)={presets['vtune']:.5f} v(xfilter.zero)={presets['vtune']:.5f} v(xfilter.rmid)={presets['vtune']:.5f}
+.save {saved}
+.control
+set num_threads=1
+tran 10p {stop:.6e} 0 200p
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt {saved}
+rusage totcputime
+.endc
+.end
+"""
+
+
+def settling_run(corner, presets):
+    image = logic_image(corner, "settle_logic", **logic_parameters(presets, LMS=0))
+
+    # Find the first divider edge with no reference, then place the reference before it
+    ngspice(corner, "settle_prerun", settling_deck(corner, presets, image, None, 30e-9))
+    waves = measure.read_wrdata(corner.folder / "settle.txt", ["v(div)"])
+    edges = measure.crossings(waves["time"], waves["v(div)"], corner.vmid, "rise")
+    if len(edges) == 0:
+        raise SystemExit("loop: the settling run's divider gave no edge in 30 ns")
+    first_ref_edge = edges[0] - START_ERROR - presets["offset_delay"]
+    if first_ref_edge < 1.5e-9:
+        raise SystemExit(f"loop: the first divider edge at {edges[0] * 1e9:.3f} ns leaves no room for the reference")
+    stop = first_ref_edge + (SETTLE_CYCLES + 0.5) * T_REF
+    ngspice(corner, "settle", settling_deck(corner, presets, image, first_ref_edge, stop), progress=200e-9)
+
+    names = ["v(div)", "v(ref_dly)", "v(vtune)"]
+    waves = measure.read_wrdata(corner.folder / "settle.txt", names)
+    time = waves["time"]
+    div = measure.crossings(time, waves["v(div)"], corner.vmid, "rise", hysteresis=0.1)
+    ref = measure.crossings(time, waves["v(ref_dly)"], corner.vmid, "rise", hysteresis=0.1)
+    ref = ref[ref < stop - T_REF / 2]
+    errors = measure.phase_errors(div, ref, T_REF)
+    vtune = np.interp(ref, time, waves["v(vtune)"])
+    rows = ["cycle,time_ns,phase_error_ps,vtune_v"]
+    rows += [f"{index},{edge * 1e9:.4f},{error * 1e12:.3f},{volts:.5f}"
+             for index, (edge, error, volts) in enumerate(zip(ref, errors, vtune))]
+    (corner.folder / "lock.csv").write_text("\n".join(rows) + "\n")
+    settled = np.nonzero(np.abs(errors) > 10e-12)[0]
+    return {
+        "phase_error_ps": abs(measure.worst_error(errors, LAST)) * 1e12,
+        "initial_error_ps": errors[0] * 1e12,
+        "settling_cycles": int(settled[-1] + 1) if len(settled) else 0,
+        "settled_vtune_v": float(vtune[-1]),
+    }
+
+
+# Transistor runs
+
+def lane_loads():
+    """One lane sampler on each phase, on a supply of its own, because the samplers are not the IP's."""
+    lines = []
+    for lane in range(4):
+        for phase in (0, 90, 180, 270):
+            node = f"l{lane}_ph{phase}"
+            lines.append(f"xs{lane}_{phase} vsampler 0 {node} sd_p sd_n so{lane}_{phase}p so{lane}_{phase}n sampler")
+    return "\n".join(lines)
+
+
+def top_deck(corner, presets, image, first_ref_edge=None, stop=None, hold=False):
+    """The analog top with its logic and lane loads.
+
+    With no stop it is the operating-point deck, in which a bench source holds vtune
+    at its preset, because the pump leaves vtune floating at DC and the varactor model
+    then diverges. The transient decks start from that solution with uic, and keep
+    the source only when hold is set. No reference edge comes when first_ref_edge is None.
     """
-    band, vtune = presets["band"], presets["vtune"]
-    reference = (reference_source(corner, first_ref_edge) if first_ref_edge is not None
-                 else f"vref_src ref_src 0 0\nrref ref_src ref {REF_SOURCE_OHMS}")
+    reference = reference_source(first_ref_edge) if first_ref_edge is not None else idle_reference()
     ports = " ".join(["bank0 bank1 bank2 icp0 icp1 icp2 bal0 bal1 bal2 bal3 force0 force1",
-                      *(f"code{bit}" for bit in range(8)), *(f"r{bit}" for bit in range(5)),
+                      *(f"code{bit}" for bit in range(8)), *RATIO_BITS,
                       *(f"l{lane}_ph{phase}" for lane in range(4) for phase in (0, 90, 180, 270))])
-    return f"""* lobbyclock whole loop
+    return f"""* lobbyclock top, transistors
 {corner.includes()}
 .options method=trap
 vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
+vsampler vsampler 0 {{vdd}}
 vsd_p sd_p 0 {{vdd/2+0.02}}
 vsd_n sd_n 0 {{vdd/2-0.02}}
 {reference}
 
-* static controls
-{bits("bank", band, 3, corner.vdd)}
-{buffered("bank", 3)}
-{bits("icp", 3, 3, corner.vdd)}
-{buffered("icp", 3)}
-{bits("bal", 8, 4, corner.vdd)}
-{buffered("bal", 4)}
-{bits("force", 0, 2, corner.vdd)}
-{buffered("force", 2)}
+{logic_block(image, "div", "ref", "late", ANALOG_CONTROLS + RATIO_BITS)}
 
 * analog top and lane loads
 xtop vdd 0 ref div late {ports} lobbyclock
 {lane_loads()}
 
-* logic in Icarus, bridged with real edges and kit buffers
-.model logic_rtl d_cosim simulation="ivlng" sim_args=["{presets['image']}"] delay=10e-12
-.model to_bit adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
-.model to_level dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30e-12 t_fall=30e-12)
-vreset reset_level 0 pwl(0 {{vdd}} 0.1n {{vdd}} 0.11n 0 1n 0 1.01n {{vdd}})
-abits [reset_level div ref late] [rst_n clk_div clk_ref late_bit] to_bit
-alogic [clk_div clk_ref rst_n late_bit]
-+ [r4_bit r3_bit r2_bit r1_bit r0_bit code7_bit code6_bit code5_bit code4_bit code3_bit code2_bit code1_bit code0_bit late_sampled] logic_rtl
-alevels [r4_bit r3_bit r2_bit r1_bit r0_bit code7_bit code6_bit code5_bit code4_bit code3_bit code2_bit code1_bit code0_bit late_sampled]
-+ [r4_in r3_in r2_in r1_in r0_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in late_level] to_level
-{buffered("r", 5)}
-{buffered("code", 8)}
-
-{start_state(corner, presets, stop, hold)}
+{top_start(corner, presets, stop, hold)}
 """
 
 
-def start_state(corner, presets, stop, hold):
+def top_start(corner, presets, stop, hold):
     if stop is None:
         return f"""* hold vtune for the operating point
 vhold xtop.vtune 0 {presets['vtune']:.5f}
-.nodeset v(xtop.tank_p)=0.95 v(xtop.tank_n)=0.95 v(xtop.xvco.tail)=0.17
+.nodeset v(xtop.tank_p)=0.95 v(xtop.tank_n)=0.95 v(xtop.xvco.tail)=0.17 v(xtop.xvco.gp)=1.15 v(xtop.xvco.gn)=1.15
 
+* Tie every node to ground through 1 GOhm for this solution alone, because the
+* dynamic detector and divider nodes float at DC and gmin stepping fails without it.
+* The transient runs leave it out, because it moves the kit varactor's frequency.
+.options rshunt=1e9
 .control
+set num_threads=1
 op
 print all
 .endc
 .end"""
 
     # Tilt the tank and the divide-by-2 so that both start at once
-    state = dict(presets["state"])
+    state = {node: volts for node, volts in presets["state"].items()
+             if node not in UNSET_NODES and not node.endswith("_in")}
     state |= {"xtop.tank_p": corner.vmid + 0.01, "xtop.tank_n": corner.vmid - 0.01,
               "xtop.i_p": corner.vdd - 0.1, "xtop.i_n": corner.vdd - 0.3}
 
@@ -341,22 +364,28 @@ print all
     # Its flops are dynamic, so the operating point can leave dn set while div is
     # high, and the pump would then run the tuning voltage to the rail before the
     # first reference edge.
-    missing = [node for node in DETECTOR_IDLE if node not in state]
+    idle = {f"xtop.{node}": level for node, level in DETECTOR_IDLE.items()}
+    missing = [node for node in idle if node not in state]
     if missing:
         raise SystemExit(f"loop: the detector has no nodes {missing}")
-    state |= {node: level * corner.vdd for node, level in DETECTOR_IDLE.items()}
+    state |= {node: level * corner.vdd for node, level in idle.items()}
     lines = [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.items())]
-    saved = "v(div) v(xtop.ref_dly) v(xtop.vtune) v(xtop.ck_mmd) v(late) v(late_level) i(vdd) v(xtop.tank_p) v(xtop.tank_n)"
     if hold:
         lines.append(f"vhold xtop.vtune 0 {presets['vtune']:.5f}")
-    return "\n".join(["* start from the operating point", *lines, f".save {saved}", "", ".control",
-                      f"tran 6p {stop:.6e} 0 6p uic", "set wr_singlescale", "set wr_vecnames",
-                      f"wrdata loop.txt {saved}", "rusage totcputime", ".endc", ".end"])
+    saved = " ".join(["v(div)", "v(xtop.ref_dly)", "v(xtop.vtune)", "v(xtop.xfilter.zero)", "v(xtop.ck_mmd)",
+                      "v(xtop.tank_p)", "v(xtop.tank_n)", "i(vdd)", *(f"v({name})" for name in RATIO_BITS),
+                      *(f"v({name}_in)" for name in MONITORS)])
+
+    # Start KLU with a short first step, or its first time point fails from these conditions
+    step = f"{OSCILLATOR_STEP:.3g}"
+    return "\n".join(["* start from the operating point", *lines, f".save {saved}", ".options klu", "",
+                      ".control", "set num_threads=1", f"tran 0.1p {stop:.6e} 0 {step} uic", "set wr_singlescale",
+                      "set wr_vecnames", f"wrdata top.txt {saved}", "rusage totcputime", ".endc", ".end"])
 
 
-def operating_point(corner, presets):
-    """Node voltages of the loop at its presets, as the transient runs' initial state."""
-    text = ngspice(corner, "operating_point", loop_deck(corner, presets))
+def operating_point(corner, presets, image):
+    """Node voltages of the top at its presets, as the transient runs' initial state."""
+    text = ngspice(corner, "top_op", top_deck(corner, presets, image))
     state = {}
     for name, value in re.findall(r"(?m)^([a-z][\w.]*) = (\S+)$", text):
         if "#" not in name and not name.endswith(("_int1", "_int2")):
@@ -367,110 +396,251 @@ def operating_point(corner, presets):
     return state
 
 
-def oscillator_check(corner, presets):
-    """Oscillator frequency in the whole loop with vtune held at its preset and no reference."""
-    ngspice(corner, "check", loop_deck(corner, presets, None, 30e-9, hold=True))
-    waves = measure.read_wrdata(corner.folder / "loop.txt", ["v(xtop.tank_p)", "v(xtop.tank_n)"])
-    tank = measure.crossings(waves["time"], waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"], 0.0, "rise")
-    frequency = measure.frequency(tank, start=10e-9, stop=30e-9)
-    say(f"oscillator at {frequency / 1e9:.5f} GHz in the loop at vtune {presets['vtune']:.4f} V")
-    return frequency
+def gate_bias(corner, presets):
+    """The varactor gate nodes' mean while the oscillator runs, after their slow bias path has settled.
+
+    The gates sit on 20 kOhm behind 2.6 pF, so the swing moves their mean for about
+    100 ns after a start. The top runs start from these values, because ten
+    reference cycles are too short to let it settle and its drift would read as a
+    frequency error.
+    """
+    deck = f"""* varactor gate bias while oscillating
+{corner.includes(levels=False)}
+.options method=trap gminsteps=0 itl1=300
+vdd vdd 0 {{vdd}}
+vdig vdig 0 {{vdd}}
+vtune vtune 0 {presets['vtune']:.5f}
+{chr(10).join(f"vbank{bit} bank{bit}_in 0 {corner.vdd * ((presets['band'] >> bit) & 1)}" for bit in range(3))}
+{buffered(["bank0", "bank1", "bank2"])}
+xbias vdd 0 bias bias
+xvco vdd 0 tank_p tank_n vtune bank0 bank1 bank2 bias vco
+xcoil tank_p tank_n coil
+xdiv2 vdd 0 tank_p tank_n i_p i_n q_p q_n bias div2
+xconv_mmd vdd 0 i_p i_n ck_mmd bias cml2cmos
+xconv_dummy vdd 0 q_p q_n dummy_out bias cml2cmos
+cw_tank_p tank_p 0 5f
+cw_tank_n tank_n 0 5f
+cw_i_p i_p 0 20f
+cw_i_n i_n 0 20f
+cw_q_p q_p 0 20f
+cw_q_n q_n 0 20f
+.nodeset v(tank_p)=0.95 v(tank_n)=0.95 v(xvco.tail)=0.17 v(xvco.gp)=1.15 v(xvco.gn)=1.15
+.ic v(tank_p)={{vdd/2+0.01}} v(tank_n)={{vdd/2-0.01}} v(i_p)={{vdd-0.1}} v(i_n)={{vdd-0.3}}
+.control
+set num_threads=1
+tran {OSCILLATOR_STEP:.3g} {GATE_SETTLE:.4g} 0 {OSCILLATOR_STEP:.3g}
+"""
+    for node in GATE_NODES:
+        deck += f"meas tran mean_{node} avg v(xvco.{node}) from={GATE_SETTLE - 5e-9:.4g} to={GATE_SETTLE:.4g}\n"
+    deck += ".endc\n.end\n"
+    text = ngspice(corner, "gate_bias", deck, progress=50e-9)
+    means = {node: measure.read_figure(text, f"mean_{node}") for node in GATE_NODES}
+    say("varactor gate bias " + ", ".join(f"{node} {volts:.4f} V" for node, volts in means.items()))
+    return means
 
 
-def first_divider_edge(corner, presets):
-    """First divider edge with no reference, which the whole run repeats until its first reference edge."""
-    ngspice(corner, "prerun", loop_deck(corner, presets, None, 40e-9))
-    waves = measure.read_wrdata(corner.folder / "loop.txt", ["v(div)"])
-    edges = measure.crossings(waves["time"], waves["v(div)"], corner.vdd / 2, "rise")
-    if len(edges) == 0:
-        raise SystemExit("loop: the divider gave no edge in 40 ns")
-    say(f"first divider edge at {edges[0] * 1e9:.3f} ns")
-    return edges[0]
+def top_prerun(corner, presets, image):
+    """First full divider period and oscillator frequency with vtune held and no reference."""
+    ngspice(corner, "top_prerun", top_deck(corner, presets, image, None, PRERUN, hold=True))
+    waves = measure.read_wrdata(corner.folder / "top.txt", ["v(div)", "v(xtop.ck_mmd)", "v(xtop.tank_p)",
+                                                            "v(xtop.tank_n)"])
+    time = waves["time"]
+    div = measure.crossings(time, waves["v(div)"], corner.vmid, "rise", hysteresis=0.1)
+    ck = measure.crossings(time, waves["v(xtop.ck_mmd)"], corner.vmid, "rise", hysteresis=0.1)
+    tank = measure.crossings(time, waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"], 0.0, "rise")
+
+    # Skip edges that the divider's start-up state gives before it has counted a whole period
+    full = [edge for edge in div if np.sum(ck < edge) >= 15]
+    if not full:
+        raise SystemExit(f"loop: the divider ended no full period in {PRERUN * 1e9:.0f} ns")
+    frequency = measure.frequency(tank, start=PRERUN / 3, stop=PRERUN)
+    say(f"first full divider period ends at {full[0] * 1e9:.3f} ns, oscillator at {frequency / 1e9:.5f} GHz "
+        f"with vtune held at {presets['vtune']:.4f} V")
+    return full[0], frequency
 
 
-def analyse(corner, presets, first_ref_edge, stop):
-    names = ["v(div)", "v(xtop.ref_dly)", "v(xtop.vtune)", "v(xtop.ck_mmd)", "v(late)", "i(vdd)"]
-    waves = measure.read_wrdata(corner.folder / "loop.txt", names)
-    time, half = waves["time"], corner.vdd / 2
+def top_presets(corner, presets, image):
+    """Operating point and prerun, with vtune moved once if the top's oscillator runs off the target."""
+    presets = dict(presets)
+    for attempt in range(2):
+        presets["state"] = operating_point(corner, presets, image)
+        presets["state"] |= {f"xtop.xvco.{node}": volts for node, volts in gate_bias(corner, presets).items()}
+        first_div_edge, frequency = top_prerun(corner, presets, image)
+        if abs(frequency - F_TARGET) < PRESET_TOLERANCE:
+            break
+        presets["vtune"] += (F_TARGET - frequency) / presets["kvco"]
+        say(f"preset vtune moved to {presets['vtune']:.4f} V")
+    if abs(frequency - F_TARGET) > 2.5 * PRESET_TOLERANCE:
+        raise SystemExit(f"loop: the top's oscillator stayed {(frequency - F_TARGET) / 1e6:.2f} MHz off the target")
+    return presets | {"first_div_edge": first_div_edge, "frequency": frequency}
+
+
+def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
+    """Reference cycles from lock with the given error at the first reference edge."""
+    first_ref_edge = presets["first_div_edge"] - error - presets["offset_delay"]
+    if first_ref_edge < 1.5e-9:
+        raise SystemExit(f"loop: the first divider edge at {presets['first_div_edge'] * 1e9:.3f} ns leaves "
+                         f"no room for the reference")
+    stop = first_ref_edge + cycles * T_REF + 2e-9
+    ngspice(corner, name, top_deck(corner, presets, image, first_ref_edge, stop), progress=20e-9)
+    names = ["v(div)", "v(xtop.ref_dly)", "v(xtop.vtune)", "v(xtop.xfilter.zero)", "v(xtop.ck_mmd)", "i(vdd)",
+             *(f"v({bit})" for bit in RATIO_BITS), *(f"v({monitor}_in)" for monitor in MONITORS)]
+    waves = measure.read_wrdata(corner.folder / "top.txt", names)
+    (corner.folder / f"{name}.txt").write_bytes((corner.folder / "top.txt").read_bytes())
+    time, half = waves["time"], corner.vmid
     div = measure.crossings(time, waves["v(div)"], half, "rise", hysteresis=0.1)
     ref = measure.crossings(time, waves["v(xtop.ref_dly)"], half, "rise", hysteresis=0.1)
     ck = measure.crossings(time, waves["v(xtop.ck_mmd)"], half, "rise", hysteresis=0.1)
-    ref = ref[(ref > first_ref_edge) & (ref < stop - T_REF / 2)]
+    ref = ref[:cycles]
+    if len(ref) < cycles:
+        raise SystemExit(f"loop: {name} saw {len(ref)} delayed reference edges, not {cycles}")
     errors = measure.phase_errors(div, ref, T_REF)
-    results = {
-        "phase_error_ps": abs(measure.worst_error(errors, LAST)) * 1e12,
-        "initial_error_ps": errors[0] * 1e12,
+    paired = np.array([div[np.argmin(np.abs(div - edge))] for edge in ref])
+
+    # Modulus standing at each divider edge, and the input edges until the next
+    ratio_bits = {bit: waves[f"v({bit})"] for bit in RATIO_BITS}
+    moduli = measure.levels_at(time, ratio_bits, paired[:-1] - 50e-12, half)
+    counts = measure.edges_between(ck, paired)
+
+    # Decision the logic used for each comparison, one divider edge later
+    decisions = np.interp(paired[1:] + 3e-9, time, waves["v(late_used_in)"]) > half
+
+    # Net charge into the filter over each cycle, from its two capacitor voltages
+    window = ref - 1e-9
+    charge = measure.filter_charge(time, waves["v(xtop.vtune)"], waves["v(xtop.xfilter.zero)"],
+                                   presets["c1"], presets["c2"], np.append(window, window[-1] + T_REF))
+    ups = measure.crossings(time, waves["v(gain_up_in)"], half, "rise")
+    downs = measure.crossings(time, waves["v(gain_down_in)"], half, "rise")
+    ups, downs = ups[ups > ref[0]], downs[downs > ref[0]]
+    last = ref[-min(len(ref), LAST):]
+    power = measure.mean_power(time, np.full_like(time, corner.vdd), -waves["i(vdd)"], last[0], last[-1]) * 1e3
+    vtune = np.interp(ref, time, waves["v(xtop.vtune)"])
+    zero = np.interp(ref, time, waves["v(xtop.xfilter.zero)"])
+    say(f"{name}: errors {' '.join(f'{value * 1e12:.1f}' for value in errors)} ps")
+    return {"errors": errors, "moduli": moduli, "counts": counts, "decisions": decisions, "charge": charge,
+            "gain_moves": len(ups) - len(downs), "power_mw": power, "vtune": vtune, "zero": zero,
+            "ref": ref, "div": paired, "time": time, "vtune_wave": waves["v(xtop.vtune)"],
+            "zero_wave": waves["v(xtop.xfilter.zero)"]}
+
+
+def step_error(presets, run):
+    """Largest gap between the transistor cycles and the model from the same state, as a share of its correction."""
+    fit = presets["fit"]
+    model_fit = {"icp_a": presets["icp"], "cp_mismatch": fit["cp_mismatch"], "t_reset_s": fit["t_reset_s"],
+                 "r_ohm": fit["r_ohm"], "c1_f": presets["c1"], "c2_f": presets["c2"], "f_ref": F_REF, "ratio": RATIO}
+    start = min(run["ref"][0], run["div"][0])
+    vtune = float(np.interp(start, run["time"], run["vtune_wave"]))
+    state = {
+        "error_s": run["errors"][0],
+        "vtune_v": vtune,
+        "vc1_v": float(np.interp(start, run["time"], run["zero_wave"])),
+        "f_osc_hz": presets["frequency"] + presets["kvco"] * (vtune - presets["vtune"]),
+        "kvco_hz_per_v": presets["kvco"],
+        "kvco2_hz_per_v2": presets["kvco2"],
+        "moduli": [2 * count for count in run["counts"]],
+        "ref_delays_s": list(run["ref"] - run["ref"][0] - T_REF * np.arange(len(run["ref"]))),
+    }
+    predicted = model.cycles.predict(model_fit, state, len(run["errors"]))
+    say(f"model from the same state: {' '.join(f'{value * 1e12:.1f}' for value in predicted)} ps")
+    return measure.largest_gap_pct(run["errors"], predicted, model.cycles.correction(predicted))
+
+
+def transistor_runs(corner, presets):
+    """Ten cycles from a phase step with the gain right, and ten with no step and the gain off."""
+    right = logic_image(corner, "top_logic_step", **logic_parameters(presets))
+    off = logic_image(corner, "top_logic_gain", **logic_parameters(presets, GAIN=gain_code(presets, GAIN_ERROR)))
+    presets = top_presets(corner, presets, right)
+    step = top_run(corner, presets, right, "top_step", STEP_ERROR)
+    gain = top_run(corner, presets, off, "top_gain", 0.0)
+
+    count_errors = sum(int(np.sum(run["counts"] != run["moduli"])) for run in (step, gain))
+    correction = measure.correction_sign(step["errors"], step["charge"], SAMPLER_THRESHOLD)
+    mismatches = measure.sign_mismatches(gain["errors"][:-1], gain["decisions"], SAMPLER_THRESHOLD)
+    wrong_move = gain["gain_moves"] > 0 if GAIN_ERROR > 1 else gain["gain_moves"] < 0
+    return {
+        "count_errors": count_errors,
+        "correction_sign": correction,
+        "sign_mismatches": mismatches + int(wrong_move),
+        "step_error_pct": step_error(presets, step),
+        "power_mw": step["power_mw"],
+        "step_first_error_ps": step["errors"][0] * 1e12,
+        "step_last_error_ps": step["errors"][-1] * 1e12,
+        "gain_run_largest_error_ps": float(np.max(np.abs(gain["errors"]))) * 1e12,
+        "gain_moves": gain["gain_moves"],
+        "top_frequency_error_mhz": (presets["frequency"] - F_TARGET) / 1e6,
     }
 
-    # Power over the last cycles
-    window = (ref[-LAST - 1], ref[-1])
-    results["power_mw"] = measure.mean_power(time, np.full_like(time, corner.vdd), -waves["i(vdd)"], *window) * 1e3
 
-    # Input periods of each divider period once settled
-    settled = div[div > ref[len(ref) // 2]]
-    counts = [int(np.sum((ck > start) & (ck <= end))) for start, end in zip(settled[:-1], settled[1:])]
-    results["count_min"], results["count_max"] = min(counts), max(counts)
-    results["count_mean"] = float(np.mean(counts))
+def whole_run(corner, presets):
+    """The whole loop on transistors from a 200 ps error, for as long as the settling run."""
+    image = logic_image(corner, "whole_logic", **logic_parameters(presets))
+    presets = top_presets(corner, presets, image)
+    run = top_run(corner, presets, image, "whole", START_ERROR, SETTLE_CYCLES)
+    rows = ["cycle,phase_error_ps,vtune_v"]
+    rows += [f"{index},{error * 1e12:.3f},{volts:.5f}" for index, (error, volts) in enumerate(zip(run["errors"], run["vtune"]))]
+    (corner.folder / "whole.csv").write_text("\n".join(rows) + "\n")
+    return {
+        "phase_error_ps": abs(measure.worst_error(run["errors"], LAST)) * 1e12,
+        "initial_error_ps": run["errors"][0] * 1e12,
+        "count_errors": int(np.sum(run["counts"] != run["moduli"])),
+        "power_mw": run["power_mw"],
+    }
 
-    # Detector decision against the measured error, half a cycle after each edge
-    late = np.interp(ref + T_REF * 0.75, time, waves["v(late)"]) > half
-    decided = np.abs(errors) > 3e-12
-    results["sign_mismatches"] = int(np.sum((errors[decided] > 0) != late[decided]))
 
-    # Per-cycle record for the lock transient plot
-    vtune = np.interp(ref, time, waves["v(xtop.vtune)"])
-    rows = ["cycle,time_ns,phase_error_ps,vtune_v"]
-    rows += [f"{index},{edge * 1e9:.4f},{error * 1e12:.3f},{volts:.5f}" for index, (edge, error, volts) in enumerate(zip(ref, errors, vtune))]
-    (corner.folder / "lock.csv").write_text("\n".join(rows) + "\n")
-    return results
+def loop_presets(corner, fit):
+    """Band, lock voltage, trim and filter at 3.125 GHz from the model bench's fit."""
+    lock = fit["targets"][F_TARGET]
+    band = fit["bands"][lock["band"]]
+
+    # Move the lock voltage to the top's step, since the model bench reads its bands at a finer one
+    shift = F_TARGET * (trapezoid_lowering(F_TARGET, OSCILLATOR_STEP) - trapezoid_lowering(F_TARGET, model.bench.STEP))
+    return {
+        "band": lock["band"], "band_curve": band, "vtune": lock["vtune_v"] + shift / lock["kvco_hz_per_v"],
+        "kvco": lock["kvco_hz_per_v"], "kvco2": band.kvco2, "vtune_cap": lock["vtune_cap_f"],
+        "icp_code": lock["icp_code"], "icp": lock["loop"].icp, "bal": model.bench.BALANCE_CODE,
+        "c1": fit["c1_f"], "c2": fit["c2_f"], "dtc_step": fit["dtc_step_s"],
+        "offset_delay": fit["dtc_offset_s"] + fit["dtc_step_s"] * OFFSET_CODE, "fit": fit,
+    }
+
+
+def trapezoid_lowering(frequency, step):
+    """Share by which the trapezoidal rule at this step lowers a tank's frequency, (2 pi f h)^2 / 12."""
+    return (2 * math.pi * frequency * step) ** 2 / 12
 
 
 def main():
+    if sys.argv[1:] == ["--model"]:
+        model.bench.main()
+        return
+    if sys.argv[1:]:
+        raise SystemExit(f"loop: unknown arguments {sys.argv[1:]}; the only one is --model")
+
+    mode = os.environ.get("LOOP_RUN", "two_runs")
+    if mode not in ("two_runs", "whole"):
+        raise SystemExit(f"loop: LOOP_RUN is two_runs or whole, not {mode!r}")
+
+    # Fit the model at this corner first
     corner = Corner()
-    say(f"corner {corner.name}, vdd {corner.vdd} V, {CYCLES} reference cycles")
-    band, vtune, f_preset, kvco = oscillator_presets(corner)
-    delays, dtc_gain = dtc_presets(corner)
-
-    # Gain in 1/256 code steps per unit residue: one MMD input period over the DTC step
-    t_input = 2 / F_TARGET
-    gain_code = round(t_input / dtc_gain * 256)
-    presets = {"band": band, "vtune": vtune, "image": logic_image(corner, gain_code)}
-    print(f"preset_band = {band}")
-    print(f"preset_kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"dtc_step_ps = {dtc_gain * 1e12:.3f}")
-
-    # Trim the preset vtune until the oscillator runs near the target in the whole loop
-    for attempt in range(PRESET_ATTEMPTS):
-        presets["state"] = operating_point(corner, presets)
-        f_start = oscillator_check(corner, presets)
-        if abs(f_start - F_TARGET) < PRESET_TOLERANCE or attempt == PRESET_ATTEMPTS - 1:
-            break
-        presets["vtune"] += (F_TARGET - f_start) / kvco
-        say(f"preset vtune moved to {presets['vtune']:.4f} V")
+    say(f"corner {corner.name}, vdd {corner.vdd} V, {mode.replace('_', ' ')}")
+    presets = loop_presets(corner, model.bench.main())
+    print(f"preset_band = {presets['band']}")
     print(f"preset_vtune_v = {presets['vtune']:.4f}")
-    print(f"start_frequency_error_mhz = {(f_start - F_TARGET) / 1e6:.3f}")
+    print(f"preset_icp_code = {presets['icp_code']}")
 
-    # Place the first delayed reference edge ahead of the first divider edge
-    div_first = first_divider_edge(corner, presets)
-    offset_code = 240
-    dtc_delay = delays[0] + dtc_gain * offset_code
-    first_ref_edge = div_first - START_ERROR - dtc_delay
-    if first_ref_edge < 1e-9:
-        raise SystemExit(f"loop: the first divider edge at {div_first * 1e9:.3f} ns leaves no room for the reference")
-    stop = first_ref_edge + (CYCLES + 0.5) * T_REF
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice(corner, "loop", loop_deck(corner, presets, first_ref_edge, stop))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    results = analyse(corner, presets, first_ref_edge, stop)
-    results["cpu_s"] = cpu
-    results["bench_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    if mode == "whole":
+        for name, value in whole_run(corner, presets).items():
+            print(f"{name} = {value:.6g}")
+    else:
+        for name, value in settling_run(corner, presets).items():
+            print(f"{name} = {value:.6g}")
+        for name, value in transistor_runs(corner, presets).items():
+            print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, model.bench.BenchError, model.cycles.CycleError, model.equations.LoopError) as error:
         raise SystemExit(f"loop: {error}") from None

@@ -141,3 +141,87 @@ def read_figure(text, name):
     if not math.isfinite(value):
         raise MeasureError(f"{name} = {found[0]} is not finite")
     return value
+
+
+def levels_at(time, bits, instants, threshold):
+    """The number that named bits (b0 the least significant, as 'r0' to 'r4') spell at each instant."""
+    if not bits:
+        raise MeasureError("no bits to read")
+    instants = np.asarray(instants, float)
+    time = np.asarray(time, float)
+    _check_time(time)
+    if len(instants) and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("an instant lies outside the run")
+    order = sorted(bits, key=lambda name: int(re.sub(r"\D", "", name) or -1))
+    if int(re.sub(r"\D", "", order[0]) or -1) != 0:
+        raise MeasureError(f"bits {order} have no bit 0")
+    value = np.zeros(len(instants), dtype=int)
+    for weight, name in enumerate(order):
+        _, level = _check(time, bits[name])
+        value += (np.interp(instants, time, level) > threshold).astype(int) << weight
+    return value
+
+
+def edges_between(edges, bounds):
+    """How many edges fall in each interval (bounds[k], bounds[k+1]]."""
+    edges, bounds = np.asarray(edges, float), np.asarray(bounds, float)
+    if len(bounds) < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("the bounds must be two or more rising times")
+    return np.array([int(np.sum((edges > start) & (edges <= end))) for start, end in zip(bounds[:-1], bounds[1:])])
+
+
+def filter_charge(time, vtune, zero, c_series, c_shunt, bounds):
+    """Charge delivered into the loop filter over each interval between bounds.
+
+    The shunt capacitance holds vtune and the series one the node behind the
+    resistor, so the charge is their voltage changes weighted by each.
+    """
+    time, vtune = _check(time, vtune)
+    _, zero = _check(time, zero)
+    bounds = np.asarray(bounds, float)
+    if not c_series > 0 or not c_shunt > 0:
+        raise MeasureError("both capacitances must be positive")
+    if len(bounds) < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise MeasureError("the bounds must be two or more rising times inside the run")
+    held = c_shunt * np.interp(bounds, time, vtune) + c_series * np.interp(bounds, time, zero)
+    return np.diff(held)
+
+
+def correction_sign(errors, charges, threshold):
+    """1 where every cycle's charge has the sign that corrects its error, else -1.
+
+    A late divider edge (positive error) needs charge into the filter to speed the
+    oscillator. Cycles with errors below the threshold are not judged, and a run
+    with none left is an error.
+    """
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.shape != charges.shape:
+        raise MeasureError("errors and charges differ in length")
+    judged = np.abs(errors) > threshold
+    if not np.any(judged):
+        raise MeasureError("no cycle has an error above the threshold")
+    right = np.sign(charges[judged]) == np.sign(errors[judged])
+    return 1 if np.all(right) else -1
+
+
+def sign_mismatches(errors, decisions, threshold):
+    """Cycles whose decision (true for a late divider) differs from the sign of an error above the threshold."""
+    errors, decisions = np.asarray(errors, float), np.asarray(decisions, bool)
+    if errors.shape != decisions.shape:
+        raise MeasureError("errors and decisions differ in length")
+    judged = np.abs(errors) > threshold
+    if not np.any(judged):
+        raise MeasureError("no cycle has an error above the threshold")
+    return int(np.sum((errors[judged] > 0) != decisions[judged]))
+
+
+def largest_gap_pct(measured, predicted, reference):
+    """Largest |measured - predicted| over the cycles, as a percentage of a reference size."""
+    measured, predicted = np.asarray(measured, float), np.asarray(predicted, float)
+    if measured.shape != predicted.shape or len(measured) == 0:
+        raise MeasureError("measured and predicted cycles differ in number or are missing")
+    if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(predicted)):
+        raise MeasureError("a cycle's error is not finite")
+    if not abs(reference) > 0:
+        raise MeasureError("the reference size must not be zero")
+    return 100 * float(np.max(np.abs(measured - predicted))) / abs(reference)

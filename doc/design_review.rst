@@ -2,16 +2,15 @@ Design review
 =============
 
 The plan was reviewed before any design work against the requirements alone, by
-working concrete cases through it. The table keeps each fault that could be shown,
-how severe it is, what the plan now does about it, and the test or run that covers
-it. A cover marked "not built yet" is on the pending list in ``signoff/pending``.
-
-First review
-------------
+working concrete cases through it. Two later readings added R12 and R13 after the first
+blocks landed, and R14 to R16 after the plan changed for them. The table keeps each
+fault that could be shown, how severe it is, what the design does about it, and the
+test or run that covers it. A cover marked "not built yet" stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 38 9 28 20
+   :widths: 5 36 8 28 23
 
    * - ID
      - Failing case
@@ -25,7 +24,8 @@ First review
      - High
      - Crossover 1.23 MHz for 2.0 MHz at -3 dB: R about 13 kOhm, C1 37 pF, C2 2.9 pF,
        about 57 deg of phase margin.
-     - Loop equation test and the loop_bandwidth and phase_margin rows (not built yet).
+     - Known-answer tests of the loop equations, and the loop_bandwidth and
+       phase_margin rows on the model bench at every corner and lock target.
    * - R2
      - At 31.25 the divider edge arrives early by the residue times the divider input
        period, so delaying the reference by plus the residue doubles the error, and
@@ -34,8 +34,9 @@ First review
      - Code = offset - gain x residue with the offset near full scale, the code from
        divider edge k applied at reference edge k + 1, and the gain correlated with
        sign(residue - 1/2).
-     - Behavioural loop bench (gain right against gain zero) and lock_typical. The LMS
-       cases are not built yet.
+     - Logic bench at 5/8, 1/2 and 3/4 with the gain 30 % off each way (logic_bench; at
+       1/65536 it checks only that the gain holds), and the loop bench's settling run
+       (lock_typical, lock_corners).
    * - R3
      - A plain beta-multiplier lets Icp x R move by about x1.2 at slow and x0.8 at fast,
        which a count of oscillator gain cannot see, so the bandwidth leaves its window.
@@ -43,8 +44,8 @@ First review
      - High
      - VBE/R branch added so that Icp x R holds within +-5 %, 3-bit Icp trim in 10 %
        steps, force to vmid and vmid +- 0.3 V, 1024-cycle counts.
-     - Pump bench prints Icp x R at each corner. Bandwidth rows and the gain
-       measurement in the logic are not built yet.
+     - icp_r_tracking on the model bench at every corner, loop_bandwidth, and the logic
+       bench's case with Kvco 30 % off each way.
    * - R4
      - The bank search counts up to 1.61 GHz into the first TSPC cell at slow. A dropped
        pulse reads as a slow band and the divider can stall, hanging logic clocked by
@@ -52,77 +53,123 @@ First review
      - High
      - First cell and its converter specified to 1.75 GHz at slow. Sequencer and
        watchdogs on the reference clock. Divider watchdog forces vmid and restarts.
-     - mmd bench at 1.75 GHz (slow corner). The watchdog is not built yet.
+     - mmd bench at 1.75 GHz at every corner (mmd_ratio_sequence), and the logic bench's
+       case whose divider stops above 3.17 GHz (status set, relock).
    * - R5
      - At ratio 30.0 a static offset gives the same bang-bang sign every cycle, the run
        criterion flags loss of lock, and 6.0 Gb/s never locks.
      - High
      - Offset loop runs from release, lock qualified by the counter, run criterion
        armed once the sign sum is bounded.
-     - Not built yet (logic bench).
+     - Logic bench at fraction 0 and 31.25 with pump mismatch, sampler offset and noise:
+       no false loss of lock in 10,000 cycles, a 1 % step flagged (loss_of_lock).
    * - R6
      - A bypassed fourth MMD cell that keeps toggling re-enters half a period off, so
        31.25 divides as 15, 8, 15, 8, 16 and never locks.
      - High
      - The bypassed cell is held in a fixed state, and the ratio bits change only in the
        reload window from a flop on the divider output.
-     - mmd bench at fractions 5/8 and 1/2, and the divider count of the transistor loop.
+     - mmd bench at fractions 5/8 and 1/2, and count_errors of the loop bench's
+       transistor runs (lock_count_typical, lock_count_corners).
    * - R7
      - A 256-cycle count resolves 12.2 MHz, so the search can pick the farther of two
        neighbouring bands and put the lock point outside the window at slow.
      - Medium
      - Final choice between neighbours on 1024-cycle counts.
-     - Not built yet (logic bench).
+     - Logic bench on a slow-corner band table, targets every 1 MHz over 3.00 to
+       3.15 GHz, lock voltage at least 50 mV inside the window (logic_bench).
    * - R8
      - The bang-bang decision settles just as the divider clock samples it, so its
        latency varies by corner and the gain correction changes sign.
      - High
      - The decision is held from the falling edge of the delayed reference, 5 ns clear
        of the divider clock, with a fixed one-cycle latency.
-     - bbpd bench (hold timing) and the transistor loop's recorded sign.
+     - bbpd bench (decision moves only after the falling edge, bbpd_offset), the logic
+       bench's sampler whose delay grows as the error shrinks, and lock_sampler_sign on
+       the loop bench's transistor runs.
    * - R9
      - With bands over 2.80 to 3.40 GHz the overlap falls to 10.8 % at slow.
      - High
      - Bands over about 2.88 to 3.30 GHz with 40 % overlap at typical.
-     - vco_low_edge, vco_high_edge and vco_band_overlap.
+     - vco_low_edge, vco_high_edge and vco_band_overlap at every corner, and the vco
+       bench at both crossings.
    * - R10
      - The varactors add 0.4 to 0.7 pF to C2, which moves the filter pole and takes the
        phase margin below 50 deg.
      - Medium
      - The vtune node's own capacitance counts inside C2.
-     - Not built yet (model bench fit of the vtune capacitance).
+     - The model bench fits the vtune node's capacitance at each lock point and counts
+       it in C2 (phase_margin).
    * - R11
      - I drives one converter more than Q, which skews I by about 1.3 deg at slow.
      - Medium
      - A dummy converter on Q.
-     - Loop top (dummy in place). The quadrature rows are not built yet.
-
-Second review
--------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 38 9 28 20
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - S1
+     - Dummy converter and matched stub on Q in the top and the oscillator fixture
+       (div2 bench, no mismatch, under 0.1 deg). The quadrature rows are not built yet.
+   * - R12
      - At ratio 30.01 each accumulator wrap steps the detector error by 67 ps, which the
        loop tracks and reverses within about 22 cycles. The sign product then has the
        right polarity for 44 cycles in 200, so the gain LMS runs to its limit, and the
        long sign runs trip the loss-of-lock criterion.
      - High
-     - Update the gain only in the first cycles after each accumulator wrap, hold it at
-       fraction zero, and arm the run criterion after the gain has converged.
-     - Not built yet (logic bench cases at 30.00 and 30.01).
-   * - S2
-     - A band chosen at one temperature extreme can leave too little tuning reserve for
-       the other, because eight bands with 40 % overlap are about 48 MHz apart and the
-       tank drifts with temperature while nothing searches again.
+     - Update the gain only in a window of a few cycles after each wrap of the residue,
+       hold it at fraction zero, and arm the run criterion once the gain has converged.
+     - Logic bench at 30.00, 30.01, 31.00 and 31.25 with the gain 10 % and 30 % off each
+       way (logic_bench, loss_of_lock).
+   * - R13
+     - A band chosen at one temperature extreme leaves too little tuning reserve for
+       the other, because the bands are about 48 MHz apart and the tank drifts with
+       temperature while nothing searches again. The first cut measured -25 mV at
+       typical and -102 mV at slow.
+     - High
+     - Varactor gates coupled through MIM and biased from a VBE reference, which cuts the
+       drift, and wider bands.
+     - vco_drift bench and the row vco_temperature_reserve.
+   * - R14
+     - The first-cut oscillator (109 to 135 MHz/V) already needs Icp codes near the
+       trim's 0.7 end stop, and wider bands would need codes below it.
+     - High
+     - Filter and nominal Icp code set from the gain measured at the lock point, with
+       the nominal code mid-trim at typical; the model checks the end stops.
+     - icp_trim_end_stops and loop_bandwidth on the model bench at every corner.
+   * - R15
+     - Comparing the model with a settling run whose oscillator is fitted to the same
+       benches agrees by construction, and a preset vtune 3 MHz off drifts 9.6 ps a
+       cycle.
+     - High
+     - The comparison uses ten cycles with the oscillator and dividers on transistors,
+       started in lock from a 100 ps step, with the oscillator's frequency in the top
+       measured before the reference starts.
+     - model_agreement and lock_correction_* on the loop bench's transistor runs.
+   * - R16
+     - Nothing on transistors checked the sampler's sign and latency once the whole loop
+       left CI.
+     - High
+     - A second ten-cycle transistor run with no step and the DTC gain 30 % high, so the
+       error alternates in sign, compares the latched decision with the measured error.
+     - lock_sampler_sign at every corner.
+   * - R17
+     - The divide-by-2 free-ran at slow in band 7 at 0.4 V (4.20 GHz out of 2.69 GHz in)
+       while its bench printed the ratio error and passed.
+     - High
+     - Load resistance doubled, and the benches count the divider's edges.
+     - vco_div2_count at every corner and both crossings.
+   * - R18
+     - The detector's reset pulse followed the corners, 146 ps at fast and 259 ps at slow.
      - Medium
-     - Keep the band chosen at one extreme and find the lock voltage at the other, in
-       both directions, and size band span and overlap to keep it inside the window.
-     - vco_drift bench and its row.
+     - Reset pull-down through a current from a small reference of its own.
+     - pfd_reset_pulse at every corner. Slow and -40 C still gives 294 to 305 ps (listed).
+   * - R19
+     - At 105 C the oscillator's slope falls from about 190 to 90 to 118 MHz/V across the
+       window, and a trim set from counts at vmid +- 0.3 V gives lock points near the top
+       of the window too little loop gain.
+     - High
+     - Measure the gain on the lock point's side of vmid.
+     - loop_bandwidth at slow on the model bench.
+   * - R20
+     - The pump's switches put about -6 fC a cycle on vtune at zero error, beyond the
+       balance trim's 1 % steps, so the offset loop sat on its end stop.
+     - Medium
+     - Balance step doubled to 2 %, default code 11.
+     - Model bench's cp_mismatch_pct at every corner, and the logic bench's mismatch
+       cases.

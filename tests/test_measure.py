@@ -168,3 +168,132 @@ def test_read_figure():
     for name in ("bad", "twice", "absent"):
         with pytest.raises(MeasureError):
             measure.read_figure(text, name)
+
+
+# levels_at
+
+def test_levels_at_spells_the_modulus_with_r0_least_significant():
+    time = np.array([0.0, 1.0, 2.0])
+    high, low = np.full(3, 1.8), np.zeros(3)
+    fifteen = {"r0": high, "r1": high, "r2": high, "r3": high, "r4": low}
+    sixteen = {"r0": low, "r1": low, "r2": low, "r3": low, "r4": high}
+    assert list(measure.levels_at(time, fifteen, [0.5, 1.5], 0.9)) == [15, 15]
+    assert list(measure.levels_at(time, sixteen, [0.5], 0.9)) == [16]
+
+
+def test_levels_at_follows_a_change():
+    time = np.array([0.0, 1.0, 1.01, 2.0])
+    bit = np.array([0.0, 0.0, 1.8, 1.8])
+    assert list(measure.levels_at(time, {"r0": bit}, [0.5, 1.5], 0.9)) == [0, 1]
+
+
+def test_levels_at_refuses_missing_bit_zero_and_outside_instants():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.levels_at(time, {"r1": np.zeros(2)}, [0.5], 0.9)
+    with pytest.raises(MeasureError):
+        measure.levels_at(time, {"r0": np.zeros(2)}, [1.5], 0.9)
+    with pytest.raises(MeasureError):
+        measure.levels_at(time, {}, [0.5], 0.9)
+
+
+# edges_between
+
+def test_edges_between_counts_each_period():
+    edges = np.arange(1, 32) * 1.0
+    assert list(measure.edges_between(edges, [0.5, 15.5, 31.5])) == [15, 16]
+
+
+def test_edges_between_refuses_falling_bounds():
+    with pytest.raises(MeasureError):
+        measure.edges_between([1.0], [2.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.edges_between([1.0], [2.0])
+
+
+# filter_charge
+
+def test_filter_charge_weights_each_capacitor():
+    time = np.array([0.0, 1.0, 2.0])
+    vtune = np.array([1.0, 1.1, 1.1])
+    zero = np.array([1.0, 1.0, 1.02])
+    charge = measure.filter_charge(time, vtune, zero, 37e-12, 2.9e-12, [0.0, 1.0, 2.0])
+    assert charge == pytest.approx([2.9e-12 * 0.1, 37e-12 * 0.02], rel=1e-9)
+
+
+def test_filter_charge_is_negative_when_both_fall():
+    time = np.array([0.0, 1.0])
+    charge = measure.filter_charge(time, np.array([1.0, 0.9]), np.array([1.0, 0.99]), 37e-12, 2.9e-12, [0.0, 1.0])
+    assert charge[0] == pytest.approx(-(0.29e-12 + 0.37e-12))
+
+
+def test_filter_charge_refuses_bounds_outside_and_bad_capacitance():
+    time = np.array([0.0, 1.0])
+    level = np.ones(2)
+    with pytest.raises(MeasureError):
+        measure.filter_charge(time, level, level, 37e-12, 2.9e-12, [0.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.filter_charge(time, level, level, 0.0, 2.9e-12, [0.0, 1.0])
+
+
+# correction_sign
+
+def test_correction_sign_late_divider_needs_charge_in():
+    assert measure.correction_sign([100e-12, -80e-12], [1e-15, -1e-15], 5e-12) == 1
+    assert measure.correction_sign([100e-12, -80e-12], [-1e-15, 1e-15], 5e-12) == -1
+
+
+def test_correction_sign_one_wrong_cycle_in_either_place_fails():
+    assert measure.correction_sign([100e-12, 90e-12], [1e-15, -1e-15], 5e-12) == -1
+    assert measure.correction_sign([100e-12, 90e-12], [-1e-15, 1e-15], 5e-12) == -1
+
+
+def test_correction_sign_skips_small_errors_but_needs_one():
+    assert measure.correction_sign([100e-12, 1e-12], [1e-15, -1e-15], 5e-12) == 1
+    with pytest.raises(MeasureError):
+        measure.correction_sign([1e-12], [1e-15], 5e-12)
+    with pytest.raises(MeasureError):
+        measure.correction_sign([1e-12, 2e-12], [1e-15], 5e-12)
+
+
+# sign_mismatches
+
+def test_sign_mismatches_counts_wrong_decisions():
+    errors = [80e-12, -90e-12, 70e-12, -60e-12]
+    assert measure.sign_mismatches(errors, [True, False, True, False], 5e-12) == 0
+    assert measure.sign_mismatches(errors, [False, True, True, False], 5e-12) == 2
+
+
+def test_sign_mismatches_ignores_errors_under_the_threshold():
+    assert measure.sign_mismatches([80e-12, 2e-12], [True, False], 5e-12) == 0
+    assert measure.sign_mismatches([80e-12, -2e-12], [True, True], 5e-12) == 0
+
+
+def test_sign_mismatches_refuses_unequal_lengths():
+    with pytest.raises(MeasureError):
+        measure.sign_mismatches([80e-12, 70e-12], [True], 5e-12)
+
+
+# largest_gap_pct
+
+def test_largest_gap_is_a_share_of_the_correction():
+    measured = [100e-12, 90e-12, 80e-12]
+    predicted = [100e-12, 95e-12, 50e-12]
+    assert measure.largest_gap_pct(measured, predicted, 50e-12) == pytest.approx(60.0)
+
+
+def test_largest_gap_picks_the_worst_in_either_order():
+    assert measure.largest_gap_pct([0.0, 10.0], [0.0, 0.0], 100.0) == pytest.approx(10.0)
+    assert measure.largest_gap_pct([10.0, 0.0], [0.0, 0.0], 100.0) == pytest.approx(10.0)
+    assert measure.largest_gap_pct([0.0, -30.0], [0.0, 0.0], -100.0) == pytest.approx(30.0)
+
+
+def test_largest_gap_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        measure.largest_gap_pct([1.0, 2.0], [1.0], 1.0)
+    with pytest.raises(MeasureError):
+        measure.largest_gap_pct([], [], 1.0)
+    with pytest.raises(MeasureError):
+        measure.largest_gap_pct([1.0], [float("nan")], 1.0)
+    with pytest.raises(MeasureError):
+        measure.largest_gap_pct([1.0], [1.0], 0.0)

@@ -15,13 +15,14 @@ vref_control ref_control 0 0
 aref ref_control ref ref_law
 
 * Logic in Icarus
-.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lobbyclock_logic.vvp"]
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lobbyclock_cosim.vvp"]
 + delay=10e-12
 .model to_bit adc_bridge(in_low=0.5 in_high=0.5 rise_delay={t_gate} fall_delay={t_gate})
 vreset reset_level 0 pwl(0 1 0.1n 1 0.11n 0 1n 0 1.01n 1)
 areset [reset_level] [rst_n] to_bit
 alogic [div ref rst_n late]
-+ [r4 r3 r2 r1 r0 code7 code6 code5 code4 code3 code2 code1 code0 late_sampled] logic_rtl
++ [r4 r3 r2 r1 r0 code7 code6 code5 code4 code3 code2 code1 code0 bank2 bank1 bank0 icp2 icp1 icp0
++ bal3 bal2 bal1 bal0 force1 force0 late_sampled gain_up gain_down locked] logic_rtl
 
 * Loop
 xdtc ref code7 code6 code5 code4 code3 code2 code1 code0 ref_dly dtc_model

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-DEFAULT_DATA = ROOT / "build/signoff/lobbyclock.sim.loop/spec/loop/tt/lock.csv"
+DEFAULT_DATA = ROOT / "build/signoff/lobbyclock/spec/loop/tt/lock.csv"
 DEFAULT_IMAGE = Path(__file__).resolve().with_suffix(".png")
 COLUMNS = ["cycle", "time_ns", "phase_error_ps", "vtune_v"]
 
@@ -52,7 +52,8 @@ def main():
     upper.plot(time, [row[2] for row in cycles], marker=".", linewidth=0.8)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("div - ref_dly (ps)")
-    upper.set_title("Whole loop on transistors at tt, ratio 31.25 (schematic)", fontsize=9)
+    upper.set_title("Settling run at tt, ratio 31.25: detectors, pump, filter and DTC on transistors\n"
+                    "(schematic), oscillator and dividers behavioural", fontsize=9)
     lower.plot(time, [row[3] for row in cycles], marker=".", linewidth=0.8, color="tab:green")
     lower.set_ylabel("vtune (V)")
     lower.set_xlabel("time (ns)")

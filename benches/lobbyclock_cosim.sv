@@ -8,7 +8,7 @@ module lobbyclock_cosim #(
     parameter int unsigned OFFSET = 240,   // DTC offset code
     parameter int unsigned BAND = 4,
     parameter int unsigned ICP = 3,
-    parameter int unsigned BAL = 8,
+    parameter int unsigned BAL = 11,
     parameter bit          START_LOCKED = 1, // 1: overrides put the logic straight into its running, locked state
     parameter bit          LMS = 1          // 1: gain LMS runs; 0: gain held at GAIN
 ) (
@@ -61,5 +61,16 @@ module lobbyclock_cosim #(
         .status        (status),
         .reg_read_data (read_data)
     );
+
+    // Report progress to the bench every 100 reference cycles
+    int unsigned reference_cycles = 0;
+
+    always @(posedge clk_ref) begin
+        reference_cycles <= reference_cycles + 1;
+        if (reference_cycles % 100 == 99) begin
+            $display("progress: %0d reference cycles", reference_cycles + 1);
+            $fflush;
+        end
+    end
 
 endmodule

@@ -25,20 +25,17 @@ BANDS = 8
 
 # Gain measurement and Icp trim, as the logic runs them
 GAIN_STEP = 0.3
+FORCE_SHARE = 1 / 6
 COUNT_CYCLES = 1024
-TRIM_LOW = 0.7
-TRIM_STEP = 0.1
 TRIM_CODES = 8
 NOMINAL_CODE = 3
 BALANCE_CODE = 11
 
-# The logic sets the trim multiplier to TRIM_NUMERATOR over the count
-# difference between vmid + 0.3 V and vmid - 0.3 V, which holds Icp Kvco / N.
-# A window-average Kvco of 163 MHz/V at 31.25 gives a multiplier of 1.05. The
-# bands in use average 164 to 179 MHz/V at tt, 153 to 164 at slow and 125 to
-# 147 at fast, so tt lands on code 3, slow on 4 and fast on 5 or 6.
-KVCO_MID_TRIM = 163e6
-TRIM_NUMERATOR = 1.05 * 2 * GAIN_STEP * KVCO_MID_TRIM * COUNT_CYCLES / (31.25 * F_REF)
+# The logic counts 1024 cycles at vmid and then at the ladder tap on the lock
+# point's side (vmid +- vdd / 6), and sets the trim multiplier to TRIM_TARGET
+# eighths of a count over that half-window difference, which holds Icp Kvco / N
+# at the lock point. TRIM_TARGET is the reset value of the logic's own register.
+TRIM_TARGET = 126
 
 # Icp x R that the filter was sized for, from the pump at the nominal code and
 # balance code and the filter resistor at tt
@@ -268,13 +265,35 @@ def count(frequency, ratio):
     return math.floor(frequency * COUNT_CYCLES / (ratio * F_REF))
 
 
-def trim_code(difference):
-    """Icp code that the logic picks from the count difference, with its end stops."""
+def gain_counts(band, corner, ratio):
+    """Counts at vmid and at the forced tap on the lock point's side, and their difference.
+
+    A count below COUNT_CYCLES at vmid puts the lock point above vmid, so the
+    upper tap is counted, else the lower one.
+    """
+    step = corner.vdd * FORCE_SHARE
+    middle = count(band.frequency(corner.vmid), ratio)
+    if middle < COUNT_CYCLES:
+        side = count(band.frequency(corner.vmid + step), ratio)
+        return middle, side, side - middle
+    side = count(band.frequency(corner.vmid - step), ratio)
+    return middle, side, middle - side
+
+
+def trim_code(difference, target=TRIM_TARGET):
+    """Icp code that the logic picks from the half-window count difference, and the multiplier it wanted.
+
+    Code c is taken while (13 + 2c) x 8 x difference <= 20 x target, which
+    rounds target / 8 / difference to the nearest trim step, ties upward, and
+    stops at codes 0 and 7.
+    """
     if difference <= 0:
-        return 0, float("inf")
-    wanted = TRIM_NUMERATOR / difference
-    code = round((wanted - TRIM_LOW) / TRIM_STEP)
-    return min(max(code, 0), TRIM_CODES - 1), wanted
+        raise BenchError(f"count difference {difference} does not rise with vtune, so the logic flags calibration failure")
+    code = 0
+    for step in range(1, TRIM_CODES):
+        if (13 + 2 * step) * 8 * difference <= 20 * target:
+            code = step
+    return code, target / 8 / difference
 
 
 def search_band(bands, target, corner):
@@ -629,8 +648,7 @@ def oscillator_fit(corner):
 def loop_at(fit, band, lock, target, corner):
     """The loop after bank search and Icp trim at one target."""
     ratio = target / F_REF
-    difference = (count(band.frequency(corner.vmid + GAIN_STEP), ratio)
-                  - count(band.frequency(corner.vmid - GAIN_STEP), ratio))
+    _, _, difference = gain_counts(band, corner, ratio)
     code, wanted = trim_code(difference)
     c2 = fit["c2_filter_f"] + fit["pump_cap_f"] + lock["vtune_cap_f"]
     loop = Loop(icp=fit["icp_a_code"][code] * fit["detector_ratio"], kvco=lock["kvco_hz_per_v"], r=fit["r_ohm"],

@@ -142,9 +142,10 @@ package plant_models;
         return value[16];
     endfunction
 
-    // Pump currents; the balance trim adds 1 % of Icp a step to the up source
+    // Pump currents; the balance trim adds 2 % of Icp a step to the up source,
+    // and the plant's mismatch holds at the nominal balance code 11
     function automatic real pump_up_a(input int icp, input int bal);
-        return value[4 + icp] * (1 + value[12] / 2 + (bal - 8) * 0.01);
+        return value[4 + icp] * (1 + value[12] / 2 + (bal - 11) * 0.02);
     endfunction
 
     function automatic real pump_down_a(input int icp);

@@ -10,11 +10,11 @@ module lobbyclock_logic #(
     parameter int unsigned OFFSET       = 240,
     parameter int unsigned BAND         = 4,
     parameter int unsigned ICP          = 3,
-    parameter int unsigned BAL          = 8,
+    parameter int unsigned BAL          = 11,
     parameter bit          START_LOCKED = 0,
     parameter bit          LMS          = 1,
     parameter int unsigned RUN_LENGTH   = 48,
-    parameter int unsigned ICP_TARGET   = 24
+    parameter int unsigned ICP_TARGET   = 126
 ) (
     input  logic        clk_div,
     input  logic        clk_ref,

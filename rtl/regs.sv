@@ -9,11 +9,11 @@ module regs #(
     parameter int unsigned OFFSET_RESET     = 240,
     parameter int unsigned BAND_RESET       = 4,
     parameter int unsigned ICP_RESET        = 3,
-    parameter int unsigned BAL_RESET        = 8,
+    parameter int unsigned BAL_RESET        = 11,
     parameter bit          START_LOCKED     = 0,
     parameter bit          LMS_RESET        = 1,
     parameter int unsigned RUN_LENGTH_RESET = 48,
-    parameter int unsigned ICP_TARGET_RESET = 24
+    parameter int unsigned ICP_TARGET_RESET = 126
 ) (
     input  logic        clk,
     input  logic        rst_n,

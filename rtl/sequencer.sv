@@ -56,28 +56,32 @@ module sequencer #(
     localparam logic [11:0] LONG_TARGET = 12'd1024;
 
     typedef enum logic [3:0] {
-        SETTLE, SEARCH, GAIN_LOW, GAIN_HIGH, RECENTRE, RELEASE, FREQUENCY, HOLD, LOCKED, FAIL
+        SETTLE, SEARCH, GAIN_MID, GAIN_SIDE, RECENTRE, RELEASE, FREQUENCY, HOLD, LOCKED, FAIL
     } state_t;
 
     state_t      state;
     logic [10:0] wait_left;
     logic        counting;
-    logic [11:0] low_count;
+    logic [11:0] mid_count;
+    logic        lock_above;
+    logic        side_moved;
     logic [11:0] tuning_counts;
     logic [2:0]  icp_trimmed;
     logic [3:0]  tries;
     logic        count_off;
 
-    // Pick the Icp code that brings the measured gain nearest the target:
-    // code c is taken while (13 + 2c) x counts <= 20 x target.
+    // Pick the Icp code that brings the measured gain nearest the target.
+    // The target is in eighths of a count, and code c is taken while
+    // (13 + 2c) x 8 x counts <= 20 x target.
     always_comb begin
         icp_trimmed = '0;
         for (int code_step = 1; code_step < 8; code_step++)
-            if (16'(13 + 2 * code_step) * 16'(tuning_counts) <= 16'(20) * 16'(icp_target))
+            if (24'((13 + 2 * code_step) * 8) * 24'(tuning_counts) <= 24'(20) * 24'(icp_target))
                 icp_trimmed = 3'(code_step);
     end
 
-    assign tuning_counts = count - low_count;
+    // Count difference over the half window on the lock point's side
+    assign tuning_counts = lock_above ? count - mid_count : mid_count - count;
     assign count_off     = count > LONG_TARGET + 12'd1 || count < LONG_TARGET - 12'd1;
 
     assign searching   = state == SEARCH;
@@ -101,7 +105,9 @@ module sequencer #(
             counting       <= 1'b0;
             count_start    <= 1'b0;
             search_start   <= 1'b0;
-            low_count      <= '0;
+            mid_count      <= '0;
+            lock_above     <= 1'b0;
+            side_moved     <= 1'b0;
             tries          <= '0;
             run_armed      <= 1'b0;
             cal_fail       <= 1'b0;
@@ -137,6 +143,14 @@ module sequencer #(
                 lost_lock <= 1'b0;
                 divider_lost   <= 1'b0;
                 reference_lost <= 1'b0;
+            end else if (div_stall_event && state == GAIN_SIDE && !side_moved) begin
+                // Count on the other side when the divider stops at the
+                // forced tap. A new search would come back to the same tap.
+                side_moved <= 1'b1;
+                lock_above <= !lock_above;
+                force_code <= lock_above ? FORCE_LOW : FORCE_HIGH;
+                wait_left  <= 11'(FORCE_CYCLES);
+                counting   <= 1'b0;
             end else if (ref_missing || (div_stall_event && state != SEARCH)) begin
                 // Restart from vmid after a lost clock
                 if (state == LOCKED)
@@ -165,14 +179,14 @@ module sequencer #(
                             cal_fail <= 1'b1;
                             state    <= FAIL;
                         end else begin
-                            force_code <= FORCE_LOW;
-                            wait_left  <= 11'(FORCE_CYCLES);
-                            state      <= GAIN_LOW;
+                            wait_left <= 11'(FORCE_CYCLES);
+                            state     <= GAIN_MID;
                         end
                     end
 
-                    // Count at vmid - 0.3 V and vmid + 0.3 V
-                    GAIN_LOW: if (!counting) begin
+                    // Count at vmid, then on the side of vmid where the
+                    // lock point lies, so the gain is measured near it
+                    GAIN_MID: if (!counting) begin
                         if (wait_left == 0) begin
                             count_start <= 1'b1;
                             counting    <= 1'b1;
@@ -180,14 +194,16 @@ module sequencer #(
                             wait_left <= wait_left - 1'b1;
                         end
                     end else if (count_done) begin
-                        low_count  <= count;
+                        mid_count  <= count;
+                        lock_above <= count < LONG_TARGET;
+                        side_moved <= 1'b0;
                         counting   <= 1'b0;
-                        force_code <= FORCE_HIGH;
+                        force_code <= count < LONG_TARGET ? FORCE_HIGH : FORCE_LOW;
                         wait_left  <= 11'(FORCE_CYCLES);
-                        state      <= GAIN_HIGH;
+                        state      <= GAIN_SIDE;
                     end
 
-                    GAIN_HIGH: if (!counting) begin
+                    GAIN_SIDE: if (!counting) begin
                         if (wait_left == 0) begin
                             count_start <= 1'b1;
                             counting    <= 1'b1;
@@ -196,7 +212,7 @@ module sequencer #(
                         end
                     end else if (count_done) begin
                         counting <= 1'b0;
-                        if (count <= low_count) begin
+                        if (lock_above ? count <= mid_count : count >= mid_count) begin
                             cal_fail   <= 1'b1;
                             force_code <= FORCE_MID;
                             state      <= FAIL;

@@ -8,6 +8,7 @@ module logic_bench;
 
     localparam int GAIN_TOLERANCE = 512;   // two code steps at full residue
     localparam int LOL_LIMIT = 64;
+    localparam int GAIN_SIDE_STATE = 3;    // the sequencer's side count
 
     // Status bits
     localparam int LOCKED = 0;
@@ -76,6 +77,13 @@ module logic_bench;
     int    case_run = 0;
     string only = "";
     string case_name;
+
+    // Counts of the last gain measurement
+    int    trim_mid = -1;
+    int    trim_side = -1;
+    int    trim_picked = -1;
+    int    trim_band = -1;
+    bit    trim_above;
 
     // Checks
 
@@ -147,6 +155,7 @@ module logic_bench;
     task automatic begin_case(input string name, input string plant_path);
         case_name = name;
         case_run = 0;
+        trim_mid = -1;
         $display("logic_bench: case %s", name);
         loop.running = 1'b0;
         #30;
@@ -206,7 +215,7 @@ module logic_bench;
         loop.frozen = 1'b1;
         write_ratio(total_ratio);
         write_register(4, gain_preset / 2);
-        write_register(3, {4'd8, 3'd3, 3'(band)});
+        write_register(3, {4'd11, 3'd3, 3'(band)});
         write_register(2, 3'b111);
         @(posedge clk_ref);
         loop.frozen = 1'b0;
@@ -288,6 +297,55 @@ module logic_bench;
         settled_gain = int'(sum / samples);
     endtask
 
+    // Record the counts as the sequencer finishes its side count
+    always @(posedge clk_ref)
+        if (int'(dut.control.state) == GAIN_SIDE_STATE && dut.control.counting && dut.count_done) begin
+            trim_mid = int'(dut.control.mid_count);
+            trim_side = int'(dut.count);
+            trim_above = dut.control.lock_above;
+            trim_picked = int'(dut.control.icp_trimmed);
+            trim_band = int'(dut.bank);
+        end
+
+    // Icp code from a half-window count difference, as the model bench picks it
+    function automatic int model_trim(input int difference, input int target);
+        int code;
+        code = 0;
+        for (int step = 1; step < 8; step++)
+            if ((13 + 2 * step) * 8 * difference <= 20 * target)
+                code = step;
+        return code;
+    endfunction
+
+    function automatic int plant_count(input int band, input real volts, input real total_ratio);
+        return int'($floor(oscillator_hz(band, volts) * 1024.0 / (total_ratio * f_ref())));
+    endfunction
+
+    // Check the trim against the model's rule, on the logic's counts and on the plant's own
+    task automatic check_trim(input real total_ratio);
+        int  ideal_mid, ideal_side, difference, ideal_code;
+        real side_volts;
+        if (trim_mid < 0) begin
+            fail("no gain measurement was recorded");
+            return;
+        end
+        difference = trim_above ? trim_side - trim_mid : trim_mid - trim_side;
+        ideal_mid = plant_count(trim_band, vdd() / 2, total_ratio);
+        side_volts = trim_above ? vdd() / 2 + vdd() / 6 : vdd() / 2 - vdd() / 6;
+        ideal_side = plant_count(trim_band, side_volts, total_ratio);
+        ideal_code = model_trim(trim_above ? ideal_side - ideal_mid : ideal_mid - ideal_side, int'(dut.icp_target));
+        $display("logic_bench:   trim in band %0d: counts %0d at vmid and %0d %s (plant %0d and %0d), code %0d, model %0d",
+                 trim_band, trim_mid, trim_side, trim_above ? "above" : "below", ideal_mid, ideal_side,
+                 trim_picked, ideal_code);
+        check(trim_above == (ideal_mid < 1024), "gain counted on the wrong side of vmid");
+        check(trim_picked == model_trim(difference, int'(dut.icp_target)),
+              $sformatf("code %0d differs from the model's %0d on the same counts", trim_picked,
+                        model_trim(difference, int'(dut.icp_target))));
+        check(trim_mid - ideal_mid <= 1 && ideal_mid - trim_mid <= 1 && trim_side - ideal_side <= 1
+              && ideal_side - trim_side <= 1, "counts more than one edge from the plant's");
+        check(int'(icp) == trim_picked, "the Icp code in use is not the trimmed one");
+    endtask
+
     // Cases
 
     task automatic reset_test();
@@ -341,6 +399,7 @@ module logic_bench;
         check(lock_cycle >= 0, "no lock");
         if (lock_cycle < 0)
             return;
+        check_trim(31.25);
 
         // Read one whole count window of the counter in lock
         @(posedge dut.count_done);
@@ -401,6 +460,7 @@ module logic_bench;
         run_plant();
         cold_start(31.25, 49648, 20000, lock_cycle);
         check(lock_cycle >= 0, "no lock");
+        check_trim(31.25);
         nominal_icp = icp;
         nominal_product = plant_models::value[4 + icp] * plant_models::value[25 + bank];
 
@@ -414,6 +474,7 @@ module logic_bench;
             run_plant();
             cold_start(31.25, 49648, 20000, lock_cycle);
             check(lock_cycle >= 0, "no lock");
+            check_trim(31.25);
             product = plant_models::value[4 + icp] * plant_models::value[25 + bank];
             share = product / nominal_product;
             $display("logic_bench:   icp code %0d against %0d at nominal, loop gain %.2f of nominal",

@@ -1,6 +1,9 @@
 """Model bench measurement tests"""
 
 import math
+import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -72,13 +75,102 @@ def test_search_without_a_band_in_the_window_fails():
         search_band([band(0, 3.5e9, 120e6)], 3.0e9, Window)
 
 
-def test_trim_code_holds_loop_gain_and_stops_at_its_ends():
-    nominal = bench.TRIM_NUMERATOR / 1.05
-    assert trim_code(nominal)[0] in (3, 4)
-    assert trim_code(nominal * 1.5)[0] == 0
-    assert trim_code(nominal / 1.5)[0] == 7
-    assert trim_code(nominal * 1.05 / 0.8)[0] == 1
-    assert trim_code(0)[0] == 0
+class Ladder:
+    vdd, vmid = 1.8, 0.9
+
+
+def test_trim_code_rounds_to_the_nearest_step():
+    assert trim_code(20, 160) == (3, pytest.approx(1.0))
+    assert trim_code(20, 151)[0] == 2
+    assert trim_code(17, 160)[0] == 5
+    assert trim_code(25, 160)[0] == 1
+
+
+def test_trim_code_ties_round_upward():
+    assert trim_code(20, 168)[0] == 4
+    assert trim_code(20, 167)[0] == 3
+
+
+def test_trim_code_stops_at_both_ends():
+    assert trim_code(10, 108)[0] == 7
+    assert trim_code(10, 107)[0] == 6
+    assert trim_code(3, 135)[0] == 7
+    assert trim_code(30, 135)[0] == 0
+    assert trim_code(400, 135)[0] == 0
+
+
+def test_trim_code_without_a_rising_count_fails():
+    with pytest.raises(BenchError):
+        trim_code(0)
+    with pytest.raises(BenchError):
+        trim_code(-4)
+
+
+def test_gain_counts_above_vmid_use_the_upper_tap():
+    # vmid count floor(3.123e9 x 1024 / 3.125e9) = 1023 < 1024, so the upper tap:
+    # f(1.2 V) = 3.123e9 + 0.3 x 180e6 - 0.09 x 100e6 = 3.168e9, count 1038
+    curve = band(1, 3.123e9, 180e6, -100e6)
+    assert bench.gain_counts(curve, Ladder, 31.25) == (1023, 1038, 15)
+
+
+def test_gain_counts_below_vmid_use_the_lower_tap():
+    # vmid count floor(3.127e9 x 1024 / 3.125e9) = 1024, so the lower tap:
+    # f(0.6 V) = 3.127e9 - 54e6 - 9e6 = 3.064e9, count 1004
+    curve = band(1, 3.127e9, 180e6, -100e6)
+    assert bench.gain_counts(curve, Ladder, 31.25) == (1024, 1004, 20)
+
+
+def test_gain_counts_follow_the_supply_ladder():
+    class Low:
+        vdd, vmid = 1.71, 0.855
+
+    # The taps lie vdd / 6 = 0.285 V from vmid: f = 3.12e9 + 0.285 x 160e6, count 1037
+    curve = Band(0, 0.855, [(volts, 3.12e9 + 160e6 * (volts - 0.855), 0.0) for volts in (0.555, 0.855, 1.155)])
+    assert bench.gain_counts(curve, Low, 31.25) == (1022, 1037, 15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_at_trims_each_side_from_its_own_half_window(order):
+    fit = {"icp_a_code": [100e-6 + 20e-6 * code for code in range(8)], "detector_ratio": 1.0, "r_ohm": 6e3,
+           "c1_filter_f": 80e-12, "c2_filter_f": 5e-12, "pump_cap_f": 0.1e-12}
+    lock = {"kvco_hz_per_v": 150e6, "vtune_cap_f": 1e-12}
+    curves = [band(1, 3.123e9, 180e6, -100e6), band(1, 3.127e9, 180e6, -100e6)][::order]
+    results = [bench.loop_at(fit, curve, lock, 3.125e9, Ladder) for curve in curves]
+    differences = {result[3]: result[1] for result in results}
+    assert differences == {15: bench.trim_code(15)[0], 20: bench.trim_code(20)[0]}
+    for loop, code, _, _ in results:
+        assert loop.icp == pytest.approx(fit["icp_a_code"][code])
+        assert loop.c2 == pytest.approx(6.1e-12)
+
+
+def rtl_default(path, name):
+    text = (bench.ROOT / path).read_text()
+    found = re.search(rf"parameter int unsigned {name}\s*=\s*(\d+)", text)
+    assert found, f"{name} not found in {path}"
+    return int(found.group(1))
+
+
+def test_logic_resets_to_the_model_trim_target_balance_and_code():
+    for path, target, balance, nominal in (("rtl/regs.sv", "ICP_TARGET_RESET", "BAL_RESET", "ICP_RESET"),
+                                           ("rtl/lobbyclock_logic.sv", "ICP_TARGET", "BAL", "ICP")):
+        assert rtl_default(path, target) == bench.TRIM_TARGET
+        assert rtl_default(path, balance) == bench.BALANCE_CODE
+        assert rtl_default(path, nominal) == bench.NOMINAL_CODE
+
+
+def test_logic_trim_rule_matches_the_model(tmp_path):
+    image = tmp_path / "trim_rule.vvp"
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "trim_rule_tb",
+                    str(bench.ROOT / "rtl/sequencer.sv"), str(bench.ROOT / "tests/trim_rule_tb.sv")], check=True)
+    text = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("trim ")]
+    print(f"compared {len(rows)} codes of the logic with the model")
+    assert len(rows) == 6 * 64 * 2
+    assert {row[0] for row in rows} == {"above", "below"}
+    for _, difference, target, code in rows:
+        assert int(code) == trim_code(int(difference), int(target))[0], (difference, target)
 
 
 def test_count_resolves_3_mhz_at_31_25():

@@ -100,33 +100,25 @@ class Corner:
         return "\n".join(lines)
 
 
-def ngspice(corner, name, deck, progress=None):
+def ngspice(corner, name, deck):
     """Run one deck in the corner's folder and return its log. Any error stops the bench.
 
-    With progress set, the transient's time is reported at each multiple of it, read
-    from the 'Reference value' lines that ngspice writes in batch mode.
+    The logic's progress lines are passed on as they come.
     """
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
     say(f"running {name}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    # Report the transient's progress as it comes
-    chunks = []
-    reported = 0.0
+    lines = []
     with subprocess.Popen(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True) as process:
-        while chunk := process.stdout.read(4096):
-            chunks.append(chunk)
-            if progress:
-                times = re.findall(r"Reference value :\s*(\d\.\d+e[-+]\d\d)\s", chunk)
-                now = float(times[-1]) if times else 0.0
-                if now >= reported + progress:
-                    reported = now - now % progress
-                    say(f"{name} at {now * 1e9:.0f} ns")
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith("progress:"):
+                say(f"{name} {line[9:].strip()}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = "".join(chunks)
+    text = "".join(lines)
     log.write_text(text)
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
@@ -270,7 +262,7 @@ def settling_run(corner, presets):
     if first_ref_edge < 1.5e-9:
         raise SystemExit(f"loop: the first divider edge at {edges[0] * 1e9:.3f} ns leaves no room for the reference")
     stop = first_ref_edge + (SETTLE_CYCLES + 0.5) * T_REF
-    ngspice(corner, "settle", settling_deck(corner, presets, image, first_ref_edge, stop), progress=200e-9)
+    ngspice(corner, "settle", settling_deck(corner, presets, image, first_ref_edge, stop))
 
     names = ["v(div)", "v(ref_dly)", "v(vtune)"]
     waves = measure.read_wrdata(corner.folder / "settle.txt", names)
@@ -349,6 +341,11 @@ vhold xtop.vtune 0 {presets['vtune']:.5f}
 .options rshunt=1e9
 .control
 set num_threads=1
+
+* Bound the fallback to a 20 ns transient, because at fast the default 10 us one
+* overflows the varactor model and runs for hours; a failure leaves the
+* transistor runs unmeasured.
+optran 1 1 1 1n 20n 0
 op
 print all
 .endc
@@ -376,10 +373,10 @@ print all
                       "v(xtop.tank_p)", "v(xtop.tank_n)", "i(vdd)", *(f"v({name})" for name in RATIO_BITS),
                       *(f"v({name}_in)" for name in MONITORS)])
 
-    # Start KLU with a short first step, or its first time point fails from these conditions
+    # Start KLU with a 1 fs first step, or its first time point fails from these conditions at slow
     step = f"{OSCILLATOR_STEP:.3g}"
     return "\n".join(["* start from the operating point", *lines, f".save {saved}", ".options klu", "",
-                      ".control", "set num_threads=1", f"tran 0.1p {stop:.6e} 0 {step} uic", "set wr_singlescale",
+                      ".control", "set num_threads=1", f"tran 1f {stop:.6e} 0 {step} uic", "set wr_singlescale",
                       "set wr_vecnames", f"wrdata top.txt {saved}", "rusage totcputime", ".endc", ".end"])
 
 
@@ -433,7 +430,7 @@ tran {OSCILLATOR_STEP:.3g} {GATE_SETTLE:.4g} 0 {OSCILLATOR_STEP:.3g}
     for node in GATE_NODES:
         deck += f"meas tran mean_{node} avg v(xvco.{node}) from={GATE_SETTLE - 5e-9:.4g} to={GATE_SETTLE:.4g}\n"
     deck += ".endc\n.end\n"
-    text = ngspice(corner, "gate_bias", deck, progress=50e-9)
+    text = ngspice(corner, "gate_bias", deck)
     means = {node: measure.read_figure(text, f"mean_{node}") for node in GATE_NODES}
     say("varactor gate bias " + ", ".join(f"{node} {volts:.4f} V" for node, volts in means.items()))
     return means
@@ -482,7 +479,7 @@ def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
         raise SystemExit(f"loop: the first divider edge at {presets['first_div_edge'] * 1e9:.3f} ns leaves "
                          f"no room for the reference")
     stop = first_ref_edge + cycles * T_REF + 2e-9
-    ngspice(corner, name, top_deck(corner, presets, image, first_ref_edge, stop), progress=20e-9)
+    ngspice(corner, name, top_deck(corner, presets, image, first_ref_edge, stop))
     names = ["v(div)", "v(xtop.ref_dly)", "v(xtop.vtune)", "v(xtop.xfilter.zero)", "v(xtop.ck_mmd)", "i(vdd)",
              *(f"v({bit})" for bit in RATIO_BITS), *(f"v({monitor}_in)" for monitor in MONITORS)]
     waves = measure.read_wrdata(corner.folder / "top.txt", names)
@@ -494,13 +491,23 @@ def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
     ref = ref[:cycles]
     if len(ref) < cycles:
         raise SystemExit(f"loop: {name} saw {len(ref)} delayed reference edges, not {cycles}")
-    errors = measure.phase_errors(div, ref, T_REF)
-    paired = np.array([div[np.argmin(np.abs(div - edge))] for edge in ref])
+    last = ref[-min(len(ref), LAST):]
+    power = measure.mean_power(time, np.full_like(time, corner.vdd), -waves["i(vdd)"], last[0], last[-1]) * 1e3
+    return {"name": name, "time": time, "waves": waves, "div_edges": div, "ref": ref, "ck": ck, "power_mw": power,
+            "vtune_wave": waves["v(xtop.vtune)"], "zero_wave": waves["v(xtop.xfilter.zero)"]}
+
+
+def cycles_of(run, presets, half):
+    """Each cycle's error, modulus, count, decision and charge. A slipped cycle is an error."""
+    time, waves, ref = run["time"], run["waves"], run["ref"]
+    errors = measure.phase_errors(run["div_edges"], ref, T_REF)
+    paired = np.array([run["div_edges"][np.argmin(np.abs(run["div_edges"] - edge))] for edge in ref])
+    say(f"{run['name']}: errors {' '.join(f'{value * 1e12:.1f}' for value in errors)} ps")
 
     # Modulus standing at each divider edge, and the input edges until the next
     ratio_bits = {bit: waves[f"v({bit})"] for bit in RATIO_BITS}
     moduli = measure.levels_at(time, ratio_bits, paired[:-1] - 50e-12, half)
-    counts = measure.edges_between(ck, paired)
+    counts = measure.edges_between(run["ck"], paired)
 
     # Decision the logic used for each comparison, one divider edge later
     decisions = np.interp(paired[1:] + 3e-9, time, waves["v(late_used_in)"]) > half
@@ -512,15 +519,9 @@ def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
     ups = measure.crossings(time, waves["v(gain_up_in)"], half, "rise")
     downs = measure.crossings(time, waves["v(gain_down_in)"], half, "rise")
     ups, downs = ups[ups > ref[0]], downs[downs > ref[0]]
-    last = ref[-min(len(ref), LAST):]
-    power = measure.mean_power(time, np.full_like(time, corner.vdd), -waves["i(vdd)"], last[0], last[-1]) * 1e3
-    vtune = np.interp(ref, time, waves["v(xtop.vtune)"])
-    zero = np.interp(ref, time, waves["v(xtop.xfilter.zero)"])
-    say(f"{name}: errors {' '.join(f'{value * 1e12:.1f}' for value in errors)} ps")
-    return {"errors": errors, "moduli": moduli, "counts": counts, "decisions": decisions, "charge": charge,
-            "gain_moves": len(ups) - len(downs), "power_mw": power, "vtune": vtune, "zero": zero,
-            "ref": ref, "div": paired, "time": time, "vtune_wave": waves["v(xtop.vtune)"],
-            "zero_wave": waves["v(xtop.xfilter.zero)"]}
+    return run | {"errors": errors, "div": paired, "moduli": moduli, "counts": counts, "decisions": decisions,
+                  "charge": charge, "gain_moves": len(ups) - len(downs),
+                  "vtune": np.interp(ref, time, waves["v(xtop.vtune)"])}
 
 
 def step_error(presets, run):
@@ -546,43 +547,62 @@ def step_error(presets, run):
 
 
 def transistor_runs(corner, presets):
-    """Ten cycles from a phase step with the gain right, and ten with no step and the gain off."""
+    """Ten cycles from a phase step with the gain right, and ten with no step and the gain off.
+
+    A figure that a run can't give, such as one from a cycle that slipped, is left
+    out with its reason, so that its row fails and the others still stand.
+    """
     right = logic_image(corner, "top_logic_step", **logic_parameters(presets))
     off = logic_image(corner, "top_logic_gain", **logic_parameters(presets, GAIN=gain_code(presets, GAIN_ERROR)))
     presets = top_presets(corner, presets, right)
     step = top_run(corner, presets, right, "top_step", STEP_ERROR)
     gain = top_run(corner, presets, off, "top_gain", 0.0)
+    figures = {"power_mw": step["power_mw"], "top_frequency_error_mhz": (presets["frequency"] - F_TARGET) / 1e6}
+    try:
+        step = cycles_of(step, presets, corner.vmid)
+        gain = cycles_of(gain, presets, corner.vmid)
+    except MeasureError as error:
+        say(f"the transistor runs' cycle figures are not measured: {error}")
+        return figures
 
-    count_errors = sum(int(np.sum(run["counts"] != run["moduli"])) for run in (step, gain))
-    correction = measure.correction_sign(step["errors"], step["charge"], SAMPLER_THRESHOLD)
-    mismatches = measure.sign_mismatches(gain["errors"][:-1], gain["decisions"], SAMPLER_THRESHOLD)
+    figures["count_errors"] = sum(int(np.sum(run["counts"] != run["moduli"])) for run in (step, gain))
+    figures |= {"step_first_error_ps": step["errors"][0] * 1e12, "step_last_error_ps": step["errors"][-1] * 1e12,
+                "gain_run_largest_error_ps": float(np.max(np.abs(gain["errors"]))) * 1e12,
+                "gain_moves": gain["gain_moves"]}
     wrong_move = gain["gain_moves"] > 0 if GAIN_ERROR > 1 else gain["gain_moves"] < 0
-    return {
-        "count_errors": count_errors,
-        "correction_sign": correction,
-        "sign_mismatches": mismatches + int(wrong_move),
-        "step_error_pct": step_error(presets, step),
-        "power_mw": step["power_mw"],
-        "step_first_error_ps": step["errors"][0] * 1e12,
-        "step_last_error_ps": step["errors"][-1] * 1e12,
-        "gain_run_largest_error_ps": float(np.max(np.abs(gain["errors"]))) * 1e12,
-        "gain_moves": gain["gain_moves"],
-        "top_frequency_error_mhz": (presets["frequency"] - F_TARGET) / 1e6,
+    measures = {
+        "correction_sign": lambda: measure.correction_sign(step["errors"], step["charge"], SAMPLER_THRESHOLD),
+        "sign_mismatches": lambda: measure.sign_mismatches(gain["errors"][:-1], gain["decisions"],
+                                                           SAMPLER_THRESHOLD) + int(wrong_move),
+        "step_error_pct": lambda: step_error(presets, step),
     }
+    for name, figure in measures.items():
+        try:
+            figures[name] = figure()
+        except (MeasureError, model.cycles.CycleError) as error:
+            say(f"{name} is not measured: {error}")
+    return figures
 
 
 def whole_run(corner, presets):
-    """The whole loop on transistors from a 200 ps error, for as long as the settling run."""
+    """The whole loop on transistors from a 200 ps error, for as long as the settling run.
+
+    The figures come from the last cycles alone, where the loop must have settled;
+    the cycles before may slip while it pulls in.
+    """
     image = logic_image(corner, "whole_logic", **logic_parameters(presets))
     presets = top_presets(corner, presets, image)
     run = top_run(corner, presets, image, "whole", START_ERROR, SETTLE_CYCLES)
-    rows = ["cycle,phase_error_ps,vtune_v"]
-    rows += [f"{index},{error * 1e12:.3f},{volts:.5f}" for index, (error, volts) in enumerate(zip(run["errors"], run["vtune"]))]
+    nearest = np.array([run["div_edges"][np.argmin(np.abs(run["div_edges"] - edge))] for edge in run["ref"]])
+    vtune = np.interp(run["ref"], run["time"], run["vtune_wave"])
+    rows = ["cycle,time_ns,phase_error_ps,vtune_v"]
+    rows += [f"{index},{edge * 1e9:.4f},{(div - edge) * 1e12:.3f},{volts:.5f}"
+             for index, (edge, div, volts) in enumerate(zip(run["ref"], nearest, vtune))]
     (corner.folder / "whole.csv").write_text("\n".join(rows) + "\n")
+    last = cycles_of(run | {"ref": run["ref"][-LAST:]}, presets, corner.vmid)
     return {
-        "phase_error_ps": abs(measure.worst_error(run["errors"], LAST)) * 1e12,
-        "initial_error_ps": run["errors"][0] * 1e12,
-        "count_errors": int(np.sum(run["counts"] != run["moduli"])),
+        "phase_error_ps": abs(measure.worst_error(last["errors"], LAST)) * 1e12,
+        "count_errors": int(np.sum(last["counts"] != last["moduli"])),
         "power_mw": run["power_mw"],
     }
 
@@ -632,8 +652,15 @@ def main():
             print(f"{name} = {value:.6g}")
     else:
         for name, value in settling_run(corner, presets).items():
-            print(f"{name} = {value:.6g}")
-        for name, value in transistor_runs(corner, presets).items():
+            print(f"{name} = {value:.6g}", flush=True)
+
+        # Keep the settling run's figures when the transistor runs fail, whose rows then go unmeasured
+        try:
+            figures = transistor_runs(corner, presets)
+        except SystemExit as error:
+            say(f"the transistor runs failed, so their figures are not measured: {error}")
+            figures = {}
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

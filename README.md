@@ -6,7 +6,8 @@ gives four quadrature phases at 1.50 to 1.575 GHz for quarter-rate samplers at 6
 6.3 Gb/s. The feedback divider swings between 15 and 16 under a first-order modulator
 (MASH-1). A digital-to-time converter (DTC) on the reference path cancels the
 modulator's quantization error, so the detector sees a clean phase even at fractional
-ratios such as 31.25 for 6.25 Gb/s. An LMS loop will calibrate the DTC's gain.
+ratios such as 31.25 for 6.25 Gb/s. A sign-LMS loop calibrates the DTC's gain from a
+bang-bang sampler at the detector.
 
 ```
  ref 100 MHz                                        lane 0..3 (x4 phases each)
@@ -16,7 +17,7 @@ ratios such as 31.25 for 6.25 Gb/s. An LMS loop will calibrate the DTC's gain.
     ^                    ^      |         ^       [LF]        ^ bank       |
     | dtc code           |    [BBPD]      | icp, bal, force   | 3b         | I
     |                    |      |         |                   |            v
- [logic: MASH-1 and DTC code today; sequencer, search, LMS, counter, monitor to come]
+ [logic: sequencer, bank search, MASH-1, DTC LMS, offset loop, counter, lock monitor, registers]
                          |                                                 |
                          +-- div <-- [MMD 8..31, TSPC] <-- [cml2cmos] <----+
 ```
@@ -25,58 +26,90 @@ ratios such as 31.25 for 6.25 Gb/s. An LMS loop will calibrate the DTC's gain.
 
 Every figure below is from a schematic simulation: the hand-written transistor
 netlists with junction areas and estimated wire loads, in ngspice 45 on the SKY130
-models. Nothing comes from an extracted layout yet. Each row names the bench that made
-it. The loop bench is `benches/loop.py`, run as `signoff sim signoff/lobbyclock.toml loop
---corner tt`.
+models, or from the model fitted to those benches. Nothing comes from an extracted
+layout yet. Each row names the bench that made it; the figures are those of the
+`signoff sim` runs made while the blocks were finished, and `make test` repeats them.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Bench, source |
+|---|---|---|---|---|---|
+| Lowest band edge (GHz) | at most 3.00 | 2.765 | 2.627 | 2.894 | `vco`, schematic |
+| Highest band edge (GHz) | at least 3.15 | 3.381 | 3.263 | 3.479 | `vco`, schematic |
+| Band overlap (%) | at least 20 | 63.1 | 53.5 | 64.0 | `vco`, schematic |
+| Temperature reserve (mV, own row) | at least 50 | 229.8 | 232.7 | 237.6 | `vco_drift`, schematic |
+| Loop bandwidth (MHz) | 1.5 to 2.5 | 1.69 to 1.92 | 1.53 to 1.87 | 1.66 to 2.09 | `model`, model fitted to schematic |
+| Phase margin (deg) | at least 50 | 57.6 to 57.8 | 58.2 to 59.0 | 54.8 to 56.0 | `model`, model fitted to schematic |
+| DTC range (ps) | at least 700 | 903 | 936 | 834 | `dtc`, schematic |
+| Phase error in lock (ps) | at most 100 | 23.2 | 43.2 | 11.9 | `loop` settling run, schematic with behavioural oscillator and dividers |
+| Power in lock (mW) | at most 90 | 21.7 | | | `loop` first transistor run, schematic |
+| Counter over 1024 cycles | 1023 to 1025 | 1024 | | | `logic`, RTL |
+| Loss of lock after a 1 % step (cycles) | at most 64 | 56 | | | `logic`, RTL |
+| Dead reference flagged (cycles) | at most 64 | 8 | | | `logic`, RTL |
+| Unknown outputs after reset | 0 | 0 | | | `logic`, RTL in Icarus |
 
-The whole transistor loop takes more than the 30 minutes a corner that the
-specification allows for it (figure above). Its place will be taken by a settling run
-with a behavioural oscillator and dividers plus ten reference cycles on transistors,
-which is on the pending list.
+The ten-cycle transistor runs of the loop bench run to completion at tt, but they start
+about 0.6 ns from lock, because the shared bias line sags about 60 mV in the whole
+top and the DTC's delay grows with it. Their count, correction, sampler and model rows
+are therefore on the pending list, with the logic bench's two failing cases, the trim
+end stop at slow, the spur, jitter, quadrature and flow rows, and the layout. The
+power figure above comes from the first of those runs.
 
-Rows that are not met or not built yet are in `signoff/pending`, which `make test`
-prints. The design review's findings and what covers each are in
-`doc/design_review.rst`, and the failures met during design are in
-`doc/design_failures.rst`.
+The whole transistor loop (`make loop CORNER=tt`) WHOLE_RESULT
+
+A whole `signoff run` of `signoff/lobbyclock.toml` took CPU_MINUTES CPU-minutes in its
+last run, against the 150 that CI on a 2-core machine allows.
 
 ## Getting started
 
 You need the tools of this machine image: ngspice 45 with XSPICE and d_cosim, Icarus
-Verilog 13, the SKY130 PDK in `$PDK_ROOT`, Python 3 with NumPy, and `signoff`.
+Verilog 13, the SKY130 PDK in `$PDK_ROOT`, Python 3 with NumPy and pytest, and
+`signoff`. `bash .ci/run` installs the Debian and Python packages that the project
+uses and then runs the tests.
 
     make loop CORNER=tt      # whole loop at 31.25 on transistors, ngspice
-    make test                # unit tests, logic self-check, signoff run, open items
+    make test                # unit tests, logic checks, signoff run, open items
 
 `signoff` is the sign-off tool this project needs. It runs the benches named in
 `signoff/lobbyclock.toml` at the locked corners and holds each figure to the limits in
 `signoff/lobbyclock.limits.toml`. The last line it prints is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
-pending list. A whole `make test` takes more than an hour, most of it in the loop bench
-at three corners.
+pending list in `signoff/pending`, which `make test` prints.
 
-Each block bench runs on its own while you work, for example
+| Target | What it does |
+|---|---|
+| `make loop CORNER=tt` | The whole loop on transistors from a 200 ps error, with progress lines; it takes hours |
+| `make test` | Unit tests, the logic's quick check, `signoff run` on every configuration, the open items |
+| `make corners` | `signoff run` at tt, slow and fast, then the block benches at the crossings |
+| `make model CORNER=tt` | Block fits, loop equations over the lock targets and the real-number loop at one corner |
+| `make bist` | The logic bench around the real-number plant, with the reset test |
+| `make budget` | The noise budget's known-answer cases; it fails until device noise is simulated |
+| `make plots` | Tuning curves and lock transient from the last runs |
+
+Each bench also runs on its own while you work, for example
 `signoff sim signoff/lobbyclock.toml vco --corner slow`.
 
 | Bench | What it runs |
 |---|---|
-| `vco` | Eight bands at vtune 0.4 V and vdd - 0.4 V, oscillator loaded by the divide-by-2 |
-| `vco_drift` | Band chosen at one temperature extreme, lock voltage at the other |
-| `dtc` | DTC delay over codes 0 to 255, loaded by the detector and sampler |
+| `vco` | Eight bands at vtune 0.4 V and vdd - 0.4 V, loaded by the divide-by-2, counting its edges |
+| `vco_drift` | Band chosen at one temperature extreme, lock voltage at the other, both ways |
+| `dtc` | DTC delay over its codes, loaded by the detector and sampler |
 | `mmd` | Multi-modulus divider fed the 5/8 and 1/2 ratio sequences at 1.75 GHz |
-| `loop` | Presets from short runs, then the whole transistor loop from a 200 ps phase error |
-| `div2`, `lane`, `pfd`, `bbpd`, `pump` | Block benches used while designing, with no row |
-| `behavioural` | The loop on behavioural blocks around the real logic in d_cosim |
+| `pfd`, `bbpd` | Detector reset pulse, sampler offset and hold timing |
+| `behavioural` | The loop on behavioural blocks around the logic in d_cosim |
+| `model` | Block fits, loop equations at each lock target, Icp trim, real-number loop |
+| `loop` | The model bench, then the settling run and the two ten-cycle transistor runs |
+| `logic` | The self-checking logic bench and the reset test, in Icarus |
+
+The benches `div2`, `lane` and `pump` and the crossings of the specification's ranges
+are in `benches/crossings.toml`, which `make corners` runs outside CI.
 
 ## Layout of the project
 
 | Path | Content |
 |---|---|
 | `spice/` | One block a file, and the levels `mmd`, `lane_driver` and `lobbyclock` |
-| `rtl/`, `tb/` | Logic and its Icarus testbench |
-| `benches/` | ngspice decks, the loop bench script and its measurements |
-| `benches/behavioural/` | Behavioural loop around the RTL |
+| `rtl/`, `tb/` | Logic, its file list, and its testbenches |
+| `model/` | Real-number models, loop equations, cycle predictor, noise budget, block fits |
+| `benches/` | ngspice decks, the loop bench script, the co-simulation wrapper and measurements |
 | `signoff/` | Configuration, the locked limits and the pending list |
 | `doc/` | Design review table, design failures and plots |
-| `tests/` | Unit tests, `cases/` and `fixtures/` |
+| `tests/` | Unit tests, `cases/`, `fixtures/` and the planted faults in `faults/` |

@@ -62,12 +62,12 @@ module lobbyclock_cosim #(
         .reg_read_data (read_data)
     );
 
-    // Report progress to the bench every 100 reference cycles
+    // Report progress to the bench every 10 reference cycles
     int unsigned reference_cycles = 0;
 
     always @(posedge clk_ref) begin
         reference_cycles <= reference_cycles + 1;
-        if (reference_cycles % 100 == 99) begin
+        if (reference_cycles % 10 == 9) begin
             $display("progress: %0d reference cycles", reference_cycles + 1);
             $fflush;
         end

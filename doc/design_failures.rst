@@ -152,6 +152,22 @@ Trim on its end stop
    filter needed an Icp multiplier of 0.71 to 0.75, on the trim's end stop. The filter
    was rescaled (2 x 3.0 kOhm, 79.4 pF, 5.0 pF drawn C2) and the trim recentred.
 
+Loop bandwidth missed at slow
+   The trim took the count difference across vmid +- 0.3 V, which reports the slope at
+   vmid. At slow the lock points at 0.94 to 0.99 V see 92 to 103 MHz/V against 151 at
+   vmid, and the bandwidth fell to 1.25 MHz. The logic now counts over the half window
+   on the lock point's side, and the model uses the same integer rule.
+
+Logic and model picking different codes
+   The logic had its own integer trim constant and rounding, the model a real
+   numerator, so the logic picked code 0 at tt where the model assumed 3. One integer
+   rule with the target in eighths of a count now serves both, with a test that
+   compares 768 codes.
+
+Divider stalling at the forced tap
+   A divider that stopped at the forced tap restarted the search without end. The
+   logic now counts at the other tap instead.
+
 Balance range short of the switches' charge
    The pump's switches put about -6 fC a cycle on vtune at zero error, which needed
    +15 % of up current. The old 1 % balance step could not reach it, and the offset loop
@@ -263,6 +279,20 @@ Divider edge from the start-up state
    The MMD gave its first output edge 2 ns after the start, from the state that the
    operating point left in its cells, long before the oscillator had run a whole
    period. The reference is now placed from the first edge that ends a full count.
+
+Bias line sag in the whole top
+   The first transistor run at tt started 0.49 ns early instead of 100 ps late. In the
+   whole top the bias line falls from 0.78 V at the operating point to 0.72 V within
+   25 ns, while the oscillator with all eighteen converters holds it at 0.785 V over
+   120 ns. The DTC's ramp current falls with it, so its delay at code 240 grows from
+   1.50 ns to 2.01 ns. The cause is still open, and the transistor runs' rows stay on
+   the pending list.
+
+Operating point of the top at fast
+   At fast the top's operating point failed gmin and source stepping and overflowed the
+   varactor model in ngspice's default 10 us transient operating point, which ran for
+   over 40 minutes. The fallback is now bounded to a 20 ns transient, and a failure
+   leaves the transistor runs unmeasured instead of holding the bench.
 
 Presets that never left the co-simulation
    A first wrapper drove the band, trim and balance as constant assignments. d_cosim

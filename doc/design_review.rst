@@ -164,8 +164,11 @@ test or run that covers it. A cover marked "not built yet" stands in
        window, and a trim set from counts at vmid +- 0.3 V gives lock points near the top
        of the window too little loop gain.
      - High
-     - Measure the gain on the lock point's side of vmid.
-     - loop_bandwidth at slow on the model bench.
+     - Count the gain over the half window on the lock point's side of vmid, with one
+       trim rule in the logic and the model. Two lock points at slow still need the
+       trim's end stop.
+     - loop_bandwidth at every corner, icp_trim_end_stops (2 bands at slow, listed), and
+       the logic bench's check of the chosen code against the model's rule.
    * - R20
      - The pump's switches put about -6 fC a cycle on vtune at zero error, beyond the
        balance trim's 1 % steps, so the offset loop sat on its end stop.
@@ -173,3 +176,21 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Balance step doubled to 2 %, default code 11.
      - Model bench's cp_mismatch_pct at every corner, and the logic bench's mismatch
        cases.
+   * - R21
+     - In the whole top the shared bias line sags from 0.78 V to about 0.72 V within 25 ns
+       of the start, which neither the oscillator with its converters nor the DTC bench
+       shows. The DTC's delay grows by about 500 ps and its gain by about 30 %, so a run
+       started from the operating point is 0.6 ns out of lock.
+     - High
+     - Not fixed yet. The cause of the sag is not found, and the ten-cycle runs need a
+       start from a settled top.
+     - The loop bench's transistor runs (lock_count, lock_correction, lock_sampler_sign,
+       model_agreement, all listed).
+   * - R22
+     - After release the first phase error puts about 0.3 V on vtune, which overshoots a
+       divider that stops 20 MHz above the target, so the R4 case never locks on the
+       fitted plant.
+     - Medium
+     - Not fixed yet. Releasing the pump on a sampler sign change in the drift direction
+       would start the pull-in near zero error.
+     - Logic bench R4 case (logic_bench, listed).

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-DEFAULT_DATA = ROOT / "build/signoff/lobbyclock.sim.vco/spec/vco/tt/tuning_curves.dat"
+DEFAULT_DATA = ROOT / "build/signoff/lobbyclock/spec/vco/tt/tuning_curves.dat"
 DEFAULT_IMAGE = Path(__file__).resolve().with_suffix(".png")
 BANDS = 8
 

@@ -27,8 +27,8 @@ bang-bang sampler at the detector.
 Every figure below is from a schematic simulation: the hand-written transistor
 netlists with junction areas and estimated wire loads, in ngspice 45 on the SKY130
 models, or from the model fitted to those benches. Nothing comes from an extracted
-layout yet. Each row names the bench that made it; the figures are those of the
-`signoff sim` runs made while the blocks were finished, and `make test` repeats them.
+layout yet. Each row names its bench; all come from one `make test` on a clean clone
+(`signoff run signoff/lobbyclock.toml`, which ended SIGNOFF OPEN).
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -36,27 +36,37 @@ layout yet. Each row names the bench that made it; the figures are those of the
 | Highest band edge (GHz) | at least 3.15 | 3.381 | 3.263 | 3.479 | `vco`, schematic |
 | Band overlap (%) | at least 20 | 63.1 | 53.5 | 64.0 | `vco`, schematic |
 | Temperature reserve (mV, own row) | at least 50 | 229.8 | 232.7 | 237.6 | `vco_drift`, schematic |
-| Loop bandwidth (MHz) | 1.5 to 2.5 | 1.69 to 1.92 | 1.53 to 1.87 | 1.66 to 2.09 | `model`, model fitted to schematic |
+| Loop bandwidth (MHz), six lock targets | 1.5 to 2.5 | 1.69 to 1.92 | 1.53 to 1.87 | 1.66 to 2.08 | `model`, model fitted to schematic |
 | Phase margin (deg) | at least 50 | 57.6 to 57.8 | 58.2 to 59.0 | 54.8 to 56.0 | `model`, model fitted to schematic |
 | DTC range (ps) | at least 700 | 903 | 936 | 834 | `dtc`, schematic |
-| Phase error in lock (ps) | at most 100 | 23.2 | 43.2 | 11.9 | `loop` settling run, schematic with behavioural oscillator and dividers |
-| Power in lock (mW) | at most 90 | 21.7 | | | `loop` first transistor run, schematic |
+| Phase error in lock (ps) | at most 100 | 25.8 | 57.9 | 19.5 | `loop` settling run, schematic with behavioural oscillator and dividers |
+| Power in lock (mW) | at most 90 | 21.3 | | | `loop` first transistor run, schematic |
 | Counter over 1024 cycles | 1023 to 1025 | 1024 | | | `logic`, RTL |
 | Loss of lock after a 1 % step (cycles) | at most 64 | 56 | | | `logic`, RTL |
 | Dead reference flagged (cycles) | at most 64 | 8 | | | `logic`, RTL |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, RTL in Icarus |
 
-The ten-cycle transistor runs of the loop bench run to completion at tt, but they start
-about 0.6 ns from lock, because the shared bias line sags about 60 mV in the whole
-top and the DTC's delay grows with it. Their count, correction, sampler and model rows
-are therefore on the pending list, with the logic bench's two failing cases, the trim
-end stop at slow, the spur, jitter, quadrature and flow rows, and the layout. The
-power figure above comes from the first of those runs.
+![Tuning curves](doc/plots/tuning_curves.png)
+![Lock transient of the settling run](doc/plots/lock_transient.png)
 
-The whole transistor loop (`make loop CORNER=tt`) WHOLE_RESULT
+The tuning curves come from the `vco` bench at tt and the lock transient from the
+loop bench's settling run at tt; `make plots` draws both again from the last runs.
 
-A whole `signoff run` of `signoff/lobbyclock.toml` took CPU_MINUTES CPU-minutes in its
-last run, against the 150 that CI on a 2-core machine allows.
+The ten-cycle transistor runs of the loop bench run to their end at tt and slow, but
+they start out of lock, because the shared bias line sags by about 60 mV in the whole
+top and the DTC's delay grows with it. At fast the whole top's operating point does
+not converge. Their count, correction, sampler and model rows are therefore on the
+pending list, with the logic bench's two failing cases, the trim end stop at slow,
+the spur, jitter, quadrature and flow rows, and the layout. The power figure comes
+from the first of those runs, which runs the whole top with its four lane drivers.
+
+The loop bench took 40 CPU-minutes at tt, 36 at slow and 25 at fast, and the whole CI
+run (`bash .ci/run`) took 193 CPU-minutes and 53 minutes on 8 cores. That is over the
+150 CPU-minutes that a 2-core CI machine allows, and the loop bench's ten-cycle runs
+(11 to 12 minutes each) are most of it.
+
+The whole transistor loop (`make loop CORNER=tt`) from a 200 ps error over 100
+reference cycles WHOLE_RESULT
 
 ## Getting started
 

@@ -66,7 +66,9 @@ run (`bash .ci/run`) took 193 CPU-minutes and 53 minutes on 8 cores. That is ove
 (11 to 12 minutes each) are most of it.
 
 The whole transistor loop (`make loop CORNER=tt`) from a 200 ps error over 100
-reference cycles WHOLE_RESULT
+reference cycles was started on the design of commit 601b91b. After 94 CPU-minutes
+in its transient it had not yet reached its 100th reference cycle, and it had not
+finished when this was written, so it has no figure here yet. It takes hours.
 
 ## Getting started
 

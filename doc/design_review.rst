@@ -35,8 +35,8 @@ test or run that covers it. A cover marked "not built yet" stands in
        divider edge k applied at reference edge k + 1, and the gain correlated with
        sign(residue - 1/2).
      - Logic bench at 5/8, 1/2 and 3/4 with the gain 30 % off each way (logic_bench; at
-       1/65536 it checks only that the gain holds), and the loop bench's settling run
-       (lock_typical, lock_corners).
+       1/65536 with the gain 30 % high the code saturates at 0, listed), and the loop
+       bench's settling run (lock_typical, lock_corners).
    * - R3
      - A plain beta-multiplier lets Icp x R move by about x1.2 at slow and x0.8 at fast,
        which a count of oscillator gain cannot see, so the bandwidth leaves its window.
@@ -54,7 +54,8 @@ test or run that covers it. A cover marked "not built yet" stands in
      - First cell and its converter specified to 1.75 GHz at slow. Sequencer and
        watchdogs on the reference clock. Divider watchdog forces vmid and restarts.
      - mmd bench at 1.75 GHz at every corner (mmd_ratio_sequence), and the logic bench's
-       case whose divider stops above 3.17 GHz (status set, relock).
+       case whose divider stops above 3.17 GHz (status set; it no longer relocks on the
+       fitted plant, see R22, listed).
    * - R5
      - At ratio 30.0 a static offset gives the same bang-bang sign every cycle, the run
        criterion flags loss of lock, and 6.0 Gb/s never locks.

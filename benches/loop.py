@@ -208,6 +208,9 @@ vdig vdig 0 {{vdd}}
 {reference}
 
 {logic_block(image, "div", "ref", "late", ANALOG_CONTROLS)}
+
+* Keep the divider's bridge on a model of its own. Sharing to_level, whose values are
+* the same, moves the first divider edge by 155 ps at tt in ngspice 45.
 .model to_level_div dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30e-12 t_fall=30e-12)
 
 * Oscillator fitted to this corner's tank and divide-by-2 in the chosen band,
@@ -407,8 +410,7 @@ def gate_bias(corner, presets):
 vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 vtune vtune 0 {presets['vtune']:.5f}
-{chr(10).join(f"vbank{bit} bank{bit}_in 0 {corner.vdd * ((presets['band'] >> bit) & 1)}" for bit in range(3))}
-{buffered(["bank0", "bank1", "bank2"])}
+{model.bench.code_bits("bank", presets["band"], 3)}
 xbias vdd 0 bias bias
 xvco vdd 0 tank_p tank_n vtune bank0 bank1 bank2 bias vco
 xcoil tank_p tank_n coil

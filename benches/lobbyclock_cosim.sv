@@ -5,7 +5,7 @@
 module lobbyclock_cosim #(
     parameter int unsigned FRAC = 40960,   // fraction of P = 15 + FRAC/65536 (31.25 gives 40960)
     parameter int          GAIN = 49648,   // DTC gain preset, 1/256 code steps per unit residue
-    parameter int unsigned OFFSET = 240,   // DTC offset code
+    parameter int unsigned OFFSET = 254,   // DTC offset code
     parameter int unsigned BAND = 4,
     parameter int unsigned ICP = 3,
     parameter int unsigned BAL = 11,

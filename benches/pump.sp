@@ -140,6 +140,39 @@ destroy all
 op
 let icp_code7_ua = i(vtm) * 1e6
 echo "icp_code7_ua = $&icp_code7_ua"
+
+* hold the top code's currents to the window ends
+set up7_mid = "$&icp_code7_ua"
+alter vup dc = 0
+alter vdn dc = $vddv
+destroy all
+op
+let dn7_mid = -i(vtm) * 1e6
+set dn7_mid = "$&dn7_mid"
+set code7_change = 0
+foreach vset 0.4 $vhigh
+  alter vtm dc = $vset
+  alter vup dc = $vddv
+  alter vdn dc = 0
+  destroy all
+  op
+  let change = 100 * abs(i(vtm) * 1e6 / $up7_mid - 1)
+  if change > $code7_change
+    set code7_change = "$&change"
+  end
+  alter vup dc = 0
+  alter vdn dc = $vddv
+  destroy all
+  op
+  let change = 100 * abs(-i(vtm) * 1e6 / $dn7_mid - 1)
+  if change > $code7_change
+    set code7_change = "$&change"
+  end
+end
+echo "icp_code7_window_pct = $code7_change"
+alter vtm dc = $vmid
+alter vdn dc = 0
+alter vup dc = $vddv
 alter vicp2 dc = 0
 
 * step the balance code from 0 to 15

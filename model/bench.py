@@ -35,11 +35,13 @@ BALANCE_CODE = 11
 # point's side (vmid +- vdd / 6), and sets the trim multiplier to TRIM_TARGET
 # eighths of a count over that half-window difference, which holds Icp Kvco / N
 # at the lock point. TRIM_TARGET is the reset value of the logic's own register.
-TRIM_TARGET = 126
+# Code c gives 0.4 + 0.2 c of the nominal reference, because the slow corner's
+# lock points near the top of the window need 1.5 times it while tt sits at code 3.
+TRIM_TARGET = 133
 
 # Icp x R that the filter was sized for, from the pump at the nominal code and
 # balance code and the filter resistor at tt
-ICP_R_DESIGN = 1.294
+ICP_R_DESIGN = 1.251
 
 # Oscillator runs: a short kick starts the tank at full swing, then each vtune
 # plateau settles before its frequency and charge are read. The first plateau
@@ -110,16 +112,23 @@ def ngspice(corner, name, deck):
     say(f"ran {name} in {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f} s of CPU")
     text = done.stdout + done.stderr
     log.write_text(text)
-    # The varactor model's cosh() overflows in the first Newton steps of an
-    # oscillator's operating point, which ngspice then finds by gmin stepping.
-    # That message is accepted only where the transient went on to finish.
-    finished = "No. of Data Rows" in text
-    bad = [line for line in text.splitlines()
-           if (line.lower().startswith(("error", "fatal")) and not (finished and "out of range for cosh" in line))
-           or "simulation(s) aborted" in line or "Timestep too small" in line]
+    bad = failed_lines(text)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
     return text
+
+
+def failed_lines(text):
+    """Lines of an ngspice log that void its run.
+
+    The varactor model's cosh() overflows in the first Newton steps of an
+    oscillator's operating point, which ngspice then finds by gmin or source
+    stepping. That message is accepted only where a transient went on to finish.
+    """
+    finished = "No. of Data Rows" in text
+    return [line for line in text.splitlines()
+            if (line.lower().startswith(("error", "fatal")) and not (finished and "out of range for cosh" in line))
+            or "simulation(s) aborted" in line or "Timestep too small" in line]
 
 
 def buffered(name, level, supply="vdig"):
@@ -283,15 +292,15 @@ def gain_counts(band, corner, ratio):
 def trim_code(difference, target=TRIM_TARGET):
     """Icp code that the logic picks from the half-window count difference, and the multiplier it wanted.
 
-    Code c is taken while (13 + 2c) x 8 x difference <= 20 x target, which
-    rounds target / 8 / difference to the nearest trim step, ties upward, and
-    stops at codes 0 and 7.
+    Code c is taken while (3 + 2c) x 8 x difference <= 10 x target, which
+    rounds target / 8 / difference to the nearest step of 0.4 + 0.2 c, ties
+    upward, and stops at codes 0 and 7.
     """
     if difference <= 0:
         raise BenchError(f"count difference {difference} does not rise with vtune, so the logic flags calibration failure")
     code = 0
     for step in range(1, TRIM_CODES):
-        if (13 + 2 * step) * 8 * difference <= 20 * target:
+        if (3 + 2 * step) * 8 * difference <= 10 * target:
             code = step
     return code, target / 8 / difference
 

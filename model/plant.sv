@@ -29,6 +29,8 @@ module plant (
     int  seed = 1;
     bit  frozen = 1'b0;
     bit  align_request = 1'b0;
+    bit  forced_detector = 1'b1;
+    bit  level_sampler = 1'b0;
     bit  debug;
 
     initial debug = $test$plusargs("plant_debug");
@@ -41,6 +43,8 @@ module plant (
     real ref_rise;
     real delayed_rise;
     real div_rise;
+    real last_div_rise;
+    real previous_div_rise;
     real reset_time;
     bit  up_on;
     bit  down_on;
@@ -179,6 +183,31 @@ module plant (
         vtune = v2;
     endtask
 
+    // Sample the divider's level on the delayed reference, as the StrongARM
+    // sampler does. It agrees with the sign of the detector's error in lock,
+    // but far from lock it reads late except in the divider's high time.
+    task automatic sample_level(input real t);
+        real noise, sampled, rise, fall, margin, resolved;
+        bit  high;
+        noise = noise_on ? sampler_noise * gaussian() : 0.0;
+        sampled = t + sampler_offset + noise;
+        rise = div_rise <= sampled ? div_rise : last_div_rise <= sampled ? last_div_rise : previous_div_rise;
+        high = sampled - rise <= DIV_HIGH_S;
+
+        // Resolve from the nearest divider edge
+        fall = rise + DIV_HIGH_S;
+        margin = sampled - rise;
+        if (div_rise > sampled && div_rise - sampled < margin)
+            margin = div_rise - sampled;
+        if (fall > sampled && fall - sampled < margin)
+            margin = fall - sampled;
+        if (sampled > fall && sampled - fall < margin)
+            margin = sampled - fall;
+        decision_error_s = high ? -margin : margin;
+        resolved = t + 0.5 * period * reference_scale + sampler_delay_s(margin);
+        late <= #((resolved - t) * 1e9) !high;
+    endtask
+
     task automatic wait_until(input real t);
         real delay_ns;
         delay_ns = t * 1e9 - $realtime;
@@ -209,6 +238,8 @@ module plant (
             down_on = 1'b0;
             stalled = 1'b0;
             error_s = 0;
+            last_div_rise = -NEVER;
+            previous_div_rise = -NEVER;
             force_seen = force_code;
             bank_seen = bank;
             select_band();
@@ -260,9 +291,12 @@ module plant (
                             stale = 1'b1;
                         end
 
-                        // The pump is held off while vtune is forced, so the
-                        // detector is left out then
-                        if (force_seen == 2'b00 || frozen) begin
+                        // Run the detector and sampler while vtune is forced
+                        // too, since only the pump is held off then and the
+                        // logic aligns the divider on the sampler's decisions.
+                        // A bench that reads no decision while forced may
+                        // leave them out to save time.
+                        if (force_seen == 2'b00 || frozen || forced_detector) begin
                             delayed_rise = t + dtc_delay_s(code);
                         end else begin
                             delayed_rise = NEVER;
@@ -289,6 +323,8 @@ module plant (
                     // Delayed reference at the detector
                     1: begin
                         delayed_rise = NEVER;
+                        if (level_sampler)
+                            sample_level(t);
                         if (down_on && !up_on)
                             reset_time = t + t_reset_local;
                         if (!up_on) begin
@@ -306,12 +342,14 @@ module plant (
                         comparisons++;
                         detector_reset();
                         reset_time = NEVER;
-                        noise = noise_on ? sampler_noise * gaussian() : 0.0;
-                        decision_error_s = error_s - sampler_offset - noise;
-                        resolved = up_start + 0.5 * period * reference_scale + sampler_delay_s(decision_error_s);
-                        if (resolved < t)
-                            resolved = t;
-                        late <= #((resolved - t) * 1e9) decision_error_s > 0;
+                        if (!level_sampler) begin
+                            noise = noise_on ? sampler_noise * gaussian() : 0.0;
+                            decision_error_s = error_s - sampler_offset - noise;
+                            resolved = up_start + 0.5 * period * reference_scale + sampler_delay_s(decision_error_s);
+                            if (resolved < t)
+                                resolved = t;
+                            late <= #((resolved - t) * 1e9) decision_error_s > 0;
+                        end
                     end
 
                     // Divider edge; the modulus standing now governs the next cycle
@@ -322,7 +360,9 @@ module plant (
                         clk_div = 1'b1;
                         clk_div <= #(DIV_HIGH_S * 1e9) 1'b0;
                         div_edges++;
-                        if (force_seen == 2'b00 || frozen) begin
+                        previous_div_rise = last_div_rise;
+                        last_div_rise = t;
+                        if (force_seen == 2'b00 || frozen || forced_detector) begin
                             if (up_on && !down_on)
                                 reset_time = t + t_reset_local;
                             if (!down_on) begin

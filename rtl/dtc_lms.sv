@@ -7,7 +7,8 @@ module dtc_lms #(
     parameter int unsigned BAL_RESET    = 8,
     parameter int          GAIN_STEP    = 64,
     parameter int          GAIN_MIN     = 8192,
-    parameter int          GAIN_MAX     = 65280,
+    // 253 code steps at full residue, so offset 254 keeps the code at 1 or more
+    parameter int          GAIN_MAX     = 64768,
     parameter int          WINDOW       = 4,
     parameter int          BAL_RUN      = 8
 ) (
@@ -33,6 +34,7 @@ module dtc_lms #(
 
     localparam int BLOCK = 32;
     localparam int BLOCK_SPREAD = 8;
+    localparam int SIGN_SPREAD = 32;
 
     logic [15:0]        residue_previous;
     logic               wrap;
@@ -45,11 +47,17 @@ module dtc_lms #(
     logic               lower;
     logic signed [18:0] gain_raised;
     logic signed [18:0] gain_lowered;
+    logic signed [17:0] gain_bounded;
     logic [4:0]         block_updates;
     logic signed [6:0]  block_net;
     logic signed [6:0]  block_net_next;
     logic signed [6:0]  block_signs;
     logic signed [6:0]  block_signs_next;
+    logic signed [6:0]  signs_back1;
+    logic signed [6:0]  signs_back2;
+    logic signed [6:0]  signs_back3;
+    logic signed [8:0]  signs_window;
+    logic [1:0]         blocks_seen;
     logic               sign_previous;
     logic [3:0]         sign_run;
 
@@ -107,6 +115,12 @@ module dtc_lms #(
     assign gain_raised  = 19'(gain) + 19'(GAIN_STEP);
     assign gain_lowered = 19'(gain) - 19'(GAIN_STEP);
 
+    // Hold the preset inside the LMS limits. A preset beyond them asks for
+    // more than the DTC's 255 steps and parks the code at 0 for high residues.
+    assign gain_bounded = gain_preset > 17'(GAIN_MAX) ? 18'(GAIN_MAX)
+                        : gain_preset < 17'(GAIN_MIN) ? 18'(GAIN_MIN)
+                        : $signed({1'b0, gain_preset});
+
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
             gain       <= 18'(GAIN_RESET);
@@ -117,7 +131,7 @@ module dtc_lms #(
             gain_up   <= 1'b0;
             gain_down <= 1'b0;
             if (!lms_run) begin
-                gain       <= $signed({1'b0, gain_preset});
+                gain       <= gain_bounded;
                 gain_limit <= 1'b0;
             end else if (update && lower) begin
                 if (gain_lowered < GAIN_MIN) begin
@@ -141,20 +155,32 @@ module dtc_lms #(
 
     // Call the gain converged once a block of updates nets out small while
     // the decisions themselves are balanced. A detector stuck on one side
-    // during a slew also nets out at fraction 1/2, so both are needed.
+    // during a slew also nets out at fraction 1/2, so both are needed. The
+    // decisions may also balance over the last four blocks instead, because
+    // the offset loop's dither has runs of 30 to 50 cycles and can lock in
+    // phase with single blocks.
     assign block_net_next   = block_net + (lower ? -7'sd1 : 7'sd1);
     assign block_signs_next = block_signs + (late_used ? 7'sd1 : -7'sd1);
+    assign signs_window     = 9'(block_signs_next) + 9'(signs_back1) + 9'(signs_back2) + 9'(signs_back3);
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
             block_updates  <= '0;
             block_net      <= '0;
             block_signs    <= '0;
+            signs_back1    <= '0;
+            signs_back2    <= '0;
+            signs_back3    <= '0;
+            blocks_seen    <= '0;
             gain_converged <= 1'b0;
         end else if (!lms_run) begin
             block_updates  <= '0;
             block_net      <= '0;
             block_signs    <= '0;
+            signs_back1    <= '0;
+            signs_back2    <= '0;
+            signs_back3    <= '0;
+            blocks_seen    <= '0;
             gain_converged <= 1'b0;
         end else if (fraction_zero) begin
             gain_converged <= 1'b1;
@@ -166,8 +192,14 @@ module dtc_lms #(
                 block_updates <= '0;
                 block_net     <= '0;
                 block_signs   <= '0;
+                signs_back1   <= block_signs_next;
+                signs_back2   <= signs_back1;
+                signs_back3   <= signs_back2;
+                if (blocks_seen != 2'd3)
+                    blocks_seen <= blocks_seen + 1'b1;
                 if (block_net_next <= BLOCK_SPREAD && block_net_next >= -BLOCK_SPREAD
-                    && block_signs_next <= BLOCK_SPREAD && block_signs_next >= -BLOCK_SPREAD)
+                    && (block_signs_next <= BLOCK_SPREAD && block_signs_next >= -BLOCK_SPREAD
+                        || blocks_seen == 2'd3 && signs_window <= SIGN_SPREAD && signs_window >= -SIGN_SPREAD))
                     gain_converged <= 1'b1;
             end
         end

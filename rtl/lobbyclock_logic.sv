@@ -7,14 +7,14 @@ module lobbyclock_logic #(
     parameter int unsigned FRAC         = 40960,
     // 1/256 code steps per unit residue, 49648 being 640 ps over 3.3 ps
     parameter int          GAIN         = 49648,
-    parameter int unsigned OFFSET       = 240,
+    parameter int unsigned OFFSET       = 254,
     parameter int unsigned BAND         = 4,
     parameter int unsigned ICP          = 3,
     parameter int unsigned BAL          = 11,
     parameter bit          START_LOCKED = 0,
     parameter bit          LMS          = 1,
-    parameter int unsigned RUN_LENGTH   = 48,
-    parameter int unsigned ICP_TARGET   = 126
+    parameter int unsigned RUN_LENGTH   = 54,
+    parameter int unsigned ICP_TARGET   = 133
 ) (
     input  logic        clk_div,
     input  logic        clk_ref,
@@ -85,6 +85,8 @@ module lobbyclock_logic #(
     logic        reference_lost;
     logic        gain_converged_ref;
     logic        gain_limit_ref;
+    logic        align;
+    logic        aligned_ref;
 
     // Divider-clock side
     logic        carry;
@@ -98,6 +100,11 @@ module lobbyclock_logic #(
     logic        lms_run_div;
     logic        offset_run_div;
     logic        ref_missing_div;
+    logic        align_div;
+    logic        aligned;
+    logic signed [1:0] slip;
+    logic [4:0]  ratio_standard;
+    logic [5:0]  ratio_slipped;
 
     regs #(
         .RATIO_RESET    (RATIO),
@@ -196,10 +203,12 @@ module lobbyclock_logic #(
         .div_stall_event   (div_stall_event),
         .gain_converged    (gain_converged_ref),
         .gain_limit        (gain_limit_ref),
+        .aligned           (aligned_ref),
         .count_start       (sequencer_count_start),
         .search_start      (search_start),
         .searching         (searching),
         .force_code        (force_code),
+        .align             (align),
         .bank              (chosen_bank),
         .icp               (icp),
         .offset_run        (offset_run),
@@ -219,7 +228,7 @@ module lobbyclock_logic #(
         .clk_ref         (clk_ref),
         .clk_div         (clk_div),
         .rst_n           (rst_n),
-        .late_used       (late_used),
+        .late            (late),
         .div_alive       (div_alive),
         .monitor_run     (monitor_run),
         .run_armed       (run_armed),
@@ -234,11 +243,11 @@ module lobbyclock_logic #(
     );
 
     // Bring the divider side's flags to the reference clock
-    synchronizer #(.WIDTH(2)) flag_sync (
+    synchronizer #(.WIDTH(3)) flag_sync (
         .clk   (clk_ref),
         .rst_n (rst_n),
-        .in    ({gain_converged, gain_limit}),
-        .out   ({gain_converged_ref, gain_limit_ref})
+        .in    ({gain_converged, gain_limit, aligned}),
+        .out   ({gain_converged_ref, gain_limit_ref, aligned_ref})
     );
 
     // Bring the run enables to the divider clock. They start set when the
@@ -260,8 +269,28 @@ module lobbyclock_logic #(
         .residue (residue)
     );
 
-    // Select modulus 16 on carry, else 15
-    assign ratio = ratio_integer + 5'(carry);
+    // Bring the alignment request to the divider clock
+    synchronizer align_sync (
+        .clk   (clk_div),
+        .rst_n (rst_n),
+        .in    (align),
+        .out   (align_div)
+    );
+
+    // Align the divider phase before release
+    phase_align aligner (
+        .clk_div (clk_div),
+        .rst_n   (rst_n),
+        .run     (align_div),
+        .late    (late),
+        .slip    (slip),
+        .aligned (aligned)
+    );
+
+    // Select modulus 16 on carry, else 15, and take a slip only inside 8 to 31
+    assign ratio_standard = ratio_integer + 5'(carry);
+    assign ratio_slipped  = {1'b0, ratio_standard} + {{4{slip[1]}}, slip};
+    assign ratio = ratio_slipped >= 6'd8 && ratio_slipped <= 6'd31 ? ratio_slipped[4:0] : ratio_standard;
 
     dtc_lms #(
         .GAIN_RESET (GAIN),

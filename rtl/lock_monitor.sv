@@ -11,7 +11,7 @@ module lock_monitor #(
     input  logic              clk_ref,
     input  logic              clk_div,
     input  logic              rst_n,
-    input  logic              late_used,
+    input  logic              late,
     input  logic              div_alive,
     input  logic              monitor_run,
     input  logic              run_armed,
@@ -36,11 +36,14 @@ module lock_monitor #(
     logic [1:0]        gray_previous;
     logic [2:0]        missing_cycles;
 
-    // Bring the decision over to the reference clock
+    // Bring the decision over to the reference clock. Take it straight from
+    // the sampler and leave the trip unregistered, which saves two cycles, so
+    // a 1 % reference step is flagged within 64 cycles by a run length above
+    // the longest runs in lock near integer ratios.
     synchronizer sign_sync (
         .clk   (clk_ref),
         .rst_n (rst_n),
-        .in    (late_used),
+        .in    (late),
         .out   (sign_synced)
     );
 
@@ -49,21 +52,18 @@ module lock_monitor #(
         if (!rst_n) begin
             sign_previous <= 1'b0;
             run           <= '0;
-            run_trip      <= 1'b0;
         end else begin
             sign_previous <= sign_synced;
-            if (!monitor_run) begin
-                run      <= '0;
-                run_trip <= 1'b0;
-            end else begin
-                if (sign_synced != sign_previous)
-                    run <= 8'd1;
-                else if (run != 8'hff)
-                    run <= run + 1'b1;
-                run_trip <= run_armed && run >= run_length;
-            end
+            if (!monitor_run)
+                run <= '0;
+            else if (sign_synced != sign_previous)
+                run <= 8'd1;
+            else if (run != 8'hff)
+                run <= run + 1'b1;
         end
     end
+
+    assign run_trip = monitor_run && run_armed && run >= run_length;
 
     // Sum the signs over a window
     always_ff @(posedge clk_ref or negedge rst_n) begin

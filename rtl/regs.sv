@@ -6,14 +6,14 @@ module regs #(
     parameter int unsigned RATIO_RESET      = 15,
     parameter int unsigned FRACTION_RESET   = 40960,
     parameter int          GAIN_RESET       = 49648,
-    parameter int unsigned OFFSET_RESET     = 240,
+    parameter int unsigned OFFSET_RESET     = 254,
     parameter int unsigned BAND_RESET       = 4,
     parameter int unsigned ICP_RESET        = 3,
     parameter int unsigned BAL_RESET        = 11,
     parameter bit          START_LOCKED     = 0,
     parameter bit          LMS_RESET        = 1,
-    parameter int unsigned RUN_LENGTH_RESET = 48,
-    parameter int unsigned ICP_TARGET_RESET = 126
+    parameter int unsigned RUN_LENGTH_RESET = 54,
+    parameter int unsigned ICP_TARGET_RESET = 133
 ) (
     input  logic        clk,
     input  logic        rst_n,

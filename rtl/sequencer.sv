@@ -8,6 +8,7 @@ module sequencer #(
     parameter int unsigned ICP_RESET      = 3,
     parameter int          BIAS_CYCLES    = 64,
     parameter int          FORCE_CYCLES   = 64,
+    parameter int          ALIGN_CYCLES   = 256,
     parameter int          RELEASE_CYCLES = 512,
     parameter int          HOLD_CYCLES    = 256,
     parameter int          FREQUENCY_TRIES = 8
@@ -32,10 +33,12 @@ module sequencer #(
     input  logic        div_stall_event,
     input  logic        gain_converged,
     input  logic        gain_limit,
+    input  logic        aligned,
     output logic        count_start,
     output logic        search_start,
     output logic        searching,
     output logic [1:0]  force_code,
+    output logic        align,
     output logic [2:0]  bank,
     output logic [2:0]  icp,
     output logic        offset_run,
@@ -56,7 +59,7 @@ module sequencer #(
     localparam logic [11:0] LONG_TARGET = 12'd1024;
 
     typedef enum logic [3:0] {
-        SETTLE, SEARCH, GAIN_MID, GAIN_SIDE, RECENTRE, RELEASE, FREQUENCY, HOLD, LOCKED, FAIL
+        SETTLE, SEARCH, GAIN_MID, GAIN_SIDE, RECENTRE, ALIGN, RELEASE, FREQUENCY, HOLD, LOCKED, FAIL
     } state_t;
 
     state_t      state;
@@ -72,11 +75,11 @@ module sequencer #(
 
     // Pick the Icp code that brings the measured gain nearest the target.
     // The target is in eighths of a count, and code c is taken while
-    // (13 + 2c) x 8 x counts <= 20 x target.
+    // (3 + 2c) x 8 x counts <= 10 x target.
     always_comb begin
         icp_trimmed = '0;
         for (int code_step = 1; code_step < 8; code_step++)
-            if (24'((13 + 2 * code_step) * 8) * 24'(tuning_counts) <= 24'(20) * 24'(icp_target))
+            if (24'((3 + 2 * code_step) * 8) * 24'(tuning_counts) <= 24'(10) * 24'(icp_target))
                 icp_trimmed = 3'(code_step);
     end
 
@@ -85,6 +88,7 @@ module sequencer #(
     assign count_off     = count > LONG_TARGET + 12'd1 || count < LONG_TARGET - 12'd1;
 
     assign searching   = state == SEARCH;
+    assign align       = state == ALIGN;
     assign locked      = state == LOCKED;
     assign offset_run  = state == RELEASE || state == FREQUENCY || state == HOLD || state == LOCKED;
     assign lms_run     = state == LOCKED && lms_enable;
@@ -227,6 +231,17 @@ module sequencer #(
                     // Release from vmid, not from the last forced voltage,
                     // so the pull-in stays clear of the divider's top
                     RECENTRE: if (wait_left == 0) begin
+                        wait_left <= 11'(ALIGN_CYCLES);
+                        state     <= ALIGN;
+                    end else begin
+                        wait_left <= wait_left - 1'b1;
+                    end
+
+                    // Release once the divider edge sits on the delayed
+                    // reference. A phase error of several ns at release puts
+                    // 0.3 V on vtune at once and can push the oscillator past
+                    // the divider's top. The bound releases a stuck alignment.
+                    ALIGN: if (aligned || wait_left == 0) begin
                         force_code <= RELEASED;
                         wait_left  <= 11'(RELEASE_CYCLES);
                         tries      <= '0;

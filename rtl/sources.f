@@ -1,5 +1,6 @@
 rtl/synchronizer.sv
 rtl/mash1.sv
+rtl/phase_align.sv
 rtl/dtc_code.sv
 rtl/dtc_lms.sv
 rtl/freq_counter.sv

@@ -22,14 +22,19 @@ xib3p bal3b bal3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xib3n bal3b bal3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * scale the reference with the icp code
-xr0 leg0 bias vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=1 ad=3.248 as=3.248 pd=22.98 ps=22.98 ; 56 uA, 0.7 of Icp/2.5
-xr1 leg1 bias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xr2 leg2 bias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xr3 leg3 bias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xw0 pref vdd leg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; always on, matches the code switches
-xw1 pref icp0 leg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw2 pref icp1 leg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw3 pref icp2 leg3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0a leg0 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA unit, the bias block's own diode, so every leg mirrors it without the narrow-width error
+xr0b leg0 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units always on, so code 0 gives 0.4 of the 100 uA nominal
+xr1 leg1 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, a trim step of 0.2
+xr2a leg2 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2b leg2 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3a leg3 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3b leg3 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3c leg3 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3d leg3 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four units, so code 6 reaches 1.6 times where the slow corner's slope falls to 92 MHz/V
+xw0 pref vdd leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, matches the code switches
+xw1 pref icp0 leg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um a unit, so every unit sees the same drop
+xw2 pref icp1 leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xw3 pref icp2 leg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias the cascodes
 xpb pcas bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,8 +43,8 @@ xnb ncas pref vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1 ad=3.248 as=3.248 pd=22
 xnd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one sixth of the cascode density
 
 * mirror the reference to PMOS and back to NMOS
-xpr prc pref vdd vdd sky130_fd_pr__pfet_01v8 w=89.6 l=1 ad=25.98 as=25.98 pd=179.8 ps=179.8
-xprc pref pcas prc vdd sky130_fd_pr__pfet_01v8 w=89.6 l=0.5 ad=25.98 as=25.98 pd=179.8 ps=179.8
+xpr prc pref vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.6 ps=224.6 ; 100 uA at code 3, so xup gives 0.92 of Icp
+xprc pref pcas prc vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.6 ps=224.6
 xpk pkc pref vdd vdd sky130_fd_pr__pfet_01v8 w=44.8 l=1 ad=12.99 as=12.99 pd=90.18 ps=90.18
 xpkc nref pcas pkc vdd sky130_fd_pr__pfet_01v8 w=44.8 l=0.5 ad=12.99 as=12.99 pd=90.18 ps=90.18
 xnrc nref ncas nrc vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -9,6 +9,7 @@ module logic_bench;
     localparam int GAIN_TOLERANCE = 512;   // two code steps at full residue
     localparam int LOL_LIMIT = 64;
     localparam int GAIN_SIDE_STATE = 3;    // the sequencer's side count
+    localparam real RELEASE_LIMIT_S = 1.5e-9;  // one MMD input period and 6 cycles of drift at vmid
 
     // Status bits
     localparam int LOCKED = 0;
@@ -76,7 +77,12 @@ module logic_bench;
     int    longest_run = 0;
     int    case_run = 0;
     string only = "";
+    int    seed = 20261;
     string case_name;
+
+    // Phase error at the latest release, the largest of its first three comparisons
+    real   release_error_s = -1.0;
+    real   release_worst;
 
     // Counts of the last gain measurement
     int    trim_mid = -1;
@@ -103,6 +109,17 @@ module logic_bench;
 
     function automatic int gain_now();
         return int'(dut.gain);
+    endfunction
+
+    // Gain that a preset loads, in steps of 2 and inside the LMS limits
+    function automatic int bounded_preset(input int preset);
+        int gain;
+        gain = preset / 2 * 2;
+        if (gain > dut.calibration.GAIN_MAX)
+            gain = dut.calibration.GAIN_MAX;
+        if (gain < dut.calibration.GAIN_MIN)
+            gain = dut.calibration.GAIN_MIN;
+        return gain;
     endfunction
 
     // Register access on the reference clock
@@ -156,6 +173,7 @@ module logic_bench;
         case_name = name;
         case_run = 0;
         trim_mid = -1;
+        release_error_s = -1.0;
         $display("logic_bench: case %s", name);
         loop.running = 1'b0;
         #30;
@@ -167,8 +185,10 @@ module logic_bench;
         loop.noise_on = 1'b1;
         loop.frozen = 1'b0;
         loop.align_request = 1'b0;
+        loop.forced_detector = 1'b1;
+        loop.level_sampler = 1'b0;
         loop.start_vtune = -1.0;
-        loop.seed = 20261;
+        loop.seed = seed;
     endtask
 
     // Start the plant once the case has set its values, then release reset
@@ -200,9 +220,11 @@ module logic_bench;
             if (locked)
                 lock_cycle = cycle;
         end
-        if (lock_cycle >= 0)
+        if (lock_cycle >= 0) begin
             $display("logic_bench:   locked after %0d cycles in band %0d, icp %0d, vtune %.3f V",
                      lock_cycle, bank, icp, loop.vtune);
+            check_release();
+        end
     endtask
 
     // Start in lock from presets, the plant held at the lock point until then
@@ -297,22 +319,49 @@ module logic_bench;
         settled_gain = int'(sum / samples);
     endtask
 
+    // Record the phase error that the pump meets at each release. The
+    // watchers wait on events rather than run every cycle, because a
+    // per-cycle process costs the R7 sweep a quarter of its time.
+    always begin
+        wait (force_code != 2'b00);
+        wait (force_code == 2'b00);
+        release_worst = 0.0;
+        repeat (3) begin
+            @(loop.comparisons);
+            if (loop.error_s > release_worst)
+                release_worst = loop.error_s;
+            if (-loop.error_s > release_worst)
+                release_worst = -loop.error_s;
+        end
+        release_error_s = release_worst;
+    end
+
+    // Check the phase error that the pump met at the latest release
+    task automatic check_release();
+        $display("logic_bench:   phase error at release %.0f ps", release_error_s * 1e12);
+        check(release_error_s >= 0, "no release was recorded");
+        check(release_error_s <= RELEASE_LIMIT_S,
+              $sformatf("phase error at release %.0f ps, above %.0f ps", release_error_s * 1e12, RELEASE_LIMIT_S * 1e12));
+    endtask
+
     // Record the counts as the sequencer finishes its side count
-    always @(posedge clk_ref)
-        if (int'(dut.control.state) == GAIN_SIDE_STATE && dut.control.counting && dut.count_done) begin
+    always @(posedge dut.count_done) begin
+        #1;
+        if (int'(dut.control.state) == GAIN_SIDE_STATE && dut.control.counting) begin
             trim_mid = int'(dut.control.mid_count);
             trim_side = int'(dut.count);
             trim_above = dut.control.lock_above;
             trim_picked = int'(dut.control.icp_trimmed);
             trim_band = int'(dut.bank);
         end
+    end
 
     // Icp code from a half-window count difference, as the model bench picks it
     function automatic int model_trim(input int difference, input int target);
         int code;
         code = 0;
         for (int step = 1; step < 8; step++)
-            if ((13 + 2 * step) * 8 * difference <= 20 * target)
+            if ((3 + 2 * step) * 8 * difference <= 10 * target)
                 code = step;
         return code;
     endfunction
@@ -485,18 +534,30 @@ module logic_bench;
         end
     endtask
 
-    // R4: the divider stops above a set frequency during the search
-    task automatic r4_divider_stop();
-        int lock_cycle, quiet, worst_quiet, stalls;
-        begin_case("R4 divider stops above 3.17 GHz, target 3.15 GHz", plant_typical);
-        loop.divider_max_hz = 3.17e9;
+    // R4: the divider stops above a set frequency during the search. The
+    // level sampler reads the divider's level as the StrongARM does, which
+    // differs from the detector's sign only far from lock, where the divider
+    // is aligned before release.
+    task automatic r4_divider_stop(input string corner, input string plant_path, input bit level,
+                                   input real total_ratio);
+        int    lock_cycle, quiet, worst_quiet, stalls, released_stalls;
+        real   peak_hz, now_hz, target;
+        string sampler;
+        sampler = level ? "level" : "sign";
+        begin_case($sformatf("R4 %s bands, %s sampler, ratio %.4f, divider stops 20 MHz above the target", corner,
+                             sampler, total_ratio), plant_path);
+        target = total_ratio * f_ref();
+        loop.divider_max_hz = target + 20e6;
+        loop.level_sampler = level;
         run_plant();
-        write_ratio(31.5);
+        write_ratio(total_ratio);
         write_register(2, 3'b110);
         quiet = 0;
         worst_quiet = 0;
         stalls = 0;
+        released_stalls = 0;
         lock_cycle = -1;
+        peak_hz = 0;
         for (int cycle = 0; cycle < 20000 && lock_cycle < 0; cycle++) begin
             int edges_before;
             edges_before = int'(loop.div_edges);
@@ -505,20 +566,31 @@ module logic_bench;
                 quiet++;
                 if (quiet == 3)
                     stalls++;
+                if (quiet == 3 && force_code == 2'b00)
+                    released_stalls++;
             end else begin
                 quiet = 0;
             end
             if (quiet > worst_quiet)
                 worst_quiet = quiet;
+            if (force_code == 2'b00) begin
+                now_hz = oscillator_hz(bank, loop.vtune);
+                if (now_hz > peak_hz)
+                    peak_hz = now_hz;
+            end
             if (locked)
                 lock_cycle = cycle;
         end
         $display("logic_bench:   %0d stalls, longest %0d cycles, status %b, lock after %0d cycles in band %0d",
                  stalls, worst_quiet, status, lock_cycle, bank);
+        $display("logic_bench:   oscillator at most %.1f MHz above the target while released", (peak_hz - target) * 1e-6);
         check(stalls > 0, "the divider never stopped, so the case did not test the watchdog");
         check(worst_quiet <= LOL_LIMIT, "no recovery within 64 cycles");
+        check(released_stalls == 0, $sformatf("the divider stopped %0d times with vtune released", released_stalls));
         check(status[DIVIDER_LOST], "divider status bit not set");
         check(lock_cycle >= 0, "no lock after the stalls");
+        if (lock_cycle >= 0)
+            check_release();
     endtask
 
     // R5: fraction 0 and 31.25 with pump mismatch, sampler offset and noise
@@ -561,6 +633,12 @@ module logic_bench;
         searched = 0;
         worst_margin = 1.0;
         $display("logic_bench: case R7 slow-corner bands, targets 3000 to 3150 MHz in %0d MHz steps", sweep_step_mhz);
+
+        // Read the table once, since no target changes it. Leave the detector
+        // out while vtune is forced, because the sweep stops at the search,
+        // which reads no decision, and that saves a quarter of its time.
+        load_plant(plant_slow);
+        loop.forced_detector = 1'b0;
         for (int target_mhz = 3000; target_mhz <= 3150; target_mhz += sweep_step_mhz) begin
             real total, target, volts, margin;
             int  fraction;
@@ -571,7 +649,6 @@ module logic_bench;
             loop.running = 1'b0;
             #30;
             rst_n = 1'b0;
-            load_plant(plant_slow);
             loop.reference_scale = 1.0;
             loop.divider_max_hz = 1.0e12;
             loop.start_vtune = -1.0;
@@ -641,7 +718,7 @@ module logic_bench;
                 converge(total, 20000, taken, settled);
                 if (fraction == 0) begin
                     $display("logic_bench:   gain held at %0d at fraction 0, armed after %0d cycles", settled, taken);
-                    check(settled == int'(ideal * presets[which]) / 2 * 2, "gain moved at fraction 0");
+                    check(settled == bounded_preset(int'(ideal * presets[which])), "gain moved at fraction 0");
                 end else begin
                     $display("logic_bench:   gain %0d against %0d after %0d cycles", settled, ideal, taken);
                     check(settled - ideal <= GAIN_TOLERANCE && ideal - settled <= GAIN_TOLERANCE,
@@ -689,6 +766,8 @@ module logic_bench;
             @(posedge clk_ref);
         check(status[REFERENCE_LOST], "reference status bit not set");
         check(locked, "no lock after the reference came back");
+        if (locked)
+            check_release();
         $display("logic_bench:   status %b after the reference came back", status);
     endtask
 
@@ -721,6 +800,8 @@ module logic_bench;
         if (!$value$plusargs("sweep_step=%d", sweep_step_mhz))
             sweep_step_mhz = 1;
 
+        if ($value$plusargs("seed=%d", seed))
+            $display("logic_bench: sampler noise seed %0d", seed);
         if ($value$plusargs("case=%s", only))
             $display("logic_bench: only the %s cases", only);
 
@@ -728,7 +809,11 @@ module logic_bench;
         if (only == "" || only == "counter") typical_cold_start();
         if (only == "" || only == "R2") r2_fractions();
         if (only == "" || only == "R3") r3_kvco();
-        if (only == "" || only == "R4") r4_divider_stop();
+        if (only == "" || only == "R4") begin
+            r4_divider_stop("typical", plant_typical, 1'b0, 31.5);
+            r4_divider_stop("slow", plant_slow, 1'b0, 31.5);
+            r4_divider_stop("typical", plant_typical, 1'b1, 31.4375);
+        end
         if (only == "" || only == "R5") r5_offsets();
         if (only == "" || only == "R7") r7_sweep();
         if (only == "" || only == "R8") r8_sampler();

@@ -4,7 +4,7 @@
 
 module logic_tb;
 
-    localparam int OFFSET = 240;
+    localparam int OFFSET = 254;
     localparam int GAIN   = 49648;
     localparam int CYCLES = 400;
 

@@ -81,22 +81,35 @@ class Ladder:
 
 def test_trim_code_rounds_to_the_nearest_step():
     assert trim_code(20, 160) == (3, pytest.approx(1.0))
-    assert trim_code(20, 151)[0] == 2
-    assert trim_code(17, 160)[0] == 5
-    assert trim_code(25, 160)[0] == 1
+    assert trim_code(20, 133)[0] == 2
+    assert trim_code(10, 133)[0] == 6
+    assert trim_code(25, 160)[0] == 2
+    assert trim_code(16, 160)[0] == 4
+
+
+def test_trim_code_by_hand_at_the_design_target():
+    # 10 x 133 = 1330; code 3 gives 9 x 8 x 17 = 1224, code 4 gives 11 x 8 x 17 = 1496
+    assert bench.TRIM_TARGET == 133
+    assert trim_code(17) == (3, pytest.approx(133 / 136))
+
+    # 9 x 8 x 18 = 1296 still fits, 9 x 8 x 19 = 1368 does not
+    assert trim_code(18)[0] == 3
+    assert trim_code(19)[0] == 2
 
 
 def test_trim_code_ties_round_upward():
-    assert trim_code(20, 168)[0] == 4
-    assert trim_code(20, 167)[0] == 3
+    assert trim_code(20, 144)[0] == 3
+    assert trim_code(20, 143)[0] == 2
 
 
 def test_trim_code_stops_at_both_ends():
-    assert trim_code(10, 108)[0] == 7
-    assert trim_code(10, 107)[0] == 6
-    assert trim_code(3, 135)[0] == 7
-    assert trim_code(30, 135)[0] == 0
-    assert trim_code(400, 135)[0] == 0
+    # Code 7 needs 17 x 8 x difference <= 1330, code 1 needs 5 x 8 x difference <= 1330
+    assert trim_code(9)[0] == 7
+    assert trim_code(10)[0] == 6
+    assert trim_code(1)[0] == 7
+    assert trim_code(33)[0] == 1
+    assert trim_code(34)[0] == 0
+    assert trim_code(400)[0] == 0
 
 
 def test_trim_code_without_a_rising_count_fails():

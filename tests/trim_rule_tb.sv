@@ -7,7 +7,7 @@ module trim_rule_tb;
     logic [7:0]  icp_target = '0;
     logic [11:0] count = '0;
 
-    int targets [6] = '{100, 108, 135, 140, 168, 255};
+    int targets [6] = '{100, 108, 133, 144, 168, 255};
 
     sequencer control (
         .clk_ref (1'b0), .rst_n (1'b1), .restart (1'b0), .run_presets (1'b0), .lms_enable (1'b0),

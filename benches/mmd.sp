@@ -3,7 +3,7 @@ multi-modulus divider at 1.75 GHz, fractions 5/8 and 1/2
 
 .param fck=1.75g
 .param tstep=11.4p   ; 50 steps a ck period
-.param tstop=150n
+.param tstop=142n  ; 16 div edges, the last by about 137 ns at fast_hot_low
 
 * power the divider on its own source
 vbench vdd 0 {vdd}
@@ -138,6 +138,10 @@ while i < nt
   let i = i + 1
 end
 echo "mmd: $&ndiv div edges found"
+if ndiv > 0
+  let last_edge_ns = tedge[ndiv - 1] * 1e9
+  echo "mmd: last div edge at $&last_edge_ns ns"
+end
 
 * compare counts with the standing ratio
 * Skip the first two periods, because the chain starts from an unknown state and the first
@@ -178,25 +182,24 @@ while k < ndiv - 1
   let k = k + 1
 end
 
-* check 5 carries in 8, 1 in 2
+* Check 5 carries in every 8 periods and 1 in every 2, over the counted periods
+* alone (2 to ndiv - 2), so the windows at the end of the run are checked too.
 let sequence_errors = 0
-let k = 0
-while k < ndiv - 9
-  if k > 1
-    if fraction[k] lt 0.5
-      if fraction[k+7] lt 0.5
-        let carries = (ratio[k] eq 16) + (ratio[k+1] eq 16) + (ratio[k+2] eq 16) + (ratio[k+3] eq 16) + (ratio[k+4] eq 16) + (ratio[k+5] eq 16) + (ratio[k+6] eq 16) + (ratio[k+7] eq 16)
-        if carries ne 5
-          let sequence_errors = sequence_errors + 1
-        end
+let k = 2
+while k < ndiv - 1
+  if fraction[k] lt 0.5 and k < ndiv - 8
+    if fraction[k+7] lt 0.5
+      let carries = (ratio[k] eq 16) + (ratio[k+1] eq 16) + (ratio[k+2] eq 16) + (ratio[k+3] eq 16) + (ratio[k+4] eq 16) + (ratio[k+5] eq 16) + (ratio[k+6] eq 16) + (ratio[k+7] eq 16)
+      if carries ne 5
+        let sequence_errors = sequence_errors + 1
       end
     end
-    if fraction[k] gt 0.5
-      if fraction[k+1] gt 0.5
-        let carries = (ratio[k] eq 16) + (ratio[k+1] eq 16)
-        if carries ne 1
-          let sequence_errors = sequence_errors + 1
-        end
+  end
+  if fraction[k] gt 0.5 and k < ndiv - 2
+    if fraction[k+1] gt 0.5
+      let carries = (ratio[k] eq 16) + (ratio[k+1] eq 16)
+      if carries ne 1
+        let sequence_errors = sequence_errors + 1
       end
     end
   end

@@ -1,6 +1,14 @@
 * oscillator tuning bands loaded by the divide-by-2
 .include $ROOT/benches/oscillator_fixture.spice
 .options method=trap
+.save v(tank_p) v(tank_n) v(i_p) v(i_n) v(mmd_ck) i(vvco)
+
+* Kick the tank to about its steady swing, so the period is within about
+* 3 MHz of its settled value from the second cycle at every band and corner.
+* Kick it with a differential pulse rather than a wider .ic tilt, which moves
+* the slow bias nodes with the tank's common mode (8 MHz for 50 mV) and, from
+* 0.85 V, overflows the varactor's cosh() in source stepping at fast.
+ikick tank_p tank_n pulse(0 22m 0 20p 20p 60p 1)
 
 .control
 set num_threads=1
@@ -27,14 +35,41 @@ foreach code 0 1 2 3 4 5 6 7
   foreach point 0 1 2
     let vt = 0.4 + $point * half
     alter vvt dc = vt
-    tran 6.4p 5.2n
 
-    * average the period over 8 cycles after start-up
+    * Stop half a cycle after the 8th rising crossing (about 7.5 periods in).
+    * Take the period from 0.97 of the next faster band's frequency at the same
+    * point, or in the first band from the point below, and rerun to 3.2 ns
+    * when that falls short.
+    let index = $code * 3 + $point
+    let stop_time = 3.2e-9
+    if $code > 0
+      if fgrid[index - 3] > 0
+        let stop_time = 8 / (0.97 * fgrid[index - 3] * 1e9)
+      end
+    else
+      if $point > 0
+        if fgrid[index - 1] > 0
+          let stop_time = 8 / (fgrid[index - 1] * 1e9)
+        end
+      end
+    end
+    tran 6.4p $&stop_time
     let vdiff = v(tank_p) - v(tank_n)
+    let last = length(time) - 1
+    let above = vdiff gt 0
+    let crossings = floor(mean(above[1,last] gt above[0,last-1]) * last + 0.5)
+    if crossings < 8 and stop_time < 3.2e-9
+      echo "code $code, vtune $&vt V: $&crossings rising crossings by $&stop_time s, rerun to 3.2 ns"
+      destroy $curplot
+      tran 6.4p 3.2n
+      let vdiff = v(tank_p) - v(tank_n)
+    end
+
+    * average the period over 6 cycles from the second
     let ta = -1
     let tb = -1
-    meas tran ta when vdiff=0 rise=5
-    meas tran tb when vdiff=0 rise=13
+    meas tran ta when vdiff=0 rise=2
+    meas tran tb when vdiff=0 rise=8
     if ta < 0 or tb < 0
       echo "error: no steady oscillation at code $code, vtune $&vt V"
       let count = $failures + 1
@@ -42,7 +77,7 @@ foreach code 0 1 2 3 4 5 6 7
       destroy $curplot
       continue
     end
-    let f = 8 / (tb - ta) / 1e9
+    let f = 6 / (tb - ta) / 1e9
     let fgrid[$code * 3 + $point] = f
 
     * Count the divider and MMD converter rising edges over the same cycles.
@@ -56,9 +91,9 @@ foreach code 0 1 2 3 4 5 6 7
     let above_mmd = v(mmd_ck) gt vmid
     let rises_mmd = (above_mmd[1,last] gt above_mmd[0,last-1]) * window
     let edges_mmd = floor(mean(rises_mmd) * length(rises_mmd) + 0.5)
-    let miss = abs(edges_i - 4) + abs(edges_mmd - 4)
+    let miss = abs(edges_i - 3) + abs(edges_mmd - 3)
     if miss > 0
-      echo "error: code $code, vtune $&vt V: $&edges_i divider and $&edges_mmd converter edges over 8 tank cycles, 4 expected"
+      echo "error: code $code, vtune $&vt V: $&edges_i divider and $&edges_mmd converter edges over 6 tank cycles, 3 expected"
     end
     let div2_errors = div2_errors + miss
 

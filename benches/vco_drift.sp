@@ -1,6 +1,14 @@
 * oscillator band reserve from -40 C to 105 C
 .include $ROOT/benches/oscillator_fixture.spice
 .options method=trap
+.save v(tank_p) v(tank_n)
+
+* Kick the tank to about its steady swing, so the period is within about
+* 4 MHz of its settled value from the second cycle at every band and corner.
+* Kick it with a differential pulse rather than a wider .ic tilt, which moves
+* the slow bias nodes with the tank's common mode (8 MHz for 50 mV) and, from
+* 0.85 V, overflows the varactor's cosh() in source stepping at fast.
+ikick tank_p tank_n pulse(0 22m 0 20p 20p 60p 1)
 
 .control
 set num_threads=1
@@ -25,21 +33,54 @@ foreach celsius -40 105
     foreach point 0 1 2
       let vt = 0.4 + $point * half
       alter vvt dc = vt
-      tran 6.4p 4.4n
 
-      * average the period over 6 cycles after start-up
+      * Stop half a cycle after the 6th rising crossing (about 5.5 periods in).
+      * Take the period at 105 C from 0.98 of the same point at -40 C, which
+      * runs within 0.6 % of it. At -40 C take 0.97 of the next faster band's
+      * frequency, or in the first band the point below. Rerun to 2.4 ns when
+      * that falls short.
+      let index = $code * 3 + $point
+      let stop_time = 2.4e-9
+      if $celsius > 0
+        if fcold[index] > 0
+          let stop_time = 6 / (0.98 * fcold[index] * 1e9)
+        end
+      else
+        if $code > 0
+          if fcold[index - 3] > 0
+            let stop_time = 6 / (0.97 * fcold[index - 3] * 1e9)
+          end
+        else
+          if $point > 0
+            if fcold[index - 1] > 0
+              let stop_time = 6 / (fcold[index - 1] * 1e9)
+            end
+          end
+        end
+      end
+      tran 6.4p $&stop_time
       let vdiff = v(tank_p) - v(tank_n)
+      let last = length(time) - 1
+      let above = vdiff gt 0
+      let crossings = floor(mean(above[1,last] gt above[0,last-1]) * last + 0.5)
+      if crossings < 6 and stop_time < 2.4e-9
+        echo "$celsius C code $code, vtune $&vt V: $&crossings rising crossings by $&stop_time s, rerun to 2.4 ns"
+        destroy $curplot
+        tran 6.4p 2.4n
+        let vdiff = v(tank_p) - v(tank_n)
+      end
+
+      * average the period over 4 cycles from the second
       let ta = -1
       let tb = -1
-      meas tran ta when vdiff=0 rise=5
-      meas tran tb when vdiff=0 rise=11
+      meas tran ta when vdiff=0 rise=2
+      meas tran tb when vdiff=0 rise=6
       if ta < 0 or tb < 0
         echo "error: no steady oscillation at $celsius C, code $code, vtune $&vt V"
         let count = $failures + 1
         set failures = $&count
       else
-        let f = 6 / (tb - ta) / 1e9
-        let index = $code * 3 + $point
+        let f = 4 / (tb - ta) / 1e9
         if $celsius < 0
           let fcold[index] = f
         else

@@ -25,7 +25,7 @@ T_REF = 1 / F_REF
 RATIO = 31.25
 F_TARGET = RATIO * F_REF
 FRACTION = round((RATIO / 2 - 15) * 65536)
-OFFSET_CODE = 240
+OFFSET_CODE = 254
 REF_RISE = 200e-12
 REF_SOURCE_OHMS = 50
 
@@ -38,7 +38,12 @@ LAST = 20
 STEP_ERROR = 100e-12
 GAIN_ERROR = 0.7
 TRANSISTOR_CYCLES = 10
-PRERUN = 20e-9
+
+# The prerun holds vtune with no reference until the divider has counted through
+# a ratio of 16 and two full periods, and the runs restart from its state just
+# after a divider edge, with div still high and the detector idle.
+PRERUN = 50e-9
+RESTART_AFTER_EDGE = 0.3e-9
 
 # Oscillator decks share one largest step, about 30 a period, because the
 # trapezoidal rule lowers a tank's frequency with the step and the presets must
@@ -52,7 +57,10 @@ GATE_NODES = ["gp", "gn", "vgate"]
 # errors carry no sign that the sampler must get right.
 SAMPLER_THRESHOLD = 5e-12
 
-LEVELS = ["spice/mmd.spice", "spice/lane_driver.spice", "spice/lobbyclock.spice"]
+# Lane samplers' data input, half of it each side of mid-supply
+SAMPLER_INPUT = 0.02
+
+LEVELS = ["spice/mmd.spice", "spice/lane_driver.spice", "spice/lobbyclock.spice", "benches/sampler_clock.spice"]
 LOGIC_TOP = "benches/lobbyclock_cosim.sv"
 LOGIC_SOURCES = "rtl/sources.f"
 
@@ -65,7 +73,7 @@ ANALOG_CONTROLS = ([f"code{bit}" for bit in range(8)] + [f"bank{bit}" for bit in
 RATIO_BITS = ["r0", "r1", "r2", "r3", "r4"]
 MONITORS = ["late_used", "gain_up", "gain_down"]
 
-# Nodes that bench sources drive, which take no initial condition
+# Nodes that bench sources drive, which take their sources' values, not the operating point's
 UNSET_NODES = {"vdd", "vdig", "vsampler", "sd_p", "sd_n", "ref_src", "reset_level"}
 
 # Detector nodes at rest with ref low and div high, as fractions of vdd
@@ -120,9 +128,7 @@ def ngspice(corner, name, deck):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = "".join(lines)
     log.write_text(text)
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or "Timestep too small" in line]
+    bad = model.bench.failed_lines(text)
     if process.returncode != 0 or bad:
         raise SystemExit(f"loop: ngspice failed in {name} (exit {process.returncode}): {bad[:2]}; see {log}")
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -291,12 +297,11 @@ def settling_run(corner, presets):
 # Transistor runs
 
 def lane_loads():
-    """One lane sampler on each phase, on a supply of its own, because the samplers are not the IP's."""
+    """A lane sampler's clock devices on each phase, on a supply of their own, because the samplers are not the IP's."""
     lines = []
     for lane in range(4):
         for phase in (0, 90, 180, 270):
-            node = f"l{lane}_ph{phase}"
-            lines.append(f"xs{lane}_{phase} vsampler 0 {node} sd_p sd_n so{lane}_{phase}p so{lane}_{phase}n sampler")
+            lines.append(f"xs{lane}_{phase} vsampler 0 l{lane}_ph{phase} sd_p sd_n sampler_clock")
     return "\n".join(lines)
 
 
@@ -318,8 +323,8 @@ def top_deck(corner, presets, image, first_ref_edge=None, stop=None, hold=False)
 vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 vsampler vsampler 0 {{vdd}}
-vsd_p sd_p 0 {{vdd/2+0.02}}
-vsd_n sd_n 0 {{vdd/2-0.02}}
+vsd_p sd_p 0 {{vdd/2+{SAMPLER_INPUT}}}
+vsd_n sd_n 0 {{vdd/2-{SAMPLER_INPUT}}}
 {reference}
 
 {logic_block(image, "div", "ref", "late", ANALOG_CONTROLS + RATIO_BITS)}
@@ -336,6 +341,11 @@ def top_start(corner, presets, stop, hold):
     if stop is None:
         return f"""* hold vtune for the operating point
 vhold xtop.vtune 0 {presets['vtune']:.5f}
+
+* Hold the MMD's clock low for the operating point alone. At DC the balanced
+* divide-by-2 leaves it at about 1.3 V, between levels, and at fast the divider's
+* keepers then give gmin and source stepping no solution.
+vhold_ck xtop.ck_mmd 0 0
 .nodeset v(xtop.tank_p)=0.95 v(xtop.tank_n)=0.95 v(xtop.xvco.tail)=0.17 v(xtop.xvco.gp)=1.15 v(xtop.xvco.gn)=1.15
 
 * Tie every node to ground through 1 GOhm for this solution alone, because the
@@ -354,11 +364,22 @@ print all
 .endc
 .end"""
 
-    # Tilt the tank and the divide-by-2 so that both start at once
-    state = {node: volts for node, volts in presets["state"].items()
-             if node not in UNSET_NODES and not node.endswith("_in")}
-    state |= {"xtop.tank_p": corner.vmid + 0.01, "xtop.tank_n": corner.vmid - 0.01,
-              "xtop.i_p": corner.vdd - 0.1, "xtop.i_n": corner.vdd - 0.3}
+    # Restart from the prerun's running state, or tilt the tank and the divide-by-2
+    # so that both start at once from the operating point
+    restart = presets.get("restart") if not hold else None
+    start = restart["state"] if restart else presets["state"]
+    state = {node: volts for node, volts in start.items() if node not in UNSET_NODES and not node.endswith("_in")}
+    if not restart:
+        state |= {"xtop.tank_p": corner.vmid + 0.01, "xtop.tank_n": corner.vmid - 0.01,
+                  "xtop.i_p": corner.vdd - 0.1, "xtop.i_n": corner.vdd - 0.3}
+
+    # Start the supplies at their values
+    # With uic a node without an initial condition starts at 0 V, so the supplies
+    # would step to vdd at the first time point through every capacitor on them.
+    # That kicked the bias amplifier's compensation node to 2.4 V, and the bias
+    # line then took hundreds of ns to recover.
+    state |= {"vdd": corner.vdd, "vdig": corner.vdd, "vsampler": corner.vdd,
+              "sd_p": corner.vmid + SAMPLER_INPUT, "sd_n": corner.vmid - SAMPLER_INPUT}
 
     # Start the detector idle
     # Its flops are dynamic, so the operating point can leave dn set while div is
@@ -376,24 +397,52 @@ print all
                       "v(xtop.tank_p)", "v(xtop.tank_n)", "i(vdd)", *(f"v({name})" for name in RATIO_BITS),
                       *(f"v({name}_in)" for name in MONITORS)])
 
+    # Carry the inductors' currents over a restart, which no node voltage holds. Besides
+    # the coil, the kit's varactor model keeps its gate charge in an inductor's current.
+    currents = [f"alter @{name}[ic] = {amps:.9g}" for name, amps in restart["currents"].items()] if restart else []
+
+    # Keep every node of the prerun that takes an initial condition, and every inductor's
+    # current, because the runs restart from that state
+    if hold:
+        kept = [f"v({node})" for node in sorted(state)] + [f"i({name})" for name in presets["inductors"]]
+        kept += [name for name in saved.split() if name not in kept]
+        saves = "\n".join(".save " + " ".join(kept[index:index + 12]) for index in range(0, len(kept), 12))
+    else:
+        saves = f".save {saved}"
+    keep = ["write prerun.raw"] if hold else []
+
     # Start KLU with a 1 fs first step, or its first time point fails from these conditions at slow
     step = f"{OSCILLATOR_STEP:.3g}"
-    return "\n".join(["* start from the operating point", *lines, f".save {saved}", ".options klu", "",
-                      ".control", "set num_threads=1", f"tran 1f {stop:.6e} 0 {step} uic", "set wr_singlescale",
-                      "set wr_vecnames", f"wrdata top.txt {saved}", "rusage totcputime", ".endc", ".end"])
+    return "\n".join(["* start from the prerun" if restart else "* start from the operating point", *lines, saves,
+                      ".options klu", "", ".control", "set num_threads=1", *currents,
+                      f"tran 1f {stop:.6e} 0 {step} uic", "set wr_singlescale", "set wr_vecnames",
+                      f"wrdata top.txt {saved}", *keep, "rusage totcputime", ".endc", ".end"])
+
+
+def initial_condition_node(name):
+    """Whether a node of the operating point's listing can take an initial condition.
+
+    The kit's standard cells name their inner nodes like a_27_47#, and those hold the
+    flops' state, so they are kept. Branch currents, device body nodes and the
+    varactor model's charge nodes are not nodes that .ic can set.
+    """
+    return "#branch" not in name and not name.startswith("m.") and not name.endswith(("_int1", "_int2"))
 
 
 def operating_point(corner, presets, image):
     """Node voltages of the top at its presets, as the transient runs' initial state."""
     text = ngspice(corner, "top_op", top_deck(corner, presets, image))
     state = {}
-    for name, value in re.findall(r"(?m)^([a-z][\w.]*) = (\S+)$", text):
-        if "#" not in name and not name.endswith(("_int1", "_int2")):
+    for name, value in re.findall(r"(?m)^([a-z][\w.#]*) = (\S+)$", text):
+        if initial_condition_node(name):
             state[name] = float(value)
     if abs(state.get("xtop.vtune", -1) - presets["vtune"]) > 1e-3 or len(state) < 100:
         raise SystemExit(f"loop: the operating point holds {len(state)} nodes and no preset vtune")
-    say(f"operating point of {len(state)} nodes")
-    return state
+    inductors = re.findall(r"(?m)^(l\.[\w.]*)#branch = ", text)
+    if not any(name.startswith("l.xtop.xcoil.") for name in inductors):
+        raise SystemExit(f"loop: the operating point lists no coil among its inductors {inductors}")
+    say(f"operating point of {len(state)} nodes and {len(inductors)} inductors")
+    return state, inductors
 
 
 def gate_bias(corner, presets):
@@ -439,39 +488,63 @@ tran {OSCILLATOR_STEP:.3g} {GATE_SETTLE:.4g} 0 {OSCILLATOR_STEP:.3g}
 
 
 def top_prerun(corner, presets, image):
-    """First full divider period and oscillator frequency with vtune held and no reference."""
-    ngspice(corner, "top_prerun", top_deck(corner, presets, image, None, PRERUN, hold=True))
-    waves = measure.read_wrdata(corner.folder / "top.txt", ["v(div)", "v(xtop.ck_mmd)", "v(xtop.tank_p)",
-                                                            "v(xtop.tank_n)"])
-    time = waves["time"]
-    div = measure.crossings(time, waves["v(div)"], corner.vmid, "rise", hysteresis=0.1)
-    ck = measure.crossings(time, waves["v(xtop.ck_mmd)"], corner.vmid, "rise", hysteresis=0.1)
-    tank = measure.crossings(time, waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"], 0.0, "rise")
+    """Oscillator frequency and a state to restart from, with vtune held and no reference.
 
-    # Skip edges that the divider's start-up state gives before it has counted a whole period
-    full = [edge for edge in div if np.sum(ck < edge) >= 15]
-    if not full:
-        raise SystemExit(f"loop: the divider ended no full period in {PRERUN * 1e9:.0f} ns")
+    The MMD's state at the operating point is arbitrary. Its first edge ends a
+    partial count, and the first ratio of 16 after power-up in three-cell mode comes
+    out short, so the runs restart from a divider edge that ends the second of two
+    full periods, one of them a 16.
+    """
+    ngspice(corner, "top_prerun", top_deck(corner, presets, image, None, PRERUN, hold=True))
+    vectors = measure.read_raw(corner.folder / "prerun.raw")
+    time = vectors["time"]
+    wave = {name: vectors[f"v({name})"] for name in ["div", "xtop.ck_mmd", "xtop.tank_p", "xtop.tank_n", *RATIO_BITS]}
+    div = measure.crossings(time, wave["div"], corner.vmid, "rise", hysteresis=0.1)
+    ck = measure.crossings(time, wave["xtop.ck_mmd"], corner.vmid, "rise", hysteresis=0.1)
+    tank = measure.crossings(time, wave["xtop.tank_p"] - wave["xtop.tank_n"], 0.0, "rise")
     frequency = measure.frequency(tank, start=PRERUN / 3, stop=PRERUN)
-    say(f"first full divider period ends at {full[0] * 1e9:.3f} ns, oscillator at {frequency / 1e9:.5f} GHz "
-        f"with vtune held at {presets['vtune']:.4f} V")
-    return full[0], frequency
+
+    # Find two full periods in a row, one of them a 16, with the next edge in the run
+    if len(div) < 4:
+        raise SystemExit(f"loop: the divider gave {len(div)} edges in {PRERUN * 1e9:.0f} ns")
+    moduli = measure.levels_at(time, {bit: wave[bit] for bit in RATIO_BITS}, div[:-1] - 50e-12, corner.vmid)
+    counts = measure.edges_between(ck, div)
+    good = counts == moduli
+    ends = [index + 1 for index in range(1, len(good)) if good[index - 1] and good[index]
+            and max(moduli[index - 1], moduli[index]) >= 16 and index + 2 < len(div)]
+    if not ends:
+        raise SystemExit(f"loop: the prerun's divider counted {list(counts)} for moduli {list(moduli)}, "
+                         f"with no two full periods in a row that include a 16")
+    edge = div[ends[0]]
+
+    # Restart at a saved point just after that edge, with div still high
+    point = int(np.searchsorted(time, edge + RESTART_AFTER_EDGE))
+    if wave["div"][point] < corner.vmid:
+        raise SystemExit(f"loop: div is low {(time[point] - edge) * 1e12:.0f} ps after its edge at {edge * 1e9:.3f} ns")
+    state = {name[2:-1]: float(values[point]) for name, values in vectors.items()
+             if name.startswith("v(") and initial_condition_node(name[2:-1])}
+    currents = {name: float(vectors[f"i({name})"][point]) for name in presets["inductors"]}
+    next_edge = div[ends[0] + 1] - time[point]
+    say(f"restart at {time[point] * 1e9:.3f} ns after the edge that ends counts {counts[ends[0] - 2]} and "
+        f"{counts[ends[0] - 1]}, next divider edge {next_edge * 1e9:.3f} ns later, oscillator at "
+        f"{frequency / 1e9:.5f} GHz with vtune held at {presets['vtune']:.4f} V")
+    return {"state": state, "currents": currents, "first_div_edge": next_edge}, frequency
 
 
 def top_presets(corner, presets, image):
     """Operating point and prerun, with vtune moved once if the top's oscillator runs off the target."""
     presets = dict(presets)
     for attempt in range(2):
-        presets["state"] = operating_point(corner, presets, image)
+        presets["state"], presets["inductors"] = operating_point(corner, presets, image)
         presets["state"] |= {f"xtop.xvco.{node}": volts for node, volts in gate_bias(corner, presets).items()}
-        first_div_edge, frequency = top_prerun(corner, presets, image)
-        if abs(frequency - F_TARGET) < PRESET_TOLERANCE:
+        restart, frequency = top_prerun(corner, presets, image)
+        if abs(frequency - F_TARGET) < PRESET_TOLERANCE or attempt == 1:
             break
         presets["vtune"] += (F_TARGET - frequency) / presets["kvco"]
         say(f"preset vtune moved to {presets['vtune']:.4f} V")
     if abs(frequency - F_TARGET) > 2.5 * PRESET_TOLERANCE:
         raise SystemExit(f"loop: the top's oscillator stayed {(frequency - F_TARGET) / 1e6:.2f} MHz off the target")
-    return presets | {"first_div_edge": first_div_edge, "frequency": frequency}
+    return presets | {"restart": restart, "first_div_edge": restart["first_div_edge"], "frequency": frequency}
 
 
 def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
@@ -659,7 +732,7 @@ def main():
         # Keep the settling run's figures when the transistor runs fail, whose rows then go unmeasured
         try:
             figures = transistor_runs(corner, presets)
-        except SystemExit as error:
+        except (SystemExit, MeasureError, model.cycles.CycleError) as error:
             say(f"the transistor runs failed, so their figures are not measured: {error}")
             figures = {}
         for name, value in figures.items():

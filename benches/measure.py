@@ -30,6 +30,35 @@ def read_wrdata(path, names=None):
     return columns
 
 
+def read_raw(path):
+    """Vectors of a real ngspice binary raw file, by their names in lower case."""
+    with open(path, "rb") as handle:
+        blob = handle.read()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no 'Binary:' section; write it with ngspice's default filetype")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count in its header") from None
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, not real")
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    listed = header[start:start + count] if start else []
+    names = [line.split()[1].lower() for line in listed if len(line.split()) >= 3]
+    if len(names) != count or names[0] != "time":
+        raise MeasureError(f"{path}: {len(names)} variables listed for {count}, the first not time")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len("Binary:\n"))
+    if data.size != count * points:
+        raise MeasureError(f"{path}: {data.size} values for {count} variables at {points} points")
+    data = data.reshape(points, count)
+    vectors = {name: data[:, index] for index, name in enumerate(names)}
+    _check_time(vectors["time"])
+    return vectors
+
+
 def _check_time(time):
     if time.ndim != 1 or len(time) < 2:
         raise MeasureError("a waveform needs at least two points")

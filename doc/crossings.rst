@@ -32,10 +32,20 @@ is from a schematic simulation.
      - offset -1.25 ps
      - offset +0.21 ps
    * - model
-     - bandwidth 1.81 to 1.90 MHz, Icp x R 1.83 % low, trim code 3
-     - bandwidth 1.75 to 2.09 MHz, Icp x R 1.07 % low, trim codes 1 to 2
+     - bandwidth 1.73 to 2.09 MHz, Icp x R 2.93 % low, trim codes 3 to 4
+     - bandwidth 1.79 to 2.35 MHz, Icp x R 0.11 % low, trim codes 2 to 3
+   * - pump
+     - 81 uA at code 0 and 324 uA at code 7, top code within 1.44 % over the window
+     - 101 uA at code 0 and 416 uA at code 7, top code 4.84 % low at a window end
 
-The DTC runs at the crossings used the sampler's earlier netlist as their load, and the
-model runs used the trim rule before it moved to the half window. The crossings with
-the passives against the transistors, and the lane and pump benches at any crossing,
-are not run yet.
+The model rows come from the model bench run with ``--at`` on the slow and fast
+corners, so they use those corners' coil parameters, and they are from the trim of
+0.4 + 0.2 c. The DTC runs at the crossings used the sampler's earlier netlist as their
+load.
+
+The pump bench also ran where the passives run against the transistors. With slow
+transistors and low passives at 1.71 V and 105 C it gives 104 and 425 uA at codes 0 and
+7, and the top code loses 7.64 % at a window end. With fast transistors and high passives
+at 1.89 V and -40 C it gives 81 and 332 uA, within 1.67 %. No corner's lock point uses
+code 7, and the lock points lie between 0.67 and 1.04 V. The other benches at those two
+crossings, and the lane bench at any crossing, are not run yet.

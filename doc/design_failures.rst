@@ -37,6 +37,16 @@ Disturbed bias line
    drivers' delay and power in the lane bench. Both blocks now take their tail gate
    through a 20 kOhm res_high_po and a MIM capacitor, and the converters filter theirs.
 
+Oscillator frequency read during start-up
+   The vco and vco_drift benches read the period from the fifth rising crossing after a
+   20 mV tilt, while the swing was still growing. That read 1 to 3 MHz high at tt, and in
+   the lowest band at slow 10 MHz low, with 0.56 V of swing against about 0.73 V settled.
+   A wider tilt was no fix, because 100 mV about 0.90 V overflowed the varactor's cosh()
+   in source stepping at fast, and a tilt about 0.95 V moved the frequency by 8 MHz for
+   30 ns through the slow bias nodes. A 22 mA differential kick of 100 ps now starts the
+   tank near full swing, and the benches read from the second cycle, in about half the
+   time.
+
 Temperature drift of the tank
    The first cut fell 45 MHz from -40 C to 105 C at a fixed vtune, and a band chosen at
    one extreme left the lock voltage 25 mV outside the window at typical and 102 mV at
@@ -105,8 +115,13 @@ Divider bench on the wrong supply
 
 Divider bench cost
    The divider bench took about 20 CPU-minutes a corner (495 ns at 5 ps steps). An
-   XSPICE sequencer for the ratio, 50 steps a cycle, 150 ns and ``.save`` of the used
+   XSPICE sequencer for the ratio, 50 steps a cycle, 142 ns and ``.save`` of the used
    nodes bring it to about 3.
+
+Half-ratio check that never ran
+   The divider bench's check of the 1/2 carries ended its loop before the first 1/2
+   period, so it passed without checking anything. It now runs over every counted
+   period.
 
 Fraction switch racing a divider edge
    At fast, 105 C and 1.71 V the timed switch from 5/8 to 1/2 landed on a divider edge,
@@ -163,6 +178,20 @@ Logic and model picking different codes
    numerator, so the logic picked code 0 at tt where the model assumed 3. One integer
    rule with the target in eighths of a count now serves both, with a test that
    compares 768 codes.
+
+Trim end stops at slow
+   With the trim at 0.7 to 1.4 times in 10 % steps, the oscillator's slope at the slow
+   corner's 3.000 and 3.075 GHz lock points (92 and 103 MHz/V) asked for 1.43 times,
+   while tt sat on code 2. The count differences span 11 to 19 across the corners, more
+   than that range covers. The trim is now 0.4 + 0.2 c of the nominal current with the
+   target at 133 eighths of a count, so tt takes code 3 at every target and slow codes 2
+   to 6 (model bench, schematic).
+
+Unit legs against the bias diode
+   Trim legs of 3.2 um units moved Icp x R by -2.2 % at slow and +3.2 % at fast,
+   because their narrow-width shift follows the corners differently from the bias
+   block's 4 um diode. Units of the diode's own size, with the PMOS reference widened to
+   112 um, give -0.35 % and +1.28 %.
 
 Divider stalling at the forced tap
    A divider that stopped at the forced tap restarted the search without end. The
@@ -244,6 +273,32 @@ Overshoot into the divider's limit at release
 Gain preset too narrow
    A 16-bit preset could not hold +30 % at ratio 30. The preset register is 17 bits.
 
+Overshoot from a random phase at release
+   Even from vmid, releasing with the divider at a random phase (6 ns at tt) put 0.22 V
+   on vtune within one cycle and up to 0.5 V within three, so the oscillator passed the
+   divider's 3.17 GHz limit in the R4 case and never relocked. Before release the logic
+   now walks the divider edge towards the reference by single-cycle modulus slips of one
+   input period, against the sampler's decision, and releases at the first decision of
+   the other sign (or after 256 cycles). The error at release is 144 ps at tt and at
+   most 992 ps over 32 targets and plants, and the peak stays within 11 MHz of the target.
+
+DTC code at zero
+   At fraction 1/65536 with the gain preset 30 % high, the code reached 0 once the
+   residue passed 0.914, because the preset asked for 263 code steps below an offset of
+   240. The offset is now 254, the gain is limited to 253 steps and a preset is clamped to
+   that limit when it is loaded, so the code stays within 1 to 254.
+
+False loss of lock at 30.01
+   In lock at ratio 30.01 the sampler's one-sign runs reached 46 to 48 cycles over five
+   noise seeds, against a 48-cycle trip, and one seed tripped. The monitor now takes the
+   decision straight from its synchroniser, two cycles sooner, and the run length is 54.
+   A 1 % step is still flagged within 60 cycles.
+
+Convergence never called with the sampler's noise off
+   At 31.25 with the pump 5 % weak and the sampler 2 ps off, the offset loop's dither fell
+   into a 64-update cycle aligned with the gain loop's 32-update blocks, so no block had
+   balanced decisions. A balance over the last four blocks now also counts.
+
 Unknown test in Icarus
    Icarus 13's ``$isunknown`` on a concatenation reported known values as unknown. The
    reset test uses an XOR reduction instead.
@@ -280,19 +335,49 @@ Divider edge from the start-up state
    operating point left in its cells, long before the oscillator had run a whole
    period. The reference is now placed from the first edge that ends a full count.
 
-Bias line sag in the whole top
-   The first transistor run at tt started 0.49 ns early instead of 100 ps late. In the
-   whole top the bias line falls from 0.78 V at the operating point to 0.72 V within
-   25 ns, while the oscillator with all eighteen converters holds it at 0.785 V over
-   120 ns. The DTC's ramp current falls with it, so its delay at code 240 grows from
-   1.50 ns to 2.01 ns. The cause is still open, and the transistor runs' rows stay on
-   the pending list.
+Supplies stepping at the start of the transistor runs
+   The first transistor run at tt started 0.49 ns early instead of 100 ps late, and the
+   bias line fell from 0.78 V to 0.71 V over the first 30 ns, with or without a
+   reference. With ``uic`` every node without an initial condition starts at 0 V, and the
+   supplies had none, so at the first time point vdd stepped from 0 to 1.8 V through every
+   capacitor on it (1.7 kA for a femtosecond). The step kicked the bias amplifier's
+   compensation node from 0.60 V to 2.40 V, and it slewed back over hundreds of ns while
+   the bias line sagged with it and the DTC's delay grew. The supplies and the samplers'
+   data inputs now take their sources' values as initial conditions, and the bias line
+   holds 0.78 V from the first time point.
 
 Operating point of the top at fast
-   At fast the top's operating point failed gmin and source stepping and overflowed the
-   varactor model in ngspice's default 10 us transient operating point, which ran for
-   over 40 minutes. The fallback is now bounded to a 20 ns transient, and a failure
-   leaves the transistor runs unmeasured instead of holding the bench.
+   At fast the top's operating point failed gmin and source stepping, then overflowed
+   the varactor model in the transient fallback. The MMD alone showed the same failure.
+   At DC the divide-by-2 is balanced, so the MMD's clock sat at 1.31 V, between levels,
+   and the cells' keepers and dynamic nodes gave Newton no solution. The operating-point
+   deck now holds the MMD's clock low with a bench source, and the top converges by
+   dynamic gmin stepping in 49 s at fast. The transient runs drop that source.
+
+Divider start from the operating point
+   With the supplies fixed, the first transistor run at tt still started several ns out
+   of lock. The MMD's first edge ended a partial count about 3 ns in, the detector's
+   down output that it set drained vtune by 0.17 V before the first reference edge, and
+   the first ratio of 16 came out as 8 input periods. Two causes combined. The kit's
+   standard cells name their inner nodes like ``a_27_47#``, and the bench had dropped
+   every name with a ``#``, so each flop of the divider and the buffers started from
+   0 V inside. And the fourth cell's parked state after power-up in three-cell mode is
+   arbitrary. The operating point now keeps those inner nodes, and the runs restart
+   from a prerun with vtune held, just after a divider edge that ends two full periods,
+   one of them a 16.
+
+Inductor currents lost at the restart
+   The first restarts put 0.08 V on vtune within 50 ps, while the filter's series
+   capacitor stayed put. Besides the coil, the kit's varactor model keeps its gate
+   charge in the current of an inner inductor, and a restart from node voltages alone
+   set those currents to zero. The prerun now saves the current of every inductor that
+   the operating point lists, and the runs set them with ``alter`` before the
+   transient.
+
+Frequency read during the top's start-up
+   The top's prerun read its frequency from 6.7 to 20 ns, while the tank was still
+   settling from its start, and found 3.1219 GHz where the settled value is 3.1120 GHz
+   (tt, vtune 0.827 V). The prerun is now 50 ns, read from 16.7 ns.
 
 Presets that never left the co-simulation
    A first wrapper drove the band, trim and balance as constant assignments. d_cosim

@@ -34,16 +34,18 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Code = offset - gain x residue with the offset near full scale, the code from
        divider edge k applied at reference edge k + 1, and the gain correlated with
        sign(residue - 1/2).
-     - Logic bench at 5/8, 1/2 and 3/4 with the gain 30 % off each way (logic_bench; at
-       1/65536 with the gain 30 % high the code saturates at 0, listed), and the loop
-       bench's settling run (lock_typical, lock_corners).
+     - Logic bench at 5/8, 1/2 and 3/4 with the gain 30 % off each way, and at 1/65536
+       with the code held within 1 to 254 (logic_bench). Convergence at 1/65536 needs
+       about 60 accumulator wraps and is not run. The loop bench's settling run
+       (lock_typical, lock_corners).
    * - R3
      - A plain beta-multiplier lets Icp x R move by about x1.2 at slow and x0.8 at fast,
        which a count of oscillator gain cannot see, so the bandwidth leaves its window.
        The force switch had only one voltage.
      - High
-     - VBE/R branch added so that Icp x R holds within +-5 %, 3-bit Icp trim in 10 %
-       steps, force to vmid and vmid +- 0.3 V, 1024-cycle counts.
+     - VBE/R branch added so that Icp x R holds within +-5 %, 3-bit Icp trim (now 0.4
+       to 1.8 times in 0.2 steps, see R14 and R19), force to vmid and vmid +- 0.3 V,
+       1024-cycle counts.
      - icp_r_tracking on the model bench at every corner, loop_bandwidth, and the logic
        bench's case with Kvco 30 % off each way.
    * - R4
@@ -54,8 +56,8 @@ test or run that covers it. A cover marked "not built yet" stands in
      - First cell and its converter specified to 1.75 GHz at slow. Sequencer and
        watchdogs on the reference clock. Divider watchdog forces vmid and restarts.
      - mmd bench at 1.75 GHz at every corner (mmd_ratio_sequence), and the logic bench's
-       case whose divider stops above 3.17 GHz (status set; it no longer relocks on the
-       fitted plant, see R22, listed).
+       cases whose divider stops 20 MHz above the target, on the typical and slow band
+       tables: status set, no stop after release, relock (logic_bench, with R22).
    * - R5
      - At ratio 30.0 a static offset gives the same bang-bang sign every cycle, the run
        criterion flags loss of lock, and 6.0 Gb/s never locks.
@@ -116,7 +118,8 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Update the gain only in a window of a few cycles after each wrap of the residue,
        hold it at fraction zero, and arm the run criterion once the gain has converged.
      - Logic bench at 30.00, 30.01, 31.00 and 31.25 with the gain 10 % and 30 % off each
-       way (logic_bench, loss_of_lock).
+       way, with in-lock sign runs of at most 48 cycles against a run length of 54
+       (logic_bench, loss_of_lock).
    * - R13
      - A band chosen at one temperature extreme leaves too little tuning reserve for
        the other, because the bands are about 48 MHz apart and the tank drifts with
@@ -131,8 +134,11 @@ test or run that covers it. A cover marked "not built yet" stands in
        trim's 0.7 end stop, and wider bands would need codes below it.
      - High
      - Filter and nominal Icp code set from the gain measured at the lock point, with
-       the nominal code mid-trim at typical; the model checks the end stops.
-     - icp_trim_end_stops and loop_bandwidth on the model bench at every corner.
+       the nominal code mid-trim at typical; the model checks the end stops. The trim
+       is 0.4 + 0.2 c of the nominal current, and tt takes code 3 at every target.
+     - icp_trim_end_stops and loop_bandwidth on the model bench at every corner (no
+       end stop at tt, slow, fast, slow at -40 C or fast at 105 C and 1.71 V), and the
+       trim rule's known-answer tests.
    * - R15
      - Comparing the model with a settling run whose oscillator is fitted to the same
        benches agrees by construction, and a preset vtune 3 MHz off drifts 9.6 ps a
@@ -166,10 +172,10 @@ test or run that covers it. A cover marked "not built yet" stands in
        of the window too little loop gain.
      - High
      - Count the gain over the half window on the lock point's side of vmid, with one
-       trim rule in the logic and the model. Two lock points at slow still need the
-       trim's end stop.
-     - loop_bandwidth at every corner, icp_trim_end_stops (2 bands at slow, listed), and
-       the logic bench's check of the chosen code against the model's rule.
+       trim rule in the logic and the model. The two slow lock points at 92 and
+       103 MHz/V now take code 6, for 1.67 and 1.81 MHz.
+     - loop_bandwidth at every corner, icp_trim_end_stops, and the logic bench's check
+       of the chosen code against the model's rule.
    * - R20
      - The pump's switches put about -6 fC a cycle on vtune at zero error, beyond the
        balance trim's 1 % steps, so the offset loop sat on its end stop.
@@ -178,20 +184,60 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Model bench's cp_mismatch_pct at every corner, and the logic bench's mismatch
        cases.
    * - R21
-     - In the whole top the shared bias line sags from 0.78 V to about 0.72 V within 25 ns
-       of the start, which neither the oscillator with its converters nor the DTC bench
-       shows. The DTC's delay grows by about 500 ps and its gain by about 30 %, so a run
-       started from the operating point is 0.6 ns out of lock.
+     - The first transistor runs started about 0.6 ns out of lock, and the shared bias
+       line seemed to sag from 0.78 V to about 0.72 V in the whole top. The sag came
+       from the bench's start, not from a block: with ``uic`` the supplies started at
+       0 V and stepped to vdd through every capacitor on them, which threw the bias
+       amplifier's compensation node to 2.4 V.
      - High
-     - Not fixed yet. The cause of the sag is not found, and the ten-cycle runs need a
-       start from a settled top.
-     - The loop bench's transistor runs (lock_count, lock_correction, lock_sampler_sign,
-       model_agreement, all listed).
+     - The supplies and the samplers' inputs take their sources' values as initial
+       conditions, and the bias line holds 0.78 V from the first time point.
+     - The loop bench's transistor runs at every corner.
    * - R22
      - After release the first phase error puts about 0.3 V on vtune, which overshoots a
        divider that stops 20 MHz above the target, so the R4 case never locks on the
        fitted plant.
      - Medium
-     - Not fixed yet. Releasing the pump on a sampler sign change in the drift direction
-       would start the pull-in near zero error.
-     - Logic bench R4 case (logic_bench, listed).
+     - Before release the divider edge is walked towards the reference by single-cycle
+       modulus slips against the sampler's decision, so the loop starts within about
+       1 ns of lock.
+     - Logic bench R4 cases: error at release within 1.5 ns and no divider stop while
+       released (logic_bench).
+   * - R23
+     - Started from an operating point, the MMD's state is arbitrary. Its first output
+       edge ends a partial count about 3 ns in, and the detector's down output that this
+       edge sets drains vtune by 0.17 V before the first reference edge. The first
+       ratio of 16 after power-up in three-cell mode then comes out short (8 input
+       periods), so the ten-cycle runs started several ns out of lock.
+     - High
+     - The runs restart from a prerun with vtune held, just after a divider edge that
+       ends two full periods including a 16, with every node, the standard cells' inner
+       nodes and every inductor's current carried over and the detector idle.
+     - lock_count, lock_correction, lock_sampler_sign and model_agreement on the loop
+       bench's transistor runs.
+
+Departures from the plan
+------------------------
+
+The design departs from the architecture in these places, each for the reason given.
+
+* The Icp trim covers 0.4 to 1.8 times the nominal current in steps of 0.2, not 0.7 to
+  1.4 times in steps of 10 %. The count differences at the lock points span 11 to 19
+  across the corners, and the narrower range put two slow lock points on its end stop
+  (R14, R19). The coarser step moves the bandwidth by at most about 10 % at a code
+  boundary, well inside the 1.5 to 2.5 MHz window.
+* The sequencer aligns the divider to the reference before it releases the pump, by
+  single-cycle modulus slips against the sampler's decision (R22). The plan released
+  from vmid with whatever phase the divider had.
+* The DTC offset resets to 254, and the gain and its preset are limited to 253 code
+  steps, so the code stays within range at any preset (R2). A preset of 30 % above the
+  gain at ratio 30 therefore loads as about 25 % above it.
+* The loss-of-lock run length is 54 cycles, measured against in-lock runs of up to 48
+  cycles at ratio 30.01 with the sampler's noise (R12).
+* In the loop bench's transistor runs, each lane driver is loaded by the sampler's
+  clocked devices with its outputs held high, not by the whole StrongARM latch. The
+  latch's regeneration cost about a fifth of the whole top's simulation time, and the
+  clock sees it only through two small drains.
+* The ten-cycle transistor runs restart from a prerun's node voltages and coil current,
+  taken just after a divider edge that ends two full periods, rather than from the
+  operating point (R23).

@@ -57,6 +57,11 @@ GATE_NODES = ["gp", "gn", "vgate"]
 # errors carry no sign that the sampler must get right.
 SAMPLER_THRESHOLD = 5e-12
 
+# The tank couples a ripple of 10 to 20 mV onto vtune, which is 60 to 120 fC on the
+# shunt capacitance against about 25 fC of pump charge for 100 ps, so the filter's
+# voltages are averaged over about six tank periods before each cycle's bound.
+CHARGE_AVERAGE = 2e-9
+
 # Lane samplers' data input, half of it each side of mid-supply
 SAMPLER_INPUT = 0.02
 
@@ -590,7 +595,8 @@ def cycles_of(run, presets, half):
     # Net charge into the filter over each cycle, from its two capacitor voltages
     window = ref - 1e-9
     charge = measure.filter_charge(time, waves["v(xtop.vtune)"], waves["v(xtop.xfilter.zero)"],
-                                   presets["c1"], presets["c2"], np.append(window, window[-1] + T_REF))
+                                   presets["c1"], presets["c2"], np.append(window, window[-1] + T_REF),
+                                   average=CHARGE_AVERAGE)
     ups = measure.crossings(time, waves["v(gain_up_in)"], half, "rise")
     downs = measure.crossings(time, waves["v(gain_down_in)"], half, "rise")
     ups, downs = ups[ups > ref[0]], downs[downs > ref[0]]

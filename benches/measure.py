@@ -199,21 +199,33 @@ def edges_between(edges, bounds):
     return np.array([int(np.sum((edges > start) & (edges <= end))) for start, end in zip(bounds[:-1], bounds[1:])])
 
 
-def filter_charge(time, vtune, zero, c_series, c_shunt, bounds):
+def filter_charge(time, vtune, zero, c_series, c_shunt, bounds, average=0.0):
     """Charge delivered into the loop filter over each interval between bounds.
 
     The shunt capacitance holds vtune and the series one the node behind the
-    resistor, so the charge is their voltage changes weighted by each.
+    resistor, so the charge is their voltage changes weighted by each. With an
+    average window, each voltage is its mean over the window that ends at the bound,
+    which takes out the oscillator's ripple on vtune.
     """
     time, vtune = _check(time, vtune)
     _, zero = _check(time, zero)
     bounds = np.asarray(bounds, float)
     if not c_series > 0 or not c_shunt > 0:
         raise MeasureError("both capacitances must be positive")
-    if len(bounds) < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] < time[0] or bounds[-1] > time[-1]:
-        raise MeasureError("the bounds must be two or more rising times inside the run")
-    held = c_shunt * np.interp(bounds, time, vtune) + c_series * np.interp(bounds, time, zero)
+    if not average >= 0:
+        raise MeasureError("the average window cannot be negative")
+    if len(bounds) < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] - average < time[0] or bounds[-1] > time[-1]:
+        raise MeasureError("the bounds and their windows must be rising times inside the run")
+    held = c_shunt * window_means(time, vtune, bounds, average) + c_series * window_means(time, zero, bounds, average)
     return np.diff(held)
+
+
+def window_means(time, value, ends, width):
+    """Mean of value over [end - width, end] for each end, or its value at the end for no width."""
+    if width == 0:
+        return np.interp(ends, time, value)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    return (np.interp(ends, time, area) - np.interp(ends - width, time, area)) / width
 
 
 def correction_sign(errors, charges, threshold):

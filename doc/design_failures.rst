@@ -374,6 +374,13 @@ Inductor currents lost at the restart
    the operating point lists, and the runs set them with ``alter`` before the
    transient.
 
+Tank ripple in the filter's charge
+   The pump's charge per cycle was read from the filter's two capacitor voltages at one
+   instant a cycle. The tank couples 10 to 20 mV of ripple onto vtune, which is 60 to
+   120 fC on the shunt capacitance against about 25 fC of pump charge for a 100 ps error,
+   so the charge came out -67 ps against +100 fC in the last cycle at tt. The voltages
+   are now averaged over the 2 ns before each bound, about six tank periods.
+
 Frequency read during the top's start-up
    The top's prerun read its frequency from 6.7 to 20 ns, while the tank was still
    settling from its start, and found 3.1219 GHz where the settled value is 3.1120 GHz

@@ -236,6 +236,33 @@ def test_filter_charge_refuses_bounds_outside_and_bad_capacitance():
         measure.filter_charge(time, level, level, 0.0, 2.9e-12, [0.0, 1.0])
 
 
+def test_filter_charge_averages_out_the_ripple():
+    # A 3.13 GHz ripple of 20 mV on vtune over a 1 mV rise per 10 ns; sampled at the
+    # bounds the ripple hides the rise, and a 2 ns mean (six ripple periods) finds it.
+    time = np.linspace(0.0, 30e-9, 300001)
+    vtune = 0.9 + 1e-3 * np.floor(time / 10e-9) + 0.02 * np.sin(2 * np.pi * 3.13e9 * time + 1.0)
+    zero = np.full_like(time, 0.9)
+    bounds = [9e-9, 19e-9, 29e-9]
+    sampled = measure.filter_charge(time, vtune, zero, 80e-12, 6e-12, bounds)
+    averaged = measure.filter_charge(time, vtune, zero, 80e-12, 6e-12, bounds, average=2e-9)
+    assert averaged == pytest.approx([6e-15, 6e-15], rel=0.05)
+    assert np.max(np.abs(sampled - 6e-15)) > 10e-15
+
+
+def test_filter_charge_window_must_fit_in_the_run():
+    time = np.array([0.0, 1.0, 2.0])
+    level = np.ones(3)
+    with pytest.raises(MeasureError):
+        measure.filter_charge(time, level, level, 37e-12, 2.9e-12, [0.5, 2.0], average=1.0)
+    with pytest.raises(MeasureError):
+        measure.filter_charge(time, level, level, 37e-12, 2.9e-12, [1.0, 2.0], average=-1.0)
+
+
+def test_window_means_of_a_ramp():
+    time = np.linspace(0.0, 4.0, 401)
+    assert measure.window_means(time, time, np.array([2.0, 4.0]), 2.0) == pytest.approx([1.0, 3.0])
+
+
 # correction_sign
 
 def test_correction_sign_late_divider_needs_charge_in():

@@ -27,23 +27,32 @@ bang-bang sampler at the detector.
 Every figure below is from a schematic simulation: the hand-written transistor
 netlists with junction areas and estimated wire loads, in ngspice 45 on the SKY130
 models, or from the model fitted to those benches. Nothing comes from an extracted
-layout yet. Each row names its bench; all come from one `make test` on a clean clone
-(`signoff run signoff/lobbyclock.toml`, which ended SIGNOFF OPEN).
+layout yet. Each row names its bench, and all come from one `bash .ci/run` on a clean
+clone of commit c13665f (`signoff run signoff/lobbyclock.toml`). That run ended SIGNOFF
+FAIL only because three pending rows had become met (the divider counts and the sampler
+sign), and those rows are now removed. The pump-charge row is measured again from the
+same run's waveforms with the averaged charge that followed it, as the note below says.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest band edge (GHz) | at most 3.00 | 2.765 | 2.627 | 2.894 | `vco`, schematic |
-| Highest band edge (GHz) | at least 3.15 | 3.381 | 3.263 | 3.479 | `vco`, schematic |
-| Band overlap (%) | at least 20 | 63.1 | 53.5 | 64.0 | `vco`, schematic |
-| Temperature reserve (mV, own row) | at least 50 | 229.8 | 232.7 | 237.6 | `vco_drift`, schematic |
-| Loop bandwidth (MHz), six lock targets | 1.5 to 2.5 | 1.69 to 1.92 | 1.53 to 1.87 | 1.66 to 2.08 | `model`, model fitted to schematic |
-| Phase margin (deg) | at least 50 | 57.6 to 57.8 | 58.2 to 59.0 | 54.8 to 56.0 | `model`, model fitted to schematic |
+| Lowest band edge (GHz) | at most 3.00 | 2.764 | 2.639 | 2.895 | `vco`, schematic |
+| Highest band edge (GHz) | at least 3.15 | 3.380 | 3.259 | 3.479 | `vco`, schematic |
+| Band overlap (%) | at least 20 | 63.1 | 51.7 | 63.9 | `vco`, schematic |
+| Temperature reserve (mV, own row) | at least 50 | 245.8 | 230.5 | 244.2 | `vco_drift`, schematic |
+| Loop bandwidth (MHz), six lock targets | 1.5 to 2.5 | 1.79 to 2.04 | 1.62 to 1.98 | 1.67 to 2.15 | `model`, model fitted to schematic |
+| Phase margin (deg) | at least 50 | 57.5 to 57.8 | 57.8 to 58.9 | 54.9 to 56.1 | `model`, model fitted to schematic |
+| Icp trim codes at the six targets | no end stop | 3 at every target | 2 to 6 | 3 to 5 | `model`, model fitted to schematic |
 | DTC range (ps) | at least 700 | 903 | 936 | 834 | `dtc`, schematic |
-| Phase error in lock (ps) | at most 100 | 25.8 | 57.9 | 19.5 | `loop` settling run, schematic with behavioural oscillator and dividers |
-| Power in lock (mW) | at most 90 | 21.3 | | | `loop` first transistor run, schematic |
+| Phase error in lock (ps) | at most 100 | 26.9 | 54.4 | 21.8 | `loop` settling run, schematic with behavioural oscillator and dividers |
+| Divider periods off the selected modulus | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
+| Sampler decisions against the measured error | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
+| Pump charge against the error, every cycle | 1 | 1 | -1 | -1 | `loop` transistor runs, schematic |
+| Transistor cycles against the model (%) | at most 20 | 198 | 87 | 142 | `loop` transistor runs and model |
+| Power in lock (mW) | at most 90 | 28.6 | | | `loop` first transistor run, schematic |
 | Counter over 1024 cycles | 1023 to 1025 | 1024 | | | `logic`, RTL |
-| Loss of lock after a 1 % step (cycles) | at most 64 | 56 | | | `logic`, RTL |
+| Loss of lock after a 1 % step (cycles) | at most 64 | 60 | | | `logic`, RTL |
 | Dead reference flagged (cycles) | at most 64 | 8 | | | `logic`, RTL |
+| Logic bench failures | 0 | 0 | | | `logic`, RTL around the real-number plant |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, RTL in Icarus |
 
 ![Tuning curves](doc/plots/tuning_curves.png)
@@ -52,23 +61,31 @@ layout yet. Each row names its bench; all come from one `make test` on a clean c
 The tuning curves come from the `vco` bench at tt and the lock transient from the
 loop bench's settling run at tt; `make plots` draws both again from the last runs.
 
-The ten-cycle transistor runs of the loop bench run to their end at tt and slow, but
-they start out of lock, because the shared bias line sags by about 60 mV in the whole
-top and the DTC's delay grows with it. At fast the whole top's operating point does
-not converge. Their count, correction, sampler and model rows are therefore on the
-pending list, with the logic bench's two failing cases, the trim end stop at slow,
-the spur, jitter, quadrature and flow rows, and the layout. The power figure comes
-from the first of those runs, which runs the whole top with its four lane drivers.
+The two ten-cycle transistor runs of the loop bench now start in lock at every corner.
+They restart from a 50 ns prerun with vtune held, just after a divider edge that ends
+two full periods, and carry every node voltage and inductor current over. The first
+run starts 127, 134 and 114 ps from lock at tt, slow and fast, against the intended
+100 ps. The divider counts every period right, and the sampler's decisions match the
+measured error. The pump-charge row reads the filter's net charge per cycle, averaged
+over the 2 ns before each cycle to take out the tank's ripple on vtune. In that run the
+pump-charge figure at tt was -1, from single samples, and the same waveforms give 1
+with the average. At slow a cycle with a 34 ps error still gets -0.5 fC, and at fast one
+with -7 ps gets +1.3 fC, where the pump's own share is about +7 and -1.5 fC. The
+transistor loop also corrects the step about three times faster than the model predicts
+from the same state (127 ps to -67 ps in ten cycles at tt, where the model gives 62 ps). Both rows are on the pending list
+until their causes are found. The power figure is the whole top with its four lane
+drivers over the first run.
 
-The loop bench took 40 CPU-minutes at tt, 36 at slow and 25 at fast, and the whole CI
-run (`bash .ci/run`) took 193 CPU-minutes and 53 minutes on 8 cores. That is over the
-150 CPU-minutes that a 2-core CI machine allows, and the loop bench's ten-cycle runs
-(11 to 12 minutes each) are most of it.
+The whole CI run took 221 CPU-minutes and 72 minutes on 8 cores, with other runs on the
+machine for its first 20 minutes. The loop bench took 50 CPU-minutes at tt, 38 at slow
+and 61 at fast. Its two ten-cycle runs took 26, 18 and 32 CPU-minutes, its two 50 ns
+preruns 11, 8 and 14, the settling run 7 to 8 and the model fit about 4. That is over
+the 150 CPU-minutes that a 2-core CI machine allows, and it stays on the pending list.
 
-The whole transistor loop (`make loop CORNER=tt`) from a 200 ps error over 100
-reference cycles was started on the design of commit 601b91b. After 94 CPU-minutes
-in its transient it had not yet reached its 100th reference cycle, and it had not
-finished when this was written, so it has no figure here yet. It takes hours.
+The whole transistor loop (`make loop CORNER=tt`), from a 200 ps error over 100
+reference cycles, was not run again for this version. The last attempt, on the design
+of commit 601b91b, had not reached its 100th reference cycle after 94 CPU-minutes and
+was stopped, so it has no figure yet.
 
 ## Getting started
 

@@ -78,7 +78,8 @@ ANALOG_CONTROLS = ([f"code{bit}" for bit in range(8)] + [f"bank{bit}" for bit in
 RATIO_BITS = ["r0", "r1", "r2", "r3", "r4"]
 MONITORS = ["late_used", "gain_up", "gain_down"]
 
-# Nodes that bench sources drive, which take their sources' values, not the operating point's
+# Nodes that bench sources drive, which take no initial condition from the operating
+# point. The supplies and the samplers' inputs take their sources' values instead.
 UNSET_NODES = {"vdd", "vdig", "vsampler", "sd_p", "sd_n", "ref_src", "reset_level"}
 
 # Detector nodes at rest with ref low and div high, as fractions of vdd
@@ -315,8 +316,9 @@ def top_deck(corner, presets, image, first_ref_edge=None, stop=None, hold=False)
 
     With no stop it is the operating-point deck, in which a bench source holds vtune
     at its preset, because the pump leaves vtune floating at DC and the varactor model
-    then diverges. The transient decks start from that solution with uic, and keep
-    the source only when hold is set. No reference edge comes when first_ref_edge is None.
+    then diverges. The prerun (hold set) starts from that solution with uic and keeps
+    the source, and the runs restart from the prerun's state without it. No reference
+    edge comes when first_ref_edge is None.
     """
     reference = reference_source(first_ref_edge) if first_ref_edge is not None else idle_reference()
     ports = " ".join(["bank0 bank1 bank2 icp0 icp1 icp2 bal0 bal1 bal2 bal3 force0 force1",

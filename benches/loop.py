@@ -45,13 +45,31 @@ TRANSISTOR_CYCLES = 10
 PRERUN = 50e-9
 RESTART_AFTER_EDGE = 0.3e-9
 
+# The prerun lets vtune go some way before the restart. Once free, vtune takes on the
+# tank's ripple and its mean falls by 5 to 10 mV within a few hundred ps, which moved
+# the restarted oscillator 1 to 2 MHz off the frequency read with vtune held.
+HOLD_RELEASE = 20e-9
+RELEASE_SETTLE = 5e-9
+
+# The top's bias line and the varactor gates still drift after the oscillator's own
+# deck, by up to 2 MHz in 100 ns at slow, so the prerun reads that drift beside vtune's
+# effect over windows of this length, and the model takes it as part of the state.
+DRIFT_WINDOW = 5e-9
+
 # Oscillator decks share one largest step, about 30 a period, because the
 # trapezoidal rule lowers a tank's frequency with the step and the presets must
 # agree with the top.
 OSCILLATOR_STEP = 10e-12
 PRESET_TOLERANCE = 2e6
-GATE_SETTLE = 150e-9
-GATE_NODES = ["gp", "gn", "vgate"]
+
+# Once the tank swings, the means of the oscillator's bias filter, varactor gates and
+# VBE node move by 5 to 40 mV and settle over several hundred ns, as does the bias
+# line. So the oscillator, its divide-by-2 and the bias run in a deck of their own,
+# and the top starts from that deck's last state, tank and inductor currents included.
+OSCILLATOR_SETTLE = 600e-9
+OSCILLATOR_KEPT = 0.1e-9
+OSCILLATOR_NETS = ["tank_p", "tank_n", "i_p", "i_n", "q_p", "q_n", "ck_mmd", "dummy_out", "bias"]
+OSCILLATOR_BLOCKS = ["xbias.", "xvco.", "xcoil.", "xdiv2.", "xconv_mmd.", "xconv_dummy."]
 
 # The sampler's offset is at most 2 ps and it resolves about 1 ps, so smaller
 # errors carry no sign that the sampler must get right.
@@ -61,6 +79,10 @@ SAMPLER_THRESHOLD = 5e-12
 # shunt capacitance against about 25 fC of pump charge for 100 ps, so the filter's
 # voltages are averaged over about six tank periods before each cycle's bound.
 CHARGE_AVERAGE = 2e-9
+
+# The model starts from the filter's voltages and the oscillator's frequency read
+# between the restart and the first pulse, clear of both by this margin
+STATE_MARGIN = 0.5e-9
 
 # Lane samplers' data input, half of it each side of mid-supply
 SAMPLER_INPUT = 0.02
@@ -90,6 +112,10 @@ DETECTOR_IDLE = {
     "xpfd.d_q": 1, "xpfd.d_t": 0, "dn": 0, "dnb": 1,
     "xpfd.r_n": 1, "xpfd.r_s": 0, "xpfd.rst": 0,
 }
+
+
+# Detector outputs that the prerun holds, in volts
+DETECTOR_HELD = {"up": "0", "upb": "{vdd}", "dn": "0", "dnb": "{vdd}"}
 
 
 def say(text):
@@ -236,7 +262,7 @@ cvco vtune 0 {presets['vtune_cap']:.4e}
 xdiv2 vco_out ck div2_model
 xmmd ck r4_bit r3_bit r2_bit r1_bit r0_bit div_bit mmd_model
 adiv [div_bit] [div_raw] to_level_div
-xdivbuf div_raw 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_2
+xdivbuf div_raw 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_16
 
 * Transistor blocks
 xbias vdd 0 bias bias
@@ -316,9 +342,10 @@ def top_deck(corner, presets, image, first_ref_edge=None, stop=None, hold=False)
 
     With no stop it is the operating-point deck, in which a bench source holds vtune
     at its preset, because the pump leaves vtune floating at DC and the varactor model
-    then diverges. The prerun (hold set) starts from that solution with uic and keeps
-    the source, and the runs restart from the prerun's state without it. No reference
-    edge comes when first_ref_edge is None.
+    then diverges. The prerun (hold set) starts from that solution with uic, keeps the
+    source on vtune until HOLD_RELEASE and holds the detector idle, and the runs
+    restart from the prerun's state without either. No reference edge comes when
+    first_ref_edge is None.
     """
     reference = reference_source(first_ref_edge) if first_ref_edge is not None else idle_reference()
     ports = " ".join(["bank0 bank1 bank2 icp0 icp1 icp2 bal0 bal1 bal2 bal3 force0 force1",
@@ -371,14 +398,11 @@ print all
 .endc
 .end"""
 
-    # Restart from the prerun's running state, or tilt the tank and the divide-by-2
-    # so that both start at once from the operating point
+    # Restart from the prerun's running state, or start the prerun from the operating
+    # point with the oscillator already swinging
     restart = presets.get("restart") if not hold else None
     start = restart["state"] if restart else presets["state"]
     state = {node: volts for node, volts in start.items() if node not in UNSET_NODES and not node.endswith("_in")}
-    if not restart:
-        state |= {"xtop.tank_p": corner.vmid + 0.01, "xtop.tank_n": corner.vmid - 0.01,
-                  "xtop.i_p": corner.vdd - 0.1, "xtop.i_n": corner.vdd - 0.3}
 
     # Start the supplies at their values
     # With uic a node without an initial condition starts at 0 V, so the supplies
@@ -399,14 +423,26 @@ print all
     state |= {node: level * corner.vdd for node, level in idle.items()}
     lines = [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.items())]
     if hold:
-        lines.append(f"vhold xtop.vtune 0 {presets['vtune']:.5f}")
+        lines += [f"vhold hold_level 0 {presets['vtune']:.5f}",
+                  "shold xtop.vtune hold_level release 0 hold_switch",
+                  ".model hold_switch sw vt={vdd/2} vh=0.1 ron=1 roff=1e12",
+                  f"vrelease release 0 pwl(0 {{vdd}} {HOLD_RELEASE:.4g} {{vdd}} {HOLD_RELEASE + 10e-12:.4g} 0)"]
+
+        # Hold the detector's outputs idle through the prerun
+        # With no reference a divider edge sets dn for good, and the pump's dump
+        # amplifier then can't take the up current alone, so its dump node and the
+        # up source ran to 1.7 V and the first pulse after the restart carried about
+        # 60 fC more than its error's share.
+        lines += [f"vhold_{name} xtop.{name} 0 {volts}" for name, volts in DETECTOR_HELD.items()]
     saved = " ".join(["v(div)", "v(xtop.ref_dly)", "v(xtop.vtune)", "v(xtop.xfilter.zero)", "v(xtop.ck_mmd)",
                       "v(xtop.tank_p)", "v(xtop.tank_n)", "i(vdd)", *(f"v({name})" for name in RATIO_BITS),
                       *(f"v({name}_in)" for name in MONITORS)])
 
-    # Carry the inductors' currents over a restart, which no node voltage holds. Besides
-    # the coil, the kit's varactor model keeps its gate charge in an inductor's current.
-    currents = [f"alter @{name}[ic] = {amps:.9g}" for name, amps in restart["currents"].items()] if restart else []
+    # Carry the inductors' currents into the prerun and over a restart, since no node
+    # voltage holds them. Besides the coil, the kit's varactor model keeps its gate
+    # charge in an inductor's current.
+    carried = restart["currents"] if restart else presets.get("oscillator_currents", {})
+    currents = [f"alter @{name}[ic] = {amps:.9g}" for name, amps in carried.items()]
 
     # Keep every node of the prerun that takes an initial condition, and every inductor's
     # current, because the runs restart from that state
@@ -452,15 +488,15 @@ def operating_point(corner, presets, image):
     return state, inductors
 
 
-def gate_bias(corner, presets):
-    """The varactor gate nodes' mean while the oscillator runs, after their slow bias path has settled.
+def oscillator_state(corner, presets):
+    """The state of the oscillator, its divide-by-2 and the bias after OSCILLATOR_SETTLE, as the top's names.
 
-    The gates sit on 20 kOhm behind 2.6 pF, so the swing moves their mean for about
-    100 ns after a start. The top runs start from these values, because ten
-    reference cycles are too short to let it settle and its drift would read as a
-    frequency error.
+    The top's operating point has no swing, and a start from it moves the tank's
+    common mode and kicks the varactor gates through their coupling capacitors, which
+    then drift for hundreds of ns. Ten reference cycles are too short for that, and
+    the drift read as a frequency error of several MHz.
     """
-    deck = f"""* varactor gate bias while oscillating
+    deck = f"""* oscillator, divide-by-2 and bias settling
 {corner.includes(levels=False)}
 .options method=trap gminsteps=0 itl1=300
 vdd vdd 0 {{vdd}}
@@ -483,19 +519,32 @@ cw_q_n q_n 0 20f
 .ic v(tank_p)={{vdd/2+0.01}} v(tank_n)={{vdd/2-0.01}} v(i_p)={{vdd-0.1}} v(i_n)={{vdd-0.3}}
 .control
 set num_threads=1
-tran {OSCILLATOR_STEP:.3g} {GATE_SETTLE:.4g} 0 {OSCILLATOR_STEP:.3g}
+tran {OSCILLATOR_STEP:.3g} {OSCILLATOR_SETTLE:.4g} {OSCILLATOR_SETTLE - OSCILLATOR_KEPT:.4g} {OSCILLATOR_STEP:.3g}
+write oscillator.raw
+.endc
+.end
 """
-    for node in GATE_NODES:
-        deck += f"meas tran mean_{node} avg v(xvco.{node}) from={GATE_SETTLE - 5e-9:.4g} to={GATE_SETTLE:.4g}\n"
-    deck += ".endc\n.end\n"
-    text = ngspice(corner, "gate_bias", deck)
-    means = {node: measure.read_figure(text, f"mean_{node}") for node in GATE_NODES}
-    say("varactor gate bias " + ", ".join(f"{node} {volts:.4f} V" for node, volts in means.items()))
-    return means
+    ngspice(corner, "oscillator_state", deck)
+    vectors = measure.read_raw(corner.folder / "oscillator.raw")
+    if vectors["time"][-1] < OSCILLATOR_SETTLE * (1 - 1e-6):
+        raise SystemExit(f"loop: the oscillator deck stopped at {vectors['time'][-1] * 1e9:.1f} ns")
+    voltages, currents = {}, {}
+    for name, values in vectors.items():
+        inner = name[2:-1]
+        if name.startswith("v(") and (inner in OSCILLATOR_NETS or inner.startswith(tuple(OSCILLATOR_BLOCKS))) \
+                and initial_condition_node(inner):
+            voltages[f"xtop.{inner}"] = float(values[-1])
+        elif name.startswith("i(l.") and inner[2:].startswith(tuple(OSCILLATOR_BLOCKS)):
+            currents[f"l.xtop.{inner[2:]}"] = float(values[-1])
+    if not any(name.startswith("l.xtop.xcoil.") for name in currents) or "xtop.xvco.vgate" not in voltages:
+        raise SystemExit(f"loop: the oscillator deck gave no coil current or varactor gate among {list(vectors)[:20]}")
+    say(f"oscillator state of {len(voltages)} nodes and {len(currents)} inductors, vgate "
+        f"{voltages['xtop.xvco.vgate']:.4f} V, bias filter {voltages['xtop.xvco.biasf']:.4f} V")
+    return voltages, currents
 
 
 def top_prerun(corner, presets, image):
-    """Oscillator frequency and a state to restart from, with vtune held and no reference.
+    """Oscillator frequency and a state to restart from, with vtune held at first and no reference.
 
     The MMD's state at the operating point is arbitrary. Its first edge ends a
     partial count, and the first ratio of 16 after power-up in three-cell mode comes
@@ -509,20 +558,25 @@ def top_prerun(corner, presets, image):
     div = measure.crossings(time, wave["div"], corner.vmid, "rise", hysteresis=0.1)
     ck = measure.crossings(time, wave["xtop.ck_mmd"], corner.vmid, "rise", hysteresis=0.1)
     tank = measure.crossings(time, wave["xtop.tank_p"] - wave["xtop.tank_n"], 0.0, "rise")
-    frequency = measure.frequency(tank, start=PRERUN / 3, stop=PRERUN)
 
-    # Find two full periods in a row, one of them a 16, with the next edge in the run
+    # Find two full periods in a row, one of them a 16, ending after vtune has gone free
+    # and with the next edge in the run
     if len(div) < 4:
         raise SystemExit(f"loop: the divider gave {len(div)} edges in {PRERUN * 1e9:.0f} ns")
     moduli = measure.levels_at(time, {bit: wave[bit] for bit in RATIO_BITS}, div[:-1] - 50e-12, corner.vmid)
     counts = measure.edges_between(ck, div)
     good = counts == moduli
+    free = HOLD_RELEASE + RELEASE_SETTLE
     ends = [index + 1 for index in range(1, len(good)) if good[index - 1] and good[index]
-            and max(moduli[index - 1], moduli[index]) >= 16 and index + 2 < len(div)]
+            and max(moduli[index - 1], moduli[index]) >= 16 and index + 2 < len(div) and div[index + 1] > free]
     if not ends:
         raise SystemExit(f"loop: the prerun's divider counted {list(counts)} for moduli {list(moduli)}, "
-                         f"with no two full periods in a row that include a 16")
+                         f"with no two full periods in a row that include a 16 and end after {free * 1e9:.0f} ns")
     edge = div[ends[0]]
+
+    # Read the free oscillator's frequency up to the restart, and its drift to the end
+    frequency = measure.frequency(tank, start=free, stop=edge)
+    drift = measure.frequency_drift(tank, time, vectors["v(xtop.vtune)"], presets["kvco"], free, PRERUN, DRIFT_WINDOW)
 
     # Restart at a saved point just after that edge, with div still high
     point = int(np.searchsorted(time, edge + RESTART_AFTER_EDGE))
@@ -534,8 +588,9 @@ def top_prerun(corner, presets, image):
     next_edge = div[ends[0] + 1] - time[point]
     say(f"restart at {time[point] * 1e9:.3f} ns after the edge that ends counts {counts[ends[0] - 2]} and "
         f"{counts[ends[0] - 1]}, next divider edge {next_edge * 1e9:.3f} ns later, oscillator at "
-        f"{frequency / 1e9:.5f} GHz with vtune held at {presets['vtune']:.4f} V")
-    return {"state": state, "currents": currents, "first_div_edge": next_edge}, frequency
+        f"{frequency / 1e9:.5f} GHz with vtune free since {HOLD_RELEASE * 1e9:.0f} ns from {presets['vtune']:.4f} V, "
+        f"drifting {drift * 100e-9 / 1e6:+.2f} MHz in 100 ns beside vtune")
+    return {"state": state, "currents": currents, "first_div_edge": next_edge, "drift": drift}, frequency
 
 
 def top_presets(corner, presets, image):
@@ -543,7 +598,8 @@ def top_presets(corner, presets, image):
     presets = dict(presets)
     for attempt in range(2):
         presets["state"], presets["inductors"] = operating_point(corner, presets, image)
-        presets["state"] |= {f"xtop.xvco.{node}": volts for node, volts in gate_bias(corner, presets).items()}
+        oscillator, presets["oscillator_currents"] = oscillator_state(corner, presets)
+        presets["state"] |= oscillator
         restart, frequency = top_prerun(corner, presets, image)
         if abs(frequency - F_TARGET) < PRESET_TOLERANCE or attempt == 1:
             break
@@ -612,15 +668,22 @@ def step_error(presets, run):
     fit = presets["fit"]
     model_fit = {"icp_a": presets["icp"], "cp_mismatch": fit["cp_mismatch"], "t_reset_s": fit["t_reset_s"],
                  "r_ohm": fit["r_ohm"], "c1_f": presets["c1"], "c2_f": presets["c2"], "f_ref": F_REF, "ratio": RATIO}
-    start = min(run["ref"][0], run["div"][0])
-    vtune = float(np.interp(start, run["time"], run["vtune_wave"]))
+
+    # Read the state before the first pulse, with the filter's voltages averaged over
+    # the tank's ripple and the oscillator's frequency from the run's own edges
+    before = min(run["ref"][0], run["div"][0]) - STATE_MARGIN
+    vtune, vc1 = (float(measure.window_means(run["time"], run[wave], [before], CHARGE_AVERAGE)[0])
+                  for wave in ("vtune_wave", "zero_wave"))
+    frequency = 2 * measure.frequency(run["ck"], STATE_MARGIN, before)
+    say(f"model state: vtune {vtune:.5f} V, behind the resistor {vc1:.5f} V, oscillator {frequency / 1e9:.5f} GHz")
     state = {
         "error_s": run["errors"][0],
         "vtune_v": vtune,
-        "vc1_v": float(np.interp(start, run["time"], run["zero_wave"])),
-        "f_osc_hz": presets["frequency"] + presets["kvco"] * (vtune - presets["vtune"]),
+        "vc1_v": vc1,
+        "f_osc_hz": frequency,
         "kvco_hz_per_v": presets["kvco"],
         "kvco2_hz_per_v2": presets["kvco2"],
+        "drift_hz_per_s": presets["restart"]["drift"],
         "moduli": [2 * count for count in run["counts"]],
         "ref_delays_s": list(run["ref"] - run["ref"][0] - T_REF * np.arange(len(run["ref"]))),
     }

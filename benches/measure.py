@@ -115,6 +115,27 @@ def frequency(edges, start=None, stop=None):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def frequency_drift(edges, time, vtune, kvco, start, stop, window):
+    """Slope in Hz/s of the frequency less kvco times vtune, over windows from start to stop.
+
+    The frequency of each window comes from the edges in it and vtune is its mean
+    there, so what is left is the drift that vtune does not explain.
+    """
+    time, vtune = _check(time, vtune)
+    edges = np.asarray(edges, float)
+    if not stop - start >= 2 * window > 0:
+        raise MeasureError("the span must hold at least two windows")
+    centres, residues = [], []
+    for begin in np.arange(start, stop - window * (1 - 1e-9), window / 2):
+        inside = edges[(edges >= begin) & (edges <= begin + window)]
+        if len(inside) < 3:
+            raise MeasureError(f"fewer than three edges in the window from {begin:.4g} s")
+        mean = window_means(time, vtune, [inside[-1]], inside[-1] - inside[0])[0]
+        residues.append((len(inside) - 1) / (inside[-1] - inside[0]) - kvco * mean)
+        centres.append((inside[0] + inside[-1]) / 2)
+    return float(np.polyfit(centres, residues, 1)[0])
+
+
 def phase_errors(div_edges, ref_edges, period):
     """Divider edge minus the nearest reference edge, one for each reference edge.
 
@@ -222,6 +243,7 @@ def filter_charge(time, vtune, zero, c_series, c_shunt, bounds, average=0.0):
 
 def window_means(time, value, ends, width):
     """Mean of value over [end - width, end] for each end, or its value at the end for no width."""
+    ends = np.asarray(ends, float)
     if width == 0:
         return np.interp(ends, time, value)
     area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])

@@ -134,9 +134,19 @@ Reference side
 Reset pulse following the corners
    A reset loop of gates alone gave 146 ps at fast and 259 ps at slow. The reset gate now
    pulls down through a current from a small beta-multiplier of its own, which holds
-   166 to 227 ps at the three corners. At slow process and -40 C it still gives 294 to
+   166 to 227 ps at the three corners. At slow process and -40 C it still gave 294 to
    305 ps, because that pairing is not the one along which the reference cancels
    mobility against resistance.
+
+Reset inverter crawling at slow and cold
+   At ss, 1.71 V and -40 C the regular devices' Vtn + |Vtp| is about 1.73 V, above the
+   supply. The reset node is left near 0.5 to 0.8 V by charge sharing when the stack
+   opens, and the reset inverter then raised the reset slowly on a ramp whose current
+   was 37 % below tt. A stronger limit alone gave 195 to 207 ps at slow and cold but
+   116 to 124 ps at fast. The reset inverter's pull-up is now a wide low-threshold
+   device, a small device lifts the current limit once the reset rises, and the limit
+   is 3.75 times the reference. The pulse is 158 to 241 ps at the three corners and
+   227 to 239 ps at slow and cold.
 
 Sampler offset following the corners
    The first sampler buffered div but clocked its tail with ref_dly directly. It
@@ -391,3 +401,42 @@ Presets that never left the co-simulation
    reports only changes, so the analog side saw the bits of the operating point and the
    oscillator ran in band 0. The wrapper now loads the presets as the registers' reset
    values, which change on the reset edge.
+
+Slow bias nodes of the oscillator
+   In the ten-cycle runs the transistor loop took a 127 ps step to -67 ps at tt, where
+   the model from the same state stopped at 62 ps. The free-running oscillator rose by
+   about 5 MHz over the run. Once the tank swings, the means of the tail's bias filter,
+   the varactor gates and the VBE node move by 5 to 15 mV and settle over several
+   hundred ns, and the operating point had left them at their values without a swing.
+   Carrying only those nodes' means into the top did not hold, because the top's start
+   from a still tank moved the tank's common mode and kicked the varactor gates through
+   their coupling capacitors again. The loop bench now runs the oscillator with its
+   divide-by-2 and the bias for 600 ns at the preset and starts the top's prerun from
+   that run's last state, tank and inductor currents included. At slow the varactor
+   gates then drift by 7 mV in 100 ns instead of 15 mV. What drift is left, about 2 MHz
+   in 100 ns at slow beside vtune, is read in the prerun and given to the model.
+
+Pump driven to its rail in the prerun
+   The first pulse after each restart carried about 60 fC more than its error's share,
+   at every corner. With no reference in the prerun, a divider edge set the detector's
+   down output for good. The pump's dump amplifier can't take the up current alone, so
+   the dump node and the up source ran to 1.7 V, and the first pulse emptied them into
+   vtune. The prerun now holds the detector's four outputs idle with bench sources.
+
+Slow divider edge at the detector
+   With the start fixed, the pump still delivered 7 to 10 fC a cycle more than Icp times
+   the measured error, whatever the error. That is a static phase offset of about 30 ps,
+   and it made the transistor loop correct faster than the model. The MMD drove div
+   through a clkbuf_2 into about 45 fF, a 20 to 80 % rise of 224 ps against 40 ps on
+   ref_dly, and the detector's inputs switch below mid-supply. The MMD's output buffer
+   is now a clkbuf_16 with edges of about 37 ps, as the model bench's detector deck
+   assumes.
+
+vtune released from its hold
+   Freed at the restart, vtune took on the tank's ripple and its mean fell 5 to 10 mV
+   within a few hundred ps. The restarted oscillator then ran 1 to 2 MHz below the
+   frequency read with vtune held, a drift of 3 to 6 ps a cycle. The prerun now lets
+   vtune go at 20 ns and reads the frequency after that. The model starts from the
+   filter's voltages averaged over 2 ns and the oscillator's frequency read from the
+   run's own edges before the first pulse, because vtune at one instant carries up to
+   12 mV of ripple.

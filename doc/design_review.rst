@@ -55,9 +55,10 @@ test or run that covers it. A cover marked "not built yet" stands in
      - High
      - First cell and its converter specified to 1.75 GHz at slow. Sequencer and
        watchdogs on the reference clock. Divider watchdog forces vmid and restarts.
-     - mmd bench at 1.75 GHz at every corner (mmd_ratio_sequence), and the logic bench's
-       cases whose divider stops 20 MHz above the target, on the typical and slow band
-       tables: status set, no stop after release, relock (logic_bench, with R22).
+     - mmd bench at 1.75 GHz at every corner and all four crossings
+       (mmd_ratio_sequence), and the logic bench's cases whose divider stops 20 MHz
+       above the target, on the typical and slow band tables: status set, no stop after
+       release, relock (logic_bench, with R22).
    * - R5
      - At ratio 30.0 a static offset gives the same bang-bang sign every cycle, the run
        criterion flags loss of lock, and 6.0 Gb/s never locks.
@@ -95,7 +96,7 @@ test or run that covers it. A cover marked "not built yet" stands in
      - High
      - Bands over about 2.88 to 3.30 GHz with 40 % overlap at typical.
      - vco_low_edge, vco_high_edge and vco_band_overlap at every corner, and the vco
-       bench at both crossings.
+       bench at all four crossings.
    * - R10
      - The varactors add 0.4 to 0.7 pF to C2, which moves the filter pole and takes the
        phase margin below 50 deg.
@@ -145,8 +146,9 @@ test or run that covers it. A cover marked "not built yet" stands in
        cycle.
      - High
      - The comparison uses ten cycles with the oscillator and dividers on transistors,
-       started in lock from a 100 ps step, with the oscillator's frequency in the top
-       measured before the reference starts.
+       started in lock from a 100 ps step. The model starts from the filter's voltages
+       and the oscillator's frequency read in the run itself before the first pulse, and
+       from the oscillator's drift beside vtune read in the prerun.
      - model_agreement and lock_correction_* on the loop bench's transistor runs.
    * - R16
      - Nothing on transistors checked the sampler's sign and latency once the whole loop
@@ -160,12 +162,14 @@ test or run that covers it. A cover marked "not built yet" stands in
        while its bench printed the ratio error and passed.
      - High
      - Load resistance doubled, and the benches count the divider's edges.
-     - vco_div2_count at every corner and both crossings.
+     - vco_div2_count at every corner and all four crossings.
    * - R18
      - The detector's reset pulse followed the corners, 146 ps at fast and 259 ps at slow.
      - Medium
-     - Reset pull-down through a current from a small reference of its own.
-     - pfd_reset_pulse at every corner. Slow and -40 C still gives 294 to 305 ps (listed).
+     - Reset pull-down through a current from a small reference of its own, and a
+       low-threshold reset inverter whose limit is lifted once the reset rises.
+     - pfd_reset_pulse at every corner (158 to 241 ps) and the pfd bench at all four
+       crossings (slow and -40 C gives 227 to 239 ps).
    * - R19
      - At 105 C the oscillator's slope falls from about 190 to 90 to 118 MHz/V across the
        window, and a trim set from counts at vmid +- 0.3 V gives lock points near the top
@@ -240,4 +244,10 @@ The design departs from the architecture in these places, each for the reason gi
   clock sees it only through two small drains.
 * The ten-cycle transistor runs restart from a prerun's node voltages and coil current,
   taken just after a divider edge that ends two full periods, rather than from the
-  operating point (R23).
+  operating point (R23). The prerun itself starts from the top's operating point with the
+  oscillator, its divide-by-2 and the bias taken from a 600 ns run of their own, holds
+  the detector's outputs idle, and holds vtune for its first 20 ns only.
+* The model's state for model_agreement includes a drift of the free-running frequency
+  beside vtune, read in the prerun. The top's bias line and varactor gates still move
+  after the oscillator's own run, by up to 2 MHz in 100 ns at slow, and the plan's
+  state held the frequency constant.

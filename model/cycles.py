@@ -55,17 +55,21 @@ class Filter:
 
 
 class Oscillator:
-    """Frequency f_s + K u + K2 u^2 of the tuning voltage's offset u from its value in the state."""
+    """Frequency f_s + K u + K2 u^2 + D t of the tuning voltage's offset u from its value in the state.
 
-    def __init__(self, frequency, kvco, kvco2, vtune):
-        self.frequency, self.kvco, self.kvco2, self.vtune = frequency, kvco, kvco2, vtune
+    D is a drift of the free-running frequency with time t from the state, such as
+    that of bias nodes still settling.
+    """
 
-    def at(self, vtune):
+    def __init__(self, frequency, kvco, kvco2, vtune, drift=0.0):
+        self.frequency, self.kvco, self.kvco2, self.vtune, self.drift = frequency, kvco, kvco2, vtune, drift
+
+    def at(self, vtune, time=0.0):
         u = vtune - self.vtune
-        return self.frequency + self.kvco * u + self.kvco2 * u * u
+        return self.frequency + self.kvco * u + self.kvco2 * u * u + self.drift * time
 
-    def phase(self, loop_filter, vtune, vc1, current, duration):
-        """Oscillator cycles over one segment of constant pump current."""
+    def phase(self, loop_filter, vtune, vc1, current, duration, start=0.0):
+        """Oscillator cycles over one segment of constant pump current that begins at start."""
         a, b, c, _ = loop_filter.terms(vtune, vc1, current, self.vtune)
         t, tau = duration, loop_filter.tau
         if tau > 0 and c != 0:
@@ -78,21 +82,21 @@ class Oscillator:
         first = a * t + b * t * t / 2 + c * e1
         second = (a * a * t + a * b * t * t + b * b * t ** 3 / 3 + c * c * e2
                   + 2 * a * c * e1 + 2 * b * c * te)
-        return self.frequency * t + self.kvco * first + self.kvco2 * second
+        return self.frequency * t + self.kvco * first + self.kvco2 * second + self.drift * (start * t + t * t / 2)
 
-    def time_to(self, loop_filter, vtune, vc1, current, cycles, longest):
+    def time_to(self, loop_filter, vtune, vc1, current, cycles, longest, start=0.0):
         """Time within a segment at which the phase reaches cycles, or None beyond longest."""
-        if self.phase(loop_filter, vtune, vc1, current, longest) < cycles:
+        if self.phase(loop_filter, vtune, vc1, current, longest, start) < cycles:
             return None
         low, high = 0.0, longest
-        guess = min(max(cycles / max(self.at(vtune), 1.0), low), high)
+        guess = min(max(cycles / max(self.at(vtune, start), 1.0), low), high)
         for _ in range(100):
-            miss = self.phase(loop_filter, vtune, vc1, current, guess) - cycles
+            miss = self.phase(loop_filter, vtune, vc1, current, guess, start) - cycles
             if miss > 0:
                 high = guess
             else:
                 low = guess
-            slope = self.at(loop_filter.step(vtune, vc1, current, guess)[0])
+            slope = self.at(loop_filter.step(vtune, vc1, current, guess)[0], start + guess)
             step = guess - miss / slope if slope > 0 else -1
             guess = step if low <= step <= high else (low + high) / 2
         return guess
@@ -107,10 +111,11 @@ def predict(fit, state, cycles):
 
     fit holds icp_a, cp_mismatch, t_reset_s, r_ohm, c1_f, c2_f (with the vtune
     node), f_ref and ratio. state holds error_s, vtune_v, vc1_v, f_osc_hz and
-    kvco_hz_per_v, and can add kvco2_hz_per_v2, moduli (oscillator periods of
-    each divider period) and ref_delays_s (extra delay of each reference edge).
-    vtune_v and vc1_v are taken at the earlier of the first cycle's two edges,
-    where its pump pulse starts.
+    kvco_hz_per_v, and can add kvco2_hz_per_v2, drift_hz_per_s (of the free-running
+    frequency from the first reference edge on), moduli (oscillator periods of each
+    divider period) and ref_delays_s (extra delay of each reference edge).
+    vtune_v and vc1_v are the filter's voltages just before the earlier of the
+    first cycle's two edges, where its pump pulse starts.
     """
     cycles = int(cycles)
     if cycles < 1:
@@ -127,7 +132,7 @@ def predict(fit, state, cycles):
     vtune = _number(state, "vtune_v")
     vc1 = _number(state, "vc1_v")
     oscillator = Oscillator(_number(state, "f_osc_hz", positive=True), _number(state, "kvco_hz_per_v"),
-                            _number(state, "kvco2_hz_per_v2", 0.0), vtune)
+                            _number(state, "kvco2_hz_per_v2", 0.0), vtune, _number(state, "drift_hz_per_s", 0.0))
     period = 1 / f_ref
     moduli = list(state.get("moduli", [ratio] * cycles))
     delays = list(state.get("ref_delays_s", [0.0] * (cycles + 1)))
@@ -151,10 +156,10 @@ def predict(fit, state, cycles):
 
         # Run this cycle's pulse from the divider edge on
         phase = 0.0
-        segments = [(later - divider, -down), (reset, up - down)]
-        for duration, current in segments:
+        segments = [(divider, later - divider, -down), (later, reset, up - down)]
+        for begin, duration, current in segments:
             if duration > 0:
-                phase += oscillator.phase(loop_filter, vtune, vc1, current, duration)
+                phase += oscillator.phase(loop_filter, vtune, vc1, current, duration, begin - delays[0])
                 vtune, vc1 = loop_filter.step(vtune, vc1, current, duration)
         now = later + reset
 
@@ -164,15 +169,17 @@ def predict(fit, state, cycles):
         if remaining <= 0:
             raise CycleError(f"cycle {k}: the divider period ended inside the pump pulse")
         idle = following - now
-        found = oscillator.time_to(loop_filter, vtune, vc1, 0.0, remaining, idle) if idle > 0 else None
+        found = (oscillator.time_to(loop_filter, vtune, vc1, 0.0, remaining, idle, now - delays[0])
+                 if idle > 0 else None)
         if found is not None:
             vtune, vc1 = loop_filter.step(vtune, vc1, 0.0, found)
             divider = now + found
         else:
             if idle > 0:
-                remaining -= oscillator.phase(loop_filter, vtune, vc1, 0.0, idle)
+                remaining -= oscillator.phase(loop_filter, vtune, vc1, 0.0, idle, now - delays[0])
                 vtune, vc1 = loop_filter.step(vtune, vc1, 0.0, idle)
-            found = oscillator.time_to(loop_filter, vtune, vc1, up, remaining, period / 2)
+            found = oscillator.time_to(loop_filter, vtune, vc1, up, remaining, period / 2,
+                                       max(following, now) - delays[0])
             if found is None:
                 raise CycleError(f"cycle {k + 1}: no divider edge within half a period of the reference")
             vtune, vc1 = loop_filter.step(vtune, vc1, up, found)

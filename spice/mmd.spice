@@ -27,7 +27,7 @@ xckdelay1 ck vss vss vdd vdd ckd1 sky130_fd_sc_hd__clkbuf_1
 xckdelay2 ckd1 vss vss vdd vdd ckd sky130_fd_sc_hd__clkbuf_1
 xretime ckd m2 vss vss vdd vdd divq sky130_fd_sc_hd__dfxtp_1
 cw_ckd ckd vss 1f   ; 10 um
-xdivbuf divq vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_2
+xdivbuf divq vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_16 ; 40 ps edges like ref_dly, since a slow div edge gave the detector a 25 ps offset
 cw_divq divq vss 1f   ; 10 um
 cw_div div vss 6f   ; 60 um, to the capture flops and the port
 

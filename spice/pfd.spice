@@ -31,9 +31,9 @@ XMr3 r_n u_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMr4 r_n d_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Limit the reset pull-down to a fixed current. The slow r_n ramp then sets about half the
-* reset pulse, and it does not speed up at fast as the gates do, so the pulse stays in 150 to 250 ps
-* at every corner.
-XMr7 r_t ibias vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; 2.75 times the reference, about 38 uA, centres the pulse between fast and slow
+* reset pulse, and it does not speed up at fast as the gates do.
+XMr7 r_t ibias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; 3.75 times the reference, centres the pulse between fast and the slow corners
+XMr8 r_t rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lifts the limit once rst rises, so rst does not crawl
 
 * start the reference from the zero state
 XMs1 start vss s_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, well under 1 uA
@@ -44,7 +44,7 @@ XMs4 ipb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * hold a constant current
 * A strong-inversion beta multiplier gives I ~ 1/(mu R^2). Mobility and resistance cancel within about 5 %
 * between the slow (hot) and fast (cold) corners, but not with process and temperature crossed: at slow
-* process and -40 C the current falls and the reset pulse grows to about 300 ps.
+* process and -40 C the current is 8.7 uA against 13.9 uA at tt.
 XMi1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long device, kept in strong inversion at 14 uA
 XMi2 ipb ibias ins vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units against one
 XMi3 ipb ibias ins vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,8 +55,10 @@ XMi7 ipb ipb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xri ins vss vss sky130_fd_pr__res_high_po_0p69 l=20 ; 9.9 kOhm, 14 uA at tt
 
 * drive the reset
+* Use a low-threshold pull-up here. At ss and -40 C the regular devices' Vtn + |Vtp| is about 1.73 V,
+* above the 1.71 V supply, and a regular inverter crawled on the slow r_n ramp.
 XMr5 rst r_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMr6 rst r_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr6 rst r_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt minimum length, wide so rst rises early on the r_n ramp
 cw_rst rst vss 2f ; 20 um
 
 * drive up and upb

@@ -111,3 +111,14 @@ def test_garbled_state_fails(key, value):
 def test_error_beyond_half_a_period_fails():
     with pytest.raises(CycleError):
         predict(PLAN_FIT, lock_state(6e-9), 5)
+
+
+@pytest.mark.parametrize("drift", [1e13, -2e13])
+def test_frequency_drift_bends_the_error_quadratically(drift):
+    state = lock_state(0.0) | {"drift_hz_per_s": drift}
+    errors = predict({**PLAN_FIT, "icp_a": 0.0}, state, 10)
+    times = PERIOD * np.arange(10)
+    expected = -drift * times ** 2 / 2 / (RATIO / PERIOD)
+    print("drift errors, ps:", np.round(errors * 1e12, 3))
+    assert errors[9] == pytest.approx(-drift * 12.96e-12 / 1e13, rel=1e-3)
+    assert errors == pytest.approx(expected, abs=0.02e-12)

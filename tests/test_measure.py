@@ -324,3 +324,37 @@ def test_largest_gap_refuses_bad_input():
         measure.largest_gap_pct([1.0], [float("nan")], 1.0)
     with pytest.raises(MeasureError):
         measure.largest_gap_pct([1.0], [1.0], 0.0)
+
+
+def chirp_edges(f0, drift, stop):
+    """Rising zero crossings of a tone whose frequency is f0 + drift t."""
+    cycles = np.arange(1, int(f0 * stop))
+    return (-f0 + np.sqrt(f0 * f0 + 2 * drift * cycles)) / drift if drift else cycles / f0
+
+
+@pytest.mark.parametrize("drift", [2e13, -1e13])
+def test_frequency_drift_reads_a_chirp_and_its_sign(drift):
+    time = np.linspace(0, 50e-9, 5001)
+    edges = chirp_edges(3.125e9, drift, 50e-9)
+    found = measure.frequency_drift(edges, time, np.full_like(time, 0.9), 150e6, 25e-9, 50e-9, 5e-9)
+    assert found == pytest.approx(drift, rel=0.02)
+
+
+def test_frequency_drift_takes_out_what_vtune_explains():
+    time = np.linspace(0, 50e-9, 5001)
+    kvco, ramp = 150e6, 0.2e6          # vtune rising 0.2 mV a ns
+    edges = chirp_edges(3.125e9, kvco * ramp, 50e-9)
+    vtune = 0.9 + ramp * time
+    assert abs(measure.frequency_drift(edges, time, vtune, kvco, 25e-9, 50e-9, 5e-9)) < 0.02 * kvco * ramp
+    assert measure.frequency_drift(edges, time, vtune, 0.0, 25e-9, 50e-9, 5e-9) == pytest.approx(kvco * ramp, rel=0.02)
+
+
+def test_frequency_drift_fails_without_edges_or_room():
+    time = np.linspace(0, 50e-9, 5001)
+    vtune = np.full_like(time, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_drift(np.array([1e-9, 2e-9]), time, vtune, 150e6, 25e-9, 50e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_drift(chirp_edges(3.125e9, 0, 50e-9), time, vtune, 150e6, 25e-9, 30e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_drift(chirp_edges(3.125e9, 0, 50e-9), time[:-1], vtune, 150e6, 25e-9, 50e-9, 5e-9)

@@ -262,7 +262,11 @@ cvco vtune 0 {presets['vtune_cap']:.4e}
 xdiv2 vco_out ck div2_model
 xmmd ck r4_bit r3_bit r2_bit r1_bit r0_bit div_bit mmd_model
 adiv [div_bit] [div_raw] to_level_div
-xdivbuf div_raw 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_16
+
+* Drive the buffer through the retiming flop's output resistance. The bridge alone into
+* the clkbuf_16's input stopped the run at tt with a time step too small at its branch.
+rdivq div_raw divq 1k
+xdivbuf divq 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_16
 
 * Transistor blocks
 xbias vdd 0 bias bias

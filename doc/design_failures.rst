@@ -440,3 +440,9 @@ vtune released from its hold
    filter's voltages averaged over 2 ns and the oscillator's frequency read from the
    run's own edges before the first pulse, because vtune at one instant carries up to
    12 mV of ripple.
+
+Settling run stopped by the divider's bridge
+   With the MMD's output buffer made a clkbuf_16, the settling run's behavioural divider
+   drove that buffer's input straight from its XSPICE bridge, and at tt ngspice stopped
+   at 1.005 us with a time step too small at the bridge's branch. The bridge now drives
+   the buffer through 1 kOhm, about the retiming flop's output resistance.

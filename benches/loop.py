@@ -263,8 +263,7 @@ xdiv2 vco_out ck div2_model
 xmmd ck r4_bit r3_bit r2_bit r1_bit r0_bit div_bit mmd_model
 adiv [div_bit] [div_raw] to_level_div
 
-* Drive the buffer through the retiming flop's output resistance. The bridge alone into
-* the clkbuf_16's input stopped the run at tt with a time step too small at its branch.
+* Drive the buffer through the retiming flop's output resistance
 rdivq div_raw divq 1k
 xdivbuf divq 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_16
 
@@ -306,7 +305,11 @@ def settling_run(corner, presets):
     first_ref_edge = edges[0] - START_ERROR - presets["offset_delay"]
     if first_ref_edge < 1.5e-9:
         raise SystemExit(f"loop: the first divider edge at {edges[0] * 1e9:.3f} ns leaves no room for the reference")
-    stop = first_ref_edge + (SETTLE_CYCLES + 0.5) * T_REF
+
+    # Stop 4 ns after the last cycle's reference edge, once its delayed edge and the
+    # divider's have passed. At tt the next edge stopped ngspice twice at 1.0054 us
+    # with a time step too small at one of the bridges.
+    stop = first_ref_edge + (SETTLE_CYCLES - 1) * T_REF + 4e-9
     ngspice(corner, "settle", settling_deck(corner, presets, image, first_ref_edge, stop))
 
     names = ["v(div)", "v(ref_dly)", "v(vtune)"]
@@ -314,7 +317,9 @@ def settling_run(corner, presets):
     time = waves["time"]
     div = measure.crossings(time, waves["v(div)"], corner.vmid, "rise", hysteresis=0.1)
     ref = measure.crossings(time, waves["v(ref_dly)"], corner.vmid, "rise", hysteresis=0.1)
-    ref = ref[ref < stop - T_REF / 2]
+    ref = ref[ref < stop]
+    if len(ref) < SETTLE_CYCLES:
+        raise SystemExit(f"loop: the settling run saw {len(ref)} delayed reference edges, not {SETTLE_CYCLES}")
     errors = measure.phase_errors(div, ref, T_REF)
     vtune = np.interp(ref, time, waves["v(vtune)"])
     rows = ["cycle,time_ns,phase_error_ps,vtune_v"]

@@ -441,8 +441,10 @@ vtune released from its hold
    run's own edges before the first pulse, because vtune at one instant carries up to
    12 mV of ripple.
 
-Settling run stopped by the divider's bridge
-   With the MMD's output buffer made a clkbuf_16, the settling run's behavioural divider
-   drove that buffer's input straight from its XSPICE bridge, and at tt ngspice stopped
-   at 1.005 us with a time step too small at the bridge's branch. The bridge now drives
-   the buffer through 1 kOhm, about the retiming flop's output resistance.
+Settling run stopped after its last cycle
+   With the MMD's output buffer made a clkbuf_16, the settling run at tt stopped at
+   1.0054 us with a time step too small at the divider's bridge, after its hundredth
+   cycle. Driving the buffer through 1 kOhm, about the retiming flop's output
+   resistance, moved the failure to a bridge of the logic's outputs at the same instant,
+   the 101st delayed reference edge, which the figure does not use. The run now stops
+   4 ns after its hundredth reference edge, and the resistor stays as the flop's output.

@@ -61,6 +61,7 @@ DRIFT_WINDOW = 5e-9
 # agree with the top.
 OSCILLATOR_STEP = 10e-12
 PRESET_TOLERANCE = 2e6
+PRESET_ROUNDS = 3
 
 # Once the tank swings, the means of the oscillator's bias filter, varactor gates and
 # VBE node move by 5 to 40 mV and settle over several hundred ns, as does the bias
@@ -603,16 +604,28 @@ def top_prerun(corner, presets, image):
 
 
 def top_presets(corner, presets, image):
-    """Operating point and prerun, with vtune moved once if the top's oscillator runs off the target."""
+    """Operating point and prerun, with vtune moved until the top's oscillator runs on the target.
+
+    The first move uses Kvco at the model's lock point and later ones the slope between
+    the last two preruns, since at fast a 130 mV move overshot by 7 MHz.
+    """
     presets = dict(presets)
-    for attempt in range(2):
+    points = []
+    for attempt in range(PRESET_ROUNDS):
         presets["state"], presets["inductors"] = operating_point(corner, presets, image)
         oscillator, presets["oscillator_currents"] = oscillator_state(corner, presets)
         presets["state"] |= oscillator
         restart, frequency = top_prerun(corner, presets, image)
-        if abs(frequency - F_TARGET) < PRESET_TOLERANCE or attempt == 1:
+        points.append((presets["vtune"], frequency))
+        if abs(frequency - F_TARGET) < PRESET_TOLERANCE or attempt == PRESET_ROUNDS - 1:
             break
-        presets["vtune"] += (F_TARGET - frequency) / presets["kvco"]
+        slope = presets["kvco"]
+        if len(points) > 1:
+            (volts, hertz), (last_volts, last_hertz) = points[-2:]
+            secant = (last_hertz - hertz) / (last_volts - volts) if last_volts != volts else 0.0
+            if 0.3 * slope < secant < 3 * slope:
+                slope = secant
+        presets["vtune"] += (F_TARGET - frequency) / slope
         say(f"preset vtune moved to {presets['vtune']:.4f} V")
     if abs(frequency - F_TARGET) > 2.5 * PRESET_TOLERANCE:
         raise SystemExit(f"loop: the top's oscillator stayed {(frequency - F_TARGET) / 1e6:.2f} MHz off the target")

@@ -441,6 +441,12 @@ vtune released from its hold
    run's own edges before the first pulse, because vtune at one instant carries up to
    12 mV of ripple.
 
+Preset overshoot at fast
+   In the CI run of commit 05de1c0 the model's lock voltage at fast left the top 20.7 MHz
+   low, and the move by Kvco at the lock point overshot to 7.1 MHz high, so the bench
+   stopped before the transistor runs. The presets now take up to three rounds, each
+   after the first moving vtune by the slope between the last two preruns.
+
 Settling run stopped after its last cycle
    With the MMD's output buffer made a clkbuf_16, the settling run at tt stopped at
    1.0054 us with a time step too small at the divider's bridge, after its hundredth
@@ -448,3 +454,20 @@ Settling run stopped after its last cycle
    resistance, moved the failure to a bridge of the logic's outputs at the same instant,
    the 101st delayed reference edge, which the figure does not use. The run now stops
    4 ns after its hundredth reference edge, and the resistor stays as the flop's output.
+
+Model against transistors, still open
+   model_agreement has had three attempts, and the row stays on the pending list.
+
+   1. The runs restart from a prerun with vtune held, with every node and inductor
+      current carried over (CI run of commit c13665f): 198, 87 and 142 % at tt, slow
+      and fast.
+   2. The oscillator swings from its own run, the detector is held idle in the prerun,
+      the divider's output is buffered like the reference, vtune goes free before the
+      restart, and the model starts from averaged voltages and the run's own frequency
+      (runs outside CI at the three corners): 47, 88 and 7 %.
+   3. The model also takes the free oscillator's drift read in the prerun (the same
+      runs, compared again): 49, 27 and 9 %.
+
+   The transistor loop still corrects faster than the model. Its free-running frequency
+   rises 2 to 3 MHz in 100 ns beside vtune once the reference runs, while the prerun,
+   which has no reference, shows about none at tt.

@@ -27,11 +27,14 @@ bang-bang sampler at the detector.
 Every figure below is from a schematic simulation: the hand-written transistor
 netlists with junction areas and estimated wire loads, in ngspice 45 on the SKY130
 models, or from the model fitted to those benches. Nothing comes from an extracted
-layout yet. Each row names its bench, and all come from one `bash .ci/run` on a clean
-clone of commit c13665f (`signoff run signoff/lobbyclock.toml`). That run ended SIGNOFF
-FAIL only because three pending rows had become met (the divider counts and the sampler
-sign), and those rows are now removed. The pump-charge row is measured again from the
-same run's waveforms with the averaged charge that followed it, as the note below says.
+layout yet. Each row names its bench. The block, model, settling and logic figures come
+from one `bash .ci/run` on a clean clone of commit 05de1c0 (`signoff run
+signoff/lobbyclock.toml`). That run's loop bench stopped at fast before its transistor
+runs, because its preset missed the target by 7.1 MHz after one move, which the presets'
+third round now handles. The first transistor run's rows therefore come from runs of
+the loop bench outside CI at the three corners, with the same start on the earlier fit
+(the runs of the second and third attempts in the design failures' note on the model
+row). The second run's row and the power come from the CI run of commit c13665f.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -39,15 +42,15 @@ same run's waveforms with the averaged charge that followed it, as the note belo
 | Highest band edge (GHz) | at least 3.15 | 3.380 | 3.259 | 3.479 | `vco`, schematic |
 | Band overlap (%) | at least 20 | 63.1 | 51.7 | 63.9 | `vco`, schematic |
 | Temperature reserve (mV, own row) | at least 50 | 245.8 | 230.5 | 244.2 | `vco_drift`, schematic |
-| Loop bandwidth (MHz), six lock targets | 1.5 to 2.5 | 1.79 to 2.04 | 1.62 to 1.98 | 1.67 to 2.15 | `model`, model fitted to schematic |
-| Phase margin (deg) | at least 50 | 57.5 to 57.8 | 57.8 to 58.9 | 54.9 to 56.1 | `model`, model fitted to schematic |
+| Loop bandwidth (MHz), six lock targets | 1.5 to 2.5 | 1.77 to 2.01 | 1.57 to 1.92 | 1.66 to 2.13 | `model`, model fitted to schematic |
+| Phase margin (deg) | at least 50 | 57.6 to 57.8 | 58.0 to 59.0 | 54.8 to 56.1 | `model`, model fitted to schematic |
 | Icp trim codes at the six targets | no end stop | 3 at every target | 2 to 6 | 3 to 5 | `model`, model fitted to schematic |
 | DTC range (ps) | at least 700 | 903 | 936 | 834 | `dtc`, schematic |
-| Phase error in lock (ps) | at most 100 | 26.9 | 54.4 | 21.8 | `loop` settling run, schematic with behavioural oscillator and dividers |
+| Phase error in lock (ps) | at most 100 | 14.0 | 15.3 | 45.9 | `loop` settling run, schematic with behavioural oscillator and dividers |
 | Divider periods off the selected modulus | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
 | Sampler decisions against the measured error | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
-| Pump charge against the error, every cycle | 1 | 1 | -1 | -1 | `loop` transistor runs, schematic |
-| Transistor cycles against the model (%) | at most 20 | 198 | 87 | 142 | `loop` transistor runs and model |
+| Pump charge against the error, every cycle | 1 | 1 | 1 | 1 | `loop` transistor runs, schematic |
+| Transistor cycles against the model (%) | at most 20 | 49 | 27 | 9 | `loop` transistor runs and model |
 | Power in lock (mW) | at most 90 | 28.6 | | | `loop` first transistor run, schematic |
 | Counter over 1024 cycles | 1023 to 1025 | 1024 | | | `logic`, RTL |
 | Loss of lock after a 1 % step (cycles) | at most 64 | 60 | | | `logic`, RTL |
@@ -61,26 +64,34 @@ same run's waveforms with the averaged charge that followed it, as the note belo
 The tuning curves come from the `vco` bench at tt and the lock transient from the
 loop bench's settling run at tt; `make plots` draws both again from the last runs.
 
-The two ten-cycle transistor runs of the loop bench now start in lock at every corner.
-They restart from a 50 ns prerun with vtune held, just after a divider edge that ends
-two full periods, and carry every node voltage and inductor current over. The first
-run starts 127, 134 and 114 ps from lock at tt, slow and fast, against the intended
-100 ps. The divider counts every period right, and the sampler's decisions match the
-measured error. The pump-charge row reads the filter's net charge per cycle, averaged
-over the 2 ns before each cycle to take out the tank's ripple on vtune. In that run the
-pump-charge figure at tt was -1, from single samples, and the same waveforms give 1
-with the average. At slow a cycle with a 34 ps error still gets -0.5 fC, and at fast one
-with -7 ps gets +1.3 fC, where the pump's own share is about +7 and -1.5 fC. The
-transistor loop also corrects the step about three times faster than the model predicts
-from the same state (127 ps to -67 ps in ten cycles at tt, where the model gives 62 ps). Both rows are on the pending list
-until their causes are found. The power figure is the whole top with its four lane
-drivers over the first run.
+The two ten-cycle transistor runs of the loop bench start in lock at every corner. They
+restart from a 50 ns prerun just after a divider edge that ends two full periods, and
+carry every node voltage and inductor current over. The prerun starts from the top's
+operating point with the oscillator, its divide-by-2 and the bias taken from a 600 ns
+run of their own, so that the tank already swings and its slow bias nodes have settled.
+It holds the detector's outputs idle, holds vtune for its first 20 ns only, and reads
+the free oscillator's frequency and its drift beside vtune after that. In the first run
+outside CI the error went from 126, 125 and 118 ps at tt, slow and fast to 33, 21 and
+-110 ps in ten cycles, the divider counted every period right, and the pump's charge
+opposed the error in every judged cycle, within 4 fC of Icp times the error. The
+pump-charge row reads the filter's net charge per cycle, averaged over the 2 ns before
+each cycle to take out the tank's ripple on vtune.
 
-The whole CI run took 221 CPU-minutes and 72 minutes on 8 cores, with other runs on the
-machine for its first 20 minutes. The loop bench took 50 CPU-minutes at tt, 38 at slow
-and 61 at fast. Its two ten-cycle runs took 26, 18 and 32 CPU-minutes, its two 50 ns
-preruns 11, 8 and 14, the settling run 7 to 8 and the model fit about 4. That is over
-the 150 CPU-minutes that a 2-core CI machine allows, and it stays on the pending list.
+The model from the same state, with the drift read in the prerun, predicts a slower
+correction than the transistors give at tt and slow (49 and 27 % against the 20 % row)
+and agrees at fast (9 %). The top's free-running frequency still rises 2
+to 3 MHz in 100 ns beside vtune once the reference runs, while the prerun, which has no
+reference, shows none of it at tt. That row stays on the pending list after three
+attempts, which the design failures list. The power figure is the whole top with its
+four lane drivers over the first run.
+
+The whole run's CPU time was not measured for this version. The earlier CI run of commit
+c13665f took 221 CPU-minutes and 72 minutes on 8 cores. In the CI run of commit 05de1c0
+the loop bench's model fit, settling run and two preset rounds took 37 CPU-minutes at
+fast before it stopped, and each preset round (operating point, the oscillator's own
+600 ns run and the prerun) takes 6 to 12 CPU-minutes. With the two ten-cycle runs that
+is still well over the 150 CPU-minutes that a 2-core CI machine allows, and it stays on
+the pending list.
 
 The whole transistor loop (`make loop CORNER=tt`), from a 200 ps error over 100
 reference cycles, was not run again for this version. The last attempt, on the design

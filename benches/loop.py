@@ -46,7 +46,7 @@ PRERUN = 50e-9
 RESTART_AFTER_EDGE = 0.3e-9
 
 # The prerun lets vtune go some way before the restart. Once free, vtune takes on the
-# tank's ripple and its mean falls by 5 to 10 mV within a few hundred ps, which moved
+# tank's ripple and its mean moves by 5 to 11 mV within a few hundred ps, which moved
 # the restarted oscillator 1 to 2 MHz off the frequency read with vtune held.
 HOLD_RELEASE = 20e-9
 RELEASE_SETTLE = 5e-9

@@ -433,7 +433,7 @@ Slow divider edge at the detector
    assumes.
 
 vtune released from its hold
-   Freed at the restart, vtune took on the tank's ripple and its mean fell 5 to 10 mV
+   Freed at the restart, vtune took on the tank's ripple and its mean moved 5 to 11 mV
    within a few hundred ps. The restarted oscillator then ran 1 to 2 MHz below the
    frequency read with vtune held, a drift of 3 to 6 ps a cycle. The prerun now lets
    vtune go at 20 ns and reads the frequency after that. The model starts from the
@@ -465,8 +465,9 @@ Model against transistors, still open
       the divider's output is buffered like the reference, vtune goes free before the
       restart, and the model starts from averaged voltages and the run's own frequency
       (runs outside CI at the three corners): 47, 88 and 7 %.
-   3. The model also takes the free oscillator's drift read in the prerun (the same
-      runs, compared again): 49, 27 and 9 %.
+   3. The model also takes the free oscillator's drift read in the prerun: 49, 27 and
+      9 % on the same runs compared again, and 63 and 24.5 % at tt and slow in the CI
+      run of commit 05de1c0.
 
    The transistor loop still corrects faster than the model. Its free-running frequency
    rises 2 to 3 MHz in 100 ns beside vtune once the reference runs, while the prerun,

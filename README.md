@@ -27,14 +27,14 @@ bang-bang sampler at the detector.
 Every figure below is from a schematic simulation: the hand-written transistor
 netlists with junction areas and estimated wire loads, in ngspice 45 on the SKY130
 models, or from the model fitted to those benches. Nothing comes from an extracted
-layout yet. Each row names its bench. The block, model, settling and logic figures come
-from one `bash .ci/run` on a clean clone of commit 05de1c0 (`signoff run
-signoff/lobbyclock.toml`). That run's loop bench stopped at fast before its transistor
-runs, because its preset missed the target by 7.1 MHz after one move, which the presets'
-third round now handles. The first transistor run's rows therefore come from runs of
-the loop bench outside CI at the three corners, with the same start on the earlier fit
-(the runs of the second and third attempts in the design failures' note on the model
-row). The second run's row and the power come from the CI run of commit c13665f.
+layout yet. Each row names its bench. The figures come from one `bash .ci/run` on a
+clean clone of commit 05de1c0 (`signoff run signoff/lobbyclock.toml`), which was stopped
+once its loop benches had run, so it has no verdict and its faults did not run. Its
+loop bench stopped at fast before the transistor runs, because the preset missed the
+target by 7.1 MHz after one move, which the presets' third round now handles. The transistor-run rows at fast therefore come from runs of the
+loop bench outside CI with the same start on the earlier fit (the runs of the second and
+third attempts in the design failures' note on the model row), and the power at fast is
+not measured for this version.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -50,8 +50,8 @@ row). The second run's row and the power come from the CI run of commit c13665f.
 | Divider periods off the selected modulus | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
 | Sampler decisions against the measured error | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
 | Pump charge against the error, every cycle | 1 | 1 | 1 | 1 | `loop` transistor runs, schematic |
-| Transistor cycles against the model (%) | at most 20 | 49 | 27 | 9 | `loop` transistor runs and model |
-| Power in lock (mW) | at most 90 | 28.6 | | | `loop` first transistor run, schematic |
+| Transistor cycles against the model (%) | at most 20 | 63 | 24.5 | 9 | `loop` transistor runs and model |
+| Power in lock (mW) | at most 90 | 28.9 | 23.7 |  | `loop` first transistor run, schematic |
 | Counter over 1024 cycles | 1023 to 1025 | 1024 | | | `logic`, RTL |
 | Loss of lock after a 1 % step (cycles) | at most 64 | 60 | | | `logic`, RTL |
 | Dead reference flagged (cycles) | at most 64 | 8 | | | `logic`, RTL |
@@ -70,28 +70,28 @@ carry every node voltage and inductor current over. The prerun starts from the t
 operating point with the oscillator, its divide-by-2 and the bias taken from a 600 ns
 run of their own, so that the tank already swings and its slow bias nodes have settled.
 It holds the detector's outputs idle, holds vtune for its first 20 ns only, and reads
-the free oscillator's frequency and its drift beside vtune after that. In the first run
-outside CI the error went from 126, 125 and 118 ps at tt, slow and fast to 33, 21 and
--110 ps in ten cycles, the divider counted every period right, and the pump's charge
-opposed the error in every judged cycle, within 4 fC of Icp times the error. The
-pump-charge row reads the filter's net charge per cycle, averaged over the 2 ns before
-each cycle to take out the tank's ripple on vtune.
+the free oscillator's frequency and its drift beside vtune after that. In the CI run of
+commit 05de1c0 the first run took the error from 126 and 125 ps at tt and slow to 33 and
+18 ps in ten cycles, and outside CI at fast from 118 to -110 ps. The divider counted
+every period right, the sampler's decisions matched the measured error, and the pump's
+charge opposed the error in every judged cycle, within 4 fC of Icp times the error in
+the runs outside CI. The pump-charge row reads the filter's net charge per cycle,
+averaged over the 2 ns before each cycle to take out the tank's ripple on vtune.
 
 The model from the same state, with the drift read in the prerun, predicts a slower
-correction than the transistors give at tt and slow (49 and 27 % against the 20 % row)
-and agrees at fast (9 %). The top's free-running frequency still rises 2
-to 3 MHz in 100 ns beside vtune once the reference runs, while the prerun, which has no
-reference, shows none of it at tt. That row stays on the pending list after three
-attempts, which the design failures list. The power figure is the whole top with its
-four lane drivers over the first run.
+correction than the transistors give at tt and slow (63 and 24.5 % in the CI run
+against the 20 % row) and agrees at fast (9 % outside CI). The top's free-running
+frequency still rises 2 to 3 MHz in 100 ns beside vtune once the reference runs, while
+the prerun, which has no reference, shows little of it at tt. That row stays on the
+pending list after three attempts, which the design failures list. The power figure is
+the whole top with its four lane drivers over the first run.
 
-The whole run's CPU time was not measured for this version. The earlier CI run of commit
-c13665f took 221 CPU-minutes and 72 minutes on 8 cores. In the CI run of commit 05de1c0
-the loop bench's model fit, settling run and two preset rounds took 37 CPU-minutes at
-fast before it stopped, and each preset round (operating point, the oscillator's own
-600 ns run and the prerun) takes 6 to 12 CPU-minutes. With the two ten-cycle runs that
-is still well over the 150 CPU-minutes that a 2-core CI machine allows, and it stays on
-the pending list.
+The whole run's CPU time was not measured for this version. The CI run of commit c13665f
+took 221 CPU-minutes and 72 minutes on 8 cores. In the CI run of commit 05de1c0 the loop
+bench took 60 CPU-minutes at tt and 46 at slow, and 37 at fast before it stopped. Each
+preset round (operating point, the oscillator's own 600 ns run and the prerun) takes 6
+to 12 CPU-minutes, and each ten-cycle run 13 to 15. That is well over the 150
+CPU-minutes that a 2-core CI machine allows, and it stays on the pending list.
 
 The whole transistor loop (`make loop CORNER=tt`), from a 200 ps error over 100
 reference cycles, was not run again for this version. The last attempt, on the design

@@ -27,7 +27,8 @@ $(BENCH_VVP): $(RTL) $(PLANT) benches/lobbyclock_cosim.sv tb/logic_bench.sv
 
 # Run the logic bench around the real-number plant, with the reset test
 bist: $(BENCH_VVP)
-	@vvp -n $(BENCH_VVP) +plant=tests/cases/plant_tt.txt +plant_slow=tests/cases/plant_slow.txt
+	@vvp -n $(BENCH_VVP) +plant=tests/cases/plant_tt.txt +plant_slow=tests/cases/plant_slow.txt \
+	  +plant_fast=tests/cases/plant_fast.txt
 
 # Run every test, then sign off each configuration
 test: build unit logic-check signoff

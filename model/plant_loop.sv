@@ -14,9 +14,9 @@ module plant_loop;
     logic [4:0] ratio;
     logic [7:0] code;
     logic [2:0] bank, icp;
-    logic [3:0] bal;
+    logic [4:0] bal;
     logic [1:0] force_code;
-    logic       late_used, gain_up, gain_down, locked;
+    logic       late_used, gain_up, gain_down, locked, settle;
     logic [7:0] status;
     logic [15:0] read_data;
 
@@ -32,12 +32,14 @@ module plant_loop;
         .reg_write (reg_write), .reg_address (reg_address), .reg_data (reg_data),
         .ratio (ratio), .code (code), .bank (bank), .icp (icp), .bal (bal),
         .force_code (force_code), .late_used (late_used), .gain_up (gain_up),
-        .gain_down (gain_down), .locked (locked), .status (status), .reg_read_data (read_data)
+        .gain_down (gain_down), .locked (locked), .settle (settle), .status (status),
+        .reg_read_data (read_data)
     );
 
     plant loop (
         .ratio (ratio), .code (code), .bank (bank), .icp (icp), .bal (bal),
-        .force_code (force_code), .clk_ref (clk_ref), .clk_div (clk_div), .late (late)
+        .force_code (force_code), .settle (settle), .locked (locked), .clk_ref (clk_ref), .clk_div (clk_div),
+        .late (late)
     );
 
     task automatic write_register(input int address, input int data);
@@ -64,7 +66,7 @@ module plant_loop;
         if (!$value$plusargs("ratio=%g", total_ratio))
             total_ratio = 31.25;
         if (!$value$plusargs("cycles=%d", cycles))
-            cycles = 20000;
+            cycles = 40000;
         load_plant(plant_file);
 
         // Split the ratio over the divide-by-2 and the MMD
@@ -74,6 +76,7 @@ module plant_loop;
                  ratio_integer, fraction, cycles);
 
         #1 rst_n = 1'b0;
+        loop.expect_lock = 1'b1;
         #1 loop.running = 1'b1;
         #20 rst_n = 1'b1;
         write_register(0, ratio_integer);
@@ -92,24 +95,22 @@ module plant_loop;
                          cycle, cycle / f_ref() * 1e6, bank, icp, loop.vtune);
             end
             if (lock_cycle >= 0) begin
-                if (!locked)
-                    fail("lock lost");
-                if (loop.vtune < vtune_min() || loop.vtune > vtune_max())
-                    fail($sformatf("vtune %.3f V outside the window", loop.vtune));
-                if (code == 8'd0 || code == 8'd255)
-                    fail($sformatf("code %0d at an end of its range", code));
                 if (loop.vtune < vtune_low) vtune_low = loop.vtune;
                 if (loop.vtune > vtune_high) vtune_high = loop.vtune;
             end
             if (cycle % 5000 == 4999)
                 $display("plant_loop: cycle %0d, state locked %0b, status %b, gain %0d, bal %0d, vtune %.3f V, error %.1f ps",
                          cycle + 1, locked, status, dut.gain, bal, loop.vtune, loop.error_s * 1e12);
-            if (failures > 20)
+            if (loop.assertion_failures > 20)
                 break;
         end
 
+        // Count the plant's assertions with the run's own checks
         if (lock_cycle < 0)
             fail("no lock");
+        else
+            $display("plant_loop: vtune %.3f to %.3f V in lock", vtune_low, vtune_high);
+        failures += loop.assertion_failures;
         $display("lock_cycles = %0d", lock_cycle);
         $display("failures = %0d", failures);
         $finish;

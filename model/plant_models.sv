@@ -4,10 +4,21 @@
 
 package plant_models;
 
-    localparam int NAMES = 46;
+    localparam int NAMES = 49;
+    localparam int REQUIRED = 46;
+    localparam int BALANCE_ZERO = 16;
+    localparam int NOMINAL_ICP = 3;
 
     // Plant file values, in SI units, in the order of plant_name()
     real value [NAMES];
+
+    // Defaults of the fields that older plant files lack
+    function automatic real default_value(input int index);
+        case (index)
+            46:      return 1e-12;
+            default: return 0.0;
+        endcase
+    endfunction
 
     function automatic string plant_name(input int index);
         if (index < 4)
@@ -33,11 +44,15 @@ package plant_models;
             42: return "dtc_step_s";
             43: return "dtc_inl_s";
             44: return "sampler_offset_s";
-            default: return "sampler_noise_s";
+            45: return "sampler_noise_s";
+            46: return "bal_step_s";
+            47: return "bias_offset_hz";
+            default: return "bias_tau_s";
         endcase
     endfunction
 
-    // Read a plant file; every name is required and nothing else may stand
+    // Read a plant file. The first REQUIRED names must stand, the later ones
+    // take their defaults, and no other name may stand.
     task automatic load_plant(input string path);
         int    file;
         int    fields;
@@ -52,8 +67,10 @@ package plant_models;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "plant: cannot open %s", path);
-        foreach (seen[i])
+        foreach (seen[i]) begin
             seen[i] = 1'b0;
+            value[i] = default_value(i);
+        end
         line_number = 0;
 
         while (!$feof(file)) begin
@@ -89,11 +106,13 @@ package plant_models;
         end
         $fclose(file);
 
-        foreach (seen[i])
+        for (int i = 0; i < REQUIRED; i++)
             if (!seen[i])
                 $fatal(1, "plant: %s lacks %s", path, plant_name(i));
         if (value[0] <= 0 || value[1] <= 0 || value[14] <= 0 || value[15] <= 0 || value[16] <= 0 || value[42] <= 0)
             $fatal(1, "plant: %s has a reference, supply, filter or DTC step that is not positive", path);
+        if (value[46] < 0 || value[48] < 0)
+            $fatal(1, "plant: %s has a negative balance step or bias time constant", path);
         $display("plant: read %0d values from %s", NAMES, path);
     endtask
 
@@ -142,14 +161,29 @@ package plant_models;
         return value[16];
     endfunction
 
-    // Pump currents; the balance trim adds 2 % of Icp a step to the up source,
-    // and the plant's mismatch holds at the nominal balance code 11
-    function automatic real pump_up_a(input int icp, input int bal);
-        return value[4 + icp] * (1 + value[12] / 2 + (bal - 11) * 0.02);
+    // Pump currents with the up and down mismatch
+    function automatic real pump_up_a(input int icp);
+        return value[4 + icp] * (1 + value[12] / 2);
     endfunction
 
     function automatic real pump_down_a(input int icp);
         return value[4 + icp] * (1 - value[12] / 2);
+    endfunction
+
+    // Balance trim as net up charge a cycle, each step worth bal_step_s of
+    // detector error at the nominal Icp code
+    function automatic real balance_charge_c(input int bal);
+        return (bal - BALANCE_ZERO) * value[46] * value[4 + NOMINAL_ICP];
+    endfunction
+
+    // Slow bias nodes of the oscillator: frequency offset at power-up and its
+    // time constant, zero for a plant without them
+    function automatic real bias_offset_hz();
+        return value[47];
+    endfunction
+
+    function automatic real bias_tau_s();
+        return value[48];
     endfunction
 
     // Forced vtune from the pump's ladder taps

@@ -10,7 +10,7 @@ module bank_search #(
     input  logic        rst_n,
     input  logic        start,
     input  logic        count_done,
-    input  logic [11:0] count,
+    input  logic [13:0] count,
     input  logic        stall,
     output logic        count_start,
     output logic        count_long,
@@ -19,9 +19,8 @@ module bank_search #(
     output logic        no_bracket
 );
 
-    localparam logic [11:0] SHORT_TARGET = 12'd256;
-    localparam logic [11:0] LONG_TARGET  = 12'd1024;
-    localparam logic [11:0] COUNT_SLACK  = 12'd1;
+    localparam logic [13:0] SHORT_TARGET = 14'd256;
+    localparam logic [13:0] LONG_TARGET  = 14'd1024;
 
     typedef enum logic [2:0] {
         IDLE, COARSE_SETTLE, COARSE_COUNT, LOWER_SETTLE, LOWER_COUNT, UPPER_SETTLE, UPPER_COUNT, DECIDE
@@ -31,12 +30,12 @@ module bank_search #(
     logic [2:0]  result;
     logic [2:0]  trial_bit;
     logic [4:0]  settle_left;
-    logic [11:0] lower_count;
-    logic [11:0] upper_count;
+    logic [13:0] lower_count;
+    logic [13:0] upper_count;
     logic        lower_stalled;
     logic        upper_stalled;
-    logic [11:0] lower_distance;
-    logic [11:0] upper_distance;
+    logic [13:0] lower_distance;
+    logic [13:0] upper_distance;
     logic        stall_seen;
 
     assign count_long = state == LOWER_COUNT || state == UPPER_COUNT;
@@ -150,19 +149,18 @@ module bank_search #(
                     state         <= DECIDE;
                 end
 
-                // Keep the band whose vmid frequency lies nearest the target
+                // Keep the band whose vmid frequency lies nearest the target.
+                // An end band that misses at vmid is kept too, because the
+                // sequencer judges its reach at the window's end.
                 DECIDE: begin
                     done  <= 1'b1;
                     state <= IDLE;
                     if (result == 3'b111) begin
                         bank       <= result;
-                        no_bracket <= lower_stalled || lower_count > LONG_TARGET + COUNT_SLACK;
+                        no_bracket <= lower_stalled;
                     end else if (lower_stalled) begin
                         bank       <= result + 1'b1;
-                        no_bracket <= upper_stalled || upper_count > LONG_TARGET + COUNT_SLACK;
-                    end else if (result == 3'b000 && lower_count < LONG_TARGET - COUNT_SLACK) begin
-                        bank       <= result;
-                        no_bracket <= 1'b1;
+                        no_bracket <= upper_stalled;
                     end else if (upper_stalled || lower_distance <= upper_distance) begin
                         bank <= result;
                     end else begin

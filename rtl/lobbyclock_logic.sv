@@ -10,7 +10,7 @@ module lobbyclock_logic #(
     parameter int unsigned OFFSET       = 254,
     parameter int unsigned BAND         = 4,
     parameter int unsigned ICP          = 3,
-    parameter int unsigned BAL          = 11,
+    parameter int unsigned BAL          = 16,
     parameter bit          START_LOCKED = 0,
     parameter bit          LMS          = 1,
     parameter int unsigned RUN_LENGTH   = 54,
@@ -27,12 +27,13 @@ module lobbyclock_logic #(
     output logic [7:0]  code,
     output logic [2:0]  bank,
     output logic [2:0]  icp,
-    output logic [3:0]  bal,
+    output logic [4:0]  bal,
     output logic [1:0]  force_code,
     output logic        late_used,
     output logic        gain_up,
     output logic        gain_down,
     output logic        locked,
+    output logic        settle,
     output logic [7:0]  status,
     output logic [15:0] reg_read_data
 );
@@ -44,23 +45,25 @@ module lobbyclock_logic #(
     logic [7:0]  offset;
     logic [2:0]  band_preset;
     logic [2:0]  icp_preset;
-    logic [3:0]  bal_preset;
+    logic [4:0]  bal_preset;
     logic        run_presets;
     logic        lms_enable;
     logic        restart;
     logic [7:0]  run_length;
     logic [7:0]  icp_target;
     logic        fraction_zero;
+    logic        fraction_rare;
 
     // Reference-clock side
     logic        count_start;
     logic        search_count_start;
     logic        sequencer_count_start;
-    logic        count_long;
+    logic [1:0]  count_window;
+    logic [1:0]  sequencer_count_window;
     logic        search_count_long;
     logic        count_busy;
     logic        count_done;
-    logic [11:0] count;
+    logic [13:0] count;
     logic        div_alive;
     logic        search_start;
     logic        search_done;
@@ -69,6 +72,7 @@ module lobbyclock_logic #(
     logic        searching;
     logic [2:0]  chosen_bank;
     logic        offset_run;
+    logic        code_run;
     logic        lms_run;
     logic        monitor_run;
     logic        run_armed;
@@ -82,23 +86,31 @@ module lobbyclock_logic #(
     logic        cal_fail;
     logic        lost_lock;
     logic        divider_lost;
-    logic        reference_lost;
+    logic        clear_toggle;
     logic        gain_converged_ref;
     logic        gain_limit_ref;
     logic        align;
     logic        aligned_ref;
+    logic        run_hold_ref;
 
     // Divider-clock side
     logic        carry;
     logic [15:0] residue;
-    logic [7:0]  code_next;
+    logic [15:0] residue_ahead;
+    logic [15:0] residue_code;
+    logic [4:0]  ratio_div;
+    logic [15:0] fraction_div;
+    logic        fraction_zero_div;
     logic [7:0]  code_divided;
     logic signed [17:0] gain;
     logic        gain_limit;
     logic        gain_converged;
-    logic [3:0]  bal_divided;
+    logic [4:0]  bal_divided;
+    logic        run_hold;
+    logic        reference_lost_div;
     logic        lms_run_div;
     logic        offset_run_div;
+    logic        code_run_div;
     logic        ref_missing_div;
     logic        align_div;
     logic        aligned;
@@ -146,18 +158,21 @@ module lobbyclock_logic #(
         .count         (count)
     );
 
+    // Treat fractions below 64/65536 as rare wraps, where the gain cannot
+    // converge before the run criterion is needed
     assign fraction_zero = fraction == 16'd0;
+    assign fraction_rare = fraction < 16'd64;
 
     // Counter shared by the search and the sequencer
-    assign count_start = searching ? search_count_start : sequencer_count_start;
-    assign count_long  = searching ? search_count_long : 1'b1;
+    assign count_start  = searching ? search_count_start : sequencer_count_start;
+    assign count_window = searching ? {1'b0, search_count_long} : sequencer_count_window;
 
-    freq_counter #(.WIDTH(12)) counter (
+    freq_counter #(.WIDTH(14)) counter (
         .clk_div     (clk_div),
         .clk_ref     (clk_ref),
         .rst_n       (rst_n),
         .start       (count_start),
-        .long_window (count_long),
+        .window      (count_window),
         .busy        (count_busy),
         .done        (count_done),
         .count       (count),
@@ -192,6 +207,7 @@ module lobbyclock_logic #(
         .icp_preset        (icp_preset),
         .icp_target        (icp_target),
         .fraction_zero     (fraction_zero),
+        .fraction_rare     (fraction_rare),
         .count_done        (count_done),
         .count             (count),
         .search_done       (search_done),
@@ -205,13 +221,16 @@ module lobbyclock_logic #(
         .gain_limit        (gain_limit_ref),
         .aligned           (aligned_ref),
         .count_start       (sequencer_count_start),
+        .count_window      (sequencer_count_window),
         .search_start      (search_start),
         .searching         (searching),
         .force_code        (force_code),
+        .settle            (settle),
         .align             (align),
         .bank              (chosen_bank),
         .icp               (icp),
         .offset_run        (offset_run),
+        .code_run          (code_run),
         .lms_run           (lms_run),
         .monitor_run       (monitor_run),
         .run_armed         (run_armed),
@@ -219,7 +238,7 @@ module lobbyclock_logic #(
         .cal_fail          (cal_fail),
         .lost_lock         (lost_lock),
         .divider_lost      (divider_lost),
-        .reference_lost    (reference_lost)
+        .clear_toggle      (clear_toggle)
     );
 
     assign bank = searching ? search_bank : chosen_bank;
@@ -232,6 +251,8 @@ module lobbyclock_logic #(
         .div_alive       (div_alive),
         .monitor_run     (monitor_run),
         .run_armed       (run_armed),
+        .run_hold        (run_hold_ref),
+        .clear_toggle    (clear_toggle),
         .run_length      (run_length),
         .run_trip        (run_trip),
         .phase_sum       (phase_sum),
@@ -239,34 +260,51 @@ module lobbyclock_logic #(
         .div_stalled     (div_stalled),
         .div_stall_event (div_stall_event),
         .ref_missing_div (ref_missing_div),
+        .reference_lost_div (reference_lost_div),
         .ref_missing     (ref_missing)
     );
 
     // Bring the divider side's flags to the reference clock
-    synchronizer #(.WIDTH(3)) flag_sync (
+    synchronizer #(.WIDTH(4)) flag_sync (
         .clk   (clk_ref),
         .rst_n (rst_n),
-        .in    ({gain_converged, gain_limit, aligned}),
-        .out   ({gain_converged_ref, gain_limit_ref, aligned_ref})
+        .in    ({gain_converged, gain_limit, aligned, run_hold}),
+        .out   ({gain_converged_ref, gain_limit_ref, aligned_ref, run_hold_ref})
     );
 
-    // Bring the run enables to the divider clock. They start set when the
-    // presets put the logic straight into lock, so the loops run from the
-    // first divider edge.
-    synchronizer #(.WIDTH(2), .RESET_VALUE({START_LOCKED && LMS, START_LOCKED})) run_sync (
+    // Bring the run enables to the divider clock. They reset high when the
+    // presets start the logic in lock, so the loops run from the first edge.
+    synchronizer #(.WIDTH(3), .RESET_VALUE({START_LOCKED && LMS, START_LOCKED, START_LOCKED})) run_sync (
         .clk   (clk_div),
         .rst_n (rst_n),
-        .in    ({lms_run, offset_run}),
-        .out   ({lms_run_div, offset_run_div})
+        .in    ({lms_run, offset_run, code_run}),
+        .out   ({lms_run_div, offset_run_div, code_run_div})
     );
+
+    // Capture the ratio on the divider clock; it changes only while the loop
+    // is forced, so the registers are quasi-static here
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            ratio_div         <= 5'(RATIO);
+            fraction_div      <= 16'(FRAC);
+            fraction_zero_div <= FRAC == 0;
+        end else begin
+            ratio_div         <= ratio_integer;
+            fraction_div      <= fraction;
+            fraction_zero_div <= fraction_zero;
+        end
+    end
 
     // Accumulate the fraction
     mash1 #(.WIDTH(16), .RESET_FRACTION(FRAC)) accumulator (
-        .clk     (clk_div),
-        .rst_n   (rst_n),
-        .frac    (fraction),
-        .carry   (carry),
-        .residue (residue)
+        .clk           (clk_div),
+        .rst_n         (rst_n),
+        .frac          (fraction_div),
+        .code_run      (code_run_div),
+        .carry         (carry),
+        .residue       (residue),
+        .residue_ahead (residue_ahead),
+        .residue_code  (residue_code)
     );
 
     // Bring the alignment request to the divider clock
@@ -288,41 +326,38 @@ module lobbyclock_logic #(
     );
 
     // Select modulus 16 on carry, else 15, and take a slip only inside 8 to 31
-    assign ratio_standard = ratio_integer + 5'(carry);
+    assign ratio_standard = ratio_div + 5'(carry);
     assign ratio_slipped  = {1'b0, ratio_standard} + {{4{slip[1]}}, slip};
     assign ratio = ratio_slipped >= 6'd8 && ratio_slipped <= 6'd31 ? ratio_slipped[4:0] : ratio_standard;
 
     dtc_lms #(
-        .GAIN_RESET (GAIN),
-        .BAL_RESET  (BAL)
+        .GAIN_RESET    (GAIN),
+        .BAL_RESET     (BAL),
+        .RESIDUE_RESET (FRAC),
+        .OFFSET_RESET  (OFFSET)
     ) calibration (
         .clk_div        (clk_div),
         .rst_n          (rst_n),
         .residue        (residue),
-        .fraction_zero  (fraction_zero),
+        .residue_ahead  (residue_code),
+        .fraction_zero  (fraction_zero_div),
         .offset         (offset),
         .gain_preset    (gain_preset),
         .bal_preset     (bal_preset),
         .lms_run        (lms_run_div),
         .offset_run     (offset_run_div),
+        .hold           (ref_missing_div),
         .late           (late),
-        .code_next      (code_next),
+        .code           (code_divided),
         .gain           (gain),
         .late_used      (late_used),
         .gain_up        (gain_up),
         .gain_down      (gain_down),
         .gain_limit     (gain_limit),
         .gain_converged (gain_converged),
+        .run_hold       (run_hold),
         .bal            (bal_divided)
     );
-
-    // Register the code of the residue held before this edge
-    always_ff @(posedge clk_div or negedge rst_n) begin
-        if (!rst_n)
-            code_divided <= 8'(OFFSET);
-        else
-            code_divided <= code_next;
-    end
 
     // Hand the code and balance over on the falling edge of clk_ref, because
     // the DTC takes a new code only while the reference is low. In lock this
@@ -330,7 +365,7 @@ module lobbyclock_logic #(
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             code <= 8'(OFFSET);
-            bal  <= 4'(BAL);
+            bal  <= 5'(BAL);
         end else begin
             code <= code_divided;
             bal  <= bal_divided;
@@ -340,7 +375,7 @@ module lobbyclock_logic #(
     // Drop lock at once when the reference stops, since clk_ref then stands
     assign locked = locked_ref && !ref_missing_div;
 
-    assign status = {run_armed, gain_converged_ref, reference_lost, divider_lost,
+    assign status = {run_armed, gain_converged_ref, reference_lost_div, divider_lost,
                      gain_limit_ref, cal_fail, lost_lock, locked};
 
 endmodule

@@ -15,6 +15,8 @@ module lock_monitor #(
     input  logic              div_alive,
     input  logic              monitor_run,
     input  logic              run_armed,
+    input  logic              run_hold,
+    input  logic              clear_toggle,
     input  logic [7:0]        run_length,
     output logic              run_trip,
     output logic signed [9:0] phase_sum,
@@ -22,6 +24,7 @@ module lock_monitor #(
     output logic              div_stalled,
     output logic              div_stall_event,
     output logic              ref_missing_div,
+    output logic              reference_lost_div,
     output logic              ref_missing
 );
 
@@ -30,16 +33,18 @@ module lock_monitor #(
     logic [7:0]        run;
     logic signed [9:0] sum;
     logic [7:0]        sum_cycles;
+    logic              window_bounded;
+    logic              bounded_first;
     logic [2:0]        quiet_cycles;
     logic [1:0]        ref_gray;
     logic [1:0]        gray_synced;
     logic [1:0]        gray_previous;
     logic [2:0]        missing_cycles;
+    logic              clear_synced;
+    logic              clear_previous;
 
-    // Bring the decision over to the reference clock. Take it straight from
-    // the sampler and leave the trip unregistered, which saves two cycles, so
-    // a 1 % reference step is flagged within 64 cycles by a run length above
-    // the longest runs in lock near integer ratios.
+    // Bring the decision over to the reference clock. The trip is left
+    // unregistered to keep the 64-cycle budget.
     synchronizer sign_sync (
         .clk   (clk_ref),
         .rst_n (rst_n),
@@ -54,7 +59,7 @@ module lock_monitor #(
             run           <= '0;
         end else begin
             sign_previous <= sign_synced;
-            if (!monitor_run)
+            if (!monitor_run || run_hold)
                 run <= '0;
             else if (sign_synced != sign_previous)
                 run <= 8'd1;
@@ -65,24 +70,30 @@ module lock_monitor #(
 
     assign run_trip = monitor_run && run_armed && run >= run_length;
 
-    // Sum the signs over a window
+    // Sum the signs over a window, and call the sum bounded after two
+    // bounded windows in a row
+    assign window_bounded = sum <= SUM_BOUND && sum >= -SUM_BOUND;
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            sum         <= '0;
-            sum_cycles  <= '0;
-            phase_sum   <= '0;
-            sum_bounded <= 1'b0;
+            sum           <= '0;
+            sum_cycles    <= '0;
+            phase_sum     <= '0;
+            sum_bounded   <= 1'b0;
+            bounded_first <= 1'b0;
         end else if (!monitor_run) begin
-            sum         <= '0;
-            sum_cycles  <= '0;
-            sum_bounded <= 1'b0;
+            sum           <= '0;
+            sum_cycles    <= '0;
+            sum_bounded   <= 1'b0;
+            bounded_first <= 1'b0;
         end else begin
             sum        <= sum + (sign_synced ? 10'sd1 : -10'sd1);
             sum_cycles <= sum_cycles + 1'b1;
             if (sum_cycles == 8'(SUM_WINDOW - 1)) begin
-                sum         <= '0;
-                phase_sum   <= sum;
-                sum_bounded <= sum <= SUM_BOUND && sum >= -SUM_BOUND;
+                sum           <= '0;
+                phase_sum     <= sum;
+                bounded_first <= window_bounded;
+                sum_bounded   <= window_bounded && bounded_first;
             end
         end
     end
@@ -108,8 +119,7 @@ module lock_monitor #(
     end
 
     // Count reference edges in Gray code for the divider side. A lone toggle
-    // is not enough, because the divider edge wanders across the reference
-    // edge under the fraction and two toggles a divider cycle look like none.
+    // fails because two reference edges can fall in one divider cycle.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)
             ref_gray <= 2'b00;
@@ -140,6 +150,28 @@ module lock_monitor #(
             end else begin
                 ref_missing_div <= 1'b1;
             end
+        end
+    end
+
+    // Raise and hold the status flag on the divider clock, since nothing on
+    // the stopped reference clock can set it. A restart clears it.
+    synchronizer clear_sync (
+        .clk   (clk_div),
+        .rst_n (rst_n),
+        .in    (clear_toggle),
+        .out   (clear_synced)
+    );
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            clear_previous     <= 1'b0;
+            reference_lost_div <= 1'b0;
+        end else begin
+            clear_previous <= clear_synced;
+            if (ref_missing_div)
+                reference_lost_div <= 1'b1;
+            else if (clear_synced != clear_previous)
+                reference_lost_div <= 1'b0;
         end
     end
 

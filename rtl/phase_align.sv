@@ -19,11 +19,8 @@ module phase_align #(
 
     // Walk the divider edge one MMD input period at a time against the
     // sampler's decision, and stop at the first decision of the other sign.
-    // Waiting for the drift at vmid to change the sign can fail, because the
-    // detector's error can pass a cycle slip with no change of sign, and a
-    // halving search needs a sign that holds over the whole period, which the
-    // sampler gives only near lock. A slip taken at edge k moves edge k + 2,
-    // whose decision is read at edge k + 3.
+    // A slip taken at edge k moves edge k + 2, whose decision is read at
+    // edge k + 3.
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
             wait_left    <= '0;

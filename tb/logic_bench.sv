@@ -8,8 +8,13 @@ module logic_bench;
 
     localparam int GAIN_TOLERANCE = 512;   // two code steps at full residue
     localparam int LOL_LIMIT = 64;
+    localparam int FAILURE_CAP = 40;
     localparam int GAIN_SIDE_STATE = 3;    // the sequencer's side count
+    localparam int TRIM_TARGET = 133;
+    localparam int GAIN_WINDOW = 2048;
     localparam real RELEASE_LIMIT_S = 1.5e-9;  // one MMD input period and 6 cycles of drift at vmid
+    localparam real RELOCK_VOLTS = 0.03;
+    localparam real SAMPLER_NOISE_S = 0.5e-12;  // where the plant file gives none
 
     // Status bits
     localparam int LOCKED = 0;
@@ -29,9 +34,9 @@ module logic_bench;
     logic [4:0]  ratio;
     logic [7:0]  code;
     logic [2:0]  bank, icp;
-    logic [3:0]  bal;
+    logic [4:0]  bal;
     logic [1:0]  force_code;
-    logic        late_used, gain_up, gain_down, locked;
+    logic        late_used, gain_up, gain_down, locked, settle;
     logic [7:0]  status;
     logic [15:0] read_data;
 
@@ -40,12 +45,14 @@ module logic_bench;
         .reg_write (reg_write), .reg_address (reg_address), .reg_data (reg_data),
         .ratio (ratio), .code (code), .bank (bank), .icp (icp), .bal (bal),
         .force_code (force_code), .late_used (late_used), .gain_up (gain_up),
-        .gain_down (gain_down), .locked (locked), .status (status), .reg_read_data (read_data)
+        .gain_down (gain_down), .locked (locked), .settle (settle), .status (status),
+        .reg_read_data (read_data)
     );
 
     plant loop (
         .ratio (ratio), .code (code), .bank (bank), .icp (icp), .bal (bal),
-        .force_code (force_code), .clk_ref (clk_ref), .clk_div (clk_div), .late (late)
+        .force_code (force_code), .settle (settle), .locked (locked), .clk_ref (clk_ref),
+        .clk_div (clk_div), .late (late)
     );
 
     // Second copy for the reset test of the co-simulation wrapper
@@ -55,20 +62,24 @@ module logic_bench;
     logic [4:0] cosim_ratio;
     logic [7:0] cosim_code;
     logic [2:0] cosim_bank, cosim_icp;
-    logic [3:0] cosim_bal;
+    logic [4:0] cosim_bal;
     logic [1:0] cosim_force;
-    logic       cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked;
+    logic       cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked, cosim_settle;
 
     lobbyclock_cosim cosim (
         .clk_div (cosim_clk_div), .clk_ref (cosim_clk_ref), .rst_n (cosim_rst_n), .late (1'b0),
         .ratio (cosim_ratio), .code (cosim_code), .bank (cosim_bank), .icp (cosim_icp),
         .bal (cosim_bal), .force_code (cosim_force), .late_used (cosim_late_used),
-        .gain_up (cosim_gain_up), .gain_down (cosim_gain_down), .locked (cosim_locked)
+        .gain_up (cosim_gain_up), .gain_down (cosim_gain_down), .locked (cosim_locked),
+        .settle (cosim_settle)
     );
 
-    string plant_typical;
-    string plant_slow;
+    string corners [3] = '{"tt", "slow", "fast"};
+    string plant_files [3];
+    string plant_path;
+    string corner;
     int    failures = 0;
+    int    plant_failures_seen = 0;
     int    counter_reading = -1;
     int    worst_lol = -1;
     int    worst_dead_reference = -1;
@@ -77,8 +88,14 @@ module logic_bench;
     int    longest_run = 0;
     int    case_run = 0;
     string only = "";
+    string only_corner = "";
     int    seed = 20261;
     string case_name;
+    bit    case_missed;
+    string misses [$];
+    bit    noise_noted;
+    int    run_length = 0;
+    bit    stop_noted;
 
     // Phase error at the latest release, the largest of its first three comparisons
     real   release_error_s = -1.0;
@@ -87,7 +104,6 @@ module logic_bench;
     // Counts of the last gain measurement
     int    trim_mid = -1;
     int    trim_side = -1;
-    int    trim_picked = -1;
     int    trim_band = -1;
     bit    trim_above;
 
@@ -95,12 +111,27 @@ module logic_bench;
 
     task automatic fail(input string message);
         failures++;
-        $display("logic_bench: FAIL %s: %s", case_name, message);
+        case_missed = 1'b1;
+        $display("logic_bench: FAIL %s on the %s plant: %s", case_name, corner, message);
     endtask
 
     task automatic check(input bit condition, input string message);
         if (!condition)
             fail(message);
+    endtask
+
+    // Charge the plant's assertions to the case that raised them
+    task automatic close_case();
+        if (loop.assertion_failures != plant_failures_seen) begin
+            case_missed = 1'b1;
+            $display("logic_bench: FAIL %s on the %s plant: %0d plant assertions", case_name, corner,
+                     loop.assertion_failures - plant_failures_seen);
+            plant_failures_seen = loop.assertion_failures;
+        end
+        if (case_missed && case_name != "")
+            misses.push_back($sformatf("%s (%s)", case_name, corner));
+        case_missed = 1'b0;
+        case_name = "";
     endtask
 
     function automatic real ideal_gain(input real total_ratio);
@@ -168,17 +199,56 @@ module logic_bench;
         return (low + high) / 2;
     endfunction
 
+    // Icp code from a half-window difference of two 2048-cycle counts, as the model bench picks it
+    function automatic int model_trim(input int difference, input int target);
+        int code_step;
+        code_step = 0;
+        for (int step = 1; step < 8; step++)
+            if ((6 + 4 * step) * difference <= 5 * target)
+                code_step = step;
+        return code_step;
+    endfunction
+
+    function automatic int plant_count(input int band, input real volts, input real total_ratio);
+        return int'($floor(oscillator_hz(band, volts) * GAIN_WINDOW / (total_ratio * f_ref())));
+    endfunction
+
+    // Icp code that the trim rule gives on the plant's own counts
+    function automatic int plant_trim(input int band, input real total_ratio);
+        int  middle, side;
+        bit  above;
+        middle = plant_count(band, vdd() / 2, total_ratio);
+        above = middle < GAIN_WINDOW;
+        side = plant_count(band, above ? vdd() / 2 + vdd() / 6 : vdd() / 2 - vdd() / 6, total_ratio);
+        return model_trim(above ? side - middle : middle - side, TRIM_TARGET);
+    endfunction
+
+    // Give the sampler its typical noise where the plant file has none yet,
+    // because sign-LMS without noise can stall on its dither
+    task automatic use_sampler_noise();
+        if (sampler_noise_s() == 0) begin
+            set_value(45, SAMPLER_NOISE_S);
+            if (!noise_noted) begin
+                $display("logic_bench:   the %s plant gives no sampler noise, so the bench uses %.1f ps", corner,
+                         SAMPLER_NOISE_S * 1e12);
+                noise_noted = 1'b1;
+            end
+        end
+    endtask
+
     // Reset the logic and stop the plant; reload a clean file
-    task automatic begin_case(input string name, input string plant_path);
+    task automatic begin_case(input string name);
+        close_case();
         case_name = name;
         case_run = 0;
         trim_mid = -1;
         release_error_s = -1.0;
-        $display("logic_bench: case %s", name);
+        $display("logic_bench: case %s on the %s plant", name, corner);
         loop.running = 1'b0;
         #30;
         rst_n = 1'b0;
         load_plant(plant_path);
+        use_sampler_noise();
         loop.reference_on = 1'b1;
         loop.reference_scale = 1.0;
         loop.divider_max_hz = 1.0e12;
@@ -187,6 +257,8 @@ module logic_bench;
         loop.align_request = 1'b0;
         loop.forced_detector = 1'b1;
         loop.level_sampler = 1'b0;
+        loop.expect_lock = 1'b0;
+        loop.check_window = 1'b1;
         loop.start_vtune = -1.0;
         loop.seed = seed;
     endtask
@@ -197,6 +269,8 @@ module logic_bench;
         loop.running = 1'b1;
         #20;
         rst_n = 1'b1;
+        if (run_length > 0)
+            write_register(6, run_length);
     endtask
 
     // Split a total ratio over the divide-by-2 and the MMD
@@ -208,18 +282,29 @@ module logic_bench;
         write_register(1, fraction);
     endtask
 
-    // Calibrate from reset and wait for lock; returns the lock cycle or -1
-    task automatic cold_start(input real total_ratio, input int gain_preset, input int limit,
-                              output int lock_cycle);
-        write_ratio(total_ratio);
-        write_register(4, gain_preset / 2);
-        write_register(2, 3'b110);
+    // Total ratio that the registers hold for a nominal one
+    function automatic real held_ratio(input real total_ratio);
+        int fraction;
+        fraction = int'($floor((total_ratio / 2 - $floor(total_ratio / 2)) * 65536 + 0.5));
+        return 2 * ($floor(total_ratio / 2) + fraction / 65536.0);
+    endfunction
+
+    task automatic wait_lock(input int limit, output int lock_cycle);
         lock_cycle = -1;
         for (int cycle = 0; cycle < limit && lock_cycle < 0; cycle++) begin
             @(posedge clk_ref);
             if (locked)
                 lock_cycle = cycle;
         end
+    endtask
+
+    // Calibrate from reset and wait for lock; returns the lock cycle or -1
+    task automatic cold_start(input real total_ratio, input int gain_preset, input int limit,
+                              output int lock_cycle);
+        write_ratio(total_ratio);
+        write_register(4, gain_preset / 2);
+        write_register(2, 3'b110);
+        wait_lock(limit, lock_cycle);
         if (lock_cycle >= 0) begin
             $display("logic_bench:   locked after %0d cycles in band %0d, icp %0d, vtune %.3f V",
                      lock_cycle, bank, icp, loop.vtune);
@@ -227,28 +312,29 @@ module logic_bench;
         end
     endtask
 
-    // Start in lock from presets, the plant held at the lock point until then
+    // Start in lock from presets with the plant's own Icp code, the plant
+    // held at the lock point until then
     task automatic warm_start(input real total_ratio, input int gain_preset);
         real target;
-        int  band;
+        int  band, trimmed;
         target = total_ratio * f_ref();
         band = nearest_band(target);
+        trimmed = plant_trim(band, total_ratio);
         loop.start_vtune = lock_volts(band, target);
         loop.frozen = 1'b1;
         write_ratio(total_ratio);
         write_register(4, gain_preset / 2);
-        write_register(3, {4'd11, 3'd3, 3'(band)});
+        write_register(3, {5'd16, 3'(trimmed), 3'(band)});
         write_register(2, 3'b111);
         @(posedge clk_ref);
         loop.frozen = 1'b0;
         loop.align_request = 1'b1;
-        $display("logic_bench:   started in lock at %.4f GHz, band %0d, vtune %.3f V, gain preset %0d",
-                 target * 1e-9, band, loop.start_vtune, gain_preset);
+        $display("logic_bench:   started at %.4f GHz, band %0d, icp %0d, vtune %.3f V, gain preset %0d",
+                 target * 1e-9, band, trimmed, loop.start_vtune, gain_preset);
     endtask
 
-    // Run while watching lock, vtune and the code; returns lock drops
+    // Run with lock held; the plant asserts that it stays flagged
     task automatic hold_lock(input int count, output int drops);
-        int  cycle;
         int  run;
         bit  was_locked;
         bit  sign;
@@ -256,7 +342,8 @@ module logic_bench;
         run = 0;
         sign = late_used;
         was_locked = locked;
-        for (cycle = 0; cycle < count; cycle++) begin
+        loop.expect_lock = 1'b1;
+        for (int cycle = 0; cycle < count; cycle++) begin
             @(posedge clk_ref);
             run = late_used == sign ? run + 1 : 1;
             sign = late_used;
@@ -264,19 +351,22 @@ module logic_bench;
                 longest_run = run;
             if (locked && run > case_run)
                 case_run = run;
-            if (was_locked && !locked)
+            if (was_locked && !locked) begin
                 drops++;
+                $display("logic_bench:   lock dropped %0d cycles into the hold, status %b, one-sign run %0d, count %0d",
+                         cycle, status, dut.monitor.run, dut.count);
+            end
             was_locked = locked;
-            if (locked && (loop.vtune < vtune_min() || loop.vtune > vtune_max()))
-                fail($sformatf("vtune %.3f V outside the window in lock", loop.vtune));
-            if (locked && (code == 8'd0 || code == 8'd255))
-                fail($sformatf("code %0d at an end of its range in lock", code));
         end
+        loop.expect_lock = 1'b0;
     endtask
 
-    // Step the reference by a share and count the cycles to the flag
+    // Step the reference by a share and count the cycles to the flag. The
+    // step may take vtune out of its window before lock drops.
     task automatic step_reference(input real share, output int flagged);
         flagged = -1;
+        loop.expect_lock = 1'b0;
+        loop.check_window = 1'b0;
         loop.reference_scale = 1.0 / (1.0 + share);
         for (int cycle = 0; cycle < 1000 && flagged < 0; cycle++) begin
             @(posedge clk_ref);
@@ -297,8 +387,7 @@ module logic_bench;
     endtask
 
     // Converge the gain and report where it settled
-    task automatic converge(input real total_ratio, input int limit, output int cycles_taken,
-                            output int settled_gain);
+    task automatic converge(input int limit, output int cycles_taken, output int settled_gain);
         longint sum;
         int     samples;
         cycles_taken = -1;
@@ -320,8 +409,8 @@ module logic_bench;
     endtask
 
     // Record the phase error that the pump meets at each release. The
-    // watchers wait on events rather than run every cycle, because a
-    // per-cycle process costs the R7 sweep a quarter of its time.
+    // watchers wait on events, because a per-cycle process costs the R7
+    // sweep a quarter of its time.
     always begin
         wait (force_code != 2'b00);
         wait (force_code == 2'b00);
@@ -351,48 +440,31 @@ module logic_bench;
             trim_mid = int'(dut.control.mid_count);
             trim_side = int'(dut.count);
             trim_above = dut.control.lock_above;
-            trim_picked = int'(dut.control.icp_trimmed);
             trim_band = int'(dut.bank);
         end
     end
 
-    // Icp code from a half-window count difference, as the model bench picks it
-    function automatic int model_trim(input int difference, input int target);
-        int code;
-        code = 0;
-        for (int step = 1; step < 8; step++)
-            if ((3 + 2 * step) * 8 * difference <= 10 * target)
-                code = step;
-        return code;
-    endfunction
-
-    function automatic int plant_count(input int band, input real volts, input real total_ratio);
-        return int'($floor(oscillator_hz(band, volts) * 1024.0 / (total_ratio * f_ref())));
-    endfunction
-
     // Check the trim against the model's rule, on the logic's counts and on the plant's own
     task automatic check_trim(input real total_ratio);
-        int  ideal_mid, ideal_side, difference, ideal_code;
+        int  ideal_mid, ideal_side, difference, ideal_code, picked;
         real side_volts;
         if (trim_mid < 0) begin
             fail("no gain measurement was recorded");
             return;
         end
         difference = trim_above ? trim_side - trim_mid : trim_mid - trim_side;
+        picked = model_trim(difference, TRIM_TARGET);
         ideal_mid = plant_count(trim_band, vdd() / 2, total_ratio);
         side_volts = trim_above ? vdd() / 2 + vdd() / 6 : vdd() / 2 - vdd() / 6;
         ideal_side = plant_count(trim_band, side_volts, total_ratio);
-        ideal_code = model_trim(trim_above ? ideal_side - ideal_mid : ideal_mid - ideal_side, int'(dut.icp_target));
-        $display("logic_bench:   trim in band %0d: counts %0d at vmid and %0d %s (plant %0d and %0d), code %0d, model %0d",
+        ideal_code = model_trim(trim_above ? ideal_side - ideal_mid : ideal_mid - ideal_side, TRIM_TARGET);
+        $display("logic_bench:   trim in band %0d: counts %0d at vmid and %0d %s (plant %0d and %0d), code %0d, plant's %0d, one count %.1f %% of the wanted gain",
                  trim_band, trim_mid, trim_side, trim_above ? "above" : "below", ideal_mid, ideal_side,
-                 trim_picked, ideal_code);
-        check(trim_above == (ideal_mid < 1024), "gain counted on the wrong side of vmid");
-        check(trim_picked == model_trim(difference, int'(dut.icp_target)),
-              $sformatf("code %0d differs from the model's %0d on the same counts", trim_picked,
-                        model_trim(difference, int'(dut.icp_target))));
+                 int'(icp), ideal_code, 100.0 / difference);
+        check(trim_above == (ideal_mid < GAIN_WINDOW), "gain counted on the wrong side of vmid");
+        check(int'(icp) == picked, $sformatf("code %0d differs from the rule's %0d on the same counts", icp, picked));
         check(trim_mid - ideal_mid <= 1 && ideal_mid - trim_mid <= 1 && trim_side - ideal_side <= 1
               && ideal_side - trim_side <= 1, "counts more than one edge from the plant's");
-        check(int'(icp) == trim_picked, "the Icp code in use is not the trimmed one");
     endtask
 
     // Cases
@@ -400,6 +472,7 @@ module logic_bench;
     task automatic reset_test();
         int unknown;
         case_name = "reset";
+        corner = "no";
         $display("logic_bench: case reset");
 
         // Pulse the reset with both clocks stopped, as the co-simulation starts
@@ -413,13 +486,16 @@ module logic_bench;
         unknown += (^icp) === 1'bx;
         unknown += (^bal) === 1'bx;
         unknown += (^force_code) === 1'bx;
-        unknown += (^{late_used, gain_up, gain_down, locked}) === 1'bx;
+        unknown += (^{late_used, gain_up, gain_down, locked, settle}) === 1'bx;
         unknown += (^status) === 1'bx;
         unknown += (^read_data) === 1'bx;
         unknown += (^cosim_ratio) === 1'bx;
         unknown += (^cosim_code) === 1'bx;
         unknown += (^{cosim_bank, cosim_icp, cosim_bal, cosim_force}) === 1'bx;
-        unknown += (^{cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked}) === 1'bx;
+        unknown += (^{cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked, cosim_settle}) === 1'bx;
+        check(settle === 1'b1, "settle is not high in reset");
+        check(cosim_settle === 1'b0, "the wrapper's settle is not low in reset");
+        check(cosim_bal === 5'd16, "the wrapper's balance does not reset to its zero code");
         rst_n = 1'b1;
         cosim_rst_n = 1'b1;
 
@@ -430,21 +506,23 @@ module logic_bench;
             #2 cosim_clk_div = 1'b0;
             #2.4 cosim_clk_ref = 1'b0;
             if ((^{cosim_ratio, cosim_code, cosim_bank, cosim_icp, cosim_bal, cosim_force,
-                   cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked}) === 1'bx)
+                   cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked, cosim_settle}) === 1'bx)
                 unknown++;
+            check(cosim_settle === 1'b0, "the wrapper raises settle in its locked state");
         end
-        check(cosim_locked === 1'b1, "the wrapper is not locked from its presets");
+        check(cosim_locked === 1'b0, "the wrapper flags lock before its run criterion arms");
         check(cosim_ratio == 5'd15 || cosim_ratio == 5'd16, "the wrapper's ratio is neither 15 nor 16");
         check(cosim_force == 2'b00, "the wrapper does not release vtune");
         reset_unknowns = unknown;
         $display("logic_bench:   %0d unknown output groups after reset", unknown);
+        close_case();
     endtask
 
-    task automatic typical_cold_start();
+    task automatic counter_cold_start();
         int lock_cycle, drops;
-        begin_case("cold start at 31.25, counter in lock", plant_typical);
+        begin_case("cold start at 31.25, counter in lock");
         run_plant();
-        cold_start(31.25, 49648, 20000, lock_cycle);
+        cold_start(31.25, 49648, 30000, lock_cycle);
         check(lock_cycle >= 0, "no lock");
         if (lock_cycle < 0)
             return;
@@ -453,12 +531,12 @@ module logic_bench;
         // Read one whole count window of the counter in lock
         @(posedge dut.count_done);
         @(posedge dut.count_done);
-        counter_reading = int'(dut.count);
-        $display("logic_bench:   counter reads %0d over 1024 reference cycles", counter_reading);
-        check(counter_reading >= 1023 && counter_reading <= 1025, "counter outside 1024 +- 1");
+        if (corner == "tt")
+            counter_reading = int'(dut.count);
+        $display("logic_bench:   counter reads %0d over 1024 reference cycles", dut.count);
+        check(dut.count >= 1023 && dut.count <= 1025, "counter outside 1024 +- 1");
 
         hold_lock(2000, drops);
-        check(drops == 0, $sformatf("%0d false losses of lock", drops));
         check(status[RUN_ARMED], "run criterion not armed");
     endtask
 
@@ -472,13 +550,12 @@ module logic_bench;
                 int  taken, settled, drops, ideal;
                 real total;
                 total = ratios[index];
-                begin_case($sformatf("R2 fraction %s, gain preset %.0f %%", names[index],
-                                     (presets[which] - 1) * 100), plant_typical);
+                begin_case($sformatf("R2 fraction %s, gain preset %.0f %%", names[index], (presets[which] - 1) * 100));
                 run_plant();
                 ideal = int'(ideal_gain(total));
                 warm_start(total, int'(ideal * presets[which]));
                 if (index < 3) begin
-                    converge(total, 6000, taken, settled);
+                    converge(6000, taken, settled);
                     $display("logic_bench:   gain %0d against %0d after %0d cycles", settled, ideal, taken);
                     check(taken >= 0, "gain never called converged");
                     check(settled - ideal <= GAIN_TOLERANCE && ideal - settled <= GAIN_TOLERANCE,
@@ -487,12 +564,12 @@ module logic_bench;
                 end else begin
                     // One wrap in 65536 cycles: the gain must hold between wraps
                     int start_gain;
+                    cycles(300);
                     start_gain = gain_now();
                     hold_lock(4000, drops);
                     $display("logic_bench:   gain %0d held from %0d over 4000 cycles without a wrap; convergence needs about 60 wraps and is not run here",
                              gain_now(), start_gain);
                     check(gain_now() == start_gain, "gain moved without a wrap");
-                    check(drops == 0, "lock lost");
                 end
             end
         end
@@ -505,9 +582,9 @@ module logic_bench;
         int  nominal_icp;
         int  lock_cycle, drops;
 
-        begin_case("R3 Kvco nominal", plant_typical);
+        begin_case("R3 Kvco nominal");
         run_plant();
-        cold_start(31.25, 49648, 20000, lock_cycle);
+        cold_start(31.25, 49648, 30000, lock_cycle);
         check(lock_cycle >= 0, "no lock");
         check_trim(31.25);
         nominal_icp = icp;
@@ -515,13 +592,13 @@ module logic_bench;
 
         foreach (scales[which]) begin
             real product, share;
-            begin_case($sformatf("R3 Kvco %.0f %%", (scales[which] - 1) * 100), plant_typical);
+            begin_case($sformatf("R3 Kvco %.0f %%", (scales[which] - 1) * 100));
             for (int band = 0; band < 8; band++) begin
                 set_value(25 + band, plant_models::value[25 + band] * scales[which]);
                 set_value(33 + band, plant_models::value[33 + band] * scales[which]);
             end
             run_plant();
-            cold_start(31.25, 49648, 20000, lock_cycle);
+            cold_start(31.25, 49648, 30000, lock_cycle);
             check(lock_cycle >= 0, "no lock");
             check_trim(31.25);
             product = plant_models::value[4 + icp] * plant_models::value[25 + bank];
@@ -530,7 +607,6 @@ module logic_bench;
                      icp, nominal_icp, share);
             check(share >= 0.75 && share <= 1.22, "loop gain outside 0.75 to 1.22 of nominal");
             hold_lock(1000, drops);
-            check(drops == 0, "lock lost");
         end
     endtask
 
@@ -538,14 +614,12 @@ module logic_bench;
     // level sampler reads the divider's level as the StrongARM does, which
     // differs from the detector's sign only far from lock, where the divider
     // is aligned before release.
-    task automatic r4_divider_stop(input string corner, input string plant_path, input bit level,
-                                   input real total_ratio);
+    task automatic r4_divider_stop(input bit level, input real total_ratio);
         int    lock_cycle, quiet, worst_quiet, stalls, released_stalls;
         real   peak_hz, now_hz, target;
         string sampler;
         sampler = level ? "level" : "sign";
-        begin_case($sformatf("R4 %s bands, %s sampler, ratio %.4f, divider stops 20 MHz above the target", corner,
-                             sampler, total_ratio), plant_path);
+        begin_case($sformatf("R4 %s sampler, ratio %.4f, divider stops 20 MHz above the target", sampler, total_ratio));
         target = total_ratio * f_ref();
         loop.divider_max_hz = target + 20e6;
         loop.level_sampler = level;
@@ -558,7 +632,7 @@ module logic_bench;
         released_stalls = 0;
         lock_cycle = -1;
         peak_hz = 0;
-        for (int cycle = 0; cycle < 20000 && lock_cycle < 0; cycle++) begin
+        for (int cycle = 0; cycle < 30000 && lock_cycle < 0; cycle++) begin
             int edges_before;
             edges_before = int'(loop.div_edges);
             @(posedge clk_ref);
@@ -593,7 +667,7 @@ module logic_bench;
             check_release();
     endtask
 
-    // R5: fraction 0 and 31.25 with pump mismatch, sampler offset and noise
+    // R5, R34: fraction 0 and 31.25 with pump mismatch, sampler offset and noise
     task automatic r5_offsets();
         real ratios [2] = '{30.0, 31.25};
         real mismatches [4] = '{0.05, -0.05, 0.05, -0.05};
@@ -604,19 +678,19 @@ module logic_bench;
                 int lock_cycle, drops, flagged;
                 begin_case($sformatf("R5 ratio %.2f, mismatch %+.0f %%, offset %+.0f ps, noise %s",
                                      ratios[index], mismatches[which] * 100, offsets[which] * 1e12,
-                                     noises[which] ? "on" : "off"), plant_typical);
+                                     noises[which] ? "on" : "off"));
                 set_value(12, mismatches[which]);
                 set_value(44, offsets[which]);
                 loop.noise_on = noises[which];
                 run_plant();
                 warm_start(ratios[index], int'(ideal_gain(ratios[index])));
-                cycles(3000);
-                check(locked, "lock not flagged");
-                check(status[RUN_ARMED], "run criterion not armed");
+                wait_lock(6000, lock_cycle);
+                check(lock_cycle >= 0, $sformatf("lock not flagged, status %b, balance %0d", status, bal));
+                if (lock_cycle < 0)
+                    continue;
                 hold_lock(10000, drops);
-                $display("logic_bench:   %0d false losses of lock in 10000 cycles, longest one-sign run %0d, balance %0d",
-                         drops, case_run, bal);
-                check(drops == 0, "false loss of lock");
+                $display("logic_bench:   lock after %0d cycles, %0d false losses of lock in 10000 cycles, longest one-sign run %0d, balance %0d",
+                         lock_cycle, drops, case_run, bal);
                 step_reference(which % 2 == 0 ? 0.01 : -0.01, flagged);
                 $display("logic_bench:   1 %% step flagged after %0d cycles", flagged);
                 record_lol(flagged);
@@ -624,34 +698,25 @@ module logic_bench;
         end
     endtask
 
-    // R7: slow-corner bands, targets over 3.00 to 3.15 GHz
-    task automatic r7_sweep();
-        int  misses, searched;
+    // R7: targets over 3.00 to 3.15 GHz, lock voltage inside the window
+    task automatic r7_sweep(input int step_mhz);
+        int  misses_here, searched;
         real worst_margin;
-        case_name = "R7 sweep";
-        misses = 0;
+        begin_case($sformatf("R7 targets 3000 to 3150 MHz in %0d MHz steps", step_mhz));
+        misses_here = 0;
         searched = 0;
         worst_margin = 1.0;
-        $display("logic_bench: case R7 slow-corner bands, targets 3000 to 3150 MHz in %0d MHz steps", sweep_step_mhz);
 
-        // Read the table once, since no target changes it. Leave the detector
-        // out while vtune is forced, because the sweep stops at the search,
-        // which reads no decision, and that saves a quarter of its time.
-        load_plant(plant_slow);
+        // Leave the detector out while vtune is forced, because the sweep
+        // stops at the search, which reads no decision
         loop.forced_detector = 1'b0;
-        for (int target_mhz = 3000; target_mhz <= 3150; target_mhz += sweep_step_mhz) begin
+        for (int target_mhz = 3000; target_mhz <= 3150; target_mhz += step_mhz) begin
             real total, target, volts, margin;
-            int  fraction;
             total = target_mhz / 100.0;
-            fraction = int'($floor((total / 2 - 15) * 65536 + 0.5));
-            target = 2 * (15 + fraction / 65536.0) * 100e6;
-            case_name = $sformatf("R7 target %0d MHz", target_mhz);
+            target = held_ratio(total) * f_ref();
             loop.running = 1'b0;
             #30;
             rst_n = 1'b0;
-            loop.reference_scale = 1.0;
-            loop.divider_max_hz = 1.0e12;
-            loop.start_vtune = -1.0;
             #10 loop.running = 1'b1;
             #20 rst_n = 1'b1;
             write_ratio(total);
@@ -665,15 +730,16 @@ module logic_bench;
             if (margin < worst_margin)
                 worst_margin = margin;
             searched++;
-            if (margin < 0.05 || status[CAL_FAIL]) begin
-                misses++;
-                fail($sformatf("band %0d locks at %.3f V, %.0f mV inside the window", bank, volts, margin * 1e3));
+            if (margin < 0.05) begin
+                misses_here++;
+                fail($sformatf("%0d MHz: band %0d locks at %.3f V, %.0f mV inside the window", target_mhz, bank,
+                               volts, margin * 1e3));
             end
             if (target_mhz % 25 == 0)
                 $display("logic_bench:   %0d MHz: band %0d, lock at %.3f V", target_mhz, bank, volts);
         end
         $display("logic_bench:   %0d targets, %0d within 50 mV of the window's ends, least margin %.0f mV",
-                 searched, misses, worst_margin * 1e3);
+                 searched, misses_here, worst_margin * 1e3);
     endtask
 
     // R8: slow sampler, gain 30 % off at 5/8 and 1/2
@@ -684,13 +750,13 @@ module logic_bench;
             foreach (presets[which]) begin
                 int taken, settled, ideal;
                 begin_case($sformatf("R8 slow sampler, ratio %.2f, gain preset %.0f %%", ratios[index],
-                                     (presets[which] - 1) * 100), plant_typical);
+                                     (presets[which] - 1) * 100));
                 set_value(45, 0);
                 set_value(44, 0);
                 run_plant();
                 ideal = int'(ideal_gain(ratios[index]));
                 warm_start(ratios[index], int'(ideal * presets[which]));
-                converge(ratios[index], 6000, taken, settled);
+                converge(6000, taken, settled);
                 $display("logic_bench:   gain %0d against %0d after %0d cycles, latest resolve %.2f ns",
                          settled, ideal, taken, sampler_delay_s(loop.decision_error_s) * 1e9);
                 check(taken >= 0, "gain never called converged");
@@ -706,17 +772,15 @@ module logic_bench;
         real presets [4] = '{0.7, 0.9, 1.1, 1.3};
         foreach (ratios[index]) begin
             foreach (presets[which]) begin
-                int taken, settled, ideal, drops, flagged, fraction;
+                int  taken, settled, ideal, drops, flagged;
                 real total;
-                fraction = int'($floor((ratios[index] / 2 - 15) * 65536 + 0.5));
-                total = 2 * (15 + fraction / 65536.0);
-                begin_case($sformatf("R12 ratio %.2f, gain preset %+.0f %%", ratios[index],
-                                     (presets[which] - 1) * 100), plant_typical);
+                total = held_ratio(ratios[index]);
+                begin_case($sformatf("R12 ratio %.2f, gain preset %+.0f %%", ratios[index], (presets[which] - 1) * 100));
                 run_plant();
                 ideal = int'(ideal_gain(total));
                 warm_start(total, int'(ideal * presets[which]));
-                converge(total, 20000, taken, settled);
-                if (fraction == 0) begin
+                converge(20000, taken, settled);
+                if (total == 30.0) begin
                     $display("logic_bench:   gain held at %0d at fraction 0, armed after %0d cycles", settled, taken);
                     check(settled == bounded_preset(int'(ideal * presets[which])), "gain moved at fraction 0");
                 end else begin
@@ -726,7 +790,6 @@ module logic_bench;
                 end
                 check(taken >= 0, "run criterion never armed");
                 hold_lock(2000, drops);
-                check(drops == 0, "false loss of lock");
                 step_reference(which % 2 == 0 ? 0.01 : -0.01, flagged);
                 $display("logic_bench:   %0d false losses of lock in 2000 cycles, longest one-sign run %0d, 1 %% step flagged after %0d cycles",
                          drops, case_run, flagged);
@@ -735,14 +798,60 @@ module logic_bench;
         end
     endtask
 
-    // Reference stops in lock
+    // R27: a 1 % step just after lock is flagged, with the gain preset 30 % low
+    task automatic r27_steps();
+        real ratios [3] = '{31.25, 30.01, 30.0 + 2.0 / 65536};
+        string names [3] = '{"31.25", "30.01", "fraction 1/65536"};
+        foreach (ratios[index]) begin
+            int  lock_cycle, flagged;
+            real total;
+            total = held_ratio(ratios[index]);
+            begin_case($sformatf("R27 step just after lock at %s", names[index]));
+            run_plant();
+            warm_start(total, int'(ideal_gain(total) * 0.7));
+            wait_lock(30000, lock_cycle);
+            check(lock_cycle >= 0, "lock never flagged");
+            if (lock_cycle < 0)
+                continue;
+            cycles(2);
+            step_reference(index % 2 == 0 ? 0.01 : -0.01, flagged);
+            $display("logic_bench:   lock flagged after %0d cycles, 1 %% step flagged after %0d cycles", lock_cycle,
+                     flagged);
+            record_lol(flagged);
+        end
+    endtask
+
+    // R33: a step between release and arming; lock is flagged only once relocked
+    task automatic r33_early_step();
+        int  lock_cycle, band;
+        real total, target, volts;
+        total = held_ratio(30.01);
+        begin_case("R33 step before the run criterion arms at 30.01");
+        run_plant();
+        warm_start(total, int'(ideal_gain(total) * 0.7));
+        cycles(300);
+        check(!locked && !status[RUN_ARMED], "armed before the step, so the case does not test it");
+        loop.reference_scale = 1.0 / 1.01;
+        wait_lock(30000, lock_cycle);
+        band = bank;
+        target = total * f_ref() * 1.01;
+        volts = lock_volts(band, target);
+        $display("logic_bench:   lock flagged %0d cycles after the step, vtune %.3f V against %.3f V, status %b",
+                 lock_cycle, loop.vtune, volts, status);
+        check(lock_cycle >= 0, "no lock after the step");
+        check(status[GAIN_CONVERGED], "lock flagged before the gain converged");
+        check(loop.vtune - volts <= RELOCK_VOLTS && volts - loop.vtune <= RELOCK_VOLTS,
+              "lock flagged with vtune away from the new lock point");
+    endtask
+
+    // R28: the reference stops in lock; status is read while it is off
     task automatic dead_reference();
-        int  flagged;
+        int  flagged, lock_cycle, gain_held, bal_held;
         real stopped;
-        begin_case("dead reference", plant_typical);
+        begin_case("dead reference");
         run_plant();
         warm_start(31.25, int'(ideal_gain(31.25)));
-        cycles(3000);
+        wait_lock(6000, lock_cycle);
         check(locked, "not locked before the reference stops");
         loop.reference_on = 1'b0;
         @(posedge clk_ref);
@@ -755,34 +864,59 @@ module logic_bench;
         end
         $display("logic_bench:   loss of lock %0d reference periods after the last reference edge", flagged);
         check(flagged >= 0 && flagged <= LOL_LIMIT, "dead reference not flagged within 64 cycles");
-        worst_dead_reference = flagged < 0 ? 1000 : flagged;
+        if (flagged < 0 || flagged > worst_dead_reference)
+            worst_dead_reference = flagged < 0 ? 1000 : flagged;
+
+        // Read status with the reference still off, and the loops held
+        gain_held = gain_now();
+        bal_held = int'(dut.bal_divided);
+        repeat (100) @(posedge clk_div);
+        $display("logic_bench:   status %b with the reference off, gain %0d, balance %0d", status, gain_now(),
+                 dut.bal_divided);
+        check(status[REFERENCE_LOST], "reference status bit not set while the reference is off");
+        check(gain_now() == gain_held, "gain moved while the reference was off");
+        check(int'(dut.bal_divided) == bal_held, "balance moved while the reference was off");
 
         // Bring the reference back; the logic must search again and lock
         loop.running = 1'b0;
         #30;
         loop.reference_on = 1'b1;
         loop.running = 1'b1;
-        for (int cycle = 0; cycle < 20000 && !locked; cycle++)
-            @(posedge clk_ref);
-        check(status[REFERENCE_LOST], "reference status bit not set");
+        wait_lock(30000, lock_cycle);
+        $display("logic_bench:   status %b after the reference came back", status);
+        check(status[REFERENCE_LOST], "reference status bit not kept");
+        check(!status[CAL_FAIL], "calibration failure reported after the relock");
         check(locked, "no lock after the reference came back");
         if (locked)
             check_release();
-        $display("logic_bench:   status %b after the reference came back", status);
     endtask
 
-    // Calibration that cannot succeed must be flagged
+    // R31, R38: the window's targets calibrate; a target no band reaches fails
+    task automatic calibration_targets();
+        real totals [2] = '{30.0, 31.5};
+        int  lock_cycle, drops;
+        foreach (totals[index]) begin
+            begin_case($sformatf("R38 cold start at %.2f GHz", totals[index] / 10));
+            run_plant();
+            cold_start(totals[index], int'(ideal_gain(totals[index])), 30000, lock_cycle);
+            check(lock_cycle >= 0, "no lock");
+            check(!status[CAL_FAIL], "calibration failure flagged");
+            if (lock_cycle >= 0)
+                hold_lock(500, drops);
+        end
+    endtask
+
     task automatic calibration_failures();
         int lock_cycle;
-        begin_case("no band brackets 3.30 GHz", plant_typical);
+        begin_case("no band reaches 3.55 GHz");
         run_plant();
-        cold_start(33.0, 49648, 12000, lock_cycle);
+        cold_start(35.5, 49648, 20000, lock_cycle);
         $display("logic_bench:   status %b, band %0d", status, bank);
-        check(lock_cycle < 0, "locked to a target no band brackets");
+        check(lock_cycle < 0, "locked to a target no band reaches");
         check(status[CAL_FAIL], "calibration failure not flagged");
         check(bank == 3'd0, "not stopped on the nearest band");
 
-        begin_case("DTC step 2.0 ps, gain beyond its range", plant_typical);
+        begin_case("DTC step 2.0 ps, gain beyond its range");
         set_value(42, 2.0e-12);
         run_plant();
         warm_start(31.25, 60000);
@@ -792,37 +926,111 @@ module logic_bench;
         check(status[CAL_FAIL], "calibration failure not flagged at the gain limit");
     endtask
 
+    // R36: the oscillator's slow bias nodes start 48 MHz off with a 16 us
+    // time constant, and settle precharges them before the search
+    task automatic bias_settle();
+        int  lock_cycle, high_cycles;
+        bit  low_seen;
+        begin_case("R36 cold start with slow bias nodes 48 MHz off");
+        set_value(47, 48e6);
+        set_value(48, 16e-6);
+        run_plant();
+        write_ratio(31.25);
+        write_register(2, 3'b110);
+        high_cycles = 0;
+        low_seen = 1'b0;
+        while (!dut.searching) begin
+            @(posedge clk_ref);
+            if (dut.searching)
+                break;
+            if (settle)
+                high_cycles++;
+            else
+                low_seen = 1'b1;
+        end
+        @(posedge clk_ref);
+        $display("logic_bench:   settle high for %0d cycles before the search", high_cycles);
+        check(!low_seen, "settle fell before the search started");
+        check(!settle, "settle still high in the search");
+        wait_lock(30000, lock_cycle);
+        check(lock_cycle >= 0, "no lock");
+        check(!settle, "settle high in lock");
+        if (lock_cycle >= 0)
+            $display("logic_bench:   locked after %0d cycles in band %0d, vtune %.3f V", lock_cycle, bank, loop.vtune);
+    endtask
+
+    // Pick the cases to run, and stop once failures pile up so that a broken
+    // build still ends within the bench's time
+    function automatic bit wanted(input string name);
+        if (failures + loop.assertion_failures >= FAILURE_CAP) begin
+            if (!stop_noted)
+                $display("logic_bench: stopping after %0d failures", failures + loop.assertion_failures);
+            stop_noted = 1'b1;
+            return 1'b0;
+        end
+        return only == "" || only == name;
+    endfunction
+
+    task automatic run_corner(input int index);
+        corner = corners[index];
+        noise_noted = 1'b0;
+        plant_path = plant_files[index];
+        $display("logic_bench: plant %s from %s", corner, plant_path);
+        if (wanted("counter")) counter_cold_start();
+        if (wanted("R2")) r2_fractions();
+        if (wanted("R3")) r3_kvco();
+        if (wanted("R4")) begin
+            r4_divider_stop(1'b0, 31.5);
+            r4_divider_stop(1'b1, 31.4375);
+        end
+        if (wanted("R5")) r5_offsets();
+        if (wanted("R7")) r7_sweep(corner == "slow" ? sweep_step_mhz : 10);
+        if (wanted("R8")) r8_sampler();
+        if (wanted("R12")) r12_ratios();
+        if (wanted("R27")) begin
+            r27_steps();
+            r33_early_step();
+        end
+        if (wanted("dead")) dead_reference();
+        if (wanted("calibration")) begin
+            calibration_targets();
+            calibration_failures();
+        end
+        if (wanted("R36")) bias_settle();
+        close_case();
+    endtask
+
     initial begin
-        if (!$value$plusargs("plant=%s", plant_typical))
-            plant_typical = "tests/cases/plant_tt.txt";
-        if (!$value$plusargs("plant_slow=%s", plant_slow))
-            plant_slow = "tests/cases/plant_slow.txt";
+        string path;
+        plant_files = '{"tests/cases/plant_tt.txt", "tests/cases/plant_slow.txt", "tests/cases/plant_fast.txt"};
+        if ($value$plusargs("plant=%s", path))
+            plant_files[0] = path;
+        if ($value$plusargs("plant_slow=%s", path))
+            plant_files[1] = path;
+        if ($value$plusargs("plant_fast=%s", path))
+            plant_files[2] = path;
         if (!$value$plusargs("sweep_step=%d", sweep_step_mhz))
             sweep_step_mhz = 1;
-
         if ($value$plusargs("seed=%d", seed))
             $display("logic_bench: sampler noise seed %0d", seed);
         if ($value$plusargs("case=%s", only))
             $display("logic_bench: only the %s cases", only);
+        if ($value$plusargs("run_length=%d", run_length))
+            $display("logic_bench: run criterion at %0d cycles", run_length);
+        if ($value$plusargs("corner=%s", only_corner))
+            $display("logic_bench: only the %s plant", only_corner);
 
         reset_test();
-        if (only == "" || only == "counter") typical_cold_start();
-        if (only == "" || only == "R2") r2_fractions();
-        if (only == "" || only == "R3") r3_kvco();
-        if (only == "" || only == "R4") begin
-            r4_divider_stop("typical", plant_typical, 1'b0, 31.5);
-            r4_divider_stop("slow", plant_slow, 1'b0, 31.5);
-            r4_divider_stop("typical", plant_typical, 1'b1, 31.4375);
-        end
-        if (only == "" || only == "R5") r5_offsets();
-        if (only == "" || only == "R7") r7_sweep();
-        if (only == "" || only == "R8") r8_sampler();
-        if (only == "" || only == "R12") r12_ratios();
-        if (only == "" || only == "dead") dead_reference();
-        if (only == "" || only == "calibration") calibration_failures();
+        foreach (corners[index])
+            if (only_corner == "" || only_corner == corners[index])
+                run_corner(index);
 
+        failures += loop.assertion_failures;
         $display("logic_bench: longest one-sign run in lock %0d cycles, run criterion at %0d", longest_run,
                  dut.run_length);
+        $display("logic_bench: %0d plant assertions failed", loop.assertion_failures);
+        foreach (misses[index])
+            $display("logic_bench: miss: %s", misses[index]);
         $display("count = %0d", counter_reading);
         $display("lol_cycles = %0d", worst_lol);
         $display("dead_reference_cycles = %0d", worst_dead_reference);

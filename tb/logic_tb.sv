@@ -40,7 +40,7 @@ module logic_tb;
         .clk_div (clk_div), .clk_ref (clk_ref), .rst_n (rst_n), .late (late),
         .reg_write (1'b0), .reg_address (4'd0), .reg_data (16'd0),
         .ratio (ratio_58), .code (code_58), .late_used (late_58),
-        .bank (), .icp (), .bal (), .force_code (), .gain_up (), .gain_down (), .locked (),
+        .bank (), .icp (), .bal (), .force_code (), .gain_up (), .gain_down (), .locked (), .settle (),
         .status (), .reg_read_data ()
     );
 
@@ -48,7 +48,7 @@ module logic_tb;
         .clk_div (clk_div), .clk_ref (clk_ref), .rst_n (rst_n), .late (late),
         .reg_write (1'b0), .reg_address (4'd0), .reg_data (16'd0),
         .ratio (ratio_12), .code (code_12), .late_used (late_12),
-        .bank (), .icp (), .bal (), .force_code (), .gain_up (), .gain_down (), .locked (),
+        .bank (), .icp (), .bal (), .force_code (), .gain_up (), .gain_down (), .locked (), .settle (),
         .status (), .reg_read_data ()
     );
 
@@ -56,22 +56,33 @@ module logic_tb;
         .clk_div (clk_div), .clk_ref (clk_ref), .rst_n (rst_n), .late (late),
         .reg_write (1'b0), .reg_address (4'd0), .reg_data (16'd0),
         .ratio (ratio_tiny), .code (code_tiny), .late_used (late_tiny),
-        .bank (), .icp (), .bal (), .force_code (), .gain_up (), .gain_down (), .locked (),
+        .bank (), .icp (), .bal (), .force_code (), .gain_up (), .gain_down (), .locked (), .settle (),
         .status (), .reg_read_data ()
     );
 
-    // Code mapper alone
+    // Code mapper alone, clocked by hand
+    logic               map_clk = 1'b0;
     logic [15:0]        map_residue;
     logic [7:0]         map_offset;
     logic signed [16:0] map_gain;
     logic [7:0]         map_code;
 
-    dtc_code mapper (
-        .residue (map_residue),
-        .offset  (map_offset),
-        .gain    (map_gain),
-        .code    (map_code)
+    dtc_code #(.GAIN_WIDTH(17)) mapper (
+        .clk           (map_clk),
+        .rst_n         (rst_n),
+        .residue_ahead (map_residue),
+        .offset        (map_offset),
+        .gain          (map_gain),
+        .code          (map_code)
     );
+
+    // Take a vector through the mapper, whose gain is held two cycles before its three stages
+    task automatic map_clock();
+        repeat (5) begin
+            #0.5 map_clk = 1'b1;
+            #0.5 map_clk = 1'b0;
+        end
+    endtask
 
     task automatic check(input bit condition, input string message);
         checks++;
@@ -103,7 +114,7 @@ module logic_tb;
         map_offset  = 8'(offset);
         map_gain    = 17'(gain);
         map_residue = 16'(residue);
-        #1;
+        map_clock();
         check(map_code == 8'(want),
               $sformatf("offset %0d gain %0d residue %0d gave %0d, expected %0d",
                         offset, gain, residue, map_code, want));
@@ -220,7 +231,7 @@ module logic_tb;
             map_offset  = 8'(offset);
             map_gain    = 17'(gain);
             map_residue = 16'(residue);
-            #1;
+            map_clock();
             exact = offset - gain / 256.0 * residue / 65536.0;
             if (exact < 0.0)   exact = 0.0;
             if (exact > 255.0) exact = 255.0;

@@ -204,7 +204,7 @@ module plant_pump;
     import plant_models::*;
 
     function automatic real charge(input real up_s, input real down_s, input int icp, input int bal);
-        return pump_up_a(icp) * up_s - pump_down_a(icp) * down_s + balance_charge_c(bal);
+        return pump_up_a(icp) * up_s - pump_down_a(icp) * down_s + balance_charge_c(bal, icp);
     endfunction
 
 endmodule

@@ -7,7 +7,6 @@ package plant_models;
     localparam int NAMES = 49;
     localparam int REQUIRED = 46;
     localparam int BALANCE_ZERO = 16;
-    localparam int NOMINAL_ICP = 3;
 
     // Plant file values, in SI units, in the order of plant_name()
     real value [NAMES];
@@ -171,9 +170,10 @@ package plant_models;
     endfunction
 
     // Balance trim as net up charge a cycle, each step worth bal_step_s of
-    // detector error at the nominal Icp code
-    function automatic real balance_charge_c(input int bal);
-        return (bal - BALANCE_ZERO) * value[46] * value[4 + NOMINAL_ICP];
+    // detector error at every Icp code, because the trim's current is mirrored
+    // from the pump's own code-scaled reference
+    function automatic real balance_charge_c(input int bal, input int icp);
+        return (bal - BALANCE_ZERO) * value[46] * value[4 + icp];
     endfunction
 
     // Slow bias nodes of the oscillator: frequency offset at power-up and its

@@ -10,7 +10,7 @@ LOGIC_VVP := build/logic/lobbyclock_cosim.vvp
 BENCH_VVP := build/logic/logic_bench.vvp
 PLANT := model/plant_models.sv model/plant.sv
 
-.PHONY: all build test unit logic-check signoff loop corners model budget div2-layout bist datasheet plots clean
+.PHONY: all build test unit logic-check signoff loop corners model osc-review budget div2-layout bist datasheet plots clean
 
 all: build
 
@@ -61,6 +61,10 @@ corners: build
 # Fit the model to the block benches at one corner and close the loop over the lock targets
 model:
 	$(SIGNOFF) sim signoff/lobbyclock.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# Run the oscillator's 2 us held-vtune and vtune-step runs at one corner
+osc-review:
+	$(SIGNOFF) sim benches/oscillator_review.toml vco_review --corner $(CORNER) --out build/osc/review_$(CORNER)
 
 # Print the noise budget by source
 budget:

@@ -6,8 +6,11 @@
 vdd vdd 0 {vdd}
 vmeter vdd vdd_dtc 0
 
-* take the reference current from the bias cell
-xbias vdd 0 bias bias
+* take the reference current from the bias cell, the oscillator's legs into diodes
+xbias vdd 0 bias itail igate iamp bias
+xmtail itail itail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgate igate igate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmamp iamp iamp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drive ref through a kit clock buffer
 vref ref_src 0 pulse(0 {vdd} 0.5n 50p 50p 4.95n 10n)

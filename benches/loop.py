@@ -4,9 +4,9 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +18,7 @@ import model.bench  # noqa: E402
 import model.cycles  # noqa: E402
 import model.equations  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model.bench import BenchError, Corner, side_by_side  # noqa: E402
 
 ROOT = Path.cwd()
 F_REF = 100e6
@@ -34,16 +35,26 @@ START_ERROR = 200e-12
 SETTLE_CYCLES = 100
 LAST = 20
 
+# A 200 ps largest step stopped the slow and fast settling runs at 705 and 765 ns with a
+# time step too small at a bridge, where a 100 ps one ran through at slow. A run that
+# still stops so is run once more at the second step, and says so.
+SETTLE_MAX_STEPS = (100e-12, 50e-12)
+
 # Transistor runs
 STEP_ERROR = 100e-12
 GAIN_ERROR = 0.7
 TRANSISTOR_CYCLES = 10
 
-# The prerun holds vtune with no reference until the divider has counted through
-# a ratio of 16 and two full periods, and the runs restart from its state just
-# after a divider edge, with div still high and the detector idle.
+# The prerun holds vtune and the detector idle until the divider has counted
+# through a ratio of 16 and two full periods, and the runs restart from its state
+# just after a divider edge, with div still high and the detector idle.
 PRERUN = 50e-9
 RESTART_AFTER_EDGE = 0.3e-9
+
+# The prerun's reference follows the divider, rising this long after each divider
+# edge for half a period, so that it is low and the DTC idle at every restart point
+# while the top still sees a 100 MHz reference.
+PRERUN_REF_DELAY = 2.5e-9
 
 # The prerun lets vtune go some way before the restart. Once free, vtune takes on the
 # tank's ripple and its mean moves by 5 to 11 mV within a few hundred ps, which moved
@@ -51,10 +62,11 @@ RESTART_AFTER_EDGE = 0.3e-9
 HOLD_RELEASE = 20e-9
 RELEASE_SETTLE = 5e-9
 
-# The top's bias line and the varactor gates still drift after the oscillator's own
-# deck, by up to 2 MHz in 100 ns at slow, so the prerun reads that drift beside vtune's
-# effect over windows of this length, and the model takes it as part of the state.
+# The prerun reads the free oscillator's drift beside vtune's effect over windows of
+# this length, and the model takes it as part of the state. The drift row is the
+# largest move over any DRIFT_SPAN that the prerun holds.
 DRIFT_WINDOW = 5e-9
+DRIFT_SPAN = 100e-9
 
 # Oscillator decks share one largest step, about 30 a period, because the
 # trapezoidal rule lowers a tank's frequency with the step and the presets must
@@ -63,14 +75,12 @@ OSCILLATOR_STEP = 10e-12
 PRESET_TOLERANCE = 2e6
 PRESET_ROUNDS = 3
 
-# Once the tank swings, the means of the oscillator's bias filter, varactor gates and
-# VBE node move by 5 to 40 mV and settle over several hundred ns, as does the bias
-# line. So the oscillator, its divide-by-2 and the bias run in a deck of their own,
-# and the top starts from that deck's last state, tank and inductor currents included.
-OSCILLATOR_SETTLE = 600e-9
-OSCILLATOR_KEPT = 0.1e-9
-OSCILLATOR_NETS = ["tank_p", "tank_n", "i_p", "i_n", "q_p", "q_n", "ck_mmd", "dummy_out", "bias"]
-OSCILLATOR_BLOCKS = ["xbias.", "xvco.", "xcoil.", "xdiv2.", "xconv_mmd.", "xconv_dummy."]
+# The oscillator with the top's own divide-by-2, converters and lanes runs in a deck
+# of its own, with its bias filters precharged while settle is high, and the top
+# starts from that deck's last state, tank and inductor currents included.
+OSCILLATOR_SETTLE = 200e-9
+OSCILLATOR_RELEASE = 100e-9
+OSCILLATOR_KEPT = 20e-9
 
 # The sampler's offset is at most 2 ps and it resolves about 1 ps, so smaller
 # errors carry no sign that the sampler must get right.
@@ -85,19 +95,30 @@ CHARGE_AVERAGE = 2e-9
 # between the restart and the first pulse, clear of both by this margin
 STATE_MARGIN = 0.5e-9
 
-# Lane samplers' data input, half of it each side of mid-supply
-SAMPLER_INPUT = 0.02
+SAMPLER_INPUT = model.bench.SAMPLER_INPUT
 
 LEVELS = ["spice/mmd.spice", "spice/lane_driver.spice", "spice/lobbyclock.spice", "benches/sampler_clock.spice"]
 LOGIC_TOP = "benches/lobbyclock_cosim.sv"
 LOGIC_SOURCES = "rtl/sources.f"
+TOP_PORTS = model.bench.subckt_ports(ROOT / "spice/lobbyclock.spice", "lobbyclock")
 
-# Logic outputs, most significant bit first, as the wrapper declares them
-LOGIC_OUTPUTS = (["r4", "r3", "r2", "r1", "r0"] + [f"code{bit}" for bit in range(7, -1, -1)]
-                 + ["bank2", "bank1", "bank0", "icp2", "icp1", "icp0", "bal3", "bal2", "bal1", "bal0",
-                    "force1", "force0", "late_used", "gain_up", "gain_down", "locked"])
-ANALOG_CONTROLS = ([f"code{bit}" for bit in range(8)] + [f"bank{bit}" for bit in range(3)]
-                   + [f"icp{bit}" for bit in range(3)] + [f"bal{bit}" for bit in range(4)] + ["force0", "force1"])
+
+def logic_outputs(text):
+    """The wrapper's output bits, most significant first, under the analog top's names."""
+    names = []
+    for width, name in re.findall(r"(?m)^\s*output\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", text):
+        base = {"ratio": "r", "force_code": "force"}.get(name, name)
+        names += [f"{base}{bit}" for bit in range(int(width), -1, -1)] if width else [base]
+    if not names:
+        raise SystemExit(f"loop: {LOGIC_TOP} declares no outputs")
+    return names
+
+
+# Logic outputs as the wrapper declares them, and the top's control inputs. A control
+# that the logic does not drive, such as bal4 or settle from an older wrapper, is held
+# at its preset by a bench source.
+LOGIC_OUTPUTS = logic_outputs((ROOT / LOGIC_TOP).read_text())
+ANALOG_CONTROLS = [port for port in TOP_PORTS if re.fullmatch(r"(code|bank|icp|bal|force)\d|settle", port)]
 RATIO_BITS = ["r0", "r1", "r2", "r3", "r4"]
 MONITORS = ["late_used", "gain_up", "gain_down"]
 
@@ -123,50 +144,8 @@ def say(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-class Corner:
-    def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise SystemExit(f"loop: {missing} is not set; run this through signoff") from None
-        self.vmid = self.vdd / 2
-
-    def includes(self, levels=True):
-        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{ROOT / level}"' for level in LEVELS] if levels else []
-        return "\n".join(lines)
-
-
 def ngspice(corner, name, deck):
-    """Run one deck in the corner's folder and return its log. Any error stops the bench.
-
-    The logic's progress lines are passed on as they come.
-    """
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    path.write_text(deck)
-    say(f"running {name}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines = []
-    with subprocess.Popen(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True) as process:
-        for line in process.stdout:
-            lines.append(line)
-            if line.startswith("progress:"):
-                say(f"{name} {line[9:].strip()}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = "".join(lines)
-    log.write_text(text)
-    bad = model.bench.failed_lines(text)
-    if process.returncode != 0 or bad:
-        raise SystemExit(f"loop: ngspice failed in {name} (exit {process.returncode}): {bad[:2]}; see {log}")
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    say(f"{name} took {cpu:.0f} s of CPU")
-    return text
+    return model.bench.ngspice(corner, name, deck, tell=say)
 
 
 def buffered(names, supply="vdig"):
@@ -197,11 +176,19 @@ def logic_image(corner, name, **parameters):
     return image
 
 
-def logic_block(image, div, ref, late, controls):
-    """The logic in Icarus, bridged with explicit edges, the controls it drives through kit buffers."""
+def logic_block(image, div, ref, late, controls, presets):
+    """The logic in Icarus, bridged with explicit edges, the controls it drives through kit buffers.
+
+    Controls that the wrapper lacks are held at their presets.
+    """
     outputs = " ".join(f"{name}_bit" for name in LOGIC_OUTPUTS)
     analog = [name for name in LOGIC_OUTPUTS if name in controls or name in MONITORS]
-    return f"""* logic in Icarus
+    held = [name for name in controls if name not in LOGIC_OUTPUTS]
+    levels = "\n".join(model.bench.buffered(name, "{vdd}" if held_level(name, presets) else 0) for name in held)
+    return f"""* controls held at their presets
+{levels}
+
+* logic in Icarus
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["{image}"] delay=10e-12
 .model to_bit adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
 .model to_level dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30e-12 t_fall=30e-12)
@@ -210,6 +197,12 @@ abits [reset_level {div} {ref} {late}] [rst_n clk_div clk_ref late_bit] to_bit
 alogic [clk_div clk_ref rst_n late_bit] [{outputs}] logic_rtl
 alevels [{" ".join(f"{name}_bit" for name in analog)}] [{" ".join(f"{name}_in" for name in analog)}] to_level
 {buffered([name for name in analog if name in controls])}"""
+
+
+def held_level(name, presets):
+    """Level of a control that the logic does not drive: a balance bit of the preset, else low."""
+    found = re.fullmatch(r"bal(\d)", name)
+    return bool(found) and bool((presets["bal"] >> int(found.group(1))) & 1)
 
 
 def gain_code(presets, scale=1.0):
@@ -231,7 +224,7 @@ def logic_parameters(presets, **changes):
 
 # Settling run
 
-def settling_deck(corner, presets, image, first_ref_edge, stop):
+def settling_deck(corner, presets, image, first_ref_edge, stop, max_step=SETTLE_MAX_STEPS[0]):
     """DTC, detectors, pump, filter and bias on transistors, oscillator and dividers behavioural."""
     reference = reference_source(first_ref_edge) if first_ref_edge is not None else idle_reference()
     table = curve(presets, corner)
@@ -239,14 +232,13 @@ def settling_deck(corner, presets, image, first_ref_edge, stop):
     frequencies = " ".join(f"{frequency:.6e}" for _, frequency in table)
     saved = "v(div) v(ref_dly) v(vtune) v(late_used_in)"
     return f"""* lobbyclock settling run
-{corner.includes(levels=False)}
-.include "{ROOT / 'benches/behavioural/models.spice'}"
+{corner.includes(["benches/behavioural/models.spice"])}
 .options method=trap
 vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 {reference}
 
-{logic_block(image, "div", "ref", "late", ANALOG_CONTROLS)}
+{logic_block(image, "div", "ref", "late", ANALOG_CONTROLS, presets)}
 
 * Keep the divider's bridge on a model of its own. Sharing to_level, whose values are
 * the same, moves the first divider edge by 155 ps at tt in ngspice 45.
@@ -269,22 +261,22 @@ rdivq div_raw divq 1k
 xdivbuf divq 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_16
 
 * Transistor blocks
-xbias vdd 0 bias bias
+{model.bench.instance("xbias", "bias")}
 xrefbuf ref 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
-xdtc vdd 0 ref_buf ref_dly code0 code1 code2 code3 code4 code5 code6 code7 bias dtc
-xpfd vdd 0 ref_dly div up upb dn dnb pfd
-xbbpd vdd 0 ref_dly div late bbpd
-xcp vdd 0 up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 force0 force1 bias cp
+{model.bench.instance("xdtc", "dtc", {"ref": "ref_buf"})}
+{model.bench.instance("xpfd", "pfd", {"ref": "ref_dly"})}
+{model.bench.instance("xbbpd", "bbpd")}
+{model.bench.instance("xcp", "cp")}
 xfilter vtune 0 loop_filter
 cw_ref_dly ref_dly 0 8f
 cw_div div 0 15f
 cw_vtune vtune 0 10f
 
-.ic v(vtune)={presets['vtune']:.5f} v(xfilter.zero)={presets['vtune']:.5f} v(xfilter.rmid)={presets['vtune']:.5f}
+.ic v(vtune)={presets['lock_vtune']:.5f} v(xfilter.zero)={presets['lock_vtune']:.5f} v(xfilter.rmid)={presets['lock_vtune']:.5f}
 .save {saved}
 .control
 set num_threads=1
-tran 10p {stop:.6e} 0 200p
+tran 10p {stop:.6e} 0 {max_step:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt {saved}
@@ -311,7 +303,15 @@ def settling_run(corner, presets):
     # divider's have passed. At tt the next edge stopped ngspice twice at 1.0054 us
     # with a time step too small at one of the bridges.
     stop = first_ref_edge + (SETTLE_CYCLES - 1) * T_REF + 4e-9
-    ngspice(corner, "settle", settling_deck(corner, presets, image, first_ref_edge, stop))
+    for max_step in SETTLE_MAX_STEPS:
+        try:
+            ngspice(corner, "settle", settling_deck(corner, presets, image, first_ref_edge, stop, max_step))
+            break
+        except model.bench.BenchError as error:
+            if "Timestep too small" not in str(error) or max_step == SETTLE_MAX_STEPS[-1]:
+                raise
+            say(f"the settling run stopped with a time step too small at a {max_step * 1e12:.0f} ps largest "
+                f"step, so it runs again at {SETTLE_MAX_STEPS[-1] * 1e12:.0f} ps")
 
     names = ["v(div)", "v(ref_dly)", "v(vtune)"]
     waves = measure.read_wrdata(corner.folder / "settle.txt", names)
@@ -338,31 +338,35 @@ def settling_run(corner, presets):
 
 # Transistor runs
 
-def lane_loads():
-    """A lane sampler's clock devices on each phase, on a supply of their own, because the samplers are not the IP's."""
-    lines = []
-    for lane in range(4):
-        for phase in (0, 90, 180, 270):
-            lines.append(f"xs{lane}_{phase} vsampler 0 l{lane}_ph{phase} sd_p sd_n sampler_clock")
-    return "\n".join(lines)
+def prerun_reference():
+    """A 100 MHz reference in the prerun that rises PRERUN_REF_DELAY after each divider edge."""
+    return f"""* reference from the divider's edges, through the source resistance
+.model ref_shot oneshot(cntl_array=[0 1] pw_array=[{T_REF / 2:.4e} {T_REF / 2:.4e}] clk_trig={{vdd/2}}
++ pos_edge_trig=true out_low=0 out_high={{vdd}} rise_time={REF_RISE:.3e} fall_time={REF_RISE:.3e}
++ rise_delay={PRERUN_REF_DELAY:.4e} fall_delay=1e-12 retrig=false)
+aref div 0 0 ref_src ref_shot
+rref ref_src ref {REF_SOURCE_OHMS}"""
 
 
-def top_deck(corner, presets, image, first_ref_edge=None, stop=None, hold=False):
+def top_deck(corner, presets, image, first_ref_edge=None, stop=None, hold=False, waves="top"):
     """The analog top with its logic and lane loads.
 
     With no stop it is the operating-point deck, in which a bench source holds vtune
     at its preset, because the pump leaves vtune floating at DC and the varactor model
     then diverges. The prerun (hold set) starts from that solution with uic, keeps the
-    source on vtune until HOLD_RELEASE and holds the detector idle, and the runs
-    restart from the prerun's state without either. No reference edge comes when
-    first_ref_edge is None.
+    source on vtune until HOLD_RELEASE, holds the detector idle and runs the reference
+    from the divider, and the runs restart from the prerun's state without any of
+    them. No reference edge comes when first_ref_edge is None.
     """
-    reference = reference_source(first_ref_edge) if first_ref_edge is not None else idle_reference()
-    ports = " ".join(["bank0 bank1 bank2 icp0 icp1 icp2 bal0 bal1 bal2 bal3 force0 force1",
-                      *(f"code{bit}" for bit in range(8)), *RATIO_BITS,
-                      *(f"l{lane}_ph{phase}" for lane in range(4) for phase in (0, 90, 180, 270))])
+    if hold:
+        reference = prerun_reference()
+    elif first_ref_edge is not None:
+        reference = reference_source(first_ref_edge)
+    else:
+        reference = idle_reference()
+    ports = " ".join("0" if port == "vss" else port for port in TOP_PORTS)
     return f"""* lobbyclock top, transistors
-{corner.includes()}
+{corner.includes(LEVELS)}
 .options method=trap
 vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
@@ -371,17 +375,17 @@ vsd_p sd_p 0 {{vdd/2+{SAMPLER_INPUT}}}
 vsd_n sd_n 0 {{vdd/2-{SAMPLER_INPUT}}}
 {reference}
 
-{logic_block(image, "div", "ref", "late", ANALOG_CONTROLS + RATIO_BITS)}
+{logic_block(image, "div", "ref", "late", ANALOG_CONTROLS + RATIO_BITS, presets)}
 
 * analog top and lane loads
-xtop vdd 0 ref div late {ports} lobbyclock
-{lane_loads()}
+xtop {ports} lobbyclock
+{model.bench.lane_loads()}
 
-{top_start(corner, presets, stop, hold)}
+{top_start(corner, presets, stop, hold, waves)}
 """
 
 
-def top_start(corner, presets, stop, hold):
+def top_start(corner, presets, stop, hold, waves="top"):
     if stop is None:
         return f"""* hold vtune for the operating point
 vhold xtop.vtune 0 {presets['vtune']:.5f}
@@ -469,7 +473,7 @@ print all
     return "\n".join(["* start from the prerun" if restart else "* start from the operating point", *lines, saves,
                       ".options klu", "", ".control", "set num_threads=1", *currents,
                       f"tran 1f {stop:.6e} 0 {step} uic", "set wr_singlescale", "set wr_vecnames",
-                      f"wrdata top.txt {saved}", *keep, "rusage totcputime", ".endc", ".end"])
+                      f"wrdata {waves}.txt {saved}", *keep, "rusage totcputime", ".endc", ".end"])
 
 
 def initial_condition_node(name):
@@ -499,32 +503,16 @@ def operating_point(corner, presets, image):
 
 
 def oscillator_state(corner, presets):
-    """The state of the oscillator, its divide-by-2 and the bias after OSCILLATOR_SETTLE, as the top's names.
+    """The state of the oscillator with the top's loads after OSCILLATOR_SETTLE, under the top's names.
 
     The top's operating point has no swing, and a start from it moves the tank's
-    common mode and kicks the varactor gates through their coupling capacitors, which
-    then drift for hundreds of ns. Ten reference cycles are too short for that, and
-    the drift read as a frequency error of several MHz.
+    common mode and kicks the varactor gates through their coupling capacitors.
     """
-    deck = f"""* oscillator, divide-by-2 and bias settling
-{corner.includes(levels=False)}
+    deck = f"""* oscillator with the top's loads, settling
+{corner.includes(model.bench.OSCILLATOR_LEVELS)}
 .options method=trap gminsteps=0 itl1=300
-vdd vdd 0 {{vdd}}
-vdig vdig 0 {{vdd}}
 vtune vtune 0 {presets['vtune']:.5f}
-{model.bench.code_bits("bank", presets["band"], 3)}
-xbias vdd 0 bias bias
-xvco vdd 0 tank_p tank_n vtune bank0 bank1 bank2 bias vco
-xcoil tank_p tank_n coil
-xdiv2 vdd 0 tank_p tank_n i_p i_n q_p q_n bias div2
-xconv_mmd vdd 0 i_p i_n ck_mmd bias cml2cmos
-xconv_dummy vdd 0 q_p q_n dummy_out bias cml2cmos
-cw_tank_p tank_p 0 5f
-cw_tank_n tank_n 0 5f
-cw_i_p i_p 0 20f
-cw_i_n i_n 0 20f
-cw_q_p q_p 0 20f
-cw_q_n q_n 0 20f
+{model.bench.oscillator_top(corner, presets["band"], OSCILLATOR_RELEASE)}
 .nodeset v(tank_p)=0.95 v(tank_n)=0.95 v(xvco.tail)=0.17 v(xvco.gp)=1.15 v(xvco.gn)=1.15
 .ic v(tank_p)={{vdd/2+0.01}} v(tank_n)={{vdd/2-0.01}} v(i_p)={{vdd-0.1}} v(i_n)={{vdd-0.3}}
 .control
@@ -538,30 +526,53 @@ write oscillator.raw
     vectors = measure.read_raw(corner.folder / "oscillator.raw")
     if vectors["time"][-1] < OSCILLATOR_SETTLE * (1 - 1e-6):
         raise SystemExit(f"loop: the oscillator deck stopped at {vectors['time'][-1] * 1e9:.1f} ns")
-    voltages, currents = {}, {}
-    for name, values in vectors.items():
-        inner = name[2:-1]
-        if name.startswith("v(") and (inner in OSCILLATOR_NETS or inner.startswith(tuple(OSCILLATOR_BLOCKS))) \
-                and initial_condition_node(inner):
-            voltages[f"xtop.{inner}"] = float(values[-1])
-        elif name.startswith("i(l.") and inner[2:].startswith(tuple(OSCILLATOR_BLOCKS)):
-            currents[f"l.xtop.{inner[2:]}"] = float(values[-1])
+    voltages, currents = oscillator_names(vectors)
     if not any(name.startswith("l.xtop.xcoil.") for name in currents) or "xtop.xvco.vgate" not in voltages:
         raise SystemExit(f"loop: the oscillator deck gave no coil current or varactor gate among {list(vectors)[:20]}")
+    tank = measure.crossings(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0, "rise")
+    frequency = measure.frequency(tank)
     say(f"oscillator state of {len(voltages)} nodes and {len(currents)} inductors, vgate "
-        f"{voltages['xtop.xvco.vgate']:.4f} V, bias filter {voltages['xtop.xvco.biasf']:.4f} V")
+        f"{voltages['xtop.xvco.vgate']:.4f} V, tail gate {voltages.get('xtop.xvco.biasf', float('nan')):.4f} V, "
+        f"{frequency / 1e9:.5f} GHz over its last {OSCILLATOR_KEPT * 1e9:.0f} ns")
+    return voltages, currents, frequency
+
+
+def oscillator_names(vectors):
+    """Last node voltages and inductor currents of the oscillator deck, under the top's names.
+
+    The lane loads sit outside the top in both decks and keep their names. Supplies,
+    vtune and the controls keep the top's own operating point.
+    """
+    body, kept = model.bench.top_body(model.bench.OSCILLATOR_SKIPPED)
+    nets = set()
+    for line in body.splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() in kept:
+            nets.update(words[1:-1])
+    nets -= {"0", "vdd", "vtune", *ANALOG_CONTROLS}
+    inner = tuple(f"{name}." for name in kept)
+    voltages, currents = {}, {}
+    for name, values in vectors.items():
+        node = name[2:-1]
+        if name.startswith("v(") and initial_condition_node(node):
+            if node in nets or node.startswith(inner):
+                voltages[f"xtop.{node}"] = float(values[-1])
+            elif re.match(r"xs\d_\d+\.", node):
+                voltages[node] = float(values[-1])
+        elif name.startswith("i(l.") and node[2:].startswith(inner):
+            currents[f"l.xtop.{node[2:]}"] = float(values[-1])
     return voltages, currents
 
 
 def top_prerun(corner, presets, image):
-    """Oscillator frequency and a state to restart from, with vtune held at first and no reference.
+    """Oscillator frequency, drift and a state to restart from, with vtune held at first and the detector idle.
 
     The MMD's state at the operating point is arbitrary. Its first edge ends a
     partial count, and the first ratio of 16 after power-up in three-cell mode comes
     out short, so the runs restart from a divider edge that ends the second of two
     full periods, one of them a 16.
     """
-    ngspice(corner, "top_prerun", top_deck(corner, presets, image, None, PRERUN, hold=True))
+    ngspice(corner, "top_prerun", top_deck(corner, presets, image, None, PRERUN, hold=True, waves="prerun"))
     vectors = measure.read_raw(corner.folder / "prerun.raw")
     time = vectors["time"]
     wave = {name: vectors[f"v({name})"] for name in ["div", "xtop.ck_mmd", "xtop.tank_p", "xtop.tank_n", *RATIO_BITS]}
@@ -586,7 +597,15 @@ def top_prerun(corner, presets, image):
 
     # Read the free oscillator's frequency up to the restart, and its drift to the end
     frequency = measure.frequency(tank, start=free, stop=edge)
-    drift = measure.frequency_drift(tank, time, vectors["v(xtop.vtune)"], presets["kvco"], free, PRERUN, DRIFT_WINDOW)
+    vtune = vectors["v(xtop.vtune)"]
+    drift = measure.frequency_drift(tank, time, vtune, presets["kvco"], free, PRERUN, DRIFT_WINDOW)
+    centres, residues = measure.frequency_residues(tank, time, vtune, presets["kvco"], free, PRERUN, DRIFT_WINDOW)
+    span = min(DRIFT_SPAN, PRERUN - free)
+    move = measure.largest_span_move(centres, residues, span)
+    begin = OSCILLATOR_SETTLE + free
+    say(f"top drift beside vtune with the reference running: {move / 1e6:.3f} MHz at most over any "
+        f"{span * 1e9:.0f} ns, read from {begin * 1e9:.0f} to {(OSCILLATOR_SETTLE + PRERUN) * 1e9:.0f} ns "
+        f"after the oscillator's start")
 
     # Restart at a saved point just after that edge, with div still high
     point = int(np.searchsorted(time, edge + RESTART_AFTER_EDGE))
@@ -600,7 +619,8 @@ def top_prerun(corner, presets, image):
         f"{counts[ends[0] - 1]}, next divider edge {next_edge * 1e9:.3f} ns later, oscillator at "
         f"{frequency / 1e9:.5f} GHz with vtune free since {HOLD_RELEASE * 1e9:.0f} ns from {presets['vtune']:.4f} V, "
         f"drifting {drift * 100e-9 / 1e6:+.2f} MHz in 100 ns beside vtune")
-    return {"state": state, "currents": currents, "first_div_edge": next_edge, "drift": drift}, frequency
+    return {"state": state, "currents": currents, "first_div_edge": next_edge, "drift": drift,
+            "drift_move": move, "drift_span": span}, frequency
 
 
 def top_presets(corner, presets, image):
@@ -611,13 +631,25 @@ def top_presets(corner, presets, image):
     """
     presets = dict(presets)
     points = []
-    for attempt in range(PRESET_ROUNDS):
-        presets["state"], presets["inductors"] = operating_point(corner, presets, image)
-        oscillator, presets["oscillator_currents"] = oscillator_state(corner, presets)
+    for rounds in range(1, PRESET_ROUNDS + 1):
+        (presets["state"], presets["inductors"]), (oscillator, presets["oscillator_currents"], alone) = side_by_side([
+            lambda: operating_point(corner, presets, image), lambda: oscillator_state(corner, presets)])
         presets["state"] |= oscillator
+
+        # Move vtune by what the oscillator's own deck missed, before the first prerun
+        # reads the top. Only vtune and the filter move, and the varactor gates'
+        # network settles from the step well before the prerun's reading. Later
+        # rounds move by what the top itself missed.
+        if rounds == 1 and abs(alone - F_TARGET) > PRESET_TOLERANCE / 2:
+            presets["vtune"] += (F_TARGET - alone) / presets["kvco"]
+            for node in ("xtop.vtune", "xtop.xfilter.zero", "xtop.xfilter.rmid"):
+                presets["state"][node] = presets["vtune"]
+            say(f"the oscillator alone ran {(alone - F_TARGET) / 1e6:+.2f} MHz off, so vtune moves to "
+                f"{presets['vtune']:.4f} V")
         restart, frequency = top_prerun(corner, presets, image)
         points.append((presets["vtune"], frequency))
-        if abs(frequency - F_TARGET) < PRESET_TOLERANCE or attempt == PRESET_ROUNDS - 1:
+        say(f"preset round {rounds}: the top runs {(frequency - F_TARGET) / 1e6:+.2f} MHz off the target")
+        if abs(frequency - F_TARGET) < PRESET_TOLERANCE or rounds == PRESET_ROUNDS:
             break
         slope = presets["kvco"]
         if len(points) > 1:
@@ -627,9 +659,11 @@ def top_presets(corner, presets, image):
                 slope = secant
         presets["vtune"] += (F_TARGET - frequency) / slope
         say(f"preset vtune moved to {presets['vtune']:.4f} V")
+    print(f"preset_rounds = {rounds}", flush=True)
     if abs(frequency - F_TARGET) > 2.5 * PRESET_TOLERANCE:
         raise SystemExit(f"loop: the top's oscillator stayed {(frequency - F_TARGET) / 1e6:.2f} MHz off the target")
-    return presets | {"restart": restart, "first_div_edge": restart["first_div_edge"], "frequency": frequency}
+    return presets | {"restart": restart, "first_div_edge": restart["first_div_edge"], "frequency": frequency,
+                      "rounds": rounds}
 
 
 def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
@@ -638,12 +672,12 @@ def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
     if first_ref_edge < 1.5e-9:
         raise SystemExit(f"loop: the first divider edge at {presets['first_div_edge'] * 1e9:.3f} ns leaves "
                          f"no room for the reference")
-    stop = first_ref_edge + cycles * T_REF + 2e-9
-    ngspice(corner, name, top_deck(corner, presets, image, first_ref_edge, stop))
+    # Stop once the last cycle's charge window has closed, 9 ns after its delayed reference edge
+    stop = first_ref_edge + presets["offset_delay"] + (cycles - 1) * T_REF + 9.5e-9
+    ngspice(corner, name, top_deck(corner, presets, image, first_ref_edge, stop, waves=name))
     names = ["v(div)", "v(xtop.ref_dly)", "v(xtop.vtune)", "v(xtop.xfilter.zero)", "v(xtop.ck_mmd)", "i(vdd)",
              *(f"v({bit})" for bit in RATIO_BITS), *(f"v({monitor}_in)" for monitor in MONITORS)]
-    waves = measure.read_wrdata(corner.folder / "top.txt", names)
-    (corner.folder / f"{name}.txt").write_bytes((corner.folder / "top.txt").read_bytes())
+    waves = measure.read_wrdata(corner.folder / f"{name}.txt", names)
     time, half = waves["time"], corner.vmid
     div = measure.crossings(time, waves["v(div)"], half, "rise", hysteresis=0.1)
     ref = measure.crossings(time, waves["v(xtop.ref_dly)"], half, "rise", hysteresis=0.1)
@@ -694,7 +728,7 @@ def step_error(presets, run):
     # Read the state before the first pulse, with the filter's voltages averaged over
     # the tank's ripple and the oscillator's frequency from the run's own edges
     before = min(run["ref"][0], run["div"][0]) - STATE_MARGIN
-    vtune, vc1 = (float(measure.window_means(run["time"], run[wave], [before], CHARGE_AVERAGE)[0])
+    vtune, vc1 = (float(measure.triangle_means(run["time"], run[wave], [before], CHARGE_AVERAGE)[0])
                   for wave in ("vtune_wave", "zero_wave"))
     frequency = 2 * measure.frequency(run["ck"], STATE_MARGIN, before)
     say(f"model state: vtune {vtune:.5f} V, behind the resistor {vc1:.5f} V, oscillator {frequency / 1e9:.5f} GHz")
@@ -714,17 +748,14 @@ def step_error(presets, run):
     return measure.largest_gap_pct(run["errors"], predicted, model.cycles.correction(predicted))
 
 
-def transistor_runs(corner, presets):
-    """Ten cycles from a phase step with the gain right, and ten with no step and the gain off.
+def transistor_runs(corner, presets, right, off):
+    """Ten cycles from a phase step with the gain right, and ten with no step and the gain off, side by side.
 
     A figure that a run can't give, such as one from a cycle that slipped, is left
     out with its reason, so that its row fails and the others still stand.
     """
-    right = logic_image(corner, "top_logic_step", **logic_parameters(presets))
-    off = logic_image(corner, "top_logic_gain", **logic_parameters(presets, GAIN=gain_code(presets, GAIN_ERROR)))
-    presets = top_presets(corner, presets, right)
-    step = top_run(corner, presets, right, "top_step", STEP_ERROR)
-    gain = top_run(corner, presets, off, "top_gain", 0.0)
+    step, gain = side_by_side([lambda: top_run(corner, presets, right, "top_step", STEP_ERROR),
+                               lambda: top_run(corner, presets, off, "top_gain", 0.0)])
     figures = {"power_mw": step["power_mw"], "top_frequency_error_mhz": (presets["frequency"] - F_TARGET) / 1e6}
     try:
         step = cycles_of(step, presets, corner.vmid)
@@ -780,10 +811,12 @@ def loop_presets(corner, fit):
     lock = fit["targets"][F_TARGET]
     band = fit["bands"][lock["band"]]
 
-    # Move the lock voltage to the top's step, since the model bench reads its bands at a finer one
+    # Move the lock voltage to the top's step, since the model bench reads its bands at a finer one.
+    # The settling run's behavioural oscillator has no such error and starts at the model's own.
     shift = F_TARGET * (trapezoid_lowering(F_TARGET, OSCILLATOR_STEP) - trapezoid_lowering(F_TARGET, model.bench.STEP))
     return {
         "band": lock["band"], "band_curve": band, "vtune": lock["vtune_v"] + shift / lock["kvco_hz_per_v"],
+        "lock_vtune": lock["vtune_v"],
         "kvco": lock["kvco_hz_per_v"], "kvco2": band.kvco2, "vtune_cap": lock["vtune_cap_f"],
         "icp_code": lock["icp_code"], "icp": lock["loop"].icp, "bal": model.bench.BALANCE_CODE,
         "c1": fit["c1_f"], "c2": fit["c2_f"], "dtc_step": fit["dtc_step_s"],
@@ -796,9 +829,20 @@ def trapezoid_lowering(frequency, step):
     return (2 * math.pi * frequency * step) ** 2 / 12
 
 
+def attempt(task):
+    """The task's result and no error, or no result and the error that stopped it."""
+    try:
+        return task(), None
+    except (SystemExit, BenchError, MeasureError, model.cycles.CycleError) as error:
+        return None, error
+
+
 def main():
     if sys.argv[1:] == ["--model"]:
+        start = clock.monotonic()
         model.bench.main()
+        print(f"bench_cpu_s = {model.bench.cpu_seconds():.1f}")
+        print(f"bench_wall_s = {clock.monotonic() - start:.1f}")
         return
     if sys.argv[1:]:
         raise SystemExit(f"loop: unknown arguments {sys.argv[1:]}; the only one is --model")
@@ -808,30 +852,45 @@ def main():
         raise SystemExit(f"loop: LOOP_RUN is two_runs or whole, not {mode!r}")
 
     # Fit the model at this corner first
+    start = clock.monotonic()
     corner = Corner()
-    say(f"corner {corner.name}, vdd {corner.vdd} V, {mode.replace('_', ' ')}")
+    say(f"corner {corner.name}, vdd {corner.vdd} V, {mode.replace('_', ' ')}, "
+        f"{model.bench.job_count()} ngspice runs at once")
     presets = loop_presets(corner, model.bench.main())
     print(f"preset_band = {presets['band']}")
     print(f"preset_vtune_v = {presets['vtune']:.4f}")
-    print(f"preset_icp_code = {presets['icp_code']}")
+    print(f"preset_icp_code = {presets['icp_code']}", flush=True)
 
     if mode == "whole":
         for name, value in whole_run(corner, presets).items():
             print(f"{name} = {value:.6g}")
     else:
-        for name, value in settling_run(corner, presets).items():
+        # Run the settling run beside the preset rounds
+        right = logic_image(corner, "top_logic_step", **logic_parameters(presets))
+        off = logic_image(corner, "top_logic_gain", **logic_parameters(presets, GAIN=gain_code(presets, GAIN_ERROR)))
+        (settled, settle_error), (started, start_error) = side_by_side([
+            lambda: attempt(lambda: settling_run(corner, presets)),
+            lambda: attempt(lambda: top_presets(corner, presets, right))])
+        for name, value in (settled or {}).items():
             print(f"{name} = {value:.6g}", flush=True)
 
         # Keep the settling run's figures when the transistor runs fail, whose rows then go unmeasured
-        try:
-            figures = transistor_runs(corner, presets)
-        except (SystemExit, MeasureError, model.cycles.CycleError) as error:
-            say(f"the transistor runs failed, so their figures are not measured: {error}")
-            figures = {}
+        figures = {}
+        if start_error is not None:
+            say(f"the preset rounds failed, so the transistor runs' figures are not measured: {start_error}")
+        else:
+            restart = started["restart"]
+            figures = {"top_drift_mhz": restart["drift_move"] / 1e6, "top_drift_span_ns": restart["drift_span"] * 1e9}
+            runs, error = attempt(lambda: transistor_runs(corner, started, right, off))
+            if error is not None:
+                say(f"the transistor runs failed, so their figures are not measured: {error}")
+            figures |= runs or {}
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+        if settle_error is not None:
+            raise SystemExit(f"loop: the settling run failed: {settle_error}")
+    print(f"bench_cpu_s = {model.bench.cpu_seconds():.1f}")
+    print(f"bench_wall_s = {clock.monotonic() - start:.1f}")
 
 
 if __name__ == "__main__":

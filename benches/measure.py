@@ -121,6 +121,12 @@ def frequency_drift(edges, time, vtune, kvco, start, stop, window):
     The frequency of each window comes from the edges in it and vtune is its mean
     there, so what is left is the drift that vtune does not explain.
     """
+    centres, residues = frequency_residues(edges, time, vtune, kvco, start, stop, window)
+    return float(np.polyfit(centres, residues, 1)[0])
+
+
+def frequency_residues(edges, time, vtune, kvco, start, stop, window):
+    """Centre times and the frequency less kvco times mean vtune of windows, half overlapping, from start to stop."""
     time, vtune = _check(time, vtune)
     edges = np.asarray(edges, float)
     if not stop - start >= 2 * window > 0:
@@ -133,7 +139,7 @@ def frequency_drift(edges, time, vtune, kvco, start, stop, window):
         mean = window_means(time, vtune, [inside[-1]], inside[-1] - inside[0])[0]
         residues.append((len(inside) - 1) / (inside[-1] - inside[0]) - kvco * mean)
         centres.append((inside[0] + inside[-1]) / 2)
-    return float(np.polyfit(centres, residues, 1)[0])
+    return np.array(centres), np.array(residues)
 
 
 def phase_errors(div_edges, ref_edges, period):
@@ -226,7 +232,9 @@ def filter_charge(time, vtune, zero, c_series, c_shunt, bounds, average=0.0):
     The shunt capacitance holds vtune and the series one the node behind the
     resistor, so the charge is their voltage changes weighted by each. With an
     average window, each voltage is its mean over the window that ends at the bound,
-    which takes out the oscillator's ripple on vtune.
+    which takes out the oscillator's ripple on vtune. The mean is weighted by a
+    triangle over the window, which leaves about a thousandth of a ripple whose
+    period does not divide the window, against a few hundredths for a plain mean.
     """
     time, vtune = _check(time, vtune)
     _, zero = _check(time, zero)
@@ -237,8 +245,24 @@ def filter_charge(time, vtune, zero, c_series, c_shunt, bounds, average=0.0):
         raise MeasureError("the average window cannot be negative")
     if len(bounds) < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] - average < time[0] or bounds[-1] > time[-1]:
         raise MeasureError("the bounds and their windows must be rising times inside the run")
-    held = c_shunt * window_means(time, vtune, bounds, average) + c_series * window_means(time, zero, bounds, average)
+    held = c_shunt * triangle_means(time, vtune, bounds, average) + c_series * triangle_means(time, zero, bounds, average)
     return np.diff(held)
+
+
+def triangle_means(time, value, ends, width):
+    """Mean of value over [end - width, end] for each end, weighted by a triangle, or its value at the end for no width.
+
+    The triangle is two plain means of half the width in cascade, from the
+    integral of the integral.
+    """
+    ends = np.asarray(ends, float)
+    if width == 0:
+        return np.interp(ends, time, value)
+    half = width / 2
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    twice = np.concatenate([[0.0], np.cumsum(np.diff(time) * (area[1:] + area[:-1]) / 2)])
+    at = lambda instants: np.interp(instants, time, twice)  # noqa: E731
+    return (at(ends) - 2 * at(ends - half) + at(ends - width)) / half ** 2
 
 
 def window_means(time, value, ends, width):
@@ -288,3 +312,69 @@ def largest_gap_pct(measured, predicted, reference):
     if not abs(reference) > 0:
         raise MeasureError("the reference size must not be zero")
     return 100 * float(np.max(np.abs(measured - predicted))) / abs(reference)
+
+
+def window_frequencies(edges, start, stop, window):
+    """Frequency in each window of the given width from start to stop, with the window's centre."""
+    if not window > 0 or not stop - start >= window:
+        raise MeasureError("the span must hold at least one window")
+    count = int(round((stop - start) / window, 6))
+    begins = start + window * np.arange(count)
+    values = np.array([frequency(edges, begin, begin + window) for begin in begins])
+    return begins + window / 2, values
+
+
+def largest_span_move(centres, values, span):
+    """Largest difference between two values whose centres lie at most span apart."""
+    centres, values = _check(centres, values)
+    if not span > 0:
+        raise MeasureError("the span must be positive")
+    worst = 0.0
+    for index in range(len(values)):
+        near = np.abs(centres[index:] - centres[index]) <= span * (1 + 1e-9)
+        worst = max(worst, float(np.max(np.abs(values[index:][near] - values[index]))))
+    return worst
+
+
+def step_move(edges, step, hold, window):
+    """Frequency move from the window before a step to the window ending hold after it.
+
+    The move over the hold before the step is taken off, which removes a steady
+    drift of the free oscillator.
+    """
+    if not 0 < window <= hold:
+        raise MeasureError("the window must be positive and no longer than the hold")
+    before = frequency(edges, step - window, step)
+    after = frequency(edges, step + hold - window, step + hold)
+    earlier = frequency(edges, step - hold - window, step - hold)
+    return (after - before) - (before - earlier)
+
+
+def step_share(edges, step, early, late, window):
+    """Share of a held step's frequency move reached early after it.
+
+    The frequency before comes from the window ending at the step, the early one
+    from a window centred early after it, the final one from the window ending late
+    after it.
+    """
+    if not 0 < window / 2 <= early < late - window:
+        raise MeasureError("the early window must lie after the step and before the late one")
+    before = frequency(edges, step - window, step)
+    reached = frequency(edges, step + early - window / 2, step + early + window / 2)
+    final = frequency(edges, step + late - window, step + late)
+    if abs(final - before) < 1e-6 * before:
+        raise MeasureError("the step moved the frequency by less than 1 ppm")
+    return (reached - before) / (final - before)
+
+
+def settling_time(times, values, share):
+    """First time after which values stay within (1 - share) of their whole move from the first to the last."""
+    times, values = _check(times, values)
+    if not 0 < share < 1:
+        raise MeasureError("the share lies between 0 and 1")
+    move = values[-1] - values[0]
+    if move == 0:
+        raise MeasureError("the values do not move")
+    outside = np.abs(values - values[-1]) > (1 - share) * abs(move)
+    last = np.nonzero(outside)[0]
+    return float(times[last[-1] + 1] if len(last) else times[0])

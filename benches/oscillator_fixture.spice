@@ -6,10 +6,12 @@ vvco vdd_vco 0 {vdd}
 vdiv vdd_div 0 {vdd}
 
 * reference current
-xbias vdd 0 bias bias
+xbias vdd 0 bias itail igate iamp bias
 
 * tuning voltage and bank code through kit buffers
-vvt vtune 0 0.9
+vvt vtune_hold 0 0.9
+vstep vtune vtune_hold pulse(0 {vtune_step} {step_time} 10p 10p 1 2)
+.param vtune_step=0 step_time=1
 vbank0 bank0_src 0 0
 vbank1 bank1_src 0 0
 vbank2 bank2_src 0 0
@@ -17,9 +19,14 @@ xbb0 bank0_src 0 0 vdd vdd bank0 sky130_fd_sc_hd__buf_2
 xbb1 bank1_src 0 0 vdd vdd bank1 sky130_fd_sc_hd__buf_2
 xbb2 bank2_src 0 0 vdd vdd bank2 sky130_fd_sc_hd__buf_2
 
+* precharge control, high for the first part of the run
+vsettle settle_src 0 pwl(0 {vdd * settle_level} {settle_end} {vdd * settle_level} {settle_end + 100p} 0)
+.param settle_level=1 settle_end=100n
+xbs settle_src 0 0 vdd vdd settle sky130_fd_sc_hd__buf_2
+
 * tank and divider
 xcoil tank_p tank_n coil
-xvco vdd_vco 0 tank_p tank_n vtune bank0 bank1 bank2 bias vco
+xvco vdd_vco 0 tank_p tank_n vtune bank0 bank1 bank2 settle itail igate iamp vco
 xdiv vdd_div 0 tank_p tank_n i_p i_n q_p q_n bias div2
 
 * routes to the lanes
@@ -62,9 +69,28 @@ cw_dummy_ck dummy_ck 0 2f ; stub matching the MMD converter's route
 * point would otherwise hold both for many cycles.
 .ic v(tank_p)=0.91 v(tank_n)=0.89 v(i_p)=1.7 v(i_n)=1.5
 
-* Guide the operating point. From a zero guess the varactor model overflows
-* its cosh() in the first Newton steps, and with the varactor gates on their
-* own bias resistors gmin stepping fails too, so go straight to source stepping
-* and give the first Newton pass more iterations.
-.nodeset v(tank_p)=0.95 v(tank_n)=0.95 v(xvco.tail)=0.17 v(xvco.gp)=1.15 v(xvco.gn)=1.15
+* Guide the operating point with a guess for every bias node and converter
+* output, so that the first Newton pass converges. When it fails, source
+* stepping swings the varactor gates far enough to overflow the model's cosh().
+.nodeset v(xbias.start)=0.006 v(xbias.nb)=0.58 v(xbias.pb)=0.56 v(xbias.ns)=0.056
+.nodeset v(xbias.ve)=0.8 v(xbias.vr)=0.8 v(xbias.fold)=0.54 v(xbias.og)=0.5
+.nodeset v(bias)=0.78 v(itail)=0.78 v(igate)=1.16 v(iamp)=0.78
+.nodeset v(xvco.biasf)=0.79 v(xvco.tail)=0.1 v(xvco.vbe)=0.8 v(xvco.vref)=1.2
+.nodeset v(xvco.amp_s)=0.42 v(xvco.amp_d)=0.55 v(xvco.vgate)=1.2 v(xvco.gp)=1.2 v(xvco.gn)=1.2
+.nodeset v(tank_p)=0.95 v(tank_n)=0.95
+
+* Start the bank nodes at ground whatever the code. At fast the first Newton
+* pass fails when an on bit's nodes are left free, and a wrong guess of 0 on an
+* off bit does no harm.
+.nodeset v(xvco.s0p)=0 v(xvco.s0n)=0 v(xvco.off0)=0 v(xvco.s1p)=0 v(xvco.s1n)=0 v(xvco.off1)=0
+.nodeset v(xvco.s2p)=0 v(xvco.s2n)=0 v(xvco.off2)=0
+
+* Set the converter outputs to the divider's held state. At -40 C the first
+* Newton pass fails without them.
+.nodeset v(ph0_1)=1.8 v(ph0_2)=1.8 v(ph0_3)=1.8 v(ph0_4)=1.8 v(mmd_ck)=1.8 v(mmd_ckb)=0
+.nodeset v(ph180_1)=0 v(ph180_2)=0 v(ph180_3)=0 v(ph180_4)=0
+.nodeset v(ph90_1)=1.8 v(ph90_2)=1.8 v(ph90_3)=1.8 v(ph90_4)=1.8 v(dummy_ck)=1.8
+.nodeset v(ph270_1)=0 v(ph270_2)=0 v(ph270_3)=0 v(ph270_4)=0
+
+* fall back straight to source stepping
 .options gminsteps=0 itl1=300

@@ -3,11 +3,9 @@
 .options method=trap
 .save v(tank_p) v(tank_n) v(i_p) v(i_n) v(mmd_ck) i(vvco)
 
-* Kick the tank to about its steady swing, so the period is within about
-* 3 MHz of its settled value from the second cycle at every band and corner.
-* Kick it with a differential pulse rather than a wider .ic tilt, which moves
-* the slow bias nodes with the tank's common mode (8 MHz for 50 mV) and, from
-* 0.85 V, overflows the varactor's cosh() in source stepping at fast.
+* Kick the tank to about its steady swing, so the period can be read from
+* the second cycle. A wider .ic tilt overflows the varactor's cosh() in
+* source stepping at fast.
 ikick tank_p tank_n pulse(0 22m 0 20p 20p 60p 1)
 
 .control
@@ -26,8 +24,8 @@ let div2_errors = 0
 echo "supply $&vsup V, tuning window 0.4 V to vdd - 0.4 V in three points a band"
 echo "code vtune_v freq_ghz" > tuning_curves.dat
 
-* Start every point from its own operating point. A vtune or bank step inside
-* one run leaves the varactor gates off their bias for tens of ns.
+* Start every point from its own operating point, because a band step inside
+* one run kicks the tail's slow gate filter.
 foreach code 0 1 2 3 4 5 6 7
   alter vbank0 dc = vsup * ($code % 2)
   alter vbank1 dc = vsup * (floor($code / 2) % 2)

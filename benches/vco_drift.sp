@@ -3,11 +3,9 @@
 .options method=trap
 .save v(tank_p) v(tank_n)
 
-* Kick the tank to about its steady swing, so the period is within about
-* 4 MHz of its settled value from the second cycle at every band and corner.
-* Kick it with a differential pulse rather than a wider .ic tilt, which moves
-* the slow bias nodes with the tank's common mode (8 MHz for 50 mV) and, from
-* 0.85 V, overflows the varactor's cosh() in source stepping at fast.
+* Kick the tank to about its steady swing, so the period can be read from
+* the second cycle. A wider .ic tilt overflows the varactor's cosh() in
+* source stepping at fast.
 ikick tank_p tank_n pulse(0 22m 0 20p 20p 60p 1)
 
 .control
@@ -22,8 +20,8 @@ let fcold = vector(24)
 let fhot = vector(24)
 echo "supply $&vsup V, three tuning points a band at -40 C and 105 C"
 
-* Start every point from its own operating point. A vtune or bank step inside
-* one run leaves the varactor gates off their bias for tens of ns.
+* Start every point from its own operating point, because a band step inside
+* one run kicks the tail's slow gate filter.
 foreach celsius -40 105
   option temp = $celsius
   foreach code 0 1 2 3 4 5 6 7

@@ -42,12 +42,17 @@ and ``make corners`` runs it whole.
      - L x 1.03, Q 9
 
 You can run one bench at one crossing with ``signoff sim benches/crossings.toml BENCH
---corner CROSSING``. The first runs at slow_cold and fast_hot_low were made with
-``--corner slow --at temp=-40`` and ``--corner fast --at temp=105,vdd=1.71``, which give
-the same settings. The crossings are not signoff corners, so their figures were held by
-reading against the specification's rows and the project's own rows of the same figure
-names. Every figure here is from a schematic simulation. Each entry is the run of its
-row's bench at its column's crossing.
+--corner CROSSING``. The crossings are not signoff corners, so their figures are read
+against the specification's rows and the project's own rows of the same figure names.
+Every figure here is from a schematic simulation. Each entry is the run of its row's
+bench at its column's crossing.
+
+The lane, bbpd, pfd, mmd, dtc and div2 benches were run once more after the bias block
+gained the oscillator's own legs, the pump its 5-bit balance and the oscillator its
+precharge. The bbpd bench now makes ref_dly with the DTC and div with the MMD's output
+stage, and the lane bench takes its bias from the bias block and its I and Q from the
+divide-by-2. The vco, pump and model rows are from the earlier round and were not run
+again.
 
 Transistors against temperature
 -------------------------------
@@ -59,37 +64,28 @@ Transistors against temperature
    * - Bench
      - slow_cold
      - fast_hot_low
-   * - vco
-     - 2.650 to 3.281 GHz, overlap 53.9 %, no divider edge missed
-     - 2.894 to 3.509 GHz, overlap 69.4 %, no divider edge missed
-   * - div2
-     - divides 2.656 to 3.277 GHz by two, swing 0.91 V, duty 49.99 %, quadrature
-       +0.10 deg and 8.14 mW at 3.035 GHz
-     - divides 2.892 to 3.508 GHz by two, swing 0.65 V, duty 49.99 %, quadrature
-       +0.06 deg and 8.16 mW at 3.251 GHz
    * - lane
-     - delay 280 ps, duty 50.25 %, rise 52 ps, spacing within 0.18 deg, 2.21 mW, MMD
-       converter duty 47.9 %
-     - delay 229 ps, duty 51.43 %, rise 47 ps, spacing within 0.11 deg, 2.48 mW, MMD
-       converter duty 51.1 %
-   * - mmd
-     - no period off the ratio sequence
-     - no period off the ratio sequence
-   * - dtc
-     - range 984 ps
-     - range 794 ps
-   * - pfd
-     - reset pulse 227 to 239 ps
-     - reset pulse 185 to 195 ps
+     - delay 280.7 ps, duty 51.09 %, rise 51.9 ps, spacing within 0.53 deg, 2.15 mW, MMD
+       converter duty 48.6 % at 1.75 GHz, divider swing 0.85 V
+     - delay 217.7 ps, duty 51.47 %, rise 47.0 ps, spacing within 0.14 deg, 2.62 mW, MMD
+       converter duty 51.0 % at 1.75 GHz, divider swing 0.64 V
    * - bbpd
-     - offset -1.25 ps
-     - offset +0.21 ps
-   * - model
-     - bandwidth 1.73 to 2.09 MHz, Icp x R 2.93 % low, trim codes 3 to 4
-     - bandwidth 1.79 to 2.35 MHz, Icp x R 0.11 % low, trim codes 2 to 3
-   * - pump
-     - 81 uA at code 0 and 324 uA at code 7, top code within 1.44 % over the window
-     - 101 uA at code 0 and 416 uA at code 7, top code 4.84 % low at a window end
+     - offset +0.84 ps, inputs rising in 46.8 and 51.4 ps
+     - offset +1.53 ps, inputs rising in 40.4 and 41.9 ps
+   * - pfd
+     - reset pulse 237.3 to 237.9 ps
+     - reset pulse 193.6 to 194.6 ps
+   * - mmd
+     - no period off the ratio sequence, 0.52 mW
+     - no period off the ratio sequence, 0.57 mW
+   * - dtc
+     - did not run (see below)
+     - not run
+   * - div2
+     - divides 2.662 to 3.291 GHz by two, swing 0.89 V, duty 49.99 %, quadrature
+       +0.05 deg and 8.13 mW at 3.047 GHz
+     - divides 2.897 to 3.519 GHz by two, swing 0.64 V, duty 50.03 %, quadrature
+       +0.08 deg and 8.16 mW at 3.258 GHz
 
 Passives against transistors
 ----------------------------
@@ -101,61 +97,95 @@ Passives against transistors
    * - Bench
      - slow_passives_low
      - fast_passives_high
-   * - vco
-     - 2.991 to 3.610 GHz, overlap 58.6 %, no divider edge missed
-     - 2.592 to 3.160 GHz, overlap 52.7 %, no divider edge missed
-   * - div2
-     - divides 2.991 to 3.610 GHz by two, swing 0.70 V, duty 49.99 %, quadrature
-       +0.04 deg and 8.54 mW at 3.388 GHz
-     - divides 2.592 to 3.161 GHz by two, swing 0.79 V, duty 50.00 %, quadrature
-       +0.03 deg and 7.98 mW at 2.894 GHz
    * - lane
-     - delay 280 ps, duty 52.05 %, rise 57 ps, spacing within 0.11 deg, 2.37 mW, MMD
-       converter duty 53.1 %
-     - delay 204 ps, duty 50.23 %, rise 36 ps, spacing within 0.15 deg, 2.72 mW, MMD
-       converter duty 49.2 %
-   * - mmd
-     - no period off the ratio sequence
-     - no period off the ratio sequence
-   * - dtc
-     - range 741 ps, monotonic
-     - range 1093 ps, monotonic
-   * - pfd
-     - reset pulse 226 to 237 ps
-     - reset pulse 189 to 196 ps
+     - delay 261.6 ps, duty 52.03 %, rise 57.0 ps, spacing within 0.15 deg, 2.60 mW, MMD
+       converter duty 52.8 % at 1.75 GHz, divider swing 0.64 V
+     - delay 198.4 ps, duty 51.55 %, rise 36.3 ps, spacing within 0.01 deg, 2.65 mW, MMD
+       converter duty 50.5 % at 1.75 GHz, divider swing 0.76 V
    * - bbpd
-     - offset -0.55 ps
-     - offset -0.03 ps
-   * - pump
-     - 104 uA at code 0 and 425 uA at code 7, top code 7.64 % low at a window end
-     - 81 uA at code 0 and 332 uA at code 7, top code within 1.67 % over the window
+     - offset +0.75 ps, inputs rising in 46.5 and 51.3 ps
+     - offset +0.49 ps, inputs rising in 33.7 and 34.9 ps
+   * - pfd
+     - reset pulse 234.0 to 235.5 ps
+     - reset pulse 195.0 to 195.3 ps
+   * - mmd
+     - no period off the ratio sequence, 0.56 mW
+     - no period off the ratio sequence, 0.66 mW
+   * - dtc
+     - not run
+     - not run
+   * - div2
+     - divides 2.993 to 3.616 GHz by two, swing 0.69 V, duty 49.99 %, quadrature
+       +0.01 deg and 8.51 mW at 3.393 GHz
+     - divides 2.604 to 3.205 GHz by two, swing 0.76 V, duty 50.13 %, quadrature
+       +0.24 deg and 7.98 mW at 2.918 GHz
 
 Reading the tables
 ------------------
 
+The lane bench drives the divide-by-2 with a 3.15 GHz sine through half the tank's
+parallel resistance a side, loads I and Q with four lane drivers, the MMD converter and
+its dummy on the top's wires, and loads the lane under test with samplers. Its delay,
+duty and rise time are the worst of the four phases, which differ by less than 0.6 ps,
+0.02 % and 0.1 ps. The spacing is the largest error of the 90, 180 and 270 deg phases
+from nominal and now includes the divider's own quadrature error. The lane's power is read
+from its own supply. A second run with the tank at 3.5 GHz gives the MMD converter's duty
+at 1.75 GHz. The bbpd offset is the skew of div against ref_dly, both at half the supply,
+where the decision turns from early to late in a sweep of 1 ps a cycle. The rise times
+are from 20 to 80 %, ref_dly first.
+
 The div2 bench runs the oscillator's band 7 at 0.4 V, band 2 at mid-supply and band 0 at
 vdd - 0.4 V, and counts the divider's edges at each point. Its swing (single-ended, on
-``i_p``), duty, quadrature and power are taken in band 2. The lane bench drives one
-lane's four converters and inverter chains at 1.575 GHz, each phase loaded by a sampler,
-and one MMD converter at 1.75 GHz into a divider cell. Its delay, duty and rise time are
-the worst of the four phases, which differ by less than 0.3 ps, 0.01 % and 0.02 ps. The
-spacing is the largest error of the 90, 180 and 270 deg phases from nominal, and the
-power is read from the lane's supply alone.
+``i_p``), duty, quadrature and power are taken in band 2.
 
-The model rows come from the model bench run with ``--at`` on the slow and fast
-corners, so they use those corners' coil parameters, and they are from the trim of
-0.4 + 0.2 c. The DTC runs at slow_cold and fast_hot_low used the sampler's earlier
-netlist as their load, and those at the two passives crossings the present one. No
-corner's lock point uses pump code 7, and the lock points lie between 0.67 and 1.04 V.
+The first bbpd run at slow_cold printed no figures. At -40 C the DTC delays ref_dly's
+falling edge by about 1.9 ns, so the read of the last cycle, 2 ns after that edge, fell
+after the end of the 226 ns run. The run now lasts 230 ns, and the figures above are
+from the run after that change.
 
-Every bench in ``benches/crossings.toml`` has now run at all four crossings. The model
-bench has run at slow_cold and fast_hot_low only, because ``benches/crossings.toml``
-does not hold it and the passives cannot be set with ``--at``. Every figure meets the
-rows of its name. The detector's reset pulse at slow_cold was 294 to 305 ps before its
-reset inverter was changed (see the design failures), and the pfd rows above are from
-the changed detector at all four crossings. The closest are the oscillator's lowest edge at slow_passives_low
-(2.991 GHz against 3.00 GHz), its highest edge at fast_passives_high (3.160 GHz against
-3.15 GHz) and the DTC range at slow_passives_low (741 ps against 700 ps). No row holds
-the div2 and lane figures, which are recorded without a verdict. The lane and div2 runs
-at all four crossings and the vco, mmd, dtc, pfd and bbpd runs at the passives crossings
-took 47 to 229 CPU-seconds each, and 27 CPU-minutes in all.
+The dtc bench stopped at once at slow_cold, because its deck instantiates the bias block
+with the old single output and the block now has three more legs. The bench was not
+run at the other crossings. This is a fault of the bench and not of the DTC, and the same
+deck fails in signoff at every corner until its bias line names the new legs.
+
+Every other figure meets the rows of its name. The bbpd offset is inside its 2 ps, and
+the detector's reset pulse lies between 193.6 and 237.9 ps. No row holds the lane and
+div2 figures, which are recorded without a verdict. The runs took 25 to 270 CPU-seconds
+each, and 36 CPU-minutes in all.
+
+Earlier round
+-------------
+
+These rows are from the first round, before the bias block's own legs and the pump's
+5-bit balance, and were not run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Bench
+     - slow_cold
+     - fast_hot_low
+     - slow_passives_low
+     - fast_passives_high
+   * - vco
+     - 2.650 to 3.281 GHz, overlap 53.9 %
+     - 2.894 to 3.509 GHz, overlap 69.4 %
+     - 2.991 to 3.610 GHz, overlap 58.6 %
+     - 2.592 to 3.160 GHz, overlap 52.7 %
+   * - pump
+     - 81 uA at code 0, 324 uA at code 7, top code within 1.44 %
+     - 101 uA at code 0, 416 uA at code 7, top code 4.84 % low at a window end
+     - 104 uA at code 0, 425 uA at code 7, top code 7.64 % low at a window end
+     - 81 uA at code 0, 332 uA at code 7, top code within 1.67 %
+   * - model
+     - bandwidth 1.73 to 2.09 MHz, Icp x R 2.93 % low, trim codes 3 to 4
+     - bandwidth 1.79 to 2.35 MHz, Icp x R 0.11 % low, trim codes 2 to 3
+     - not run
+     - not run
+
+The model rows came from the model bench run with ``--at`` on the slow and fast corners,
+because ``benches/crossings.toml`` does not hold that bench and the passives cannot be
+set with ``--at``. In that round the oscillator's lowest edge at slow_passives_low
+(2.991 GHz against 3.00 GHz) and its highest edge at fast_passives_high (3.160 GHz
+against 3.15 GHz) were the closest to their rows.

@@ -472,3 +472,467 @@ Model against transistors, still open
    The transistor loop still corrects faster than the model. Its free-running frequency
    rises 2 to 3 MHz in 100 ns beside vtune once the reference runs, while the prerun,
    which has no reference, shows about none at tt.
+
+Lock flagged before the run criterion could act
+-----------------------------------------------
+
+``locked`` rose on entering lock, while the loss-of-lock run criterion armed only
+once the sign sum was bounded and the gain had converged, so a 1 % reference step
+in between went unflagged. ``locked`` now rises with the arming itself. Arming asks
+for two bounded 256-cycle sign sums in a row, because at fraction 1/65536 with the
+gain preset 30 % low a single window armed 257 cycles after release, during the
+pull-in, and the run criterion tripped in the following hold on the tt plant.
+Fractions below 64/65536 arm on the sign sum alone, since their gain cannot
+converge in useful time, and there the run is held off for 128 cycles after each
+wrap until the gain converges. In the final logic bench (``make bist``) every step
+just after ``locked`` rose was flagged within 64 cycles on all three plants.
+
+Reference-lost flag on a stopped clock
+--------------------------------------
+
+The reference-lost status bit was set on ``clk_ref``, which cannot clock while the
+reference is missing. The bit is now set and held by the divider-domain watchdog
+and cleared only by a restart through the control register. The gain and balance
+loops hold while the watchdog flags the missing reference, and an automatic
+restart clears a calibration failure. The logic bench reads status 100 divider
+cycles after the reference stops and finds the bit set, with the gain and the
+balance unchanged.
+
+End band judged at vmid
+-----------------------
+
+The search refused an end band whose vmid count missed the target, although the
+band could reach it inside the window. The search now keeps the nearest band,
+and the sequencer judges the reach after the gain counts by extrapolating the
+measured gain to 1.5 times the tap's step from vmid (0.45 V from vmid at 1.8 V,
+0.43 V at 1.71 V). Cold starts at 3.00 and 3.15 GHz now calibrate on the tt, slow
+and fast plants, and 3.55 GHz fails on all three. The former failure target of
+3.45 GHz is reached by band 0 at fast, at about 3.48 GHz at the window's end.
+
+Gain counts too coarse for the Icp trim
+---------------------------------------
+
+With 1024-cycle counts the half-window difference was 11 to 19 counts, so one
+count moved the wanted Icp multiplier by 5 to 9 %. The gain counts now run over
+2048 cycles, and the code is the largest c from 1 to 7 with
+(6 + 4c) x difference <= 5 x target, else 0. In the final logic bench one count
+is 2.1 to 4.3 % of the wanted gain on the three plants. The trim still moves in
+steps of 0.2 of the nominal Icp, so a reading that falls within a count of a
+rounding boundary still moves the code by one step.
+
+Long paths at slow
+------------------
+
+A Yosys synthesis (read_slang, then abc against the sky130_fd_sc_hd tt library)
+timed with OpenSTA at ss, 100 C, 1.60 V, with a 10 ns clock and a 5 % derate, gave -3.99 ns on the gain x residue
+product even after it was split into two 18 x 8 halves, because a plain multiplier
+maps to a ripple array (13.7 ns). The product is now formed from the gain's odd
+multiples, held in registers and added in two halves, one row for each octal
+digit of the residue, a carry-save tree and a registered carry-propagate add. The
+accumulator runs two steps ahead of the residue in use, with its halves a cycle
+apart, so the three product stages end on the same edge as before. The Gray
+count's decode, the Icp trim (in four registered steps), the register read port
+and the gain's limit checks were also registered or shortened. The same check
+now gives +0.44 ns on ``clk_div`` (the carry-save rows), +0.28 ns on ``clk_ref``
+(the counter's subtraction) and +3.63 ns on the half-cycle hand-over of code and
+balance to the falling edge of ``clk_ref``. The netlist was neither sized nor
+buffered, and enables with a fanout of about a hundred flops cost up to 5.5 ns
+in it, so the trim pipeline and the multiples run every cycle rather than behind
+an enable.
+
+Stall watchdog after the registered decode
+------------------------------------------
+
+Registering the Gray decode delayed the divider-alive flag by one cycle, and the
+co-simulation wrapper, which starts in lock, saw a divider stall at its fourth
+reference edge and restarted. The alive flag now compares the synchronised Gray
+codes themselves, which keeps the old latency.
+
+Simulation time of the carry-save product
+-----------------------------------------
+
+The carry-save product more than doubled the logic bench's time per cycle in
+Icarus, and a per-cycle Icp-trim pipeline added as much again, so the bench
+took 424 s of CPU. The product now takes its residue from a copy in the
+accumulator that stands still while the code is not in use, and the trim's
+products are combinational logic between registers rather than a function called
+in a clocked process every cycle. The whole bench on three plants then took
+289 s.
+
+Gain at a limit from a clamped preset
+-------------------------------------
+
+At fast the ideal gain is 50,878, so a preset 30 % high is clamped to the
+limit of 64,768, and the first raising update flagged a calibration failure
+although the gain then converged to 50,964. The limit is now flagged only when a
+whole block of 32 updates pushes the gain against it.
+
+Sign-LMS without sampler noise
+------------------------------
+
+The plant files from the model bench give no sampler noise yet. At 30.01 on the
+tt plant with the gain preset 10 % high, the gain then stalled at 52,562 against
+48,547 and was called converged, after which the run criterion tripped. With
+0.5 ps of noise the same case converged to 48,685. The logic bench uses 0.5 ps
+where a plant file gives none.
+
+Balance range at a high Icp code
+--------------------------------
+
+At 30.00 on the slow plant the trim picks Icp code 6 (1.55 times code 3). The
+plant modelled the balance step as a fixed charge, worth 1 ps of equivalent offset
+at code 3 only, so at code 6 the 15 steps on either side covered 9.7 ps against up
+to 14 ps for 5 % mismatch at a 240 ps reset and 2 ps of sampler offset. The offset
+loop ended at code 0 or 31 and lock was not flagged in three of the four R5 cases
+there. The pump mirrors its balance current from its own code-scaled reference, so
+the plant now scales the balance charge with the Icp code, and the R5 and R34 cases
+pass on all three plants (``make bist``).
+
+In-lock runs at 30.01 on the fast plant, still open
+---------------------------------------------------
+
+At 30.01 on the fast plant (band 6, Kvco 126 MHz/V, Icp code 3) one-sign runs
+in lock reach 57 and 58 cycles after wraps, while a 1 % step is flagged 6 to 10
+cycles after the run length. Run lengths of 54, 57 and 58 all gave a false loss
+of lock in the R12 cases there, and a run length above 58 misses the 64-cycle
+flag, so no run length serves this plant.
+
+Icp trim against Kvco 30 % high at slow, still open
+---------------------------------------------------
+
+On the slow plant at 3.125 GHz the logic read a nominal difference of 37 counts,
+one more than the plant's own 36, which takes code 2 instead of 3. With Kvco 30 %
+high it read 47 counts, also code 2, so the loop gain ends 1.30 times the nominal
+one against the bench's 0.75 to 1.22. The trim's steps of 0.2 allow this whenever
+the two readings fall at opposite ends of one code.
+
+Alignment by modulus slips
+--------------------------
+
+Before release the divider is walked towards the delayed reference by single
+slips of one MMD input period against the sampler's decision. Waiting for the
+drift at vmid to change the decision failed, because the error can pass a whole
+cycle slip without a change of sign, and a halving search needs a sign that holds
+over the whole period, which the sampler gives only near lock.
+
+Divider stopped at the forced tap
+---------------------------------
+
+When the divider stops at the gain measurement's forced tap, the side count moves
+to the other tap instead of restarting the search, because a new search comes back
+to the same band and tap. The reach check uses the distance to the target on
+either side, so the gain from the other side still judges the band.
+
+Pump switches off at mid-swing
+------------------------------
+
+The pump's steering pairs were driven straight from the detector's complements, which
+cross near vdd/2. There both switches of a pair are off, because the PMOS pair's source
+node psrc sits at 1.13 V and the NMOS pair's nsrc at 0.72 V (tt, vtune 0.9 V). The
+sources then charged psrc and nsrc, about 160 fF of cascode drain each, and that charge
+drained into the dump node after a pulse shorter than its recovery. With the up and down
+currents made equal, a zero-error cycle through the detector still put -6.8 fC on vtune
+(30.8 fC up against 37.6 fC down). This is the switches' charge that the old up current,
+about 1.14 times the down, had cancelled during the reset overlap. Half-size dummy switches
+on vtune, driven by the opposite phase, changed it by less than 0.1 fC, and 8 um switches on
+both sides by 0.7 fC, because injection and feedthrough on a held vtune cancel within a
+cycle. These figures come from design decks on the schematic at tt, run outside signoff.
+
+Each pair is now driven by two local inverters that turn a switch on fast and off slowly,
+so one switch of a pair is always on and psrc and nsrc hardly move. The up and down sources
+are matched within about 1 % over the window. In the same design decks, driven by pulses
+that overlap by the detector's reset pulse (192, 241 and 158 ps) with 10 ns cycles, the
+pump's own zero-error charge is -0.58 to +0.15 fC at tt, -0.72 to -0.22 fC at slow and
+-0.60 to +0.31 fC at fast over 0.4 V, vmid and vdd - 0.4 V. The gain for a 20 ps error of
+one sign differs from the other by 0.2 to 0.5 % at tt, -2.6 to -0.4 % at slow and 1.9 to
+3.4 % at fast.
+
+Balance trim that scaled with the reset pulse
+---------------------------------------------
+
+The balance legs added current only while up and down overlapped, so the trim's charge
+followed the reset pulse (158 ps at fast to 241 ps at slow). A range of 15 ps at the
+shortest pulse with steps of 1 ps at the longest needs about 23 steps each way, which five
+bits cannot give. The trim is now a steady current into vtune, steered from binary legs of
+unit devices and offset by a fixed sink of 16 steps, so its charge per reference cycle does
+not depend on the reset pulse. A 4 um divider leg moved 3 % against Icp over the corners, so
+the leg is 9 um. Note that with 15 steps above code 16, a range of 15 ps and a step of at
+most 1 ps hold together only with steps of exactly 1 ps. The step was set just under 1 ps:
+0.94, 0.93 and 0.97 ps at tt, slow and fast, for a range of 14.1, 13.9 and 14.5 ps upward
+and 15.1, 14.8 and 15.5 ps downward (design decks, schematic). That is short of 15 ps
+upward and of the 14.5 ps that 5 % mismatch and the detector's 2 ps offset need at slow.
+
+Up current at the top of the window
+-----------------------------------
+
+With 8 um up switches, which settled best within the shortest reset pulse, the up current at
+codes 6 and 7 fell 8 to 10 % between vmid and vdd - 0.4 V at slow. The switches are 12 um.
+At code 7 the up current still falls 3.4 % at tt (pump bench) and 4.7 % at slow (design
+deck), against 2.4 % before the change.
+
+Icp x R after the balance change
+--------------------------------
+
+Removing the up current's excess lowered the pump's mean current at code 3 from about
+208 uA to 197 uA, and Icp x R from the 1.251 V that the filter was sized for to 1.178 V.
+The down and up mirrors were widened by 6.25 %, which gives 209.7 uA at code 3 and
+1.256 V at tt (pump bench, schematic).
+
+Detector zero shifted by its input wires
+----------------------------------------
+
+A first form of the pump bench loaded the detector's ref input with 8 fF and div with 15 fF,
+as the model's detector deck does. The unequal loads on the two clock buffers skewed the
+inputs by about 19 ps, so the zero-error cycle read +4.4 fC against +0.6 fC without the
+loads (tt). Both inputs now carry the same wire load.
+
+Pump bench run time
+-------------------
+
+The first form of the pump bench, with the detector, six pumps and about fifty operating
+points, took 21 CPU-minutes at tt, because every operating point of the whole deck needs
+dynamic gmin stepping. The currents, codes and balance are now read from dc sweeps. Cycles
+of 4 ns instead of the 10 ns reference period moved the charge of a cycle after a long down
+pulse by up to 0.15 fC and the sign asymmetry by about 4 points, so the transients keep
+10 ns cycles, and the bench still takes well over the 3 CPU-minutes a corner that it aims at.
+
+
+Oscillator drift at held vtune, measured again
+----------------------------------------------
+The vco_review bench (outside CI) ran the oscillator of commit f5a13ee with the
+fixture's loads at tt, band 2 and vtune held at 0.80 V. The frequency rose from
+3.1049 GHz at 100 ns to 3.1250 GHz at 2 us, reached 63 % of that rise 640 ns after
+110 ns, and still moved 2.59 MHz in the worst 100 ns after 200 ns. Over the same
+time the tail's filtered gate fell 15.7 mV, vgate 58 mV and the shared bias line
+5.5 mV. A 20 mV vtune step at 250 ns, compared with the held run, moved the
+frequency 3.51 MHz within 1 ns and 4.37 MHz 430 ns later. That is a share of 0.80
+at 1 ns and 0.82 at 5 ns, and the rest took 165 ns to reach 63 %. The cause was
+the tail's gate on 20 kOhm with about 5 pF, and vgate, a current-fed node with
+0.8 pF that also hung on the tail's filter, behind 20 kOhm gate resistors. The tail
+now takes its own leg of the bias core into a local diode and a 100 kOhm, 49 pF
+filter with a precharge switch. vgate comes from a unity-gain amplifier on a VBE
+reference fed by its own leg and filtered below 10 kHz, and the gate resistors are
+about 1.7 kOhm.
+
+ngspice reset undoes alter
+--------------------------
+The first vco_settle runs at tt ran band 0 at 0.9 V, not band 2 at 0.80 V, and the
+first vco_review run did the same in its step part. ngspice's ``reset``, which
+``alterparam`` needs, restores every source value set by ``alter``. The benches now
+set the band and vtune again after each ``reset``.
+
+Slow gate amplifier
+-------------------
+With an 80 uA amplifier and 19.6 pF on vgate, vgate took about 50 ns to recover
+from the 14 mV kick that the tank's common mode gives it at start-up. At tt the
+frequency then drifted 0.132 MHz in 100 ns after 200 ns, and a vtune step reached
+0.886 of its move within 5 ns. A 160 uA amplifier gave 0.089 MHz and 0.900. A 60 pF
+MOS capacitor on vgate gave 0.125 MHz and 0.906, because vgate recovered more
+slowly, so vgate keeps the 19.6 pF MIM.
+
+Short gate resistors
+--------------------
+The gate resistors drawn as res_high_po_0p35 with l=1.5 were meant as 1.5 kOhm
+and are about 2.3 kOhm, because the kit model adds about 590 Ohm of end resistance
+to 1.11 kOhm per um of length. With l=1 (about 1.7 kOhm) a 20 mV vtune step at tt
+reaches 0.910 of its move within 5 ns and 0.855 within 1 ns (vco_settle, schematic).
+
+Operating point with the gate amplifier
+---------------------------------------
+With vgate driven by the amplifier alone, the fixture's source stepping overflowed
+the varactor's cosh() at fast in every operating point of the vco_op deck, because
+vgate and the varactor gates have no DC path while the amplifier is still off.
+Source stepping in 100 fixed steps cured fast and tt, but at slow it failed from
+the fixture's initial conditions and ngspice fell back to its transient operating
+point, which stalled the vco bench. A resistor of about 56 kOhm from vgate to the
+unfiltered reference now gives the node a DC path, and the vco, vco_settle (tt) and
+vco_drift (slow, fast) benches converge with the fixture's own options. In operation
+it carries the amplifier's offset (-5.6 mV at slow to -11.3 mV at fast) into the
+reference leg. The fix is not complete: at tt and -40 C every point of vco_drift
+still prints cosh() overflows inside source stepping, which completes, and so does
+the first operating point of vco_settle at fast with the precharge off. signoff
+voids both runs, although vco_drift printed a reserve of 258 mV.
+
+Drift from the divide-by-2's tail filter
+----------------------------------------
+After the change, what is left of the held-vtune drift at tt (0.085 MHz in 100 ns
+from 200 ns, vco_settle, schematic) follows the divide-by-2's own tail gate, which
+fell 4 mV in the 100 ns after 200 ns as its 20 kOhm filter recovered from the
+start-up kick, while
+the oscillator's tail gate and vgate moved by less than 0.05 mV. The divide-by-2
+loads the tank, so its input capacitance moves the frequency.
+
+Sampler offset read on unlike drives
+------------------------------------
+
+The model bench fitted the sampler's offset at -3.3, -10.0 and -4.8 ps at tt, slow and
+fast, while the bbpd bench read -0.55 to -0.03 ps. The sampler's decision follows the
+difference in edge rate between its inputs. The model bench drove both inputs from
+clkbuf_4 cells with 8 fF of wire on ref_dly and 15 fF on div, and the bbpd bench drove
+both from clkbuf_4 cells with no wires. With the wire on div cut to 8 fF, the model
+bench's deck read +1.49 ps at tt instead of -3.26 ps. Both benches now make ref_dly with
+the reference buffer and the DTC, and div with the MMD's retiming flop, its clkbuf_16
+and its capture flops, on the top's wires. The two inputs then rise in 39.1 and 39.7 ps
+(20 to 80 %) at tt, and the bbpd bench reads +1.27, +0.42 and +1.02 ps at tt, slow and
+fast (schematic, bbpd bench run through signoff at each corner).
+
+Sampler memory of its last decision
+-----------------------------------
+
+With the same drive, the model bench's deck read -0.65 ps at tt when each read
+followed a decision of its own sign, and +1.60 ps when it followed an early one, as
+the bbpd bench's sweep does. The sampler keeps about 2.3 ps of memory of its previous
+decision. The model bench's deck now moves div 20 ps a cycle and reads the second
+cycle, so both benches see an early decision first. It reads +1.60, +0.88 and
++0.71 ps at tt, slow and fast, each inside the bbpd bench's 1 ps step (model bench's
+sampler deck run alone on the corners' headers, schematic).
+
+Lane bench on stand-in sources
+------------------------------
+
+The lane bench fed its converters from ideal 20 uA sources into local diodes and drove
+I and Q from a CML stand-in on ideal quadrature clocks, with the other lanes as 25 fF
+capacitors. It now takes its bias from the bias block and its I and Q from the
+divide-by-2, driven by a 3.15 GHz sine through half the tank's parallel resistance a
+side and loaded by four lanes, the MMD converter and its dummy. The spacing error of
+the lane's phases grew from 0.18 to 0.53 deg at slow_cold, because it now includes the
+divider's own quadrature error.
+
+Divide-by-2 load resistor reason
+--------------------------------
+
+The load resistors' comment gave a swing of about 0.75 V. The lane bench measures 0.64
+to 0.85 V on ``i_p`` at the crossings, and the tail draws about 2.1 mA against the
+1.85 mA of its mirror ratio.
+
+History kept in netlists
+------------------------
+
+The detector's beta multiplier gives a current of about 1 / (mu R^2), so mobility and
+resistance cancel within about 5 % between the slow (hot) and fast (cold) corners, but
+not with process and temperature crossed. At slow process and -40 C the current is
+8.7 uA against 13.9 uA at tt. This and the earlier reasons for the detector's reset
+inverter, the sampler's matched buffers and the divider's output buffer have moved
+here from the netlists' comments, which keep one sentence where a hazard needs it.
+
+Noise budget's high-pass
+------------------------
+
+The test that |H + (1 - H)| is 1 held for any error in either path, so a high-pass
+returning |1 / (1 + G)| unsquared passed all 130 tests. The tests now check the loop's
+own paths against values worked from its equations: 40 dB a decade far below the
+crossover, 1 / (4 sin^2(PM / 2)) = 1.0767 at the crossover (57.61 deg), and |G|^2 far
+above it. Of 33 slips applied to copies of the budget and the measurements, the tests
+catch 32. The one that passes is the sampler-offset slip of the next note.
+
+Charges compared below pytest's absolute floor
+----------------------------------------------
+
+``pytest.approx`` accepts 1e-12 absolute unless told otherwise, so tests that compare
+charges of a few fC or times of a few ps in SI units pass any value of that size. A
+filter charge that ignored its average window passed every test. The new tests compare
+in fC. One of them failed on the plain 2 ns mean, because 6.26 periods of a 20 mV ripple
+left about 0.7 mV and the charge of a 1 mV step on 6 pF read 1.8 fC against 6.0 fC. The
+mean is now weighted by a triangle over the window, and the test passes.
+
+Oscillator decks without the top's loads
+----------------------------------------
+
+In the CI run of commit f5a13ee the top's free-running frequency at the preset vtune
+came out 13.5 MHz below the model bench's (3.1115 against 3.125 GHz at tt), because
+the model bench's oscillator carried one converter on I where the top carries nine.
+The model bench's and the loop bench's oscillator decks now take the analog top's own
+lines without the reference path, pump, filter and divider, so the tank sees the same
+divide-by-2, converters, lanes and wires. At tt the oscillator alone then ran 0.42 MHz
+below the target at the model's lock voltage (loop bench, build/loop/loop_tt).
+
+Varactor gate network read on short plateaus
+--------------------------------------------
+
+With the gate resistors of 2 kOhm a 40 mV vtune step at tt reached about 0.84 of its
+frequency move at once and the rest with a time constant of about 5 ns. The model
+bench's 4 ns plateaus read Kvco about 8 % low and the vtune capacitance at its fast
+share. The plateaus are now 12 ns, and each lock point is read below, above and below
+again, which takes out the oscillator's own slow drift from its start (about 1 MHz in
+4 ns at 10 ns). Kvco at the tt lock points rose from 183 to 211 MHz/V to 197 to 221
+MHz/V, and the vtune capacitance at 3.125 GHz from 1.21 to 1.29 pF.
+
+Icp trim below mid-trim at typical
+----------------------------------
+
+With the whole slope through the gate network counted, the gain counts at tt gave
+differences of 38 to 43 over 2048 cycles and the trim picked code 2 at every target.
+A trim target of 164 quarters of a count put tt at code 3 with 2.02 to 2.21 MHz, but
+at slow the lock points above vmid read differences of 22 to 27, because the slope
+falls toward the top of the window, and seven readings landed on code 7, while one
+reading at fast gave 2.63 MHz (loop benches at the three corners, build/loop/loop_*).
+The target stays at 133, which gives 1.63 to 1.78 MHz at tt, 1.60 to 2.14 at slow and
+1.63 to 2.27 at fast with no end stop, recomputed from the same fits. The drawn C2
+fell from 5.04 to 4.87 pF, so that the total with the larger vtune capacitance stays
+at 6.23 pF at tt.
+
+Preset rounds and the released vtune
+------------------------------------
+
+At tt the top's prerun ran 3.4 MHz above the oscillator's own deck at the same vtune,
+and moving the held vtune by 13.4 mV moved the prerun's frequency by only 0.5 MHz.
+Released at 20 ns, vtune rose by about 9 mV within 4 ns as it took on the tank's
+ripple, then fell back over tens of ns through the filter. The presets took three
+rounds at tt (loop bench, build/loop/loop_tt), which is 6 to 7 minutes a round.
+
+Model against transistors, fourth attempt
+-----------------------------------------
+
+With the oscillator's new bias, the top's loads in the model's oscillator, the lock
+point read on settled plateaus and the state read as before, the model followed the
+first transistor run within 2.9 ps over ten cycles at tt (113.0 to 88.2 ps measured,
+113.0 to 91.1 ps predicted), a step_error_pct of 12.9 % against the 20 % row (loop
+bench, build/loop/loop_tt). The correction over the run was only 22 ps, because the
+top ran 1.9 MHz below the target after three preset rounds. That run used Icp code 3
+from the trim target of 164, and was not repeated at code 2. Slow and fast were not
+run to the transistor cycles for this attempt.
+
+Pump bench split into four decks
+--------------------------------
+
+The pump bench took 24 minutes of CPU at tt as one deck, because every operating point
+and dc sweep point solved the detector and all six pumps, and each needed dynamic gmin
+stepping at about 10 s a point. The bench now runs four decks on the same bias and
+control levels, two at a time: the currents, balance, capacitance and power on one
+pump, the detector into its pump, the three pulsed pumps, and the forced pump on its
+filter. The pulse deck takes its overlap from the detector deck's reset pulse and its
+reference currents from the dc deck. All 32 balance codes are still swept. The bench
+now takes 2.7, 3.1 and 2.9 CPU-minutes at tt, slow and fast (pump bench,
+build/pumpbench/CORNER, schematic). The dc figures are unchanged, but the pulse charges
+moved by up to 0.03 fC and the sign asymmetry by up to 0.26 points at tt, probably
+because the pulsed pumps now share the bias node with two pumps instead of five (not
+checked by a separate run).
+
+With this bench, the balance still reaches only 14.13, 13.89 and 14.51 ps upward from code
+16 at tt, slow and fast. At fast the sign asymmetry is -4.65 % at vdd - 0.4 V, close to
+the 5 % limit.
+
+Varactor cosh() overflow in source stepping
+-------------------------------------------
+The overflow of the varactor's cosh() seen in vco_drift at tt and -40 C, in the
+first operating point of vco_settle at fast and in 13 of 30 mismatch samples of
+vco_op at tt came from source stepping, not from a node without a DC path. Every
+such run had first failed its direct Newton pass, and the ramped supplies then
+swung the varactor gates far enough to overflow the model. Three things stopped
+the direct pass. At -40 C the converter outputs, driven by the divider that the
+fixture's initial conditions hold, did not settle without a guess. At fast an on
+bank bit's switch nodes left free did the same. At 27 C the oscillator's own bias
+and gate amplifier nodes needed a guess near their solution. The fixture now sets
+every bias node of the bias core and the oscillator, the bank nodes (0 V whatever
+the code) and the converter outputs. A guess above the slow corner's supply
+(1.78 V on the bias core's amplifier tail) made the direct pass itself overflow at
+slow and -40 C, so that node has no guess.
+
+With these guesses vco (tt, slow, fast), vco_drift (tt, slow, fast) and vco_settle
+(fast) print no overflow, and their figures match the earlier runs to within
+0.3 mV of reserve and the last printed digit of frequency. The fix is not complete
+under mismatch. In 30 fixed-seed samples of vco_op at tt (run through signoff with
+the oscillator review configuration) samples 17, 23 and 28 still overflow inside
+source stepping and samples 4, 9, 10 and 14 source-step without an error. The
+guess that cures 27 C and the one that cures -40 C differ by about 0.1 V on the
+bias core, so fixed guesses leave a narrow margin.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work against the requirements alone, by
 working concrete cases through it. Two later readings added R12 and R13 after the first
-blocks landed, and R14 to R16 after the plan changed for them. The table keeps each
+blocks landed, and R14 to R16 after the plan changed for them. R24 to R41 came from the
+review of the whole loop and of the plan's changes for it. The table keeps each
 fault that could be shown, how severe it is, what the design does about it, and the
 test or run that covers it. A cover marked "not built yet" stands in
 ``signoff/pending``.
@@ -220,6 +221,155 @@ test or run that covers it. A cover marked "not built yet" stands in
      - lock_count, lock_correction, lock_sampler_sign and model_agreement on the loop
        bench's transistor runs.
 
+   * - R24
+     - The oscillator's own bias nodes settled slowly. With the fixture's loads at tt,
+       band 2 and vtune held at 0.80 V, the frequency rose 20 MHz from 100 ns to 2 us,
+       through the tail's filtered gate (pulled 16 mV by the tail's own switching, about
+       0.55 MHz per mV) and the varactor gates' common mode relaxing into a current-fed
+       vgate. The loop followed the drift, so the model could not agree and the whole
+       transistor loop overshot to -462 ps.
+     - High
+     - The tail's gate sits behind about 114 kOhm and 49 pF (about 30 kHz) from a
+       local diode on a bias leg of its own, precharged while ``settle`` is asserted.
+       vgate comes from a unity-gain NMOS-input amplifier on a VBE plus I x R
+       reference from its own leg, filtered at about 7 kHz and precharged the same
+       way. The tail and the gate bias each take a current leg from the bias core.
+     - vco_settle_drift on the vco_settle bench and top_drift on the loop bench at
+       every corner, model_agreement, and ``make loop CORNER=tt``.
+   * - R25
+     - The varactor gates, coupled through 2.6 pF and biased through 20.4 kOhm, put a
+       pole and zero near 1 MHz into the tuning path (fast share 0.81, the rest over
+       about 150 ns), inside the loop's band.
+     - High
+     - Gate resistors of about 1.7 kOhm from the stiff vgate, so a held vtune
+       step reaches 0.91 to 0.95 of its move within 5 ns.
+     - The held 20 mV vtune step on the vco_settle bench at every corner
+       (vco_tuning_fast_share), phase_margin and model_agreement.
+   * - R26
+     - The pump's switch charge was cancelled by an up current 1.14 times the down, which
+       acts only during the reset overlap, so the cancellation spread by about 12 ps of
+       equivalent error over corners and the pump's gain differed by 14 % between the
+       two signs.
+     - Medium
+     - Local make-before-break switch drivers, so one switch of each pair is
+       always on and the source nodes store no charge, with up and down within about
+       1 % over the window. The charge came from both switches being off at
+       mid-swing, not from injection, and dummy switches moved it by under 0.1 fC, so
+       they were left out.
+     - The pump bench at every corner (pump_mismatch, pump_sign_asymmetry), and the
+       reference spur rows once the spur bench is built.
+   * - R27
+     - ``locked`` rose long before the loss-of-lock run criterion was armed, so a 1 %
+       reference step 200 cycles into lock went unflagged for 4000 cycles.
+     - High
+     - ``locked`` rises with the run criterion's arming.
+     - Logic bench steps just after ``locked`` rises at 31.25, 30.01 and 1/65536 on the
+       three corners' plants (loss_of_lock, logic_bench).
+   * - R28
+     - The reference-lost flag was a flop on the stopped reference clock, so status read 0
+       while the reference was dead.
+     - High
+     - The flag is raised and held in the divider clock's domain. The gain and balance
+       loops hold while the reference is missing, and a restart clears a calibration
+       failure.
+     - Logic bench reads status while the reference is off, then relocks without a
+       calibration failure (dead_reference, logic_bench).
+   * - R29
+     - One count of a 1024-cycle gain count moved the Icp code, and the model judged only
+       the floor of each count, so the logic could read a code that put the bandwidth at
+       the row's limit.
+     - Medium
+     - Both gain counts run over 2048 reference cycles, so one count is 2 to 4 %
+       of the wanted gain, and the model bench evaluates every reading the logic can
+       get (floor or floor + 1 of each count, and the other tap).
+     - loop_bandwidth and phase_margin on the model bench at every reading the logic can
+       get, at every corner and lock target.
+   * - R30
+     - The logic bench ran on the typical plant alone, from hand-typed plant files, and on
+       the slow plant gave eight failures.
+     - High
+     - Every case runs on the plants of tt, slow and fast, written by the model bench with
+       the Icp codes of the trim rule.
+     - logic_bench on the three plants, and plant_current on the model bench.
+   * - R31
+     - The calibration-failure case at 3.30 GHz was reachable, and an end band judged at
+       vmid refused targets that it reaches inside the window.
+     - Medium
+     - End bands are judged at the window's ends, and the failure case uses a target that
+       no band reaches.
+     - Logic bench's calibration-failure cases and its end-band targets (logic_bench).
+   * - R32
+     - The stock flow at slow with a 5 % derate gave setup WNS -9.33 ns, led by the gain x
+       residue product (about 19 ns at ss).
+     - High
+     - The product comes from the gain's held odd multiples in a
+       pipelined carry-save tree, the accumulator runs ahead in two halves, and the
+       Gray decode and the register read port are registered. A Yosys mapping to
+       sky130_fd_sc_hd timed by OpenSTA at ss, 100 C and 1.60 V with 10 ns clocks
+       and a 5 % derate gave +0.28 ns of setup slack on the unsized netlist.
+     - setup_slack and hold_slack from the flow script (not built yet).
+   * - R33
+     - No second detector armed from lock can flag a tracked 1 % step within 64 cycles
+       without tripping on every wrap at 30.01.
+     - High
+     - ``locked`` rises with the arming, and the run length stays within 60 cycles and
+       above the in-lock runs on every corner's plant.
+     - Logic bench: a step between release and arming at 30.01, steps just after
+       ``locked`` rises, no false loss of lock on the three plants.
+   * - R34
+     - A 4-bit balance with 1 ps steps covered only about +-7.5 ps at a 250 ps reset,
+       against about +-14.5 ps needed, so at 30.00 nothing armed.
+     - High
+     - A centred 5-bit balance trim covering about +-15 ps at the shortest reset, with a
+       step of at most about 1 ps at the longest.
+     - The pump bench's balance range and step at every corner (pump_balance_range,
+       pump_balance_step), and the logic bench at 30.00 with 5 % mismatch and 2 ps offset
+       on the three plants.
+   * - R35
+     - Gate resistors of 1 MOhm or more would leave the gain counts reading 6 to 23 % short
+       of the gain that the loop sees.
+     - Medium
+     - The gate network's corner sits above about 20 MHz.
+     - vco_tuning_fast_share on the vco_settle bench, loop_bandwidth.
+   * - R36
+     - A vgate filter below 10 kHz would still be settling during the bank search.
+     - Medium
+     - vgate's filter is precharged through a switch while ``settle`` is asserted during
+       reset and bias settle.
+     - The vco_settle bench starts from the precharge (vco_settle_drift), and the logic
+       bench checks ``settle`` in the sequence.
+   * - R37
+     - A rule of 0.05 MHz per mV on any shared bias node cannot hold at DC.
+     - Low
+     - The rule is stated for a 1 mV step held 100 ns.
+     - vco_shared_bias_step on the vco_settle bench at every corner.
+   * - R38
+     - Judged at the forced taps, an end band still refused 16 to 31 MHz that the coverage
+       rows accept.
+     - Medium
+     - End bands are judged at the window's ends.
+     - Logic bench on the slow and fast plants with targets at 3.00 and 3.15 GHz.
+   * - R39
+     - A fast tail gate, or a larger MIM behind a local diode, cannot meet the shared-node
+       and drift rows.
+     - Medium
+     - The tail's gate sits behind a slow filter with a large capacitance, precharged at
+       start-up.
+     - vco_settle_drift and vco_shared_bias_step on the vco_settle bench.
+   * - R40
+     - The tail's sensitivity carries bias noise into the phase noise, and the budget had
+       no such term.
+     - Medium
+     - The tail gate's corner is slow, and the budget takes the tail's sensitivity times
+       the noise at its gate, and the vgate amplifier's noise.
+     - The jitter row (pending until device noise feeds the budget), with the sensitivity
+       printed by the vco_settle bench.
+   * - R41
+     - A tail cascode has no headroom at ss, 1.71 V and 105 C.
+     - Low
+     - Rejected, the slow filter of R39 isolates the tail instead.
+     - The vco rows at slow.
+
 Departures from the plan
 ------------------------
 
@@ -245,9 +395,25 @@ The design departs from the architecture in these places, each for the reason gi
 * The ten-cycle transistor runs restart from a prerun's node voltages and coil current,
   taken just after a divider edge that ends two full periods, rather than from the
   operating point (R23). The prerun itself starts from the top's operating point with the
-  oscillator, its divide-by-2 and the bias taken from a 600 ns run of their own, holds
-  the detector's outputs idle, and holds vtune for its first 20 ns only.
+  oscillator, its divide-by-2 and the bias taken from a 200 ns run of their own with
+  ``settle`` asserted for its first 100 ns, holds the detector's outputs idle, and holds
+  vtune for its first 20 ns only.
 * The model's state for model_agreement includes a drift of the free-running frequency
   beside vtune, read in the prerun. The top's bias line and varactor gates still move
   after the oscillator's own run, by up to 2 MHz in 100 ns at slow, and the plan's
   state held the frequency constant.
+* The pump cancels its switches' charge with local make-before-break drivers, not with
+  dummy switches. The charge came from both switches of a pair being off at mid-swing,
+  and dummies moved it by under 0.1 fC (R26).
+* The balance trim is a steady current mirrored from the pump's code-scaled reference,
+  so a step is worth the same equivalent offset at every Icp code and reset pulse.
+  With 15 steps above the zero code and steps of at most 1 ps, it reaches 14.1 ps
+  upward at tt against the 15 ps the project's row asks (R34). A sixth bit would close
+  it, and the row stays open.
+* The gain counts run over 2048 reference cycles and the Icp trim keeps the logic's
+  target of 133, so typical takes code 2 rather than the mid-trim code 3 (R14). A target
+  of 164 centres typical at code 3, but then puts two slow bands on an end stop and
+  the fast bandwidth at 2.63 MHz, because the count differences at slow span 22 to 27
+  across the lock points and the trim steps are 0.2 of the nominal current.
+* The loop bench's prerun reads the top's drift over a 25 ns window from 225 ns after
+  the oscillator's start, not over 100 ns, to keep the prerun at 50 ns.

@@ -2,9 +2,13 @@
 
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,16 +31,16 @@ BANDS = 8
 GAIN_STEP = 0.3
 FORCE_SHARE = 1 / 6
 COUNT_CYCLES = 1024
+GAIN_CYCLES = 2048
 TRIM_CODES = 8
 NOMINAL_CODE = 3
-BALANCE_CODE = 11
 
-# The logic counts 1024 cycles at vmid and then at the ladder tap on the lock
+# The logic counts 2048 cycles at vmid and then at the ladder tap on the lock
 # point's side (vmid +- vdd / 6), and sets the trim multiplier to TRIM_TARGET
-# eighths of a count over that half-window difference, which holds Icp Kvco / N
+# quarters of a count over that half-window difference, which holds Icp Kvco / N
 # at the lock point. TRIM_TARGET is the reset value of the logic's own register.
 # Code c gives 0.4 + 0.2 c of the nominal reference, because the slow corner's
-# lock points near the top of the window need 1.5 times it while tt sits at code 3.
+# lock points near the top of the window need 1.5 times it or more.
 TRIM_TARGET = 133
 
 # Icp x R that the filter was sized for, from the pump at the nominal code and
@@ -44,19 +48,21 @@ TRIM_TARGET = 133
 ICP_R_DESIGN = 1.251
 
 # Oscillator runs: a short kick starts the tank at full swing, then each vtune
-# plateau settles before its frequency and charge are read. The first plateau
-# is longer because the tail's bias filter settles over about 16 ns and moves
-# the frequency by a few MHz at slow while it does.
+# plateau settles before its frequency and charge are read. A plateau lasts
+# about 2.5 time constants of the varactor gates' network (about 5 ns at tt),
+# because a vtune step reaches the varactors at about 0.84 at once and the rest
+# follows through the gate resistors, and the loop sees the whole step.
 KICK_A = 5e-3
 START = 5e-9
-PLATEAU = 4e-9
+PLATEAU = 12e-9
 RAMP = 0.2e-9
 READ = 1.5e-9
 STEP = 6e-12
 LOCAL_STEP = 0.04
 
-# Wire from the pump to the filter and oscillator, as in the analog top
-CW_VTUNE = 10e-15
+# The oscillator's bias filters are precharged while settle is high, through the
+# tank's start, as the logic does before the bank search
+SETTLE_RELEASE = 3e-9
 
 # Sampler run: bisection on the source skew of div against ref_dly. The larger
 # load on div delays it by about 19 ps at tt, which the measured skew at the
@@ -67,7 +73,9 @@ SAMPLER_STEPS = 9
 
 DTC_CODES = [0, 128, 255]
 
-# Detector run: the divider edge moves from 100 ps early to 100 ps late
+# Detector run: the divider edge moves from 100 ps early to 100 ps late. A
+# second run with the balance this many steps up gives the balance step.
+BALANCE_PROBE = 4
 DETECTOR_CYCLES = 3
 DETECTOR_SKEW_STEP = 100e-12
 DETECTOR_FIRST_SKEW = -100e-12
@@ -98,24 +106,166 @@ class Corner:
         self.vtune_min = WINDOW_MARGIN
         self.vtune_max = self.vdd - WINDOW_MARGIN
 
-    def includes(self):
-        return f'.include "{self.header}"\n.include "{self.netlist}"'
+    def includes(self, levels=()):
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        return "\n".join(lines + [f'.include "{ROOT / level}"' for level in levels])
 
 
-def ngspice(corner, name, deck):
-    """Run one deck in the corner's folder and return its log."""
+def job_count():
+    """ngspice runs allowed at once, from NGSPICE_JOBS."""
+    text = os.environ.get("NGSPICE_JOBS", "3")
+    try:
+        count = int(text)
+    except ValueError:
+        raise BenchError(f"NGSPICE_JOBS = {text!r} is not a whole number") from None
+    if count < 1:
+        raise BenchError(f"NGSPICE_JOBS = {count} must be at least 1")
+    return count
+
+
+SLOTS = threading.BoundedSemaphore(job_count())
+
+
+def ngspice(corner, name, deck, tell=None):
+    """Run one deck in the corner's folder, one ngspice thread, and return its log.
+
+    At most NGSPICE_JOBS decks run at once, whatever thread starts them. The
+    logic's progress lines are passed on as they come.
+    """
+    tell = tell or say
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True)
-    say(f"ran {name} in {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f} s of CPU")
-    text = done.stdout + done.stderr
+    lines = []
+    with SLOTS:
+        tell(f"running {name}")
+        start = time.monotonic()
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith("progress:"):
+                tell(f"{name} {line[9:].strip()}")
+        process.stdout.close()
+
+        # Reap the run here to read its own CPU time, since runs overlap
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.monotonic() - start
+    text = "".join(lines)
     log.write_text(text)
     bad = failed_lines(text)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    if process.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name} (exit {process.returncode}): {bad[:2]}; see {log}")
+    tell(f"{name} took {usage.ru_utime + usage.ru_stime:.0f} s of CPU in {wall:.0f} s")
     return text
+
+
+def side_by_side(tasks):
+    """Results of the callables, run at once in threads. The first failure is raised once all have ended."""
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        results, failure = [], None
+        for future in futures:
+            try:
+                results.append(future.result())
+            except BaseException as error:  # noqa: BLE001
+                failure = failure or error
+                results.append(None)
+    if failure is not None:
+        raise failure
+    return results
+
+
+def cpu_seconds():
+    """CPU time of every finished child so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# Netlist helpers
+
+def subckt_ports(path, name):
+    """Port names of a subcircuit, from its .subckt line and the lines that continue it."""
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise BenchError(f"{path} holds no subcircuit {name}")
+
+
+def cell_ports(cell):
+    """Port names of one of the project's cells, as the run's netlist holds it, else as its file does."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and Path(netlist).exists():
+        try:
+            return subckt_ports(netlist, cell)
+        except BenchError:
+            pass
+    return subckt_ports(ROOT / "spice" / f"{cell}.spice", cell)
+
+
+def instance(label, cell, nets=None):
+    """An instance of one of the project's cells by its port names, each renamed through nets."""
+    nets = nets or {}
+    ports = cell_ports(cell)
+    return f"{label} " + " ".join(nets.get(port, "0" if port == "vss" else port) for port in ports) + f" {cell}"
+
+
+def bits_of(cell, name):
+    """How many single-bit ports name0, name1, ... the cell has."""
+    return sum(1 for port in cell_ports(cell) if re.fullmatch(rf"{name}\d+", port))
+
+
+def top_body(skipped):
+    """The analog top's lines without the instances in skipped, as a deck's own lines on ground.
+
+    Capacitors and resistors on nets that no kept instance reaches are dropped too.
+    """
+    lines, inside, header = [], False, False
+    for line in (ROOT / "spice/lobbyclock.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] == "lobbyclock":
+            inside, header = True, True
+            continue
+        if header and line.startswith("+"):
+            continue
+        header = False
+        if not inside:
+            continue
+        if words and words[0].lower() == ".ends":
+            break
+        lines.append(re.sub(r"\bvss\b", "0", line))
+    kept, nets = [], set()
+    for line in lines:
+        words = line.split(";")[0].split()
+        if words and words[0][0].lower() == "x" and words[0].lower() not in skipped:
+            kept.append(line)
+            nets.update(words[1:-1])
+    body = []
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            body.append(line)
+        elif words[0][0].lower() == "x":
+            if words[0].lower() not in skipped:
+                body.append(line)
+        elif all(net == "0" or net in nets for net in words[1:3]):
+            body.append(line)
+    names = [line.split()[0].lower() for line in kept]
+    return "\n".join(body), names
+
+
+# The balance trim is centred at code 16 of five bits. The four-bit pump had its
+# zero at 11, so the code follows the pump's own port list.
+BALANCE_BITS = bits_of("cp", "bal")
+BALANCE_CODE = 16 if BALANCE_BITS == 5 else 11
 
 
 def failed_lines(text):
@@ -148,7 +298,42 @@ def plateau_times(count):
     return [START + (index + 1) * PLATEAU + index * RAMP for index in range(count)]
 
 
-def oscillator_deck(corner, band, plateaus):
+# Blocks of the analog top left out of the oscillator decks, whose tank then
+# carries the same divide-by-2, converters, lanes and routes as the top's
+OSCILLATOR_SKIPPED = {"xrefbuf", "xdtc", "xpfd", "xbbpd", "xcp", "xfilter", "xmmd"}
+OSCILLATOR_LEVELS = ["spice/lane_driver.spice", "benches/sampler_clock.spice"]
+
+# Lane samplers' data input, half of it each side of mid-supply
+SAMPLER_INPUT = 0.02
+
+
+def lane_loads():
+    """A lane sampler's clock devices on each phase, on a supply of their own, because the samplers are not the IP's."""
+    lines = []
+    for lane in range(4):
+        for phase in (0, 90, 180, 270):
+            lines.append(f"xs{lane}_{phase} vsampler 0 l{lane}_ph{phase} sd_p sd_n sampler_clock")
+    return "\n".join(lines)
+
+
+def oscillator_top(corner, band, release):
+    """Supplies, controls and the top's oscillator with its loads, with settle high until release."""
+    body, _ = top_body(OSCILLATOR_SKIPPED)
+    return f"""vdd vdd 0 {{vdd}}
+vdig vdig 0 {{vdd}}
+vsampler vsampler 0 {{vdd}}
+vsd_p sd_p 0 {{vdd/2+{SAMPLER_INPUT}}}
+vsd_n sd_n 0 {{vdd/2-{SAMPLER_INPUT}}}
+{code_bits("bank", band, 3)}
+vsettle settle_in 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)
+xbsettle settle_in 0 0 vdig vdig settle sky130_fd_sc_hd__buf_2
+
+* oscillator with the top's own divide-by-2, converters, lanes and wire loads
+{body}
+{lane_loads()}"""
+
+
+def oscillator_deck(corner, band, plateaus, tag):
     points = [f"0 {plateaus[0]:.5f}"]
     for index, (volts, end) in enumerate(zip(plateaus, plateau_times(len(plateaus)))):
         points.append(f"{end:.4e} {volts:.5f}")
@@ -156,29 +341,10 @@ def oscillator_deck(corner, band, plateaus):
             points.append(f"{end + RAMP:.4e} {plateaus[index + 1]:.5f}")
     stop = plateau_times(len(plateaus))[-1]
     return f"""* oscillator band {band}
-{corner.includes()}
+{corner.includes(OSCILLATOR_LEVELS)}
 .options method=trap
-vdd vdd 0 {{vdd}}
-vdig vdig 0 {{vdd}}
 vvt vtune 0 pwl({" ".join(points)})
-{code_bits("bank", band, 3)}
-
-* oscillator, tank and divide-by-2 with the divider's converter and its dummy
-xbias vdd 0 bias bias
-xvco vdd 0 tank_p tank_n vtune bank0 bank1 bank2 bias vco
-xcoil tank_p tank_n coil
-xdiv2 vdd 0 tank_p tank_n i_p i_n q_p q_n bias div2
-xconv_mmd vdd 0 i_p i_n ck_mmd bias cml2cmos
-xconv_dummy vdd 0 q_p q_n dummy_out bias cml2cmos
-cw_vtune vtune 0 {CW_VTUNE:g} ; 100 um pump to filter and oscillator
-cw_tank_p tank_p 0 5f ; 50 um to the divide-by-2
-cw_tank_n tank_n 0 5f
-cw_i_p i_p 0 20f ; 200 um bus along four lanes
-cw_i_n i_n 0 20f
-cw_q_p q_p 0 20f
-cw_q_n q_n 0 20f
-cw_ck_mmd ck_mmd 0 3f ; 30 um
-cw_dummy dummy_out 0 2f
+{oscillator_top(corner, band, SETTLE_RELEASE)}
 
 * Kick the tank for 140 ps so the oscillation starts at full swing at once.
 ikick tank_n tank_p pulse(0 {KICK_A:g} 0 20p 20p 100p 1)
@@ -190,7 +356,7 @@ set num_threads=1
 tran {STEP:g} {stop:.4e} 0 {STEP:g}
 set wr_singlescale
 set wr_vecnames
-wrdata band{band}.txt v(tank_p) v(tank_n) i(vvt)
+wrdata {tag}.txt v(tank_p) v(tank_n) i(vvt)
 .endc
 .end
 """
@@ -198,8 +364,8 @@ wrdata band{band}.txt v(tank_p) v(tank_n) i(vvt)
 
 def oscillator_run(corner, band, plateaus, tag):
     """Frequency and charge drawn from vtune at the end of each plateau."""
-    ngspice(corner, f"oscillator_{tag}", oscillator_deck(corner, band, plateaus))
-    waves = measure.read_wrdata(corner.folder / f"band{band}.txt", ["v(tank_p)", "v(tank_n)", "i(vvt)"])
+    ngspice(corner, f"oscillator_{tag}", oscillator_deck(corner, band, plateaus, tag))
+    waves = measure.read_wrdata(corner.folder / f"{tag}.txt", ["v(tank_p)", "v(tank_n)", "i(vvt)"])
     try:
         return plateau_readings(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], waves["i(vvt)"], plateaus)
     except MeasureError as error:
@@ -269,40 +435,40 @@ class Band:
         return self.charge[1] + 2 * self.charge[2] * u
 
 
-def count(frequency, ratio):
-    """Divider edges in COUNT_CYCLES reference cycles."""
-    return math.floor(frequency * COUNT_CYCLES / (ratio * F_REF))
+def count(frequency, ratio, cycles=COUNT_CYCLES):
+    """Divider edges in the given number of reference cycles."""
+    return math.floor(frequency * cycles / (ratio * F_REF))
 
 
 def gain_counts(band, corner, ratio):
     """Counts at vmid and at the forced tap on the lock point's side, and their difference.
 
-    A count below COUNT_CYCLES at vmid puts the lock point above vmid, so the
+    A count below GAIN_CYCLES at vmid puts the lock point above vmid, so the
     upper tap is counted, else the lower one.
     """
     step = corner.vdd * FORCE_SHARE
-    middle = count(band.frequency(corner.vmid), ratio)
-    if middle < COUNT_CYCLES:
-        side = count(band.frequency(corner.vmid + step), ratio)
+    middle = count(band.frequency(corner.vmid), ratio, GAIN_CYCLES)
+    if middle < GAIN_CYCLES:
+        side = count(band.frequency(corner.vmid + step), ratio, GAIN_CYCLES)
         return middle, side, side - middle
-    side = count(band.frequency(corner.vmid - step), ratio)
+    side = count(band.frequency(corner.vmid - step), ratio, GAIN_CYCLES)
     return middle, side, middle - side
 
 
 def trim_code(difference, target=TRIM_TARGET):
     """Icp code that the logic picks from the half-window count difference, and the multiplier it wanted.
 
-    Code c is taken while (3 + 2c) x 8 x difference <= 10 x target, which
-    rounds target / 8 / difference to the nearest step of 0.4 + 0.2 c, ties
+    Code c is taken while (6 + 4c) x difference <= 5 x target, which
+    rounds target / 4 / difference to the nearest step of 0.4 + 0.2 c, ties
     upward, and stops at codes 0 and 7.
     """
     if difference <= 0:
         raise BenchError(f"count difference {difference} does not rise with vtune, so the logic flags calibration failure")
     code = 0
     for step in range(1, TRIM_CODES):
-        if (3 + 2 * step) * 8 * difference <= 10 * target:
+        if (6 + 4 * step) * difference <= 5 * target:
             code = step
-    return code, target / 8 / difference
+    return code, target / 4 / difference
 
 
 def search_band(bands, target, corner):
@@ -342,15 +508,15 @@ vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 
 * pump with vtune held at vmid
-xbias vdd 0 bias bias
+{instance("xbias", "bias")}
 vtm vtune 0 dc {vmid:.4f} ac 1
-xpump vdd 0 up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 force0 force1 bias cp
+{instance("xpump", "cp")}
 {buffered("up", 0)}
 {buffered("upb", "{vdd}")}
 {buffered("dn", 0)}
 {buffered("dnb", "{vdd}")}
 {code_bits("icp", NOMINAL_CODE, 3)}
-{code_bits("bal", BALANCE_CODE, 4)}
+{code_bits("bal", BALANCE_CODE, BALANCE_BITS)}
 {code_bits("force", 0, 2)}
 
 * filter alone
@@ -396,7 +562,8 @@ def filter_values(low, high):
     return r, c1, c2
 
 
-def detector_deck(corner):
+def detector_deck(corner, balance=None):
+    balance = BALANCE_CODE if balance is None else balance
     step = DETECTOR_SKEW_STEP
     first = DETECTOR_FIRST_SKEW - step
     reads = []
@@ -430,11 +597,11 @@ cw_div div 0 15f ; 150 um to detector, sampler, logic
 * detector into the pump, vtune held at vmid, sampler as the inputs' other load
 xpfd vdd 0 ref_dly div up upb dn dnb pfd
 xbbpd vdd 0 ref_dly div late bbpd
-xbias vdd 0 bias bias
+{instance("xbias", "bias")}
 vtp vtune 0 {corner.vmid:.4f}
-xpump vdd 0 up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 force0 force1 bias cp
+{instance("xpump", "cp")}
 {code_bits("icp", NOMINAL_CODE, 3)}
-{code_bits("bal", BALANCE_CODE, 4)}
+{code_bits("bal", balance, BALANCE_BITS)}
 {code_bits("force", 0, 2)}
 
 .control
@@ -461,7 +628,7 @@ vdig vdig 0 {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} 0.9n 200p 200p 4.8n 10n)
 rref ref_src ref 50
 {sources}
-xbias vdd 0 bias bias
+{instance("xbias", "bias")}
 xrefbuf ref 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
 xdtc vdd 0 ref_buf ref_dly code0 code1 code2 code3 code4 code5 code6 code7 bias dtc
 xpfd vdd 0 ref_dly div up upb dn dnb pfd
@@ -487,43 +654,90 @@ end
 
 
 def sampler_deck(corner):
+    legs = [port for port in subckt_ports(ROOT / "spice/bias.spice", "bias") if port not in ("vdd", "vss", "bias")]
+    diodes = "\n".join(f"xm{leg} {leg} {leg} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+                        for leg in legs)
+    codes = "\n".join(f"xbcode{bit} {'code_high' if bit == 7 else 0} 0 0 vdig vdig code{bit} sky130_fd_sc_hd__buf_2"
+                       for bit in range(8))
     return f"""* sampler offset
 {corner.includes()}
 .options method=trap
-.param skew=0
+.param shift=0
 vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 
-* one edge of each clock through kit clock buffers, div later by skew at the sources
-vref ref_src 0 pulse(0 {{vdd}} 1n 100p 100p 1n 10n)
-vdiv div_src 0 pulse(0 {{vdd}} {{1n+skew}} 100p 100p 1.5n 10n)
-rref ref_src ref_in 50
-rdiv div_src div_in 50
-xbref ref_in 0 0 vdig vdig ref_dly sky130_fd_sc_hd__clkbuf_4
-xbdiv div_in 0 0 vdig vdig div sky130_fd_sc_hd__clkbuf_4
+* bias the DTC, with any other leg into a diode of its own
+{instance("xbias", "bias")}
+{diodes}
+
+* Sine sources squared by a small buffer, ref starting high, ck at twice the div rate. div comes
+* 20 ps later each cycle, so the second cycle, which is read, follows an early decision as in the
+* bbpd bench's sweep. The sampler keeps about 2 ps of memory of its last decision.
+vref ref_src 0 sin({{vdd/2}} {{vdd/2}} 100meg 0 0 90)
+vck ck_src 0 sin({{vdd/2}} {{vdd/2}} {{2/10.02n}} 0 0 {{-90-360*shift/5.01n}})
+vmod mod_src 0 sin({{vdd/2}} {{vdd/2}} {{1/10.02n}} 0 0 {{-135-360*shift/10.02n}})
+xsref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__clkbuf_1
+xsck ck_src 0 0 vdig vdig ck sky130_fd_sc_hd__clkbuf_1
+xsmod mod_src 0 0 vdig vdig m2 sky130_fd_sc_hd__clkbuf_1
+
+* ref_dly from the reference buffer and the DTC at code 128, as in the top
+xrefbuf ref 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
+vcode_high code_high 0 {{vdd}}
+{codes}
+xdtc vdd 0 ref_buf ref_dly code0 code1 code2 code3 code4 code5 code6 code7 bias dtc
+
+* div from the MMD's retiming flop and clkbuf_16, loaded by its capture flops
+xckdelay1 ck 0 0 vdd vdd ckd1 sky130_fd_sc_hd__clkbuf_1
+xckdelay2 ckd1 0 0 vdd vdd ckd sky130_fd_sc_hd__clkbuf_1
+xretime ckd m2 0 0 vdd vdd divq sky130_fd_sc_hd__dfxtp_1
+cw_ckd ckd 0 1f ; 10 um
+cw_divq divq 0 1f ; 10 um
+xdivbuf divq 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_16
+cw_div_mmd div 0 6f ; 60 um, to the capture flops and the port
+xcap0 div 0 0 0 vdd vdd p0 sky130_fd_sc_hd__dfxtp_1
+xcap1 div 0 0 0 vdd vdd p1 sky130_fd_sc_hd__dfxtp_1
+xcap2 div 0 0 0 vdd vdd p2 sky130_fd_sc_hd__dfxtp_1
+xcap3 div 0 0 0 vdd vdd p3 sky130_fd_sc_hd__dfxtp_1
+xcap4 div 0 0 0 vdd vdd ext ext_n sky130_fd_sc_hd__dfxbp_1
+
+* detectors on the top's wires, late into a logic flop
 cw_ref_dly ref_dly 0 8f ; 80 um to detector, sampler
 cw_div div 0 15f ; 150 um to detector, sampler, logic
-
 xbbpd vdd 0 ref_dly div late bbpd
 xpfd vdd 0 ref_dly div up upb dn dnb pfd
-xlate late 0 0 vdig vdig late_bit sky130_fd_sc_hd__buf_2
+xflop div late 0 0 vdig vdig sign sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-let low = {SAMPLER_LOW:g}
-let high = {SAMPLER_HIGH:g}
+
+* align div with ref_dly in the second cycle
+tran 5p 20n 0 5p
+let half = v(vdd)[0] / 2
+let skew_s = -1
+meas tran skew_s trig v(ref_dly) val=$&half rise=2 targ v(div) val=$&half rise=2
+if skew_s = -1
+  echo "error: no second div or ref_dly edge to align"
+  quit 1
+end
+echo "sampler_aligned_skew = $&skew_s"
+set aligned = "$&skew_s"
+destroy all
+let low = {SAMPLER_LOW:g} - $aligned
+let high = {SAMPLER_HIGH:g} - $aligned
+
+* bisect on the shift and read the second cycle, whose ref_dly fall is the third
 let step = 0
 while step < {SAMPLER_STEPS}
   let middle = (low + high) / 2
-  alterparam skew = $&middle
+  alterparam shift = $&middle
   reset
-  tran 2p 3n 0 2p
+  tran 5p 25n 0 5p
   let half = v(vdd)[0] / 2
   let skew_s = -1
   let fall_s = -1
   let after = -1
-  meas tran skew_s trig v(ref_dly) val=$&half rise=1 targ v(div) val=$&half rise=1
-  meas tran fall_s when v(ref_dly)=$&half fall=1
+  meas tran skew_s trig v(ref_dly) val=$&half rise=2 targ v(div) val=$&half rise=2
+  meas tran fall_s when v(ref_dly)=$&half fall=3
   let at_after = fall_s + 0.5n
   meas tran after find v(late) at=$&at_after
   echo "sampler_skew_$&step = $&skew_s"
@@ -564,8 +778,8 @@ def pump_fit(corner):
             "pump_cap_f": pump_cap}
 
 
-def detector_fit(corner, icp):
-    text = ngspice(corner, "detector", detector_deck(corner))
+def detector_fit(corner, balance=None, name="detector"):
+    text = ngspice(corner, name, detector_deck(corner, balance))
     skews = np.array([read(text, f"detector_skew_{k}") for k in range(1, DETECTOR_CYCLES + 1)])
     charges = np.array([read(text, f"detector_charge_{k}") for k in range(1, DETECTOR_CYCLES + 1)])
     if np.any(np.abs(skews) > 0.5e-9):
@@ -621,47 +835,94 @@ def sampler_offset(skews, decisions):
 
 # Loop at each lock target
 
-def oscillator_fit(corner):
-    """Band curves at vmid and vmid +- 0.3 V, then the local slope at each target's lock point."""
+def oscillator_bands(corner):
+    """Band curves at vmid and vmid +- 0.3 V, every band side by side."""
     low, high = corner.vmid - GAIN_STEP, corner.vmid + GAIN_STEP
-    bands = [Band(index, corner.vmid, oscillator_run(corner, index, [low, corner.vmid, high], f"band{index}"))
-             for index in range(BANDS)]
+    runs = [lambda index=index: oscillator_run(corner, index, [low, corner.vmid, high], f"band{index}")
+            for index in range(BANDS)]
+    bands = [Band(index, corner.vmid, points) for index, points in enumerate(side_by_side(runs))]
     for band in bands:
         if not 0 < band.capacitance(corner.vmid) < 5e-12:
             raise BenchError(f"band {band.index}: vtune shows {band.capacitance(corner.vmid):.3g} F")
     for band in bands:
         say(f"band {band.index}: {band.f_mid / 1e9:.4f} GHz at vmid, {band.kvco / 1e6:.1f} MHz/V, "
             f"{band.capacitance(corner.vmid) * 1e15:.0f} fF on vtune")
+    return bands
 
+
+def lock_points(corner, bands):
+    """The local slope and vtune capacitance at each target's lock point, one run for each band in use.
+
+    Each lock point gets plateaus below, above and below it again, and the two
+    readings below are averaged, which takes out the oscillator's own slow drift
+    from its start.
+    """
     chosen = {}
     for target in TARGETS:
         index, volts = search_band(bands, target, corner)
         chosen.setdefault(index, []).append((target, volts))
+
+    def local(index, entries):
+        plateaus = [volts + side for _, volts in entries for side in (-LOCAL_STEP, LOCAL_STEP, -LOCAL_STEP)]
+        return oscillator_run(corner, index, plateaus, f"local{index}")
+
+    runs = side_by_side([lambda index=index, entries=entries: local(index, entries)
+                         for index, entries in sorted(chosen.items())])
     locks = {}
-    for index, entries in sorted(chosen.items()):
-        plateaus = []
-        for _, volts in entries:
-            plateaus += [volts - LOCAL_STEP, volts + LOCAL_STEP]
-        points = oscillator_run(corner, index, plateaus, f"local{index}")
+    for (index, entries), points in zip(sorted(chosen.items()), runs):
         for number, (target, volts) in enumerate(entries):
-            (v0, f0, _), (v1, f1, _) = points[2 * number], points[2 * number + 1]
-            slope = (f1 - f0) / (v1 - v0)
-            if not slope > 0:
-                raise BenchError(f"band {index}: no positive slope at {volts:.3f} V")
-            lock = v0 + (target - f0) / slope
-            locks[target] = {"band": index, "vtune_v": lock, "kvco_hz_per_v": slope,
-                             "vtune_cap_f": bands[index].capacitance(lock)}
-    return bands, locks
+            locks[target] = local_lock(index, target, points[3 * number:3 * number + 3])
+            say(f"{target / 1e9:.4f} GHz: band {index}, {locks[target]['kvco_hz_per_v'] / 1e6:.1f} MHz/V and "
+                f"{locks[target]['vtune_cap_f'] * 1e15:.0f} fF on vtune at {locks[target]['vtune_v']:.3f} V")
+    return locks
 
 
-def loop_at(fit, band, lock, target, corner):
-    """The loop after bank search and Icp trim at one target."""
-    ratio = target / F_REF
-    _, _, difference = gain_counts(band, corner, ratio)
+def local_lock(index, target, points):
+    """Lock voltage, slope and vtune capacitance from readings below, above and below again."""
+    (low, f_first, q_first), (high, f_high, q_high), (_, f_last, q_last) = points
+    f_low, q_low = (f_first + f_last) / 2, (q_first + q_last) / 2
+    slope = (f_high - f_low) / (high - low)
+    if not slope > 0:
+        raise BenchError(f"band {index}: no positive slope between {low:.3f} and {high:.3f} V")
+    capacitance = (q_high - q_low) / (high - low)
+    if not 0 < capacitance < 5e-12:
+        raise BenchError(f"band {index}: vtune shows {capacitance:.3g} F between {low:.3f} and {high:.3f} V")
+    return {"band": index, "vtune_v": low + (target - f_low) / slope, "kvco_hz_per_v": slope,
+            "vtune_cap_f": capacitance}
+
+
+def gain_readings(band, corner, ratio):
+    """Every (middle, side, difference) that the logic can read, each count floor or floor + 1 of its mean.
+
+    A middle count of 2048 or more sends the logic to the lower tap, so the
+    side counted can change with the middle reading.
+    """
+    step = corner.vdd * FORCE_SHARE
+    scale = GAIN_CYCLES / (ratio * F_REF)
+    readings = set()
+    exact = round(band.frequency(corner.vmid) * scale, 9)
+    for middle in sorted({math.floor(exact), math.ceil(exact)}):
+        upper = middle < GAIN_CYCLES
+        side_exact = round(band.frequency(corner.vmid + (step if upper else -step)) * scale, 9)
+        for side in sorted({math.floor(side_exact), math.ceil(side_exact)}):
+            readings.add((middle, side, side - middle if upper else middle - side))
+    return sorted(readings)
+
+
+def loop_for(fit, lock, ratio, difference):
+    """The loop with the Icp code that the logic picks from a count difference."""
     code, wanted = trim_code(difference)
     c2 = fit["c2_filter_f"] + fit["pump_cap_f"] + lock["vtune_cap_f"]
     loop = Loop(icp=fit["icp_a_code"][code] * fit["detector_ratio"], kvco=lock["kvco_hz_per_v"], r=fit["r_ohm"],
                 c1=fit["c1_filter_f"], c2=c2, ratio=ratio)
+    return loop, code, wanted
+
+
+def loop_at(fit, band, lock, target, corner):
+    """The loop after bank search and Icp trim at one target, from the counts' floors."""
+    ratio = target / F_REF
+    _, _, difference = gain_counts(band, corner, ratio)
+    loop, code, wanted = loop_for(fit, lock, ratio, difference)
     return loop, code, wanted, difference
 
 
@@ -680,10 +941,62 @@ def plant_lines(fit, bands, corner):
         values[f"band_kvco2_hz_per_v2_{band.index}"] = band.kvco2
     values |= {key: fit[key] for key in ("dtc_offset_s", "dtc_step_s", "dtc_inl_s", "sampler_offset_s")}
 
-    # The sampler's noise needs .noise, which this bench does not run yet
+    # The sampler's noise needs .noise, and the oscillator's slow bias settling a
+    # run far longer than this bench's, so both stand at zero, which the plant
+    # reads as absent
     values["sampler_noise_s"] = 0.0
-    heading = f"# Plant fitted at corner {corner.name} by the model bench (model/bench.py) from schematic runs"
+    values["bal_step_s"] = fit["bal_step_s"]
+    values["bias_offset_hz"] = 0.0
+    values["bias_tau_s"] = 0.0
+    heading = (f"# Generated by the model bench (model/bench.py, make model CORNER={corner.name}) "
+               f"from schematic runs at corner {corner.name}")
     return [heading] + [f"{name} {value:.9g}" for name, value in values.items()]
+
+
+def read_plant(text):
+    """Names and values of a plant file. A line that is not one name and one number is an error."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"plant line {number} is not one name and one number: {line!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise BenchError(f"plant line {number}: {words[1]!r} is not a number") from None
+        if words[0] in values:
+            raise BenchError(f"plant line {number}: {words[0]} stands twice")
+        values[words[0]] = value
+    return values
+
+
+def plant_distance(fitted, committed):
+    """Largest difference in % between two plants over the fields the logic depends on, and its field.
+
+    Currents, filter parts, slopes and the DTC step count relative to their
+    committed values, a band's frequency relative to its tuning range over the
+    window, and the sampler's offset relative to the DTC step.
+    """
+    names = ([f"icp_a_code{code}" for code in range(TRIM_CODES)] + ["r_ohm", "c1_f", "c2_f", "dtc_step_s"]
+             + [f"band_kvco_hz_per_v_{index}" for index in range(BANDS)])
+    scales = {name: committed.get(name) for name in names}
+    window = committed.get("vtune_max", 0.0) - committed.get("vtune_min", 0.0)
+    for index in range(BANDS):
+        slope = committed.get(f"band_kvco_hz_per_v_{index}")
+        scales[f"band_f_vmid_hz_{index}"] = None if slope is None else slope * window
+    scales["sampler_offset_s"] = committed.get("dtc_step_s")
+    worst, field = -1.0, None
+    for name, scale in scales.items():
+        if name not in fitted or name not in committed or scale is None:
+            raise BenchError(f"plant field {name} is missing from one of the plants")
+        if not scale != 0:
+            raise BenchError(f"plant field {name} has no scale to compare against")
+        share = 100 * abs(fitted[name] - committed[name]) / abs(scale)
+        if share > worst:
+            worst, field = share, name
+    return worst, field
 
 
 def real_number_loop(corner, plant):
@@ -705,22 +1018,35 @@ def real_number_loop(corner, plant):
     return read(text, "lock_cycles"), read(text, "failures")
 
 
+def measure_blocks(corner):
+    """Pump, detector, DTC, sampler and band runs side by side, then the lock points."""
+    pump, detector, probe, dtc, sampler, bands = side_by_side([
+        lambda: pump_fit(corner), lambda: detector_fit(corner),
+        lambda: detector_fit(corner, BALANCE_CODE + BALANCE_PROBE, "detector_balance"),
+        lambda: dtc_fit(corner), lambda: sampler_fit(corner), lambda: oscillator_bands(corner)])
+    fit = pump | detector | dtc | sampler
+    fit["bal_step_s"] = balance_step(detector, probe, BALANCE_PROBE)
+    return fit, bands, lock_points(corner, bands)
+
+
+def balance_step(detector, probe, steps):
+    """Detector error that one balance step stands for, from the charge at zero error at two codes."""
+    offsets = [run["reset_charge_c"] / run["detector_gain_a"] for run in (detector, probe)]
+    return (offsets[1] - offsets[0]) / steps
+
+
 def main():
     corner = Corner()
-    say(f"corner {corner.name}, vdd {corner.vdd} V")
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    say(f"corner {corner.name}, vdd {corner.vdd} V, {job_count()} ngspice runs at once")
+    start, wall = cpu_seconds(), time.monotonic()
 
     # Measure the blocks
-    fit = pump_fit(corner)
+    fit, bands, locks = measure_blocks(corner)
     nominal = fit["icp_a_code"][NOMINAL_CODE]
-    fit |= detector_fit(corner, nominal)
 
     # Scale every code by the charge per second of error that the detector and
     # pump deliver together, which differs from the pump's held current.
     fit["detector_ratio"] = fit["detector_gain_a"] / nominal
-    fit |= dtc_fit(corner)
-    fit |= sampler_fit(corner)
-    bands, locks = oscillator_fit(corner)
 
     icp_r = nominal * fit["r_ohm"]
     figures = {
@@ -741,26 +1067,36 @@ def main():
         "dtc_step_ps": fit["dtc_step_s"] * 1e12,
         "dtc_inl_ps": fit["dtc_inl_s"] * 1e12,
         "sampler_offset_ps": fit["sampler_offset_s"] * 1e12,
+        "bal_step_ps": fit["bal_step_s"] * 1e12,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    # Close the loop at each lock target
+    # Close the loop at each lock target for every count reading the logic can get
     stopped = set()
     fit["targets"] = {}
     for target in TARGETS:
         lock = locks[target]
         band = bands[lock["band"]]
-        loop, code, wanted, difference = loop_at(fit, band, lock, target, corner)
-        bandwidth, margin = loop.bandwidth_hz(), loop.phase_margin_deg()
-        if code in (0, TRIM_CODES - 1):
-            stopped.add(lock["band"])
-        say(f"{target / 1e9:.4f} GHz: band {lock['band']}, vtune {lock['vtune_v']:.3f} V, "
-            f"Kvco {lock['kvco_hz_per_v'] / 1e6:.1f} MHz/V local, {band.kvco / 1e6:.1f} at vmid, "
-            f"count difference {difference}, multiplier {wanted:.3f}, code {code}, "
-            f"C2 {loop.c2 * 1e12:.3f} pF, crossover {loop.crossover_hz() / 1e6:.3f} MHz")
-        print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
-        print(f"phase_margin_deg = {margin:.3f}")
+        ratio = target / F_REF
+        results = []
+        for middle, side, difference in gain_readings(band, corner, ratio):
+            loop, code, wanted = loop_for(fit, lock, ratio, difference)
+            bandwidth, margin = loop.bandwidth_hz(), loop.phase_margin_deg()
+            results.append((bandwidth, margin))
+            if code in (0, TRIM_CODES - 1):
+                stopped.add(lock["band"])
+            say(f"{target / 1e9:.4f} GHz: band {lock['band']}, vtune {lock['vtune_v']:.3f} V, "
+                f"Kvco {lock['kvco_hz_per_v'] / 1e6:.1f} MHz/V local, {band.kvco / 1e6:.1f} at vmid, "
+                f"counts {middle} and {side}, difference {difference}, multiplier {wanted:.3f}, code {code}, "
+                f"C2 {loop.c2 * 1e12:.3f} pF, crossover {loop.crossover_hz() / 1e6:.3f} MHz, "
+                f"bandwidth {bandwidth / 1e6:.3f} MHz, margin {margin:.2f} deg")
+            print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+            print(f"phase_margin_deg = {margin:.3f}")
+        say(f"{target / 1e9:.4f} GHz over {len(results)} readings: bandwidth "
+            f"{min(r[0] for r in results) / 1e6:.3f} to {max(r[0] for r in results) / 1e6:.3f} MHz, "
+            f"margin at least {min(r[1] for r in results):.2f} deg")
+        loop, code, _, _ = loop_at(fit, band, lock, target, corner)
         fit["targets"][target] = {**lock, "icp_code": code, "loop": loop}
     print(f"trim_end_stops = {len(stopped)}")
     mid = locks[3.125e9]
@@ -771,17 +1107,25 @@ def main():
     print(f"vtune_cap_pf = {mid['vtune_cap_f'] * 1e12:.4g}")
     print(f"c2_total_pf = {fit['c2_f'] * 1e12:.4g}")
 
-    # Write the plant for the real-number loop
-    plant = corner.folder / "plant.txt"
+    # Write the plant and compare it with the committed one
+    plant = corner.folder / f"plant_{corner.name}.txt"
     plant.write_text("\n".join(plant_lines(fit, bands, corner)) + "\n")
     say(f"plant written to {plant}")
+    committed = ROOT / "tests" / "cases" / f"plant_{corner.name}.txt"
+    if committed.exists():
+        distance, field = plant_distance(read_plant(plant.read_text()), read_plant(committed.read_text()))
+        say(f"the fit lies {distance:.3f} % from {committed.relative_to(ROOT)}, most in {field}")
+        print(f"plant_distance_pct = {distance:.4g}")
+    else:
+        say(f"no committed plant {committed.relative_to(ROOT)}, so plant_distance_pct is not measured")
     lock_cycles, failures = real_number_loop(corner, plant)
     print(f"rnm_lock_us = {lock_cycles * T_REF * 1e6:.2f}")
     print(f"rnm_failures = {failures:.0f}")
 
     fit["bands"] = bands
     fit["f_ref"] = F_REF
-    print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start:.1f}")
+    print(f"model_cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"model_wall_s = {time.monotonic() - wall:.1f}")
     return fit
 
 

@@ -80,6 +80,50 @@ def through_loop(f, reference, oscillator, ratio, low, high):
                          + 10 ** (np.asarray(oscillator, float) / 10) * high)
 
 
+def modulated(f, noise, hz_per_v):
+    """SSB phase noise in dBc/Hz of an oscillator whose frequency follows a noise voltage (V/rtHz) at hz_per_v."""
+    f, noise = np.asarray(f, float), np.asarray(noise, float)
+    if not (np.all(np.isfinite(f)) and np.all(f > 0)):
+        raise BudgetError("offset frequencies must be positive and finite")
+    if not (np.all(np.isfinite(noise)) and np.all(noise > 0)):
+        raise BudgetError("a noise density must be positive and finite")
+    if not (math.isfinite(hz_per_v) and hz_per_v != 0):
+        raise BudgetError(f"a sensitivity of {hz_per_v} Hz/V carries no noise")
+    return 20 * np.log10(abs(hz_per_v) * noise / f) - 10 * math.log10(2)
+
+
+def tail_gate(f, noise, mhz_per_pct, pct_per_mv):
+    """Noise at the tail's gate, through the tail current and the frequency's sensitivity to it."""
+    return modulated(f, noise, mhz_per_pct * 1e6 * pct_per_mv * 1e3)
+
+
+def vgate_amplifier(f, noise, mhz_per_mv):
+    """Noise of the varactor gates' bias amplifier, through the frequency's sensitivity to vgate."""
+    return modulated(f, noise, mhz_per_mv * 1e9)
+
+
+# The oscillator's bias terms and their inputs, from the oscillator's own .noise
+# and sensitivity runs: noise densities in V/rtHz, sensitivities as named
+BIAS_TERMS = {
+    "tail_gate": (tail_gate, ("tail_gate_noise_v", "tail_mhz_per_pct", "tail_pct_per_mv")),
+    "vgate_amplifier": (vgate_amplifier, ("vgate_noise_v", "vgate_mhz_per_mv")),
+}
+
+
+def oscillator_bias(f, inputs):
+    """Phase noise at the oscillator of each bias term whose inputs are all given, and the terms still pending."""
+    unknown = set(inputs) - {name for _, names in BIAS_TERMS.values() for name in names}
+    if unknown:
+        raise BudgetError(f"no bias term takes {', '.join(sorted(unknown))}")
+    levels, pending = {}, []
+    for term, (path, names) in BIAS_TERMS.items():
+        if any(inputs.get(name) is None for name in names):
+            pending.append(term)
+            continue
+        levels[term] = path(f, *(inputs[name] for name in names))
+    return levels, pending
+
+
 # Sources at a quadrature output, each with its path through the loop
 SOURCES = [
     ("reference", "reference buffer, times N^2 through the low-pass"),
@@ -87,9 +131,15 @@ SOURCES = [
     ("filter_resistor", "filter resistor, through the oscillator gain and the high-pass"),
     ("dtc", "DTC delay noise, times N^2 through the low-pass"),
     ("oscillator", "oscillator, through the high-pass"),
+    ("tail_gate", "tail gate noise through the tail current and the frequency's sensitivity, through the high-pass"),
+    ("vgate_amplifier", "vgate amplifier noise through the frequency's sensitivity, through the high-pass"),
     ("dividers_sampler", "divide-by-2, divider and sampler, times N^2 through the low-pass"),
     ("lane_driver", "lane driver floor, added in power after the divide-by-2"),
 ]
+
+
+# Bias inputs measured so far, None while pending
+OSCILLATOR_BIAS = {name: None for _, names in BIAS_TERMS.values() for name in names}
 
 
 def main():
@@ -101,9 +151,17 @@ def main():
     print(f"budget: low-pass peak {10 * math.log10(gain.max()):.2f} dB, "
           f"-3 dB at {loop.bandwidth_hz() / 1e6:.3f} MHz; divide-by-2 takes {times(2):.2f} dB")
 
+    # Take the oscillator's bias terms once their inputs are measured
+    levels, pending = oscillator_bias(f, OSCILLATOR_BIAS)
+    for term in pending:
+        names = ", ".join(BIAS_TERMS[term][1])
+        print(f"budget: {term} is pending, it needs {names} from the oscillator's .noise and sensitivity runs")
+
     # Device noise comes from .noise and the oscillator's impulse sensitivity, which are not run yet
     missing = []
     for name, path in SOURCES:
+        if name in levels:
+            continue
         print(f"budget: {name:18s} {path}: no simulated spectrum")
         missing.append(name)
     if missing:

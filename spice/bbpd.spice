@@ -1,10 +1,9 @@
 * bang-bang phase detector
 .subckt bbpd vdd vss ref_dly div late
 
-* Compare div with ref_dly through matched buffers and clock the latch on whichever edge comes
-* first. Both inputs then see the same path, so the offset does not move with the corner, as it did
-* when div alone was buffered and ref_dly clocked the tail.
 * buffer div and ref_dly alike
+* The offset follows the difference in edge rate between div and ref_dly, so a bench must drive
+* and load both as the top does.
 XMq1 div_n div vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMq2 div_n div vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMq3 sample_p div_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,5 @@
 * reference current
-.subckt bias vdd vss bias
+.subckt bias vdd vss bias itail igate iamp
 
 * start the core from the zero state
 xs1a start vss s1a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; four in series, well under 1 uA pull-up
@@ -51,6 +51,14 @@ xr2f r2e vss vss sky130_fd_pr__res_high_po_0p69 l=20
 xpo bias pb vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; PTAT share, sized for a flat Iref x R from -40 to 105 C
 xco bias og vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
 xno bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA, 5 uA per um for every consumer
+
+* own legs for the oscillator's tail, gate reference and gate amplifier
+xpt itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 20 uA, the same sum as the shared line
+xct itail og vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xpg igate pb vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xcg igate og vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xpa iamp pb vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xca iamp og vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * estimate wire loads
 cw_bias bias vss 20f ; 200 um to the consumers' mirrors

@@ -1,5 +1,5 @@
 * current-steering charge pump
-.subckt cp vdd vss up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 force0 force1 bias
+.subckt cp vdd vss up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 force0 force1 bias
 
 * invert and decode the control bits
 xi0p force0b force0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,10 +20,12 @@ xib2p bal2b bal2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xib2n bal2b bal2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xib3p bal3b bal3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xib3n bal3b bal3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xib4p bal4b bal4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib4n bal4b bal4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * scale the reference with the icp code
 xr0a leg0 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA unit, the bias block's own diode, so every leg mirrors it without the narrow-width error
-xr0b leg0 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units always on, so code 0 gives 0.4 of the 100 uA nominal
+xr0b leg0 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units always on, so code 0 gives 0.4 of the five units at code 3
 xr1 leg1 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, a trim step of 0.2
 xr2a leg2 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr2b leg2 bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,37 +45,121 @@ xnb ncas pref vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1 ad=3.248 as=3.248 pd=22
 xnd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one sixth of the cascode density
 
 * mirror the reference to PMOS and back to NMOS
-xpr prc pref vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.6 ps=224.6 ; 100 uA at code 3, so xup gives 0.92 of Icp
+xpr prc pref vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.6 ps=224.6 ; about 100 uA at code 3
 xprc pref pcas prc vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.6 ps=224.6
-xpk pkc pref vdd vdd sky130_fd_pr__pfet_01v8 w=44.8 l=1 ad=12.99 as=12.99 pd=90.18 ps=90.18
-xpkc nref pcas pkc vdd sky130_fd_pr__pfet_01v8 w=44.8 l=0.5 ad=12.99 as=12.99 pd=90.18 ps=90.18
+xpk pkc pref vdd vdd sky130_fd_pr__pfet_01v8 w=47.6 l=1 ad=13.804 as=13.804 pd=95.78 ps=95.78 ; xdn then carries 2.125 times xpr, about 210 uA at code 3, which keeps Icp x R where the filter was sized
+xpkc nref pcas pkc vdd sky130_fd_pr__pfet_01v8 w=47.6 l=0.5 ad=13.804 as=13.804 pd=95.78 ps=95.78
 xnrc nref ncas nrc vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnr nrc nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * hold the sources off while forced
 xoff pref released vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* source the up current with balance legs
-xup pc pref vdd vdd sky130_fd_pr__pfet_01v8 w=210.2 l=1 ad=60.96 as=60.96 pd=421 ps=421 ; 0.92 of Icp, the balance code adds 0 to 0.30
-xbl0 bl0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4.48 l=1 ad=1.299 as=1.299 pd=9.54 ps=9.54 ; 2 % of Icp, so the range covers the switches' charge at every corner
-xbs0 pc bal0b bl0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbl1 bl1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8.96 l=1 ad=2.598 as=2.598 pd=18.5 ps=18.5
-xbs1 pc bal1b bl1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbl2 bl2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=17.92 l=1 ad=5.197 as=5.197 pd=36.42 ps=36.42
-xbs2 pc bal2b bl2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbl3 bl3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=35.84 l=1 ad=10.39 as=10.39 pd=72.26 ps=72.26
-xbs3 pc bal3b bl3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xupc psrc pcas pc vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 ad=64.96 as=64.96 pd=448.6 ps=448.6
+* source the up current
+xup pc pref vdd vdd sky130_fd_pr__pfet_01v8 w=244 l=1 ad=70.76 as=70.76 pd=488.58 ps=488.58 ; 2.5 % over the down path's ratio, so up matches down within about 1 % over the window at every corner
+xupc psrc pcas pc vdd sky130_fd_pr__pfet_01v8 w=238 l=0.5 ad=69.02 as=69.02 pd=476.58 ps=476.58
 
 * sink the down current
 xdn nc nref vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xdnc nsrc ncas nc vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xdnc nsrc ncas nc vss sky130_fd_pr__nfet_01v8 w=85 l=0.5 ad=24.65 as=24.65 pd=170.58 ps=170.58
+
+* drive the switches make-before-break
+* Each pair turns on fast and off slowly, so one switch of a pair is always on and psrc and nsrc
+* store no charge. Driven straight from the detector, both switches of a pair are off at mid-swing.
+xgu1n gu1 up vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgu1p gu1 up vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak pull-up, so the PMOS switches turn off late
+xgu2n gu2 upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgu2p gu2 upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xgd1p gd1 dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgd1n gd1 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-down, so the NMOS switches turn off late
+xgd2p gd2 dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgd2n gd2 dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * steer to vtune or to the dump node
-xsu1 vtune upb psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsu2 dump up psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsd1 vtune dn nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsd2 dump dnb nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsu1 vtune gu1 psrc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; leaves the sources headroom at vdd - 0.4 V, and its gate charge settles within the shortest reset pulse
+xsu2 dump gu2 psrc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsd1 vtune gd1 nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsd2 dump gd2 nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* divide the reference for the balance trim
+xbk bkc pref vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; about Icp / 26, so the balance follows the icp code and its steps stay fixed in ps
+xbkc bkn pcas bkc vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; wide, since a 4 um leg moved 3 % against Icp over the corners
+xbn00 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twelve units, each twice the 16 steps that the series pairs below carry
+xbn01 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn02 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn03 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn04 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn05 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn06 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn07 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn08 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn09 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn10 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn11 bkn bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfa bkp bkn bkf vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units in series, half a unit's current
+xbfb bkf bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp00 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sixteen units, each one step of about 20 nA
+xbp01 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp02 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp03 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp04 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp05 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp06 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp07 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp08 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp09 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp10 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp11 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp12 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp13 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp14 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp15 bkp bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steer the binary legs to vtune or to the dump node
+* The trim is a steady current, so its charge per reference cycle does not depend on the reset pulse.
+xbl0_00 bl0 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs0v vtune bal0b bl0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbs0d dump bal0 bl0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbl1_00 bl1 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl1_01 bl1 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs1v vtune bal1b bl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbs1d dump bal1 bl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbl2_00 bl2 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl2_01 bl2 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl2_02 bl2 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl2_03 bl2 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs2v vtune bal2b bl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbs2d dump bal2 bl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbl3_00 bl3 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl3_01 bl3 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl3_02 bl3 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl3_03 bl3 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl3_04 bl3 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl3_05 bl3 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl3_06 bl3 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl3_07 bl3 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs3v vtune bal3b bl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbs3d dump bal3 bl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbl4_00 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_01 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_02 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_03 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_04 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_05 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_06 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_07 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_08 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_09 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_10 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_11 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_12 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_13 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_14 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl4_15 bl4 bkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs4v vtune bal4b bl4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbs4d dump bal4 bl4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbza vtune bkn bkz vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 16 steps down, a copy of xbfa and xbfb, which centres the trim at code 16
+xbzb bkz bkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold the dump node at vtune
 xa1 ba dump btail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -111,4 +197,6 @@ xtep tap1 released vtune vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6
 * estimate wire loads
 cw_vtune vtune vss 10f ; 100 um to the filter and oscillator
 cw_dump dump vss 5f ; 50 um
+cw_psrc psrc vss 2f ; 20 um
+cw_nsrc nsrc vss 2f ; 20 um
 .ends

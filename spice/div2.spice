@@ -12,9 +12,9 @@ xmdm1 i_n q_n trkm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 p
 xmdm2 i_p q_p trkm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmhm1 i_n i_p hldm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmhm2 i_p i_n hldm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrm1 vdd i_p vss sky130_fd_pr__res_high_po_5p73 l=3.2 ; about 0.75 V swing, which gives the latches enough gain to leave the balanced state on the lowest band at slow
+xrm1 vdd i_p vss sky130_fd_pr__res_high_po_5p73 l=3.2 ; 0.64 to 0.85 V swing at the crossings, enough latch gain to leave the balanced state in the lowest band at slow
 xrm2 vdd i_n vss sky130_fd_pr__res_high_po_5p73 l=3.2
-xmtm tailm biasf vss vss sky130_fd_pr__nfet_01v8 w=370 l=1 ad=107.3 as=107.3 pd=740.58 ps=740.58 ; 1.85 mA from the 5 uA/um mirror
+xmtm tailm biasf vss vss sky130_fd_pr__nfet_01v8 w=370 l=1 ad=107.3 as=107.3 pd=740.58 ps=740.58 ; 370 um at the mirror's 5 uA/um, about 2.1 mA measured at 1.71 V
 
 * slave latch, transparent while in_n is high
 xmcs1 trks in_n tails vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

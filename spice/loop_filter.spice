@@ -51,10 +51,10 @@ xc1_41 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
 xc1_42 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.5
 
 * shunt capacitor
-xc2_0 vtune vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=25.1 ; 4 x 1.26 pF, with about 1.2 pF on the vtune node itself (oscillator varactors 1.13 pF, pump 0.07 pF)
-xc2_1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=25.1
-xc2_2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=25.1
-xc2_3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=25.1
+xc2_0 vtune vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.65 ; 4 x 1.22 pF, with about 1.36 pF on the vtune node itself at tt (oscillator varactors 1.29 pF, pump 0.07 pF)
+xc2_1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.65
+xc2_2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.65
+xc2_3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.65
 
 * estimate wire loads
 cw_zero zero vss 30f ; 300 um across the capacitor array

@@ -15,25 +15,25 @@ cw_m2 m2 vss 4f   ; 40 um, to cell 1 and the retiming flop
 cw_m3 m3 vss 2f   ; 20 um
 cw_mod2 mod2 vss 2f   ; 20 um
 
-* Park the fourth cell while it is bypassed. Its clock is gated low while c3 is low, just after the cell
-* has fired, so it stops in the state from which it re-enters aligned with the three-cell cycle.
+* park the fourth cell while it is bypassed
+* Its clock is gated low while c3 is low, just after the cell has fired, so it re-enters aligned.
 * After power-up in three-cell mode the parked state is unknown, and the first ratio of 16 or more may come out short.
 xgateck3 c3 ext vss vss vdd vdd ck3 sky130_fd_sc_hd__and2_1
 xgatemod2 m3 ext_n vss vss vdd vdd mod2 sky130_fd_sc_hd__or2_1
 
-* Clock the retiming flop from ck delayed by two buffers. m2 ripples through three cells after its
-* launching edge (0.29 to 0.44 ns from fast to slow), and the delay keeps the sampling edge clear of it at every corner.
+* retime from ck delayed by two buffers
+* m2 settles 0.29 to 0.44 ns after its ck edge, so the flop samples on a delayed copy of ck.
 xckdelay1 ck vss vss vdd vdd ckd1 sky130_fd_sc_hd__clkbuf_1
 xckdelay2 ckd1 vss vss vdd vdd ckd sky130_fd_sc_hd__clkbuf_1
 xretime ckd m2 vss vss vdd vdd divq sky130_fd_sc_hd__dfxtp_1
 cw_ckd ckd vss 1f   ; 10 um
-xdivbuf divq vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_16 ; 40 ps edges like ref_dly, since a slow div edge gave the detector a 25 ps offset
+xdivbuf divq vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_16 ; about 40 ps edges (20 to 80 %) like ref_dly's, because a slow div edge offsets the pump's charge
 cw_divq divq vss 1f   ; 10 um
 cw_div div vss 6f   ; 60 um, to the capture flops and the port
 
-* Capture r on the rising edge of div, which is sampled from the mod pulse of cell 2. Each cell reads its
-* program bit one of its own input periods after its own mod pulse, no earlier than three ck periods after
-* that sampling edge, so the r standing at div edge k sets the count from edge k to edge k+1.
+* capture r on the rising edge of div
+* Each cell reads its program bit at least three ck periods after this edge, so the r standing at
+* div edge k sets the count from edge k to edge k+1.
 xcap0 div r0 vss vss vdd vdd p0 sky130_fd_sc_hd__dfxtp_1
 xcap1 div r1 vss vss vdd vdd p1 sky130_fd_sc_hd__dfxtp_1
 xcap2 div r2 vss vss vdd vdd p2 sky130_fd_sc_hd__dfxtp_1

@@ -42,9 +42,8 @@ XMs3 start ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 XMs4 ipb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold a constant current
-* A strong-inversion beta multiplier gives I ~ 1/(mu R^2). Mobility and resistance cancel within about 5 %
-* between the slow (hot) and fast (cold) corners, but not with process and temperature crossed: at slow
-* process and -40 C the current is 8.7 uA against 13.9 uA at tt.
+* Mobility and resistance cancel in this beta multiplier only along the signoff corners, and at slow
+* process and -40 C the current falls to about 60 % of tt.
 XMi1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long device, kept in strong inversion at 14 uA
 XMi2 ipb ibias ins vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units against one
 XMi3 ipb ibias ins vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,8 +54,8 @@ XMi7 ipb ipb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xri ins vss vss sky130_fd_pr__res_high_po_0p69 l=20 ; 9.9 kOhm, 14 uA at tt
 
 * drive the reset
-* Use a low-threshold pull-up here. At ss and -40 C the regular devices' Vtn + |Vtp| is about 1.73 V,
-* above the 1.71 V supply, and a regular inverter crawled on the slow r_n ramp.
+* The pull-up is low-threshold because at ss, 1.71 V and -40 C a regular inverter's Vtn + |Vtp|
+* exceeds the supply.
 XMr5 rst r_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMr6 rst r_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt minimum length, wide so rst rises early on the r_n ramp
 cw_rst rst vss 2f ; 20 um

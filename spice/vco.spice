@@ -1,5 +1,5 @@
 * lc oscillator core
-.subckt vco vdd vss tank_p tank_n vtune bank0 bank1 bank2 bias
+.subckt vco vdd vss tank_p tank_n vtune bank0 bank1 bank2 settle itail igate iamp
 
 * cross-coupled pairs
 xmn1 tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; lvt, sized for start-up margin in the lowest band at the slow corner
@@ -7,23 +7,85 @@ xmn2 tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9
 xmp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.35 ad=40.6 as=40.6 pd=280.58 ps=280.58 ; lvt minimum length, lifts the tank common mode to about 1 V
 xmp2 tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.35 ad=40.6 as=40.6 pd=280.58 ps=280.58
 
-* tail source and its bias filter
-xrbf bias biasf vss sky130_fd_pr__res_high_po_0p35 l=20 ; 20 kOhm
-xcbf biasf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with the tail gates, keeps tail kicks off the shared bias line
-xmt1 tail biasf vss vss sky130_fd_pr__nfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58 ; 5 x 0.85 mA from the 5 uA/um mirror, so the lowest band at slow still swings 0.56 V
+* settle inverted for the p-side precharge switch
+xsi1 settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi2 settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* tail diode on its own bias leg
+xmtd itail itail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA leg at the tails' 5 uA/um
+
+* slow tail gate filter, about 30 kHz
+xrt1 itail rt1 vss sky130_fd_pr__res_high_po_0p35 l=20 ; 5 x about 23 kOhm
+xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrt4 rt3 rt4 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrt5 rt4 biasf vss sky130_fd_pr__res_high_po_0p35 l=20
+xct1 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 20 x 2.45 pF, holds the tails' start-up kick to about 3.5 mV
+xct2 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct3 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct4 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct5 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct6 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct7 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct8 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct9 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct10 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct11 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct12 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct13 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct14 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct15 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct16 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct17 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct18 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct19 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xct20 biasf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xst itail settle biasf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shorts the filter until the search starts
+
+* tail source
+xmt1 tail biasf vss vss sky130_fd_pr__nfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58 ; 5 x 0.85 mA at the diode's 5 uA/um, for the swing that the divide-by-2 needs in the lowest band at slow
 xmt2 tail biasf vss vss sky130_fd_pr__nfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58
 xmt3 tail biasf vss vss sky130_fd_pr__nfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58
 xmt4 tail biasf vss vss sky130_fd_pr__nfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58
 xmt5 tail biasf vss vss sky130_fd_pr__nfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58
 
-* varactor gate bias, one VBE above a flat I x R drop
-xmg1 gmir biasf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA
-xmg2 gmir gmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmg3 vgate gmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrg vgate vbe vss sky130_fd_pr__res_high_po_0p35 l=20 ; 0.4 V at 20 uA, flat over temperature like the bias current's own I x R
-xqg vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40 ; falls about 1.7 mV/K, which offsets most of the tank's own fall in frequency with temperature
-xrb vbe vss vss sky130_fd_pr__res_high_po_0p35 l=200 ; 200 kOhm, anchors the node while the operating point ramps the sources, else the varactor model overflows
-xcg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds vgate against the tank's kicks through the gate resistors
+* gate reference, one VBE above a flat I x R drop
+xrg igate vbe vss sky130_fd_pr__res_high_po_0p35 l=20 ; 0.4 V at 20 uA, flat over temperature like the leg's own I x R
+xqg vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40 ; falls about 1.7 mV/K against the tank's own fall in frequency
+xrb vbe vss vss sky130_fd_pr__res_high_po_0p35 l=200 ; takes about 4 uA of the leg, part of the reference's temperature slope
+
+* gate reference filter, below 10 kHz
+xrf1 igate rf1 vss sky130_fd_pr__res_high_po_0p35 l=250 ; 4 x about 280 kOhm
+xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=250
+xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 l=250
+xrf4 rf3 vref vss sky130_fd_pr__res_high_po_0p35 l=250
+xcf1 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 8 x 2.45 pF
+xcf2 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcf3 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcf4 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcf5 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcf6 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcf7 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcf8 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xsfn igate settle vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; both polarities, because an nfet alone barely conducts at 1.24 V
+xsfp igate settle_b vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* unity-gain gate amplifier, nmos input
+xad iamp iamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xat amp_s iamp vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 160 uA, so vgate recovers from a gate kick well before 200 ns
+xa1 amp_d vref amp_s vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xa2 vgate vgate amp_s vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xa3 amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xa4 vgate amp_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrh vgate igate vss sky130_fd_pr__res_high_po_0p35 l=50 ; about 56 kOhm, gives vgate a DC path while the amplifier is off in source stepping
+xcg1 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 8 x 2.45 pF, stiff against the gates' charge from a vtune step
+xcg2 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg3 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg4 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg5 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg6 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg7 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg8 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * fixed tank capacitance
 xcf tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20.65 l=20.65 ; places the top band
@@ -31,8 +93,8 @@ xcf tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20.65 l=20.65 ; places the top ba
 * varactors, gate coupled to the tank and well on vtune
 xccp tank_p gp sky130_fd_pr__cap_mim_m3_1 w=36 l=36 ; 2.6 pF, 2.5 times the varactors' largest capacitance, so the coupling keeps most of their tuning range
 xccn tank_n gn sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xrgp gp vgate vss sky130_fd_pr__res_high_po_0p35 l=20 ; 20 kOhm, far above the varactor's impedance at 3 GHz
-xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=20
+xrgp gp vgate vss sky130_fd_pr__res_high_po_0p35 l=1 ; about 1.7 kOhm with its end, so the gate network's corner lies above 20 MHz
+xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=1
 xvp1 gp vtune vss sky130_fd_pr__cap_var_lvt w=4 l=0.25 vm=28 ; 28 fingers each by the kit's vm multiplier, which runs the transient three times faster than separate instances
 xvp2 gp vtune vss sky130_fd_pr__cap_var_lvt w=4 l=0.25 vm=28 ; narrow short fingers, because wide ones have a Q near 2 at 3 GHz from their well and gate resistance
 xvp3 gp vtune vss sky130_fd_pr__cap_var_lvt w=4 l=0.25 vm=28
@@ -83,4 +145,8 @@ cw_tank_n tank_n vss 15f ; 150 um
 cw_tail tail vss 5f ; 50 um
 cw_vtune vtune vss 10f ; 100 um along the varactor rows
 cw_vgate vgate vss 5f ; 50 um
+cw_itail itail vss 10f ; 100 um from the bias core
+cw_igate igate vss 10f ; 100 um
+cw_iamp iamp vss 10f ; 100 um
+cw_settle settle vss 5f ; 50 um
 .ends

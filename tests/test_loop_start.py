@@ -49,3 +49,68 @@ def test_restarted_run_holds_nothing_and_carries_the_coil_current():
     assert "vhold" not in deck
     assert "alter @l.xtop.xcoil.l1[ic] = 0.02" in deck
     assert ".ic v(xtop.up)=0" in deck and ".ic v(xtop.upb)=1.8" in deck
+
+
+OLD_WRAPPER = """
+    output logic [4:0] ratio,
+    output logic [3:0] bal,
+    output logic [1:0] force_code, // force0 is bit 0
+    output logic       late_used,
+    output logic       locked
+"""
+
+
+def test_logic_outputs_follow_the_wrapper_in_either_version():
+    import loop
+    assert loop.logic_outputs(OLD_WRAPPER) == ["r4", "r3", "r2", "r1", "r0", "bal3", "bal2", "bal1", "bal0",
+                                               "force1", "force0", "late_used", "locked"]
+    new = OLD_WRAPPER.replace("[3:0] bal", "[4:0] bal").replace("locked\n", "locked,\n    output logic settle\n")
+    names = loop.logic_outputs(new)
+    assert names[5] == "bal4" and names[-2:] == ["locked", "settle"]
+
+
+def test_logic_outputs_of_a_wrapper_without_outputs_fail():
+    import loop
+    import pytest
+    with pytest.raises(SystemExit):
+        loop.logic_outputs("module m (input logic a);\nendmodule\n")
+
+
+def test_controls_the_logic_lacks_are_held_at_their_presets():
+    import loop
+    presets = {"bal": 16}
+    assert loop.held_level("bal4", presets) and not loop.held_level("bal3", presets)
+    assert not loop.held_level("settle", presets)
+    assert loop.held_level("bal0", {"bal": 11}) and not loop.held_level("bal2", {"bal": 11})
+
+
+def test_top_ports_carry_the_fifth_balance_bit_and_settle():
+    import loop
+    ports = loop.TOP_PORTS
+    assert ports.index("bal4") == ports.index("bal3") + 1
+    assert ports.index("settle") == ports.index("force1") + 1
+    assert {"bal4", "settle"} <= set(loop.ANALOG_CONTROLS)
+
+
+def test_prerun_reference_follows_the_divider_and_is_low_at_each_restart():
+    import loop
+    text = loop.prerun_reference()
+    assert "aref div 0 0 ref_src ref_shot" in text
+    assert "rise_delay=2.5000e-09" in text and "pw_array=[5.0000e-09 5.0000e-09]" in text
+
+    # High from 2.5 ns to 7.5 ns after each divider edge, so low 0.3 ns after the next
+    assert loop.PRERUN_REF_DELAY + loop.T_REF / 2 < loop.T_REF - 1e-9
+    assert loop.PRERUN_REF_DELAY > loop.RESTART_AFTER_EDGE + 1e-9
+
+
+def test_oscillator_state_takes_the_top_names_and_keeps_the_lane_loads():
+    import numpy as np
+    import loop
+    last = np.array([0.0, 1.0])
+    vectors = {"time": last, "v(tank_p)": last, "v(xvco.vgate)": last, "v(xlane2.cmos90)": last,
+               "v(xs1_90.tail)": last, "v(vtune)": last, "v(vdd)": last, "v(bank1)": last, "v(settle)": last,
+               "v(settle_in)": last, "v(xbsettle.a_27_47#)": last, "i(l.xcoil.l1)": last * 0.02,
+               "i(vvt)": last, "vdd#branch": last}
+    voltages, currents = loop.oscillator_names(vectors)
+    assert voltages == {"xtop.tank_p": 1.0, "xtop.xvco.vgate": 1.0, "xtop.xlane2.cmos90": 1.0, "xs1_90.tail": 1.0}
+    assert currents == {"l.xtop.xcoil.l1": 0.02}

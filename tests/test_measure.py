@@ -81,13 +81,13 @@ def test_frequency_window_and_too_few_edges():
 def test_late_divider_gives_positive_error():
     ref = np.arange(5) * 10e-9
     div = ref + 30e-12
-    assert measure.phase_errors(div, ref, 10e-9) == pytest.approx([30e-12] * 5)
+    assert measure.phase_errors(div, ref, 10e-9) == pytest.approx([30e-12] * 5, abs=1e-18)
 
 
 def test_early_divider_gives_negative_error():
     ref = np.arange(5) * 10e-9 + 1e-9
     div = ref - 45e-12
-    assert measure.phase_errors(div, ref, 10e-9) == pytest.approx([-45e-12] * 5)
+    assert measure.phase_errors(div, ref, 10e-9) == pytest.approx([-45e-12] * 5, abs=1e-18)
 
 
 def test_a_slipped_cycle_is_an_error():
@@ -224,7 +224,7 @@ def test_filter_charge_weights_each_capacitor():
 def test_filter_charge_is_negative_when_both_fall():
     time = np.array([0.0, 1.0])
     charge = measure.filter_charge(time, np.array([1.0, 0.9]), np.array([1.0, 0.99]), 37e-12, 2.9e-12, [0.0, 1.0])
-    assert charge[0] == pytest.approx(-(0.29e-12 + 0.37e-12))
+    assert charge[0] == pytest.approx(-(0.29e-12 + 0.37e-12), abs=1e-18)
 
 
 def test_filter_charge_refuses_bounds_outside_and_bad_capacitance():
@@ -358,3 +358,193 @@ def test_frequency_drift_fails_without_edges_or_room():
         measure.frequency_drift(chirp_edges(3.125e9, 0, 50e-9), time, vtune, 150e6, 25e-9, 30e-9, 5e-9)
     with pytest.raises(measure.MeasureError):
         measure.frequency_drift(chirp_edges(3.125e9, 0, 50e-9), time[:-1], vtune, 150e6, 25e-9, 50e-9, 5e-9)
+
+
+# frequency residues and the largest move
+
+def test_frequency_residues_follow_a_chirp_less_vtune():
+    time = np.linspace(0, 50e-9, 5001)
+    edges = chirp_edges(3.125e9, 20e6 / 100e-9, 50e-9)
+    vtune = np.full_like(time, 0.5)
+    centres, residues = measure.frequency_residues(edges, time, vtune, 100e6, 20e-9, 50e-9, 5e-9)
+    print(f"{len(centres)} windows, residues {residues[0] / 1e6:.3f} to {residues[-1] / 1e6:.3f} MHz")
+    assert len(centres) == 11
+    expected = 3.125e9 + 20e6 / 100e-9 * centres - 100e6 * 0.5
+    assert residues == pytest.approx(expected, abs=0.05e6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_span_move_reads_within_the_span_in_either_direction(order):
+    times = np.arange(6) * 20e-9
+    values = np.array([0.0, 0.1, 0.3, 0.2, 0.9, 0.4])[::order]
+
+    # Within 40 ns the largest step is 0.3 to 0.9 (or back), whichever way it runs
+    assert measure.largest_span_move(times, values, 40e-9) == pytest.approx(0.7)
+    assert measure.largest_span_move(times, values, 20e-9) == pytest.approx(0.7)
+    assert measure.largest_span_move(times, values, 100e-9) == pytest.approx(0.9)
+
+
+def test_largest_span_move_keeps_the_sign_out():
+    times = np.arange(3) * 10e-9
+    assert measure.largest_span_move(times, [0.0, -0.25, -0.5], 10e-9) == pytest.approx(0.25)
+    assert measure.largest_span_move(times, [0.0, 0.25, 0.5], 20e-9) == pytest.approx(0.5)
+
+
+def test_largest_span_move_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        measure.largest_span_move([0.0], [1.0], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.largest_span_move([0.0, 1e-9], [1.0], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.largest_span_move([1e-9, 0.0], [1.0, 2.0], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.largest_span_move([0.0, 1e-9], [1.0, float("nan")], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.largest_span_move([0.0, 1e-9], [1.0, 2.0], 0.0)
+
+
+# oscillator settling
+
+def profile_edges(profile, stop, step=1e-12):
+    """Rising edges of an oscillator whose frequency follows profile(time)."""
+    time = np.arange(0, stop, step)
+    phase = np.concatenate([[0.0], np.cumsum(profile(time[:-1]) * step)])
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+def test_window_frequencies_read_a_step():
+    edges = profile_edges(lambda t: np.where(t < 40e-9, 3.1e9, 3.1001e9), 80e-9)
+    centres, values = measure.window_frequencies(edges, 20e-9, 80e-9, 20e-9)
+    print(f"windows about {centres * 1e9} ns: {values / 1e9} GHz")
+    assert centres == pytest.approx([30e-9, 50e-9, 70e-9])
+    assert values == pytest.approx([3.1e9, 3.1001e9, 3.1001e9], abs=5e3)
+
+
+def test_window_frequencies_refuse_a_short_span():
+    edges = profile_edges(lambda t: np.full_like(t, 3e9), 20e-9)
+    with pytest.raises(MeasureError):
+        measure.window_frequencies(edges, 0, 5e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.window_frequencies(edges, 0, 30e-9, 10e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_span_move_in_either_direction(order):
+    centres = np.arange(6) * 20e-9
+    values = np.array([0.0, 0.1, 0.3, 0.2, 0.9, 0.4])[::order]
+    assert measure.largest_span_move(centres, values, 20e-9) == pytest.approx(0.7)
+    assert measure.largest_span_move(centres, values, 100e-9) == pytest.approx(0.9)
+
+
+def test_largest_span_move_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.largest_span_move([0.0], [1.0], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.largest_span_move([0.0, 1e-9], [1.0, float("nan")], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.largest_span_move([0.0, 1e-9], [1.0, 2.0], 0.0)
+
+
+@pytest.mark.parametrize("size", [0.2e6, -0.2e6])
+def test_step_move_takes_out_a_steady_drift(size):
+    drift = 0.5e6 / 100e-9
+    edges = profile_edges(lambda t: 3.1e9 + drift * t + np.where(t > 200e-9, size, 0.0), 320e-9)
+    move = measure.step_move(edges, 200e-9, 100e-9, 10e-9)
+    print(f"step of {size / 1e6} MHz on a 0.5 MHz per 100 ns drift reads {move / 1e6:.4f} MHz")
+    assert move == pytest.approx(size, abs=0.01e6)
+
+
+def test_step_move_needs_a_window_inside_the_hold():
+    edges = profile_edges(lambda t: np.full_like(t, 3e9), 320e-9)
+    with pytest.raises(MeasureError):
+        measure.step_move(edges, 200e-9, 10e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.step_move(edges, 250e-9, 100e-9, 10e-9)
+
+
+@pytest.mark.parametrize("size", [3e6, -3e6])
+def test_step_share_of_a_known_doublet(size):
+    fast, tau = 0.8, 4e-9
+
+    # jump to 0.8 of the step, then the rest with 4 ns
+    def profile(t):
+        after = t - 100e-9
+        reached = np.where(after > 0, 1 - (1 - fast) * np.exp(-np.clip(after, 0, None) / tau), 0.0)
+        return 3.1e9 + size * reached
+
+    edges = profile_edges(profile, 210e-9)
+    share = measure.step_share(edges, 100e-9, 5e-9, 100e-9, 2e-9)
+    expected = 1 - (1 - fast) * np.exp(-5e-9 / tau)
+    print(f"share at 5 ns {share:.4f}, {expected:.4f} expected")
+    assert share == pytest.approx(expected, abs=0.01)
+    assert measure.step_share(edges, 100e-9, 40e-9, 100e-9, 2e-9) == pytest.approx(1.0, abs=0.01)
+
+
+def test_step_share_refuses_a_flat_run_and_bad_windows():
+    edges = profile_edges(lambda t: np.full_like(t, 3e9), 210e-9)
+    with pytest.raises(MeasureError):
+        measure.step_share(edges, 100e-9, 5e-9, 100e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.step_share(edges, 100e-9, 0.5e-9, 100e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.step_share(edges, 100e-9, 5e-9, 100e-9, 200e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_of_an_exponential(sign):
+    times = np.linspace(0, 2e-6, 2001)
+    values = sign * (1 - np.exp(-times / 400e-9))
+    values[-1] = sign * 1.0
+    assert measure.settling_time(times, values, 0.632) == pytest.approx(400e-9, rel=0.01)
+    assert measure.settling_time(times, values, 0.9) == pytest.approx(400e-9 * np.log(10), rel=0.01)
+
+
+def test_settling_time_refuses_flat_or_garbled_input():
+    times = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.settling_time(times, np.zeros(11), 0.632)
+    with pytest.raises(MeasureError):
+        measure.settling_time(times, np.linspace(0, 1, 11), 1.5)
+    with pytest.raises(MeasureError):
+        measure.settling_time(times[::-1], np.linspace(0, 1, 11), 0.632)
+
+
+def test_edges_between_counts_an_edge_on_a_bound_once():
+    # An edge on a shared bound belongs to the interval that it ends
+    assert list(measure.edges_between([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])) == [1, 1]
+
+
+def test_filter_charge_averaged_reads_within_5_percent_in_fc():
+    # Compare in fC, because pytest.approx allows 1e-12 absolute and would pass any charge this small
+    time = np.linspace(0.0, 30e-9, 300001)
+    vtune = 0.9 + 1e-3 * np.floor(time / 10e-9) + 0.02 * np.sin(2 * np.pi * 3.13e9 * time + 1.0)
+    zero = np.full_like(time, 0.9)
+    averaged = measure.filter_charge(time, vtune, zero, 80e-12, 6e-12, [9e-9, 19e-9, 29e-9], average=2e-9)
+    assert averaged * 1e15 == pytest.approx([6.0, 6.0], rel=0.05)
+
+
+def test_filter_charge_falling_in_fc():
+    time = np.array([0.0, 1.0])
+    charge = measure.filter_charge(time, np.array([1.0, 0.9]), np.array([1.0, 0.99]), 37e-12, 2.9e-12, [0.0, 1.0])
+    assert charge[0] * 1e15 == pytest.approx(-(290 + 370), rel=1e-9)
+
+
+# Triangle-weighted means
+
+def test_triangle_means_of_a_ramp_sit_at_the_window_centre():
+    time = np.linspace(0.0, 10e-9, 10001)
+    ramp = 0.5 + 1e7 * time
+    means = measure.triangle_means(time, ramp, [4e-9, 9e-9], 2e-9)
+    assert means == pytest.approx([0.5 + 1e7 * 3e-9, 0.5 + 1e7 * 8e-9], abs=1e-9)
+    assert measure.triangle_means(time, ramp, [5e-9], 0.0) == pytest.approx([0.55])
+
+
+def test_triangle_means_take_out_a_ripple_a_plain_mean_leaves():
+    # 6.26 periods of a 20 mV ripple in 2 ns: a plain mean keeps about 0.7 mV of it
+    time = np.linspace(0.0, 10e-9, 200001)
+    ripple = 0.9 + 0.02 * np.sin(2 * np.pi * 3.13e9 * time + 1.0)
+    plain = measure.window_means(time, ripple, [9e-9], 2e-9)[0] - 0.9
+    shaped = measure.triangle_means(time, ripple, [9e-9], 2e-9)[0] - 0.9
+    print(f"ripple left: plain {plain * 1e3:.3f} mV, triangle {shaped * 1e3:.4f} mV")
+    assert abs(plain) > 0.2e-3
+    assert abs(shaped) < 0.05e-3

@@ -54,7 +54,7 @@ def test_band_gives_lock_voltage_slope_and_capacitance():
     volts = fitted.lock_voltage(3.124e9)
     assert fitted.frequency(volts) == pytest.approx(3.124e9, rel=1e-12)
     assert volts > 0.9
-    assert fitted.capacitance(1.1) == pytest.approx(0.6e-12)
+    assert fitted.capacitance(1.1) == pytest.approx(0.6e-12, abs=1e-18)
 
 
 def test_band_falling_with_vtune_fails():
@@ -80,36 +80,39 @@ class Ladder:
 
 
 def test_trim_code_rounds_to_the_nearest_step():
-    assert trim_code(20, 160) == (3, pytest.approx(1.0))
-    assert trim_code(20, 133)[0] == 2
-    assert trim_code(10, 133)[0] == 6
-    assert trim_code(25, 160)[0] == 2
-    assert trim_code(16, 160)[0] == 4
+    # Multiplier 160 / 4 / 40 = 1.0 is code 3; 18 x 40 = 720 <= 800 < 22 x 40
+    assert trim_code(40, 160) == (3, pytest.approx(1.0))
+    assert trim_code(40, 133)[0] == 2
+    assert trim_code(20, 133)[0] == 6
+    assert trim_code(50, 160)[0] == 2
+    assert trim_code(32, 160)[0] == 4
 
 
 def test_trim_code_by_hand_at_the_design_target():
-    # 10 x 133 = 1330; code 3 gives 9 x 8 x 17 = 1224, code 4 gives 11 x 8 x 17 = 1496
+    # 5 x 133 = 665; code 3 gives 18 x 36 = 648, code 4 gives 22 x 36 = 792
     assert bench.TRIM_TARGET == 133
-    assert trim_code(17) == (3, pytest.approx(133 / 136))
+    assert bench.GAIN_CYCLES == 2048
+    assert trim_code(36) == (3, pytest.approx(133 / 144))
 
-    # 9 x 8 x 18 = 1296 still fits, 9 x 8 x 19 = 1368 does not
-    assert trim_code(18)[0] == 3
-    assert trim_code(19)[0] == 2
+    # 18 x 37 = 666 no longer fits, 22 x 30 = 660 does
+    assert trim_code(37)[0] == 2
+    assert trim_code(31)[0] == 3
+    assert trim_code(30)[0] == 4
 
 
 def test_trim_code_ties_round_upward():
-    assert trim_code(20, 144)[0] == 3
-    assert trim_code(20, 143)[0] == 2
+    assert trim_code(40, 144)[0] == 3
+    assert trim_code(40, 143)[0] == 2
 
 
 def test_trim_code_stops_at_both_ends():
-    # Code 7 needs 17 x 8 x difference <= 1330, code 1 needs 5 x 8 x difference <= 1330
-    assert trim_code(9)[0] == 7
-    assert trim_code(10)[0] == 6
+    # Code 7 needs 34 x difference <= 665, code 1 needs 10 x difference <= 665
+    assert trim_code(19)[0] == 7
+    assert trim_code(20)[0] == 6
     assert trim_code(1)[0] == 7
-    assert trim_code(33)[0] == 1
-    assert trim_code(34)[0] == 0
-    assert trim_code(400)[0] == 0
+    assert trim_code(66)[0] == 1
+    assert trim_code(67)[0] == 0
+    assert trim_code(2000)[0] == 0
 
 
 def test_trim_code_without_a_rising_count_fails():
@@ -120,26 +123,26 @@ def test_trim_code_without_a_rising_count_fails():
 
 
 def test_gain_counts_above_vmid_use_the_upper_tap():
-    # vmid count floor(3.123e9 x 1024 / 3.125e9) = 1023 < 1024, so the upper tap:
-    # f(1.2 V) = 3.123e9 + 0.3 x 180e6 - 0.09 x 100e6 = 3.168e9, count 1038
+    # vmid count floor(3.123e9 x 2048 / 3.125e9) = 2046 < 2048, so the upper tap:
+    # f(1.2 V) = 3.123e9 + 0.3 x 180e6 - 0.09 x 100e6 = 3.168e9, count 2076
     curve = band(1, 3.123e9, 180e6, -100e6)
-    assert bench.gain_counts(curve, Ladder, 31.25) == (1023, 1038, 15)
+    assert bench.gain_counts(curve, Ladder, 31.25) == (2046, 2076, 30)
 
 
 def test_gain_counts_below_vmid_use_the_lower_tap():
-    # vmid count floor(3.127e9 x 1024 / 3.125e9) = 1024, so the lower tap:
-    # f(0.6 V) = 3.127e9 - 54e6 - 9e6 = 3.064e9, count 1004
+    # vmid count floor(3.127e9 x 2048 / 3.125e9) = 2049, so the lower tap:
+    # f(0.6 V) = 3.127e9 - 54e6 - 9e6 = 3.064e9, count 2008
     curve = band(1, 3.127e9, 180e6, -100e6)
-    assert bench.gain_counts(curve, Ladder, 31.25) == (1024, 1004, 20)
+    assert bench.gain_counts(curve, Ladder, 31.25) == (2049, 2008, 41)
 
 
 def test_gain_counts_follow_the_supply_ladder():
     class Low:
         vdd, vmid = 1.71, 0.855
 
-    # The taps lie vdd / 6 = 0.285 V from vmid: f = 3.12e9 + 0.285 x 160e6, count 1037
+    # The taps lie vdd / 6 = 0.285 V from vmid: f = 3.12e9 + 0.285 x 160e6, count 2074
     curve = Band(0, 0.855, [(volts, 3.12e9 + 160e6 * (volts - 0.855), 0.0) for volts in (0.555, 0.855, 1.155)])
-    assert bench.gain_counts(curve, Low, 31.25) == (1022, 1037, 15)
+    assert bench.gain_counts(curve, Low, 31.25) == (2044, 2074, 30)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -150,10 +153,10 @@ def test_loop_at_trims_each_side_from_its_own_half_window(order):
     curves = [band(1, 3.123e9, 180e6, -100e6), band(1, 3.127e9, 180e6, -100e6)][::order]
     results = [bench.loop_at(fit, curve, lock, 3.125e9, Ladder) for curve in curves]
     differences = {result[3]: result[1] for result in results}
-    assert differences == {15: bench.trim_code(15)[0], 20: bench.trim_code(20)[0]}
+    assert differences == {30: bench.trim_code(30)[0], 41: bench.trim_code(41)[0]}
     for loop, code, _, _ in results:
         assert loop.icp == pytest.approx(fit["icp_a_code"][code])
-        assert loop.c2 == pytest.approx(6.1e-12)
+        assert loop.c2 == pytest.approx(6.1e-12, abs=1e-18)
 
 
 def rtl_default(path, name):
@@ -180,7 +183,7 @@ def test_logic_trim_rule_matches_the_model(tmp_path):
     text = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
     rows = [line.split()[1:] for line in text.splitlines() if line.startswith("trim ")]
     print(f"compared {len(rows)} codes of the logic with the model")
-    assert len(rows) == 6 * 64 * 2
+    assert len(rows) == 6 * 160 * 2
     assert {row[0] for row in rows} == {"above", "below"}
     for _, difference, target, code in rows:
         assert int(code) == trim_code(int(difference), int(target))[0], (difference, target)
@@ -196,7 +199,7 @@ def test_count_resolves_3_mhz_at_31_25():
 def test_sampler_offset_is_the_midpoint_of_the_flip(order):
     skews = [4e-12, 3e-12, 2e-12, 1e-12, 0.0, -1e-12][::order]
     decisions = [True, True, True, False, False, False][::order]
-    assert sampler_offset(skews, decisions) == pytest.approx(1.5e-12)
+    assert sampler_offset(skews, decisions) == pytest.approx(1.5e-12, abs=1e-18)
 
 
 def test_sampler_sweep_that_never_flips_fails():
@@ -250,13 +253,14 @@ def test_plant_file_holds_every_name_once():
 
     fit = {"icp_a_code": [150e-6 + 20e-6 * code for code in range(8)], "detector_ratio": 1.1, "cp_mismatch": 0.004,
            "t_reset_s": 196e-12, "r_ohm": 6e3, "c1_filter_f": 79e-12, "c2_f": 6.2e-12, "dtc_offset_s": 660e-12,
-           "dtc_step_s": 3.5e-12, "dtc_inl_s": 2.6e-12, "sampler_offset_s": 2.8e-12}
+           "dtc_step_s": 3.5e-12, "dtc_inl_s": 2.6e-12, "sampler_offset_s": 2.8e-12, "bal_step_s": 0.9e-12}
     bands = [band(index, 3.2e9 - 60e6 * index, 180e6 - 5e6 * index) for index in range(8)]
     lines = bench.plant_lines(fit, bands, Corner)
     assert lines[0].startswith("#")
     values = dict(line.split() for line in lines[1:])
     names = (["f_ref", "vdd", "vtune_min", "vtune_max", "cp_mismatch", "t_reset_s", "r_ohm", "c1_f", "c2_f",
-              "dtc_offset_s", "dtc_step_s", "dtc_inl_s", "sampler_offset_s", "sampler_noise_s"]
+              "dtc_offset_s", "dtc_step_s", "dtc_inl_s", "sampler_offset_s", "sampler_noise_s",
+              "bal_step_s", "bias_offset_hz", "bias_tau_s"]
              + [f"icp_a_code{code}" for code in range(8)]
              + [f"{name}_{index}" for name in ("band_f_vmid_hz", "band_kvco_hz_per_v", "band_kvco2_hz_per_v2")
                 for index in range(8)])
@@ -264,3 +268,179 @@ def test_plant_file_holds_every_name_once():
     assert len(lines) - 1 == len(names)
     assert float(values["icp_a_code3"]) == pytest.approx(210e-6 * 1.1)
     assert float(values["band_f_vmid_hz_2"]) == pytest.approx(3.08e9)
+
+
+# Every count reading the logic can get
+
+def test_gain_readings_cover_floor_and_floor_plus_one_of_both_counts():
+    # Middle 2046.69 and upper tap 2076.18: four readings, differences 29 to 31
+    curve = band(1, 3.123e9, 180e6, -100e6)
+    readings = bench.gain_readings(curve, Ladder, 31.25)
+    print(f"readings {readings}")
+    assert readings == [(2046, 2076, 30), (2046, 2077, 31), (2047, 2076, 29), (2047, 2077, 30)]
+    assert bench.gain_counts(curve, Ladder, 31.25) in readings
+
+
+def test_gain_readings_switch_taps_where_the_middle_count_crosses_2048():
+    # Middle 2047.48: 2047 counts the upper tap (2076.97), 2048 the lower one (2006.19)
+    curve = band(1, 3.1242e9, 180e6, -100e6)
+    assert bench.gain_readings(curve, Ladder, 31.25) == [(2047, 2076, 29), (2047, 2077, 30),
+                                                          (2048, 2006, 42), (2048, 2007, 41)]
+
+
+def test_gain_readings_of_an_exact_count_hold_one_value():
+    # 3.125e9 at vmid counts exactly 2048, so only the lower tap: f(0.6) = 3.071e9, 2012.61
+    curve = band(0, 3.125e9, 180e6)
+    assert bench.gain_readings(curve, Ladder, 31.25) == [(2048, 2012, 36), (2048, 2013, 35)]
+
+
+def test_loop_for_lowers_the_current_as_the_difference_grows():
+    fit = {"icp_a_code": [100e-6 + 20e-6 * code for code in range(8)], "detector_ratio": 1.0, "r_ohm": 6e3,
+           "c1_filter_f": 80e-12, "c2_filter_f": 5e-12, "pump_cap_f": 0.1e-12}
+    lock = {"kvco_hz_per_v": 150e6, "vtune_cap_f": 1e-12}
+    small, code_small, _ = bench.loop_for(fit, lock, 31.25, 30)
+    large, code_large, _ = bench.loop_for(fit, lock, 31.25, 42)
+    assert (code_small, code_large) == (bench.trim_code(30)[0], bench.trim_code(42)[0])
+    assert code_small > code_large
+    assert small.icp > large.icp
+
+
+# Plant file and its distance from the committed one
+
+def plant_values():
+    values = {"vtune_min": 0.4, "vtune_max": 1.4, "r_ohm": 6e3, "c1_f": 80e-12, "c2_f": 6e-12,
+              "dtc_step_s": 3.5e-12, "sampler_offset_s": -1e-12}
+    values |= {f"icp_a_code{code}": 100e-6 + 20e-6 * code for code in range(8)}
+    values |= {f"band_f_vmid_hz_{index}": 3.2e9 - 60e6 * index for index in range(8)}
+    values |= {f"band_kvco_hz_per_v_{index}": 150e6 for index in range(8)}
+    return values
+
+
+def test_plant_distance_of_equal_plants_is_zero():
+    assert bench.plant_distance(plant_values(), plant_values()) == (0.0, "icp_a_code0")
+
+
+@pytest.mark.parametrize("larger", ["icp", "offset"])
+def test_plant_distance_picks_the_largest_field_in_either_order(larger):
+    committed, fitted = plant_values(), plant_values()
+
+    # 2 % or 12 % on one code, 10 % of the DTC step on the offset, 3 % of a band's range
+    fitted["icp_a_code3"] *= 1.12 if larger == "icp" else 1.02
+    fitted["sampler_offset_s"] += 0.35e-12
+    fitted["band_f_vmid_hz_2"] += 0.03 * 150e6 * 1.0
+    distance, field = bench.plant_distance(fitted, committed)
+    if larger == "icp":
+        assert (distance, field) == (pytest.approx(12.0), "icp_a_code3")
+    else:
+        assert (distance, field) == (pytest.approx(10.0), "sampler_offset_s")
+
+
+def test_plant_distance_reads_a_band_against_its_tuning_range():
+    committed, fitted = plant_values(), plant_values()
+    fitted["band_f_vmid_hz_5"] -= 6e6
+    assert bench.plant_distance(fitted, committed) == (pytest.approx(4.0), "band_f_vmid_hz_5")
+
+
+def test_plant_distance_with_a_missing_field_fails():
+    fitted = plant_values()
+    del fitted["c2_f"]
+    with pytest.raises(BenchError):
+        bench.plant_distance(fitted, plant_values())
+
+
+def test_read_plant_takes_names_and_numbers_and_refuses_the_rest():
+    assert bench.read_plant("# heading\n\nr_ohm 6e3  # note\nc1_f 8e-11\n") == {"r_ohm": 6e3, "c1_f": 8e-11}
+    for garbled in ("r_ohm\n", "r_ohm six\n", "r_ohm 1 2\n", "r_ohm 1\nr_ohm 2\n"):
+        with pytest.raises(BenchError):
+            bench.read_plant(garbled)
+
+
+def test_plant_heading_names_its_generator():
+    class Corner:
+        name, vdd, vtune_min, vtune_max = "slow", 1.71, 0.4, 1.31
+
+    fit = {"icp_a_code": [150e-6] * 8, "detector_ratio": 1.0, "cp_mismatch": 0.0, "t_reset_s": 2e-10,
+           "r_ohm": 6e3, "c1_filter_f": 8e-11, "c2_f": 6e-12, "dtc_offset_s": 6e-10, "dtc_step_s": 3.5e-12,
+           "dtc_inl_s": 2e-12, "sampler_offset_s": 1e-12, "bal_step_s": 1e-12}
+    heading = bench.plant_lines(fit, [band(index, 3.2e9, 150e6) for index in range(8)], Corner)[0]
+    assert heading.startswith("# Generated by the model bench (model/bench.py")
+    assert "CORNER=slow" in heading
+
+
+# Netlist helpers and the runner
+
+def test_subckt_ports_read_continuations_and_skip_parameters(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* cell\n.subckt other a b\n.ends\n.subckt cell vdd vss\n+ in out\n+ bias l=1\nr1 in out 1k\n.ends\n")
+    assert bench.subckt_ports(path, "cell") == ["vdd", "vss", "in", "out", "bias"]
+    with pytest.raises(BenchError):
+        bench.subckt_ports(path, "missing")
+
+
+def test_instance_follows_the_cell_ports_with_ground_and_renames():
+    line = bench.instance("xpfd", "pfd", {"ref": "ref_dly"})
+    assert line == "xpfd vdd 0 ref_dly div up upb dn dnb pfd"
+
+
+def test_balance_code_matches_the_pump_width():
+    assert bench.BALANCE_BITS == bench.bits_of("cp", "bal")
+    assert bench.BALANCE_CODE == (16 if bench.BALANCE_BITS == 5 else 11)
+
+
+def test_top_body_leaves_out_the_skipped_blocks_and_their_wires():
+    body, kept = bench.top_body(bench.OSCILLATOR_SKIPPED)
+    assert "xvco" in kept and "xdiv2" in kept and "xlane3" in kept
+    assert not set(kept) & bench.OSCILLATOR_SKIPPED
+    assert "cw_ref_dly" not in body and "cw_div " not in body
+    assert "cw_i_p i_p 0 20f" in body
+    assert re.search(r"\bvss\b", body) is None
+    print(f"kept {kept}")
+
+
+def test_job_count_comes_from_the_environment(monkeypatch):
+    monkeypatch.setenv("NGSPICE_JOBS", "2")
+    assert bench.job_count() == 2
+    monkeypatch.delenv("NGSPICE_JOBS")
+    assert bench.job_count() == 3
+    for bad in ("0", "two", "1.5"):
+        monkeypatch.setenv("NGSPICE_JOBS", bad)
+        with pytest.raises(BenchError):
+            bench.job_count()
+
+
+def test_side_by_side_keeps_the_order_and_raises_after_every_task():
+    done = []
+
+    def slow():
+        import time
+        time.sleep(0.05)
+        done.append("slow")
+        return 2
+
+    assert bench.side_by_side([slow, lambda: 1]) == [2, 1]
+
+    def broken():
+        raise BenchError("stopped")
+
+    with pytest.raises(BenchError):
+        bench.side_by_side([broken, slow])
+    assert done == ["slow", "slow"]
+
+
+def test_local_lock_takes_out_a_steady_drift():
+    # 200 MHz/V about 3.12 GHz at 0.8 V, drifting -0.3 MHz from one plateau to the next
+    curve = lambda volts: 3.12e9 + 200e6 * (volts - 0.8)  # noqa: E731
+    points = [(0.76, curve(0.76), 1.2e-12 * 0.76), (0.84, curve(0.84) - 0.3e6, 1.2e-12 * 0.84),
+              (0.76, curve(0.76) - 0.6e6, 1.2e-12 * 0.76)]
+    lock = bench.local_lock(2, 3.125e9, points)
+    assert lock["kvco_hz_per_v"] == pytest.approx(200e6)
+    assert lock["vtune_cap_f"] == pytest.approx(1.2e-12, abs=1e-18)
+    assert lock["vtune_v"] == pytest.approx(0.76 + (3.125e9 - 3.1117e9) / 200e6)
+    assert lock["band"] == 2
+
+
+def test_local_lock_with_a_falling_slope_or_no_charge_fails():
+    with pytest.raises(BenchError):
+        bench.local_lock(0, 3.1e9, [(0.76, 3.11e9, 0.0), (0.84, 3.10e9, 1e-13), (0.76, 3.11e9, 0.0)])
+    with pytest.raises(BenchError):
+        bench.local_lock(0, 3.1e9, [(0.76, 3.09e9, 1e-13), (0.84, 3.11e9, 0.0), (0.76, 3.09e9, 1e-13)])

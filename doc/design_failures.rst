@@ -936,3 +936,75 @@ the oscillator review configuration) samples 17, 23 and 28 still overflow inside
 source stepping and samples 4, 9, 10 and 14 source-step without an error. The
 guess that cures 27 C and the one that cures -40 C differ by about 0.1 V on the
 bias core, so fixed guesses leave a narrow margin.
+
+Band curve turned down beyond the fit
+-------------------------------------
+
+The plant took each band's quadratic from the model bench over the whole of vtune,
+although the fit rests on three points, vmid and vmid +- 0.3 V. At slow the fitted
+curvature turned bands 4 to 7 down inside the window (from 1.20 to 1.29 V) and band 3
+just above it (3.026 GHz at 1.33 V). The logic bench's lock-voltage search then ran past
+band 3's peak to its 2.21 V bound at 3019 and 3020 MHz, and the R7 sweep reported -900 mV
+of margin there. The oscillator bench at slow (schematic, build/osc/vco_slow) reads every
+band still rising from vmid to 1.31 V, band 3 by 50 MHz and band 7 by 38 MHz. The plant
+now keeps the quadratic between the fit's points and continues each band beyond them
+with its slope there, and it refuses a plant file whose slope at those points is not
+positive. At fast the window's ends move by at most 5.5 MHz. In the logic bench
+(``make bist``, real-number plant) the R7 sweep at slow now gives 151 targets, none
+within 50 mV of the window's ends, with a least margin of 170 mV.
+
+Balance range at slow, still open
+---------------------------------
+
+At ratio 30.00 on the slow plant, with the up current 5 % below the down current, the
+sampler 2 ps off and its noise off, the offset loop must cancel 5 % of the 242.7 ps
+reset pulse plus 2 ps, which is 14.1 ps. The plant file's balance step of 0.902 ps gives
+13.5 ps over the 15 steps above code 16, so the balance ends at code 31, nearly every
+decision has one sign and lock is never flagged. Scratch runs of this case with the
+step changed showed that the range needs about one step beyond the offset. With 0.95 ps
+(14.25 ps) the balance dithered between codes 30 and 31 and the 256-cycle sign sums
+held at 105 to 115 against the bound of 64. With 1.0 ps it settled at code 29 and lock
+was flagged after 1025 cycles. Five bits with steps of at most 1 ps cannot give that
+margin upward, so the pump's trim needs more steps, for example a sixth bit with half
+the step.
+
+In-lock runs at Icp code 2 on the tt plant, still open
+------------------------------------------------------
+
+With the nominal Kvco the trim gives Icp code 2 at every target of the logic bench on
+the tt plant, the low end of the loop's bandwidth. At fraction 1/65536 and at ratio
+30.01, each with the gain preset 30 % high, one-sign runs in lock reached 55 and 54
+cycles and the run criterion at 54 dropped lock. In the first case the restart then
+reloaded the gain preset, which the case reads as a gain move without a wrap. A trace
+of that case shows a DTC code step of 3.3 ps starting a swing of the offset loop, in
+which the balance ran from code 5 to 11 and back while the error swung between +3.3
+and -2.3 ps over about 100 cycles. At 30.01 two of three noise seeds tripped.
+Single-seed runs of the same cases gave these longest runs:
+
+=========================================== ======================= =================
+Change                                      30.01, four presets     R2 cases at tt
+=========================================== ======================= =================
+none                                        38 to 54                55
+Icp code 3 at the warm start                34 to 37                45
+balance step after 16 equal decisions       26 to 39                56
+=========================================== ======================= =================
+
+With the run length at 57 (the bench's ``+run_length`` option) no case of the three
+plants dropped lock falsely, the longest run in lock was 55 cycles and a 1 % step was
+flagged after at most 63 cycles. That leaves two cycles above the runs and one below
+the 64-cycle flag. The runs follow the loop gain at tt, which the trim target of 133
+leaves at code 2.
+
+Lock flagged beyond the window after a step, still open
+-------------------------------------------------------
+
+With the band curve continued beyond the fit, the R33 case at slow (a 1 % reference
+step at 30.01 before the run criterion arms) moves the lock point in band 3 from
+0.953 V to 1.316 V, because band 3 reaches only 3.0306 GHz at 1.31 V on the plant
+(3.024 GHz on the oscillator bench) against the new 3.0310 GHz. The loop followed the
+step, lock was flagged 12,419 cycles later with vtune 6 mV beyond the window, and the
+plant's window assertion failed. The quadratic had hidden this, because the loop lost
+lock past its peak and the logic searched again into band 2. Nothing in the logic
+watches vtune, so lock can stand outside the window wherever a step or a drift takes
+the lock point past a band's end. A window comparator on vtune that restarts the search
+would close it.

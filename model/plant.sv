@@ -89,16 +89,23 @@ module plant_oscillator (
         kvco2 = plant_models::value[33 + band];
     endtask
 
+    // Work the quadratic out in place inside the fit's span, because a call
+    // into the package costs the slow plant's runs about a quarter of their time
     function automatic real at(input real volts);
         real offset;
         offset = volts - vmid;
+        if (offset > FIT_SPAN || offset < -FIT_SPAN)
+            return curve_hz(band_hz + bias_hz, kvco, kvco2, offset);
         return band_hz + bias_hz + kvco * offset + kvco2 * offset * offset;
     endfunction
 
     // Cycles over dt while vtune = vmid + settled + swing x exp(-t / tau)
     function automatic real cycles(input real dt, input real settled, input real swing, input real tau);
-        real decay, first, second;
+        real decay, first, second, last;
         decay = $exp(-dt / tau);
+        last = settled + swing * decay;
+        if (settled + swing > FIT_SPAN || settled + swing < -FIT_SPAN || last > FIT_SPAN || last < -FIT_SPAN)
+            return curve_cycles(band_hz + bias_hz, kvco, kvco2, dt, settled, swing, tau);
         first = tau * (1 - decay);
         second = tau / 2 * (1 - decay * decay);
         return (band_hz + bias_hz) * dt + kvco * (settled * dt + swing * first)

@@ -7,6 +7,7 @@ package plant_models;
     localparam int NAMES = 49;
     localparam int REQUIRED = 46;
     localparam int BALANCE_ZERO = 16;
+    localparam real FIT_SPAN = 0.3;   // the model bench fits each band at vmid and vmid +- 0.3 V
 
     // Plant file values, in SI units, in the order of plant_name()
     real value [NAMES];
@@ -112,6 +113,9 @@ package plant_models;
             $fatal(1, "plant: %s has a reference, supply, filter or DTC step that is not positive", path);
         if (value[46] < 0 || value[48] < 0)
             $fatal(1, "plant: %s has a negative balance step or bias time constant", path);
+        for (int band = 0; band < 8; band++)
+            if (value[25 + band] - 2 * FIT_SPAN * (value[33 + band] < 0 ? -value[33 + band] : value[33 + band]) <= 0)
+                $fatal(1, "plant: %s has band %0d falling with vtune within %.1f V of vmid", path, band, FIT_SPAN);
         $display("plant: read %0d values from %s", NAMES, path);
     endtask
 
@@ -140,11 +144,78 @@ package plant_models;
         return value[13];
     endfunction
 
-    // Oscillator frequency along vtune, referred to vdd / 2
+    // Band curve about vdd / 2. The quadratic holds only between the fit's
+    // outer points, and beyond them the curve keeps the slope it has there,
+    // because the fitted curvature turns the frequency down inside the window
+    // at slow, where the oscillator bench reads a curve that still rises.
+    function automatic real curve_hz(input real center_hz, input real kvco, input real kvco2, input real offset);
+        real inner;
+        inner = offset > FIT_SPAN ? FIT_SPAN : offset < -FIT_SPAN ? -FIT_SPAN : offset;
+        return center_hz + kvco * inner + kvco2 * inner * inner + (kvco + 2 * kvco2 * inner) * (offset - inner);
+    endfunction
+
+    // Curve as a polynomial in the offset on one piece: below, inside or above the fit's span
+    task automatic curve_piece(input real center_hz, input real kvco, input real kvco2, input int piece,
+                               output real a0, output real a1, output real a2);
+        if (piece == 0) begin
+            a0 = center_hz;
+            a1 = kvco;
+            a2 = kvco2;
+        end else begin
+            a0 = center_hz - kvco2 * FIT_SPAN * FIT_SPAN;
+            a1 = kvco + 2 * kvco2 * FIT_SPAN * piece;
+            a2 = 0.0;
+        end
+    endtask
+
+    // Cycles over dt of one piece while the offset is settled + swing x exp(-t / tau)
+    function automatic real piece_cycles(input real a0, input real a1, input real a2, input real dt,
+                                         input real settled, input real swing, input real tau);
+        real decay, first, second;
+        decay = $exp(-dt / tau);
+        first = tau * (1 - decay);
+        second = tau / 2 * (1 - decay * decay);
+        return a0 * dt + a1 * (settled * dt + swing * first)
+             + a2 * (settled * settled * dt + 2 * settled * swing * first + swing * swing * second);
+    endfunction
+
+    // Cycles of the whole curve over dt, split where the decaying offset crosses the span's ends
+    function automatic real curve_cycles(input real center_hz, input real kvco, input real kvco2, input real dt,
+                                         input real settled, input real swing, input real tau);
+        real start, crossing, total, a0, a1, a2, ratio, last;
+        int  piece;
+
+        // Take the quadratic alone while both ends stay inside the span, as they do in lock
+        last = settled + swing * $exp(-dt / tau);
+        if (settled + swing <= FIT_SPAN && settled + swing >= -FIT_SPAN && last <= FIT_SPAN && last >= -FIT_SPAN)
+            return piece_cycles(center_hz, kvco, kvco2, dt, settled, swing, tau);
+
+        start = 0.0;
+        total = 0.0;
+        while (start < dt) begin
+            real offset;
+
+            // Find the next crossing of a span end on the way towards settled
+            crossing = dt;
+            for (int side = -1; side <= 1; side += 2) begin
+                ratio = swing != 0 ? (side * FIT_SPAN - settled) / swing : 0.0;
+                if (ratio > 0 && ratio < 1 && -tau * $ln(ratio) > start && -tau * $ln(ratio) < crossing)
+                    crossing = -tau * $ln(ratio);
+            end
+
+            // Take the piece from the middle of the stretch, since a stretch can start on a span end
+            offset = settled + swing * $exp(-(start + crossing) / 2 / tau);
+            piece = offset > FIT_SPAN ? 1 : offset < -FIT_SPAN ? -1 : 0;
+            curve_piece(center_hz, kvco, kvco2, piece, a0, a1, a2);
+            total += piece_cycles(a0, a1, a2, crossing - start, settled, swing * $exp(-start / tau), tau);
+            start = crossing;
+        end
+        return total;
+    endfunction
+
+    // Oscillator frequency along vtune
     function automatic real oscillator_hz(input int band, input real vtune);
-        real offset;
-        offset = vtune - value[1] / 2;
-        return value[17 + band] + value[25 + band] * offset + value[33 + band] * offset * offset;
+        return curve_hz(value[17 + band], value[25 + band], value[33 + band], vtune - value[1] / 2);
     endfunction
 
     // Filter: charge shares from C2 into C1 through R

@@ -47,12 +47,11 @@ against the specification's rows and the project's own rows of the same figure n
 Every figure here is from a schematic simulation. Each entry is the run of its row's
 bench at its column's crossing.
 
-The lane, bbpd, pfd, mmd, dtc and div2 benches were run once more after the bias block
-gained the oscillator's own legs, the pump its 5-bit balance and the oscillator its
-precharge. The bbpd bench now makes ref_dly with the DTC and div with the MMD's output
+The lane, bbpd, pfd, mmd, dtc, div2, vco and pump benches were run once more after the
+bias block gained the oscillator's own legs, the pump its 5-bit balance and the
+oscillator its precharge. The bbpd bench now makes ref_dly with the DTC and div with the MMD's output
 stage, and the lane bench takes its bias from the bias block and its I and Q from the
-divide-by-2. The vco, pump and model rows are from the earlier round and were not run
-again.
+divide-by-2. The model rows are from the earlier round and were not run again.
 
 Transistors against temperature
 -------------------------------
@@ -79,8 +78,16 @@ Transistors against temperature
      - no period off the ratio sequence, 0.52 mW
      - no period off the ratio sequence, 0.57 mW
    * - dtc
-     - did not run (see below)
-     - not run
+     - range 984.3 ps, 3.86 ps a code, monotonic, 0.36 mW
+     - range 793.8 ps, 3.11 ps a code, monotonic, 0.41 mW
+   * - vco
+     - 2.661 to 3.291 GHz, overlap 54.7 %
+     - 2.896 to 3.513 GHz, overlap 69.8 %
+   * - pump
+     - mismatch -1.18 to -0.26 %, balance 14.17 ps up and 15.09 ps down in steps of at
+       most 0.947 ps
+     - mismatch -0.64 to +2.69 %, balance 14.01 ps up and 14.94 ps down in steps of at
+       most 0.934 ps
    * - div2
      - divides 2.662 to 3.291 GHz by two, swing 0.89 V, duty 49.99 %, quadrature
        +0.05 deg and 8.13 mW at 3.047 GHz
@@ -112,8 +119,16 @@ Passives against transistors
      - no period off the ratio sequence, 0.56 mW
      - no period off the ratio sequence, 0.66 mW
    * - dtc
-     - not run
-     - not run
+     - range 741.3 ps, 2.91 ps a code, monotonic, 0.39 mW
+     - range 1092.8 ps, 4.29 ps a code, monotonic, 0.46 mW
+   * - vco
+     - 2.991 to 3.615 GHz, overlap 60.0 %
+     - 2.603 to 3.181 GHz, overlap 53.6 %
+   * - pump
+     - mismatch -1.92 to +1.63 %, balance 13.71 ps up and 14.62 ps down in steps of at
+       most 0.915 ps
+     - mismatch -0.79 to +0.87 %, balance 14.68 ps up and 15.65 ps down in steps of at
+       most 0.979 ps
    * - div2
      - divides 2.993 to 3.616 GHz by two, swing 0.69 V, duty 49.99 %, quadrature
        +0.01 deg and 8.51 mW at 3.393 GHz
@@ -143,12 +158,16 @@ falling edge by about 1.9 ns, so the read of the last cycle, 2 ns after that edg
 after the end of the 226 ns run. The run now lasts 230 ns, and the figures above are
 from the run after that change.
 
-The dtc bench stopped at once at slow_cold, because its deck instantiates the bias block
-with the old single output and the block now has three more legs. The bench was not
-run at the other crossings. This is a fault of the bench and not of the DTC, and the same
-deck fails in signoff at every corner until its bias line names the new legs.
+The dtc bench first stopped at once, because its deck still instantiated the bias block
+with its old single output. The deck now loads the three new legs, and the dtc figures
+above come from the runs after that change.
 
-Every other figure meets the rows of its name. The bbpd offset is inside its 2 ps, and
+Two figures miss the project's own pump rows. The pump's mismatch reaches +2.69 % at
+fast_hot_low against its 2 %, and its balance reaches 13.71 to 14.68 ps upward against
+15 ps at every crossing, as it does at the signoff corners. The oscillator's highest edge
+at fast_passives_high (3.181 GHz) keeps 1.0 % over 3.15 GHz and its lowest edge at
+slow_passives_low (2.991 GHz) keeps 0.3 % under 3.00 GHz, less than the 2 % kept at the
+signoff corners. Every other figure meets the rows of its name. The bbpd offset is inside its 2 ps, and
 the detector's reset pulse lies between 193.6 and 237.9 ps. No row holds the lane and
 div2 figures, which are recorded without a verdict. The runs took 25 to 270 CPU-seconds
 each, and 36 CPU-minutes in all.
@@ -156,8 +175,8 @@ each, and 36 CPU-minutes in all.
 Earlier round
 -------------
 
-These rows are from the first round, before the bias block's own legs and the pump's
-5-bit balance, and were not run again.
+The model rows are from the first round, before the bias block's own legs and the
+pump's 5-bit balance, and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -168,16 +187,6 @@ These rows are from the first round, before the bias block's own legs and the pu
      - fast_hot_low
      - slow_passives_low
      - fast_passives_high
-   * - vco
-     - 2.650 to 3.281 GHz, overlap 53.9 %
-     - 2.894 to 3.509 GHz, overlap 69.4 %
-     - 2.991 to 3.610 GHz, overlap 58.6 %
-     - 2.592 to 3.160 GHz, overlap 52.7 %
-   * - pump
-     - 81 uA at code 0, 324 uA at code 7, top code within 1.44 %
-     - 101 uA at code 0, 416 uA at code 7, top code 4.84 % low at a window end
-     - 104 uA at code 0, 425 uA at code 7, top code 7.64 % low at a window end
-     - 81 uA at code 0, 332 uA at code 7, top code within 1.67 %
    * - model
      - bandwidth 1.73 to 2.09 MHz, Icp x R 2.93 % low, trim codes 3 to 4
      - bandwidth 1.79 to 2.35 MHz, Icp x R 0.11 % low, trim codes 2 to 3

@@ -889,8 +889,16 @@ first transistor run within 2.9 ps over ten cycles at tt (113.0 to 88.2 ps measu
 113.0 to 91.1 ps predicted), a step_error_pct of 12.9 % against the 20 % row (loop
 bench, build/loop/loop_tt). The correction over the run was only 22 ps, because the
 top ran 1.9 MHz below the target after three preset rounds. That run used Icp code 3
-from the trim target of 164, and was not repeated at code 2. Slow and fast were not
-run to the transistor cycles for this attempt.
+from the trim target of 164, and was not repeated at code 2.
+
+In the CI run of commit 18a6ac6, at Icp code 2 everywhere, the row read 2.9 % at tt
+(112.5 to 49.4 ps measured, 49.8 ps predicted), 20.9 % at slow (121.4 to 50.2 ps
+measured, 62.5 ps predicted) and 59.3 % at fast (107.3 to 78.5 ps measured, 36.5 ps
+predicted). At fast the transistor error stayed near 100 ps for the first five cycles.
+The pump bench puts +1.5 fC on vtune at zero error at fast, about 6 ps of equivalent
+offset, and the model bench fits 5.6 % of mismatch there, while the run starts with the
+balance at its zero code. That this is the cause at fast is likely but has not been
+checked by a run, and the row stays open after this fourth attempt.
 
 Pump bench split into four decks
 --------------------------------

@@ -67,7 +67,9 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Offset loop runs from release, lock qualified by the counter, run criterion
        armed once the sign sum is bounded.
      - Logic bench at fraction 0 and 31.25 with pump mismatch, sampler offset and noise:
-       no false loss of lock in 10,000 cycles, a 1 % step flagged (loss_of_lock).
+       no false loss of lock in 10,000 cycles, a 1 % step flagged (loss_of_lock), on the
+       three corners' plants. At 30.00 on the slow plant with -5 % mismatch and -2 ps
+       offset the balance reaches its end stop, a listed miss (logic_bench).
    * - R6
      - A bypassed fourth MMD cell that keeps toggling re-enters half a period off, so
        31.25 divides as 15, 8, 15, 8, 16 and never locks.
@@ -120,8 +122,9 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Update the gain only in a window of a few cycles after each wrap of the residue,
        hold it at fraction zero, and arm the run criterion once the gain has converged.
      - Logic bench at 30.00, 30.01, 31.00 and 31.25 with the gain 10 % and 30 % off each
-       way, with in-lock sign runs of at most 48 cycles against a run length of 54
-       (logic_bench, loss_of_lock).
+       way, on the three corners' plants, against a run length of 54 (logic_bench,
+       loss_of_lock). With the gain 30 % high at 30.01 on the tt plant an in-lock run
+       reaches 54, a listed miss.
    * - R13
      - A band chosen at one temperature extreme leaves too little tuning reserve for
        the other, because the bands are about 48 MHz apart and the tank drifts with
@@ -137,7 +140,8 @@ test or run that covers it. A cover marked "not built yet" stands in
      - High
      - Filter and nominal Icp code set from the gain measured at the lock point, with
        the nominal code mid-trim at typical; the model checks the end stops. The trim
-       is 0.4 + 0.2 c of the nominal current, and tt takes code 3 at every target.
+       is 0.4 + 0.2 c of the nominal current. With the trim target of 133, tt takes
+       code 2, not the mid-trim code 3 (see the departures below).
      - icp_trim_end_stops and loop_bandwidth on the model bench at every corner (no
        end stop at tt, slow, fast, slow at -40 C or fast at 105 C and 1.71 V), and the
        trim rule's known-answer tests.
@@ -185,7 +189,9 @@ test or run that covers it. A cover marked "not built yet" stands in
      - The pump's switches put about -6 fC a cycle on vtune at zero error, beyond the
        balance trim's 1 % steps, so the offset loop sat on its end stop.
      - Medium
-     - Balance step doubled to 2 %, default code 11.
+     - Balance step doubled to 2 %, default code 11. Superseded by R26 and R34: the
+       switch charge is now cancelled at its cause and the balance is a centred 5-bit
+       trim.
      - Model bench's cp_mismatch_pct at every corner, and the logic bench's mismatch
        cases.
    * - R21
@@ -315,7 +321,9 @@ test or run that covers it. A cover marked "not built yet" stands in
      - ``locked`` rises with the arming, and the run length stays within 60 cycles and
        above the in-lock runs on every corner's plant.
      - Logic bench: a step between release and arming at 30.01, steps just after
-       ``locked`` rises, no false loss of lock on the three plants.
+       ``locked`` rises, no false loss of lock on the three plants. On the slow plant the
+       step before arming ends with lock flagged and vtune 6 mV above the window, which
+       nothing in the logic watches, a listed miss (logic_bench).
    * - R34
      - A 4-bit balance with 1 ps steps covered only about +-7.5 ps at a 250 ps reset,
        against about +-14.5 ps needed, so at 30.00 nothing armed.
@@ -324,7 +332,8 @@ test or run that covers it. A cover marked "not built yet" stands in
        step of at most about 1 ps at the longest.
      - The pump bench's balance range and step at every corner (pump_balance_range,
        pump_balance_step), and the logic bench at 30.00 with 5 % mismatch and 2 ps offset
-       on the three plants.
+       on the three plants. The balance reaches 13.9 to 14.5 ps upward, so both the pump's
+       range row and the slow plant's case at -5 % and -2 ps are open.
    * - R35
      - Gate resistors of 1 MOhm or more would leave the gain counts reading 6 to 23 % short
        of the gain that the loop sees.

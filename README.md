@@ -32,8 +32,13 @@ one `bash .ci/run` with an empty HOME on a clean clone of commit 18a6ac6 (`signo
 signoff/lobbyclock.toml`, 8 cores). In that run the model bench and the logic bench
 ran out of their time-outs (20 and 6 minutes) with every bench running side by side,
 so the model rows below are the model part of the loop bench, which is the same script
-at the same corner, and the logic rows are from `make bist` on the same commit's plant
-with the fix of the next commit. The time-outs are now 60 and 20 minutes. CI_VERDICT
+at the same corner, and the logic rows are from `make bist` on commit 549c7be. That run
+ended SIGNOFF FAIL. Its only items off the pending list were those two time-outs, and
+the lms_sign fault, which signoff cannot judge while the logic bench fails without it
+(with the fault the bench reports 58 failures against 5). The time-outs are now 60 and
+20 minutes and the fault is on the pending list, and that commit has not had a whole CI
+run of its own. The pump_mirror fault moved the bandwidth to 0.85 to 1.11 MHz at tt and
+slow and the dtc_msb fault cut the DTC range to 417 to 472 ps, both outside their rows.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -84,9 +89,9 @@ from a local diode on a bias leg of its own, and the varactor gates are driven t
 about 1.7 kOhm from a unity-gain NMOS-input amplifier on a VBE plus I x R reference,
 also from a leg of its own and filtered at about 7 kHz. Both filters are precharged
 through switches across their resistors while the logic's `settle` output is
-asserted, from reset until the bank search starts. The `vco_settle` bench holds vtune
-at 0.80 V in band 2 from the precharge and moves by at most 0.084, 0.091 and 0.112 MHz in any 100 ns from 200 ns after the
-start at tt, slow and fast. A 1 mV step held on the bias core's shared gate line moves
+asserted, from reset until the bank search starts. With vtune held at 0.80 V in band 2
+from the precharge, the `vco_settle` bench reads a frequency move of at most 0.084,
+0.091 and 0.112 MHz in any 100 ns from 200 ns after the start at tt, slow and fast. A 1 mV step held on the bias core's shared gate line moves
 it by at most 0.016 MHz in 100 ns, and a held 20 mV vtune step arrives 0.91 to 0.95 of
 the way within 5 ns, so the gate network's corner lies above about 20 MHz. The same
 bench gives the frequency's sensitivity to the tail current, about -0.52 MHz per % at
@@ -123,7 +128,7 @@ stays on the pending list with these figures.
 
 ### Run time
 
-The CI run of commit 18a6ac6 took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes
+The CI run of commit 18a6ac6 took 72 minutes on 8 cores and 388 CPU-minutes
 (`/usr/bin/time` around `bash .ci/run`), against the 60 minutes and 200 CPU-minutes
 that CI must keep to, so the CPU time stays on the pending list. The last block bench
 finished 40 minutes in, because the model and loop benches' own side-by-side decks

@@ -8,7 +8,7 @@ module lobbyclock_cosim #(
     parameter int unsigned OFFSET = 254,   // DTC offset code
     parameter int unsigned BAND = 4,
     parameter int unsigned ICP = 3,
-    parameter int unsigned BAL = 16,     // balance trim, 16 is zero trim
+    parameter int unsigned BAL = 32,     // balance trim, 32 is zero trim
     parameter bit          START_LOCKED = 1, // 1: overrides put the logic straight into its running, locked state
     parameter bit          LMS = 1          // 1: gain LMS runs; 0: gain held at GAIN
 ) (
@@ -17,7 +17,7 @@ module lobbyclock_cosim #(
     output logic [7:0] code,
     output logic [2:0] bank,
     output logic [2:0] icp,
-    output logic [4:0] bal,
+    output logic [5:0] bal,
     output logic [1:0] force_code, // force0 is bit 0 (force is a keyword)
     output logic       late_used,  // decision latched at clk_div edge k: late = 1 when div came after ref_dly at detector comparison k - 1
     output logic       gain_up,    // one clk_div cycle high when the LMS raises the gain

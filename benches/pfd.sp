@@ -20,18 +20,19 @@ xmtail itail itail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmgate igate igate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmamp iamp iamp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* load the outputs with the pump and filter (icp 3, bal 16, released)
-xpump vdd 0 up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 force0 force1 bias cp
+* load the outputs with the pump and filter (icp 3, bal 32, released)
+xpump vdd 0 up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 force0 force1 bias cp
 xfilter vtune 0 loop_filter
 vhigh high_src 0 {vdd}
 xbh1 high_src 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_2
 xbh2 high_src 0 0 vdd vdd icp1 sky130_fd_sc_hd__buf_2
-xbh3 high_src 0 0 vdd vdd bal4 sky130_fd_sc_hd__buf_2
+xbh3 high_src 0 0 vdd vdd bal5 sky130_fd_sc_hd__buf_2
 xbl1 0 0 0 vdd vdd icp2 sky130_fd_sc_hd__buf_2
 xbl2 0 0 0 vdd vdd bal0 sky130_fd_sc_hd__buf_2
 xbl3 0 0 0 vdd vdd bal1 sky130_fd_sc_hd__buf_2
 xbl4 0 0 0 vdd vdd bal2 sky130_fd_sc_hd__buf_2
 xbl5 0 0 0 vdd vdd bal3 sky130_fd_sc_hd__buf_2
+xbl8 0 0 0 vdd vdd bal4 sky130_fd_sc_hd__buf_2
 xbl6 0 0 0 vdd vdd force0 sky130_fd_sc_hd__buf_2
 xbl7 0 0 0 vdd vdd force1 sky130_fd_sc_hd__buf_2
 .ic v(vtune)={vdd/2}

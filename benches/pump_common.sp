@@ -25,7 +25,7 @@ xlhigh vdd_logic low_src high level_inb
 
 * decode the icp and balance codes into bit levels, so that a dc sweep can step them
 vicp icp_code 0 3
-vbal bal_code 0 16
+vbal bal_code 0 32
 bicp0 icp0_src 0 v = {vdd} * (floor(v(icp_code) + 0.5) - 2 * floor(floor(v(icp_code) + 0.5) / 2))
 bicp1 icp1_src 0 v = {vdd} * (floor(floor(v(icp_code) + 0.5) / 2) - 2 * floor(floor(v(icp_code) + 0.5) / 4))
 bicp2 icp2_src 0 v = {vdd} * (floor(floor(v(icp_code) + 0.5) / 4) - 2 * floor(floor(v(icp_code) + 0.5) / 8))
@@ -34,6 +34,7 @@ bbal1 bal1_src 0 v = {vdd} * (floor(floor(v(bal_code) + 0.5) / 2) - 2 * floor(fl
 bbal2 bal2_src 0 v = {vdd} * (floor(floor(v(bal_code) + 0.5) / 4) - 2 * floor(floor(v(bal_code) + 0.5) / 8))
 bbal3 bal3_src 0 v = {vdd} * (floor(floor(v(bal_code) + 0.5) / 8) - 2 * floor(floor(v(bal_code) + 0.5) / 16))
 bbal4 bal4_src 0 v = {vdd} * (floor(floor(v(bal_code) + 0.5) / 16) - 2 * floor(floor(v(bal_code) + 0.5) / 32))
+bbal5 bal5_src 0 v = {vdd} * (floor(floor(v(bal_code) + 0.5) / 32) - 2 * floor(floor(v(bal_code) + 0.5) / 64))
 xlicp0 vdd_logic icp0_src icp0 level_in
 xlicp1 vdd_logic icp1_src icp1 level_in
 xlicp2 vdd_logic icp2_src icp2 level_in
@@ -42,3 +43,4 @@ xlbal1 vdd_logic bal1_src bal1 level_in
 xlbal2 vdd_logic bal2_src bal2 level_in
 xlbal3 vdd_logic bal3_src bal3 level_in
 xlbal4 vdd_logic bal4_src bal4 level_in
+xlbal5 vdd_logic bal5_src bal5 level_in

@@ -12,7 +12,7 @@ xldnb vdd_logic dn_src dnb level_inb
 
 * hold vtune for the currents, balance, capacitance and power
 vtm vtune_m 0 dc {vdd/2} ac 1
-xpump vdd_pump 0 up upb dn dnb vtune_m icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 low low bias cp
+xpump vdd_pump 0 up upb dn dnb vtune_m icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 low low bias cp
 
 * read the filter resistor at a frequency where C1 is a short
 vrm vtune_r 0 dc {vdd/2} ac 1
@@ -106,23 +106,23 @@ alter vicp dc = 3
 alter vdn dc = 0
 alter vtm dc = $vmid
 
-* Step the balance code from 0 to 31 with both switches at the dump node. The trim is a
+* Step the balance code from 0 to 63 with both switches at the dump node. The trim is a
 * steady current, so its charge in a 10 ns reference cycle is that current times 10 ns.
-dc vbal 0 31 1
+dc vbal 0 63 1
 let bal_ps = i(vtm) * 10e-9 / ($icp_mid * 1e-6) * 1e12
-if length(bal_ps) <> 32
+if length(bal_ps) <> 64
   set failures = 1
   echo "error: the balance sweep did not finish"
 end
-let zero_ps = bal_ps[16]
+let zero_ps = bal_ps[32]
 echo "balance_zero_ps = $&zero_ps"
-let range_ps = bal_ps[31] - bal_ps[16]
+let range_ps = bal_ps[63] - bal_ps[32]
 echo "balance_range_ps = $&range_ps"
-let range_ps = bal_ps[16] - bal_ps[0]
+let range_ps = bal_ps[32] - bal_ps[0]
 echo "balance_range_ps = $&range_ps"
 let steps_down = 0
 let code = 0
-while code < 31
+while code < 63
   let step_ps = bal_ps[code + 1] - bal_ps[code]
   echo "balance_step_ps = $&step_ps"
   if step_ps <= 0
@@ -131,7 +131,7 @@ while code < 31
   let code = code + 1
 end
 echo "balance_steps_down = $&steps_down"
-alter vbal dc = 16
+alter vbal dc = 32
 
 * read the pump capacitance and the filter resistor
 ac lin 1 20meg 20meg

@@ -23,7 +23,7 @@ cw_ref ref 0 10f ; 100 um to detector, sampler
 cw_div div 0 10f ; 100 um to detector, sampler
 xpfd vdd_det 0 ref div pup pupb pdn pdnb pfd
 vtd vtune_d 0 {vdd/2}
-xpfdpump vdd_dpump 0 pup pupb pdn pdnb vtune_d icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 low low bias cp
+xpfdpump vdd_dpump 0 pup pupb pdn pdnb vtune_d icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 low low bias cp
 
 .save i(vtd) v(pup) v(pdn) v(vdd_logic)
 

@@ -9,7 +9,7 @@ xlf0 vdd_logic f0_src f0 level_in
 xlf1 vdd_logic f1_src f1 level_in
 
 * force a pump on its filter
-xforce vdd_force 0 low high low high vtune_f icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 f0 f1 bias cp
+xforce vdd_force 0 low high low high vtune_f icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 f0 f1 bias cp
 xfilter_f vtune_f 0 loop_filter
 
 .save v(vtune_f)

@@ -61,9 +61,9 @@ xpairh vdd_logic hup hupb hdn hdnb pulse_pair overlap={overlap}
 vtl vtune_l 0 0.4
 vtp vtune_p 0 {vdd/2}
 vth vtune_h 0 {vdd-0.4}
-xpumpl vdd_pulse 0 lup lupb ldn ldnb vtune_l icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 low low bias cp
-xpumpm vdd_pulse 0 mup mupb mdn mdnb vtune_p icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 low low bias cp
-xpumph vdd_pulse 0 hup hupb hdn hdnb vtune_h icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 low low bias cp
+xpumpl vdd_pulse 0 lup lupb ldn ldnb vtune_l icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 low low bias cp
+xpumpm vdd_pulse 0 mup mupb mdn mdnb vtune_p icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 low low bias cp
+xpumph vdd_pulse 0 hup hupb hdn hdnb vtune_h icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 low low bias cp
 
 .save i(vtl) i(vtp) i(vth) v(xpumpm.dump) v(vdd_logic)
 

@@ -1,5 +1,6 @@
 """Pump bench runner"""
 
+import math
 import os
 import re
 import subprocess
@@ -40,9 +41,14 @@ def figure_lines(text):
     return lines
 
 
+def figures(text, name):
+    """Every value printed under name in a log, in order."""
+    return [float(line.split(" = ")[1]) for line in figure_lines(text) if line.split(" = ")[0] == name]
+
+
 def figure(text, name):
     """The one value printed under name in a log."""
-    values = [float(line.split(" = ")[1]) for line in figure_lines(text) if line.split(" = ")[0] == name]
+    values = figures(text, name)
     if len(values) != 1:
         raise PumpBenchError(f"{name} is printed {len(values)} times, expected once")
     return values[0]
@@ -111,6 +117,23 @@ def pulse_params(dc_log, detector_log):
     return f".param overlap={reset_ps:.6g}p\n.csparam icp_mid_ua={icp_mid:.9g} up_mid_ua={up_mid:.9g}"
 
 
+def balance_cancel(dc_log, detector_log):
+    """The detector's charge at zero error in balance steps, and the balance code that cancels it."""
+    steps = figures(dc_log, "balance_step_ps")
+    charge_fc = figure(detector_log, "detector_charge_fc_0")
+    icp_ua = figure(dc_log, "icp_code3_ua")
+    if len(steps) < 2 or not all(math.isfinite(value) for value in [*steps, charge_fc, icp_ua]):
+        raise PumpBenchError(f"no balance steps or a value that is not finite: {len(steps)} steps")
+
+    # Take the mean step over the whole sweep, so one uneven code does not set it
+    step_fc = sum(steps) / len(steps) * icp_ua * 1e-3
+    if step_fc <= 0:
+        raise PumpBenchError(f"the balance step is {step_fc:.4g} fC, which cancels nothing")
+    offset_steps = charge_fc / step_fc
+    zero_code = (len(steps) + 1) // 2
+    return offset_steps, math.floor(zero_code - offset_steps + 0.5)
+
+
 def main():
     runs = Runs()
     logs = {}
@@ -141,6 +164,16 @@ def main():
         if log.exists():
             for line in figure_lines(log.read_text()):
                 print(line)
+
+    # Convert the charge at zero error into balance steps
+    if "dc" in logs and "detector" in logs:
+        try:
+            offset_steps, code = balance_cancel(logs["dc"], logs["detector"])
+            print(f"detector_zero_steps = {offset_steps:.4g}")
+            print(f"balance_cancel_code = {code}")
+        except PumpBenchError as error:
+            failure = failure or error
+
     say(f"{sum(runs.cpu.values()) / 60:.1f} CPU-minutes in all")
     if failure is not None:
         say(f"error: {failure}")

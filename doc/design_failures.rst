@@ -1016,3 +1016,150 @@ lock past its peak and the logic searched again into band 2. Nothing in the logi
 watches vtune, so lock can stand outside the window wherever a step or a drift takes
 the lock point past a band's end. A window comparator on vtune that restarts the search
 would close it.
+
+Model state read from the MMD clock
+-----------------------------------
+
+The loop bench starts the model from the oscillator frequency that it reads between
+the restart and the first pulse. It read that frequency from the rising edges of
+ck_mmd, whose periods alternate between two values 4.5 to 5.1 ps apart, while the
+tank's own periods hold within 0.1 ps. An odd count of ck_mmd periods in the window
+weighs the short or the long one twice, and at fast the first edge after the restart
+also came 2.6 ps late. The model then began 1.93 MHz above the oscillator at fast,
+which is 6.2 ps of error a cycle, so it predicted a correction that the transistors
+never had. The prerun's own reading from the tank (3.12360 GHz at fast) was right.
+The frequency is now read from the tank's edges, as the prerun reads it.
+
+The figures below come from the saved waveforms of the CI run of commit 18a6ac6
+(schematic, loop bench), read again with the tank reading. The bench has not been
+rerun with the change.
+
+====== =============== ============ =========== ================== ==============
+Corner ck_mmd periods  ck_mmd       Tank        step_error_pct     step_error_pct
+       in the window   reading      reading     from ck_mmd (%)    from tank (%)
+====== =============== ============ =========== ================== ==============
+tt     12              3.12507 GHz  3.12504 GHz 2.9                2.5
+slow   13              3.12491 GHz  3.12572 GHz 20.9               10.2
+fast   13              3.12549 GHz  3.12356 GHz 59.3               19.2
+====== =============== ============ =========== ================== ==============
+
+Charge at zero error at Icp code 2
+----------------------------------
+
+The model already carries the charge that the detector and pump deliver at zero error.
+The model bench's detector deck reads it at Icp code 3 and balance 16 as +1.40, +0.92
+and +2.44 fC at tt, slow and fast (6.5, 5.0 and 9.5 ps of equivalent error), and the
+model scales it to the loop's code through its mismatch. Two copies of the fast deck
+of the same CI run were run at Icp code 2 (schematic). They gave +1.88 fC over skews of
+-87 to +113 ps and +1.91 fC over skews of -9.9 to +10.3 ps, where the slopes of 204
+and 210 uA show no dead zone. The model puts +1.96 fC there. Another 1.5 fC in the
+model moves the fast row from 59.3 to 61.3 %, so this charge did not hold the error
+near 100 ps at fast.
+
+Model against transistors after the state fix, still open
+---------------------------------------------------------
+
+With the tank reading the fast row stands at 19.2 %, a gap of 4.6 ps on a correction
+of 24.1 ps. The correction is small because the top ran 1.44 MHz below the target
+after two preset rounds, which adds 4.6 ps of error a cycle against the loop. From the
+same state on the target the model would correct 58.9 ps. The preset tolerance of
+2 MHz allows up to 6.4 ps a cycle, which is about the loop's own correction rate at
+100 ps.
+
+The rest of the gap comes from three smaller differences, fitted to the same CI run's
+two transistor runs, which restart from one state:
+
+* The prerun reads a drift of -0.33, +0.30 and -0.27 MHz per 100 ns at fast, slow and
+  tt, with a standard error of 0.15 to 0.32 MHz per 100 ns from the scatter of its
+  5 ns windows. A joint fit of the tank phase in both runs gives +0.09, +0.04 and
+  +0.02 MHz per 100 ns, with 0.2 ps rms left. Without the drift term the row would read
+  2.9, 5.9 and 4.0 %.
+* The tank follows vtune 7.7 % above the lock point's Kvco at fast, 1.9 % below at slow
+  and 15.2 % above at tt.
+* The filter's charge per cycle lies about 2 fC below the model's in both runs at every
+  corner (10 to 12 ps of equivalent error), while the detector deck alone agrees with
+  the model. Whether the top's pump or the charge reading loses it has not been checked.
+
+The last two largely cancel at tt and fast. At slow they leave the transistors 8 ps
+behind the model after ten cycles.
+
+Balance trim short by one step
+------------------------------
+
+Fifteen steps above code 16 could not reach 15 ps with each step under 1 ps, and the
+balance reached only 14.13, 13.89 and 14.51 ps upward at tt, slow and fast. The trim now
+has a sixth bit, bal5, as its most significant bit. Its leg is 32 unit devices with the
+same switch pair as the other legs, and the fixed sink is two copies of the series pair,
+so the zero trim is at code 32. The step stays at 0.92 to 0.94 ps at tt, 0.91 to 0.93 ps
+at slow and 0.94 to 0.97 ps at fast, and the trim reaches 29.2, 28.7 and 30.0 ps upward
+and 30.1, 29.6 and 30.9 ps downward (pump bench, build/pump_s5/pump_CORNER, schematic).
+The full reach either way moves by less than 2 % over the tuning window at tt and slow
+(dc sweeps at codes 0, 32 and 63 on the pump bench's levels, schematic).
+
+With the balance at code 32 the detector and pump deliver +0.35, -0.39 and +1.51 fC at
+zero error at tt, slow and fast, which is 1.8, -2.3 and 6.2 balance steps (pump bench).
+Codes 30, 34 and 26 bring it to -0.04, -0.06 and +0.07 fC (the pump bench's detector
+deck rerun at those codes). The model bench's detector deck, whose inputs carry unequal
+wire loads and the sampler, read +1.40, +0.92 and +2.44 fC at the old zero code in the
+last CI run. Which difference between the two decks accounts for the gap has not been
+checked.
+
+Offset loop overshoot behind the long runs in lock
+--------------------------------------------------
+
+A trace of the R2 case at fraction 1/65536 on the tt plant (Icp code 2) showed the
+balance swinging between codes 21 and 26 of the five-bit trim while the detector error
+swung between -1.5 and +6 ps, with one-sign runs of 41 to 46 cycles in each half
+(build/logic_s5/probe_r2_tt.log). The offset loop stepped the balance after every 8
+equal decisions and went on stepping while the phase was still following the steps
+already taken, so it overshot the balance point on every turn. With the DTC's code
+steps of 3.5 ps on top, the longest run in the case with the gain 30 % high reached 55
+cycles against the run criterion at 54. The monitor also took 6 cycles beyond the run
+length to drop lock after a 1 % step, which left at most two cycles on either side of
+any run length.
+
+The offset loop now takes its first step back after 2 decisions of the other sign
+whenever the run before them stepped the balance. The monitor judges a run on the
+decision as it arrives from the synchroniser, and ``locked`` falls with the trip
+instead of a cycle later with the sequencer, so a 1 % step is flagged at most 4 cycles
+after the run length. The run length is 57. Logic bench on the committed plants with
+three sampler noise seeds (20261, 7 and 3, build/logic_s5/make_bist_final.log,
+final_seed7.log and final_seed3.log):
+
+========= ================================== ======================================
+Plant     Longest monitor run in lock        Slowest flag of 27 steps of 1 %
+========= ================================== ======================================
+tt        48, 54 and 51 cycles               61 cycles with every seed
+slow      45, 45 and 46 cycles               61 cycles with every seed
+fast      45, 49 and 48 cycles               61 cycles with every seed
+========= ================================== ======================================
+
+That leaves at least 3 cycles below the run length and 3 cycles below the 64-cycle
+limit. With the run length at 60 and one seed, the step back lowered the longest runs
+in the holds from 55, 49 and 51 to 48, 44 and 44 cycles and the mean rms detector error
+there from 1.82, 1.73 and 1.58 ps to 1.61, 1.63 and 1.50 ps (tt, slow, fast). A wait of
+24 cycles between balance steps made the offset loop too slow to follow the DTC steps,
+so six R5 cases failed and two R8 cases never converged. A step back on the very first
+decision of the other sign let single noise decisions undo steps, and three cases on
+the slow plant never reached lock.
+
+Balance reach at slow with six bits
+-----------------------------------
+
+With the balance trim at six bits centred at code 32, the R5 case at 30.00 with -5 %
+pump mismatch and -2 ps sampler offset (noise off) on the slow plant locks after 769
+cycles with the balance at code 48, 16 steps up, where five bits ended at code 31
+without lock (logic bench, build/logic_s5/make_bist_final.log).
+
+No sign detector for a step before arming
+-----------------------------------------
+
+The R33 case at slow still flags lock 12,419 cycles after the step with vtune at 1.317 V
+against the window's 1.31 V. A second run counter was tried that ignores the wrap
+blanking, counts only before arming, and restarts the band search on a long run. The
+longest run before arming in the R33 case was 112, 168 and 174 cycles on the fast, tt
+and slow plants, against 96, 161 and 168 cycles for the same start without a step (R12
+at 30.01 with the gain 30 % low) and up to 275 cycles in the R5 warm starts on the slow
+plant, where the offset loop slews from code 32. No run length separates a tracked
+step from ordinary pull-in, so the counter was removed (logic bench at run length 60,
+build/logic_s5/var_V1). Closing the case needs a window comparator on vtune.

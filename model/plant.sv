@@ -294,7 +294,7 @@ module plant (
     input  logic [7:0] code,
     input  logic [2:0] bank,
     input  logic [2:0] icp,
-    input  logic [4:0] bal,
+    input  logic [5:0] bal,
     input  logic [1:0] force_code,
     input  logic       settle,
     input  logic       locked,

@@ -14,7 +14,7 @@ module plant_loop;
     logic [4:0] ratio;
     logic [7:0] code;
     logic [2:0] bank, icp;
-    logic [4:0] bal;
+    logic [5:0] bal;
     logic [1:0] force_code;
     logic       late_used, gain_up, gain_down, locked, settle;
     logic [7:0] status;

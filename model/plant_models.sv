@@ -6,7 +6,7 @@ package plant_models;
 
     localparam int NAMES = 49;
     localparam int REQUIRED = 46;
-    localparam int BALANCE_ZERO = 16;
+    localparam int BALANCE_ZERO = 32;
     localparam real FIT_SPAN = 0.3;   // the model bench fits each band at vmid and vmid +- 0.3 V
 
     // Plant file values, in SI units, in the order of plant_name()

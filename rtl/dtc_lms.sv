@@ -4,7 +4,7 @@
 
 module dtc_lms #(
     parameter int          GAIN_RESET   = 49648,
-    parameter int unsigned BAL_RESET    = 16,
+    parameter int unsigned BAL_RESET    = 32,
     parameter int unsigned RESIDUE_RESET = 0,
     parameter int unsigned OFFSET_RESET = 254,
     parameter int          GAIN_STEP    = 64,
@@ -13,6 +13,7 @@ module dtc_lms #(
     parameter int          GAIN_MAX     = 64768,
     parameter int          WINDOW       = 4,
     parameter int          BAL_RUN      = 8,
+    parameter int          BAL_TURN     = 2,
     parameter int          WRAP_BLANK   = 128
 ) (
     input  logic                clk_div,
@@ -22,7 +23,7 @@ module dtc_lms #(
     input  logic                fraction_zero,
     input  logic [7:0]          offset,
     input  logic [16:0]         gain_preset,
-    input  logic [4:0]          bal_preset,
+    input  logic [5:0]          bal_preset,
     input  logic                lms_run,
     input  logic                offset_run,
     input  logic                hold,
@@ -35,7 +36,7 @@ module dtc_lms #(
     output logic                gain_limit,
     output logic                gain_converged,
     output logic                run_hold,
-    output logic [4:0]          bal
+    output logic [5:0]          bal
 );
 
     localparam int BLOCK = 32;
@@ -71,6 +72,9 @@ module dtc_lms #(
     logic [1:0]         blocks_seen;
     logic               sign_previous;
     logic [3:0]         sign_run;
+    logic               run_stepped;
+    logic               turn_due;
+    logic               bal_step;
     logic [7:0]         blank_left;
 
     // Map each residue to its code over the three cycles after it is known
@@ -253,33 +257,50 @@ module dtc_lms #(
 
     assign run_hold = blank_left != 0 && !gain_converged && !fraction_zero;
 
-    // Trim the pump balance a step after each run of one decision, so the
-    // balance dithers on short runs and the run criterion stays quiet in lock
+    // Trim the pump balance a step after each run of BAL_RUN equal decisions.
+    // The phase answers a step only over the loop's settling time, so a long
+    // run overshoots the balance point. Step back once after BAL_TURN decisions
+    // of the other sign to cut the overshoot (zero turns this off).
+    assign bal_step = late_used == sign_previous
+                      && (sign_run == 4'(BAL_RUN - 1) || turn_due && sign_run == 4'(BAL_TURN - 1));
+
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
-            bal           <= 5'(BAL_RESET);
+            bal           <= 6'(BAL_RESET);
             sign_previous <= 1'b0;
             sign_run      <= '0;
+            run_stepped   <= 1'b0;
+            turn_due      <= 1'b0;
         end else if (!offset_run) begin
             bal           <= bal_preset;
             sign_previous <= late_used;
             sign_run      <= '0;
+            run_stepped   <= 1'b0;
+            turn_due      <= 1'b0;
         end else if (hold) begin
             sign_previous <= late_used;
             sign_run      <= '0;
+            run_stepped   <= 1'b0;
+            turn_due      <= 1'b0;
         end else begin
             sign_previous <= late_used;
             if (late_used != sign_previous) begin
-                sign_run <= 4'd1;
+                sign_run    <= 4'd1;
+                run_stepped <= 1'b0;
+                turn_due    <= run_stepped && BAL_TURN != 0;
             end else if (sign_run == 4'(BAL_RUN - 1)) begin
-                sign_run <= '0;
-                if (late_used && bal != 5'd31)
-                    bal <= bal + 1'b1;
-                else if (!late_used && bal != 5'd0)
-                    bal <= bal - 1'b1;
+                sign_run    <= '0;
+                run_stepped <= 1'b1;
+                turn_due    <= 1'b0;
             end else begin
                 sign_run <= sign_run + 1'b1;
+                if (bal_step)
+                    turn_due <= 1'b0;
             end
+            if (bal_step && late_used && bal != 6'd63)
+                bal <= bal + 1'b1;
+            else if (bal_step && !late_used && bal != 6'd0)
+                bal <= bal - 1'b1;
         end
     end
 

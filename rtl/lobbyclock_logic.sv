@@ -10,10 +10,10 @@ module lobbyclock_logic #(
     parameter int unsigned OFFSET       = 254,
     parameter int unsigned BAND         = 4,
     parameter int unsigned ICP          = 3,
-    parameter int unsigned BAL          = 16,
+    parameter int unsigned BAL          = 32,
     parameter bit          START_LOCKED = 0,
     parameter bit          LMS          = 1,
-    parameter int unsigned RUN_LENGTH   = 54,
+    parameter int unsigned RUN_LENGTH   = 57,
     parameter int unsigned ICP_TARGET   = 133
 ) (
     input  logic        clk_div,
@@ -27,7 +27,7 @@ module lobbyclock_logic #(
     output logic [7:0]  code,
     output logic [2:0]  bank,
     output logic [2:0]  icp,
-    output logic [4:0]  bal,
+    output logic [5:0]  bal,
     output logic [1:0]  force_code,
     output logic        late_used,
     output logic        gain_up,
@@ -45,7 +45,7 @@ module lobbyclock_logic #(
     logic [7:0]  offset;
     logic [2:0]  band_preset;
     logic [2:0]  icp_preset;
-    logic [4:0]  bal_preset;
+    logic [5:0]  bal_preset;
     logic        run_presets;
     logic        lms_enable;
     logic        restart;
@@ -105,7 +105,7 @@ module lobbyclock_logic #(
     logic signed [17:0] gain;
     logic        gain_limit;
     logic        gain_converged;
-    logic [4:0]  bal_divided;
+    logic [5:0]  bal_divided;
     logic        run_hold;
     logic        reference_lost_div;
     logic        lms_run_div;
@@ -365,15 +365,16 @@ module lobbyclock_logic #(
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             code <= 8'(OFFSET);
-            bal  <= 5'(BAL);
+            bal  <= 6'(BAL);
         end else begin
             code <= code_divided;
             bal  <= bal_divided;
         end
     end
 
-    // Drop lock at once when the reference stops, since clk_ref then stands
-    assign locked = locked_ref && !ref_missing_div;
+    // Drop lock at once when the reference stops, since clk_ref then stands,
+    // and on the run criterion's trip, a cycle ahead of the sequencer
+    assign locked = locked_ref && !ref_missing_div && !run_trip;
 
     assign status = {run_armed, gain_converged_ref, reference_lost_div, divider_lost,
                      gain_limit_ref, cal_fail, lost_lock, locked};

@@ -31,6 +31,8 @@ module lock_monitor #(
     logic              sign_synced;
     logic              sign_previous;
     logic [7:0]        run;
+    logic [7:0]        run_next;
+    logic [7:0]        run_limit;
     logic signed [9:0] sum;
     logic [7:0]        sum_cycles;
     logic              window_bounded;
@@ -61,14 +63,24 @@ module lock_monitor #(
             sign_previous <= sign_synced;
             if (!monitor_run || run_hold)
                 run <= '0;
-            else if (sign_synced != sign_previous)
-                run <= 8'd1;
-            else if (run != 8'hff)
-                run <= run + 1'b1;
+            else
+                run <= run_next;
         end
     end
 
-    assign run_trip = monitor_run && run_armed && run >= run_length;
+    assign run_next = sign_synced != sign_previous ? 8'd1 : run == 8'hff ? run : run + 1'b1;
+
+    // Judge the run with the decision that has just arrived, a cycle before
+    // the counter holds it. The limit is kept one below the run length, so
+    // the increment stays off the trip's path.
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n)
+            run_limit <= '0;
+        else
+            run_limit <= run_length == 8'd0 ? 8'd0 : run_length - 1'b1;
+
+    assign run_trip = monitor_run && run_armed && !run_hold
+                      && (sign_synced != sign_previous ? run_length <= 8'd1 : run >= run_limit);
 
     // Sum the signs over a window, and call the sum bounded after two
     // bounded windows in a row

@@ -9,10 +9,10 @@ module regs #(
     parameter int unsigned OFFSET_RESET     = 254,
     parameter int unsigned BAND_RESET       = 4,
     parameter int unsigned ICP_RESET        = 3,
-    parameter int unsigned BAL_RESET        = 16,
+    parameter int unsigned BAL_RESET        = 32,
     parameter bit          START_LOCKED     = 0,
     parameter bit          LMS_RESET        = 1,
-    parameter int unsigned RUN_LENGTH_RESET = 54,
+    parameter int unsigned RUN_LENGTH_RESET = 57,
     parameter int unsigned ICP_TARGET_RESET = 133
 ) (
     input  logic        clk,
@@ -28,7 +28,7 @@ module regs #(
     output logic [7:0]  offset,
     output logic [2:0]  band_preset,
     output logic [2:0]  icp_preset,
-    output logic [4:0]  bal_preset,
+    output logic [5:0]  bal_preset,
     output logic        run_presets,
     output logic        lms_enable,
     output logic        restart,
@@ -38,7 +38,7 @@ module regs #(
     input  logic [7:0]  status,
     input  logic [2:0]  bank,
     input  logic [2:0]  icp,
-    input  logic [4:0]  bal,
+    input  logic [5:0]  bal,
     input  logic [15:0] gain,
     input  logic signed [9:0] phase_sum,
     input  logic [13:0] count
@@ -67,7 +67,7 @@ module regs #(
             offset        <= 8'(OFFSET_RESET);
             band_preset   <= 3'(BAND_RESET);
             icp_preset    <= 3'(ICP_RESET);
-            bal_preset    <= 5'(BAL_RESET);
+            bal_preset    <= 6'(BAL_RESET);
             run_presets   <= START_LOCKED;
             lms_enable    <= LMS_RESET;
             restart       <= 1'b0;
@@ -80,7 +80,7 @@ module regs #(
                     RATIO:      ratio_integer <= write_data[4:0];
                     FRACTION:   fraction      <= write_data;
                     CONTROL:    {restart, lms_enable, run_presets} <= write_data[2:0];
-                    PRESETS:    {bal_preset, icp_preset, band_preset} <= write_data[10:0];
+                    PRESETS:    {bal_preset, icp_preset, band_preset} <= write_data[11:0];
                     GAIN:       gain_preset   <= {write_data, 1'b0};
                     OFFSET:     offset        <= write_data[7:0];
                     RUN_LENGTH: run_length    <= write_data[7:0];
@@ -101,13 +101,13 @@ module regs #(
                 RATIO:      read_data <= {11'd0, ratio_integer};
                 FRACTION:   read_data <= fraction;
                 CONTROL:    read_data <= {14'd0, lms_enable, run_presets};
-                PRESETS:    read_data <= {5'd0, bal_preset, icp_preset, band_preset};
+                PRESETS:    read_data <= {4'd0, bal_preset, icp_preset, band_preset};
                 GAIN:       read_data <= 16'(gain_preset >> 1);
                 OFFSET:     read_data <= {8'd0, offset};
                 RUN_LENGTH: read_data <= {8'd0, run_length};
                 ICP_TARGET: read_data <= {8'd0, icp_target};
                 STATUS:     read_data <= {8'd0, status};
-                RESULTS:    read_data <= {5'd0, bal, icp, bank};
+                RESULTS:    read_data <= {4'd0, bal, icp, bank};
                 GAIN_NOW:   read_data <= gain;
                 PHASE_SUM:  read_data <= 16'(phase_sum);
                 COUNT:      read_data <= {2'd0, count};

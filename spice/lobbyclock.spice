@@ -1,6 +1,6 @@
 * lobbyclock analog top
 .subckt lobbyclock vdd vss ref div late
-+ bank0 bank1 bank2 icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 force0 force1 settle
++ bank0 bank1 bank2 icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 force0 force1 settle
 + code0 code1 code2 code3 code4 code5 code6 code7 r0 r1 r2 r3 r4
 + l0_ph0 l0_ph90 l0_ph180 l0_ph270 l1_ph0 l1_ph90 l1_ph180 l1_ph270
 + l2_ph0 l2_ph90 l2_ph180 l2_ph270 l3_ph0 l3_ph90 l3_ph180 l3_ph270
@@ -15,7 +15,7 @@ xpfd vdd vss ref_dly div up upb dn dnb pfd
 xbbpd vdd vss ref_dly div late bbpd
 
 * pump and filter
-xcp vdd vss up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 force0 force1 bias cp
+xcp vdd vss up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 force0 force1 bias cp
 xfilter vtune vss loop_filter
 
 * oscillator and tank

@@ -34,7 +34,7 @@ module logic_bench;
     logic [4:0]  ratio;
     logic [7:0]  code;
     logic [2:0]  bank, icp;
-    logic [4:0]  bal;
+    logic [5:0]  bal;
     logic [1:0]  force_code;
     logic        late_used, gain_up, gain_down, locked, settle;
     logic [7:0]  status;
@@ -62,7 +62,7 @@ module logic_bench;
     logic [4:0] cosim_ratio;
     logic [7:0] cosim_code;
     logic [2:0] cosim_bank, cosim_icp;
-    logic [4:0] cosim_bal;
+    logic [5:0] cosim_bal;
     logic [1:0] cosim_force;
     logic       cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked, cosim_settle;
 
@@ -86,6 +86,7 @@ module logic_bench;
     int    reset_unknowns = 0;
     int    sweep_step_mhz = 1;
     int    longest_run = 0;
+    int    monitor_longest = 0;
     int    case_run = 0;
     string only = "";
     string only_corner = "";
@@ -324,7 +325,7 @@ module logic_bench;
         loop.frozen = 1'b1;
         write_ratio(total_ratio);
         write_register(4, gain_preset / 2);
-        write_register(3, {5'd16, 3'(trimmed), 3'(band)});
+        write_register(3, {6'd32, 3'(trimmed), 3'(band)});
         write_register(2, 3'b111);
         @(posedge clk_ref);
         loop.frozen = 1'b0;
@@ -467,6 +468,15 @@ module logic_bench;
               && ideal_side - trim_side <= 1, "counts more than one edge from the plant's");
     endtask
 
+    // Follow the lock monitor's own run while lock is flagged and the
+    // reference holds, which also counts runs that began before a hold
+    always begin
+        wait (locked);
+        @(posedge clk_ref);
+        if (locked && loop.reference_on && loop.reference_scale == 1.0 && dut.monitor.run > monitor_longest)
+            monitor_longest = dut.monitor.run;
+    end
+
     // Cases
 
     task automatic reset_test();
@@ -495,7 +505,7 @@ module logic_bench;
         unknown += (^{cosim_late_used, cosim_gain_up, cosim_gain_down, cosim_locked, cosim_settle}) === 1'bx;
         check(settle === 1'b1, "settle is not high in reset");
         check(cosim_settle === 1'b0, "the wrapper's settle is not low in reset");
-        check(cosim_bal === 5'd16, "the wrapper's balance does not reset to its zero code");
+        check(cosim_bal === 6'd32, "the wrapper's balance does not reset to its zero code");
         rst_n = 1'b1;
         cosim_rst_n = 1'b1;
 
@@ -973,6 +983,7 @@ module logic_bench;
 
     task automatic run_corner(input int index);
         corner = corners[index];
+        monitor_longest = 0;
         noise_noted = 1'b0;
         plant_path = plant_files[index];
         $display("logic_bench: plant %s from %s", corner, plant_path);
@@ -998,6 +1009,8 @@ module logic_bench;
         end
         if (wanted("R36")) bias_settle();
         close_case();
+        $display("logic_bench: longest run of the lock monitor in lock on the %s plant %0d cycles", corner,
+                 monitor_longest);
     endtask
 
     initial begin

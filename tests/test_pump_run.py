@@ -88,3 +88,37 @@ def test_log_check_fails_an_unfinished_or_failed_deck():
         pump_run.check_log("pulse", "Error: incomplete or empty netlist\n" + DC_LOG, 0)
     with pytest.raises(PumpBenchError):
         pump_run.check_log("dc", "error: the balance sweep did not finish\n" + DC_LOG, 0)
+
+
+def balance_log(steps, icp_ua=200.0):
+    return "".join(f"balance_step_ps = {step}\n" for step in steps) + f"icp_code3_ua = {icp_ua}\npump_failures = 0\n"
+
+
+def test_balance_cancel_counts_steps_against_the_charge():
+    print("checking the balance code that cancels a known charge")
+    dc_log = balance_log([0.9] * 63)
+    offset, code = pump_run.balance_cancel(dc_log, "detector_charge_fc_0 = 0.9\n")
+    assert offset == pytest.approx(5.0)
+    assert code == 27
+    offset, code = pump_run.balance_cancel(dc_log, "detector_charge_fc_0 = -0.9\n")
+    assert offset == pytest.approx(-5.0)
+    assert code == 37
+
+
+def test_balance_cancel_takes_its_zero_from_the_sweep():
+    print("checking the zero code of a five-bit sweep")
+    offset, code = pump_run.balance_cancel(balance_log([1.0] * 31, 100.0), "detector_charge_fc_0 = 0.3\n")
+    assert offset == pytest.approx(3.0)
+    assert code == 13
+
+
+def test_balance_cancel_fails_without_its_figures():
+    print("checking the balance code from incomplete or garbled logs")
+    with pytest.raises(PumpBenchError):
+        pump_run.balance_cancel(balance_log([0.9] * 63), "pump_failures = 0\n")
+    with pytest.raises(PumpBenchError):
+        pump_run.balance_cancel(balance_log([]), "detector_charge_fc_0 = 0.9\n")
+    with pytest.raises(PumpBenchError):
+        pump_run.balance_cancel(balance_log([0.9] * 62 + ["nan"]), "detector_charge_fc_0 = 0.9\n")
+    with pytest.raises(PumpBenchError):
+        pump_run.balance_cancel(balance_log([-0.9] * 63), "detector_charge_fc_0 = 0.9\n")

@@ -22,7 +22,7 @@ vreset reset_level 0 pwl(0 1 0.1n 1 0.11n 0 1n 0 1.01n 1)
 areset [reset_level] [rst_n] to_bit
 alogic [div ref rst_n late]
 + [r4 r3 r2 r1 r0 code7 code6 code5 code4 code3 code2 code1 code0 bank2 bank1 bank0 icp2 icp1 icp0
-+ bal4 bal3 bal2 bal1 bal0 force1 force0 late_sampled gain_up gain_down locked settle] logic_rtl
++ bal5 bal4 bal3 bal2 bal1 bal0 force1 force0 late_sampled gain_up gain_down locked settle] logic_rtl
 
 * Loop
 xdtc ref code7 code6 code5 code4 code3 code2 code1 code0 ref_dly dtc_model

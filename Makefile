@@ -49,9 +49,9 @@ signoff:
 	cat signoff/pending; \
 	exit $$status
 
-# Run the whole loop on transistors at one corner, which takes hours
+# Run the whole loop on transistors at one corner, which takes about an hour at tt
 loop: build
-	LOOP_RUN=whole $(SIGNOFF) sim signoff/lobbyclock.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+	$(SIGNOFF) sim benches/whole_loop.toml whole --corner $(CORNER) --out build/loop/$(CORNER)
 
 # Run every bench at every corner, then the block benches at the crossings
 corners: build

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Loop bench"""
 
-import math
-import os
 import re
 import subprocess
 import sys
@@ -48,7 +46,7 @@ TRANSISTOR_CYCLES = 10
 # The prerun holds vtune and the detector idle until the divider has counted
 # through a ratio of 16 and two full periods, and the runs restart from its state
 # just after a divider edge, with div still high and the detector idle.
-PRERUN = 50e-9
+PRERUN = 60e-9
 RESTART_AFTER_EDGE = 0.3e-9
 
 # The prerun's reference follows the divider, rising this long after each divider
@@ -56,21 +54,32 @@ RESTART_AFTER_EDGE = 0.3e-9
 # while the top still sees a 100 MHz reference.
 PRERUN_REF_DELAY = 2.5e-9
 
-# The prerun lets vtune go some way before the restart. Once free, vtune takes on the
-# tank's ripple and its mean moves by 5 to 11 mV within a few hundred ps, which moved
-# the restarted oscillator 1 to 2 MHz off the frequency read with vtune held.
-HOLD_RELEASE = 20e-9
+# The prerun lets vtune go some way before the restart and reads the free oscillator
+# from RELEASE_SETTLE after release
+HOLD_RELEASE = 28e-9
 RELEASE_SETTLE = 5e-9
 
-# The prerun reads the free oscillator's drift beside vtune's effect over windows of
-# this length, and the model takes it as part of the state. The drift row is the
-# largest move over any DRIFT_SPAN that the prerun holds.
+# The top runs 3 to 7 MHz faster than the oscillator alone at the same vtune,
+# because its logic and divider cut the time step below the oscillator deck's
+# fixed 10 ps, and the trapezoidal rule then lowers the tank's frequency less. So
+# the prerun sets vtune from the top's own frequency while it holds it: it reads
+# the first level, steps by the model's Kvco plus a probe, reads again, and holds
+# the level that the slope between the two readings gives until release.
+HOLD_READS = ((6e-9, 12e-9), (17e-9, 23e-9))
+HOLD_PERIODS = 16
+HOLD_PROBE = 0.015
+
+# The drift row is the largest move over any DRIFT_SPAN, read over 5 ns windows of
+# the prerun from release to the restart and over each reference cycle of the two
+# runs that restart from it. The model takes the prerun's drift as part of the state.
 DRIFT_WINDOW = 5e-9
 DRIFT_SPAN = 100e-9
+DRIFT_LEAST_APART = 3e-3
+PULSE_MARGIN = 0.5e-9
 
-# Oscillator decks share one largest step, about 30 a period, because the
-# trapezoidal rule lowers a tank's frequency with the step and the presets must
-# agree with the top.
+# Oscillator decks share one largest step, about 30 a period. The preset vtune
+# makes up for the trapezoidal rule's lowering at that step, since the model's
+# frequencies are corrected for it.
 OSCILLATOR_STEP = 10e-12
 PRESET_TOLERANCE = 2e6
 PRESET_ROUNDS = 3
@@ -436,10 +445,18 @@ print all
         raise SystemExit(f"loop: the detector has no nodes {missing}")
     state |= {node: level * corner.vdd for node, level in idle.items()}
     lines = [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.items())]
+    # Hold the filter's capacitor with vtune. Held alone, vtune left the capacitor 15 mV
+    # above it at the last level, and after release the free oscillator rose 1.3 MHz
+    # in 20 ns as the capacitor pulled vtune back. Hold vtune through 100 ohm, which
+    # leaves it the tank's ripple and settles a level step within 1 ns. Shorted by
+    # 1 ohm, vtune's mean jumped by -4 to +14 mV at release, with the tank's phase at
+    # that instant, and moved the free oscillator by up to 3.6 MHz.
     if hold:
         lines += [f"vhold hold_level 0 {presets['vtune']:.5f}",
                   "shold xtop.vtune hold_level release 0 hold_switch",
-                  ".model hold_switch sw vt={vdd/2} vh=0.1 ron=1 roff=1e12",
+                  "shold_zero xtop.xfilter.zero hold_level release 0 hold_stiff",
+                  ".model hold_switch sw vt={vdd/2} vh=0.1 ron=100 roff=1e12",
+                  ".model hold_stiff sw vt={vdd/2} vh=0.1 ron=1 roff=1e12",
                   f"vrelease release 0 pwl(0 {{vdd}} {HOLD_RELEASE:.4g} {{vdd}} {HOLD_RELEASE + 10e-12:.4g} 0)"]
 
         # Hold the detector's outputs idle through the prerun
@@ -466,14 +483,58 @@ print all
         saves = "\n".join(".save " + " ".join(kept[index:index + 12]) for index in range(0, len(kept), 12))
     else:
         saves = f".save {saved}"
+    stops, levels = hold_levels(presets) if hold else ([], [])
     keep = ["write prerun.raw"] if hold else []
 
     # Start KLU with a 1 fs first step, or its first time point fails from these conditions at slow
     step = f"{OSCILLATOR_STEP:.3g}"
     return "\n".join(["* start from the prerun" if restart else "* start from the operating point", *lines, saves,
-                      ".options klu", "", ".control", "set num_threads=1", *currents,
-                      f"tran 1f {stop:.6e} 0 {step} uic", "set wr_singlescale", "set wr_vecnames",
+                      ".options klu", "", ".control", "set num_threads=1", *currents, *stops,
+                      f"tran 1f {stop:.6e} 0 {step} uic", *levels, "set wr_singlescale", "set wr_vecnames",
                       f"wrdata {waves}.txt {saved}", *keep, "rusage totcputime", ".endc", ".end"])
+
+
+def hold_levels(presets):
+    """Control lines that stop the prerun after each held reading and move the hold level.
+
+    The first level is the preset. The second adds what the model's Kvco gives for
+    the miss, plus a probe away from the first, and the last uses the slope between
+    the two readings when it lies within half and twice the model's.
+    """
+    kvco = presets["kvco"]
+    stops = [f"stop when time = {end:.4g}" for _, end in HOLD_READS]
+    lines = [f"let hold_a_v = {presets['vtune']:.6f}"]
+    for stage, (begin, _) in zip("ab", HOLD_READS):
+        first, last = f"hold_{stage}_first", f"hold_{stage}_last"
+        lines += [f"let {first} = 0", f"let {last} = 0",
+                  f"meas tran {first} when v(xtop.tank_p)=v(xtop.tank_n) rise=1 td={begin:.4g}",
+                  f"meas tran {last} when v(xtop.tank_p)=v(xtop.tank_n) rise={HOLD_PERIODS + 1} td={begin:.4g}",
+                  f"if {last} - {first} <= 0",
+                  f'  echo "error: the prerun read no tank periods at hold level {stage}"',
+                  "  quit 1",
+                  "end",
+                  f"let hold_{stage}_hz = {HOLD_PERIODS} / ({last} - {first})"]
+        if stage == "a":
+            lines += [f"let hold_move = ({F_TARGET:.6e} - hold_a_hz) / {kvco:.6e}",
+                      f"let hold_probe = {HOLD_PROBE}",
+                      "if hold_move < 0",
+                      f"  let hold_probe = {-HOLD_PROBE}",
+                      "end",
+                      "let hold_b_v = hold_a_v + hold_move + hold_probe",
+                      "alter vhold dc = $&hold_b_v", "resume"]
+    lines += ["let hold_slope = (hold_b_hz - hold_a_hz) / (hold_b_v - hold_a_v)",
+              f"if hold_slope < {0.5 * kvco:.6e} | hold_slope > {2 * kvco:.6e}",
+              f"  let hold_slope = {kvco:.6e}",
+              "end",
+              f"let hold_c_v = hold_b_v + ({F_TARGET:.6e} - hold_b_hz) / hold_slope",
+              "alter vhold dc = $&hold_c_v", "resume"]
+    names = ["hold_a_v", "hold_a_hz", "hold_b_v", "hold_b_hz", "hold_slope", "hold_c_v"]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+
+    # Drop the readings from the plot, because write would take them for waveforms
+    lines.append("unlet " + " ".join(names + ["hold_move", "hold_probe"] + [f"hold_{stage}_{end}" for stage in "ab"
+                                                               for end in ("first", "last")]))
+    return stops, lines
 
 
 def initial_condition_node(name):
@@ -572,7 +633,13 @@ def top_prerun(corner, presets, image):
     out short, so the runs restart from a divider edge that ends the second of two
     full periods, one of them a 16.
     """
-    ngspice(corner, "top_prerun", top_deck(corner, presets, image, None, PRERUN, hold=True, waves="prerun"))
+    text = ngspice(corner, "top_prerun", top_deck(corner, presets, image, None, PRERUN, hold=True, waves="prerun"))
+    held = {name: measure.read_figure(text, name)
+            for name in ("hold_a_v", "hold_a_hz", "hold_b_v", "hold_b_hz", "hold_slope", "hold_c_v")}
+    say(f"prerun held vtune at {held['hold_a_v']:.4f} V ({(held['hold_a_hz'] - F_TARGET) / 1e6:+.2f} MHz), "
+        f"{held['hold_b_v']:.4f} V ({(held['hold_b_hz'] - F_TARGET) / 1e6:+.2f} MHz), then "
+        f"{held['hold_c_v']:.4f} V from a slope of {held['hold_slope'] / 1e6:.1f} MHz/V "
+        f"against the model's {presets['kvco'] / 1e6:.1f}")
     vectors = measure.read_raw(corner.folder / "prerun.raw")
     time = vectors["time"]
     wave = {name: vectors[f"v({name})"] for name in ["div", "xtop.ck_mmd", "xtop.tank_p", "xtop.tank_n", *RATIO_BITS]}
@@ -594,21 +661,19 @@ def top_prerun(corner, presets, image):
         raise SystemExit(f"loop: the prerun's divider counted {list(counts)} for moduli {list(moduli)}, "
                          f"with no two full periods in a row that include a 16 and end after {free * 1e9:.0f} ns")
     edge = div[ends[0]]
+    point = int(np.searchsorted(time, edge + RESTART_AFTER_EDGE))
 
-    # Read the free oscillator's frequency up to the restart, and its drift to the end
+    # Read the free oscillator's frequency up to the restart, and its drift to the end.
+    # The residues take out vtune with the top's own slope from the held readings.
     frequency = measure.frequency(tank, start=free, stop=edge)
     vtune = vectors["v(xtop.vtune)"]
-    drift = measure.frequency_drift(tank, time, vtune, presets["kvco"], free, PRERUN, DRIFT_WINDOW)
-    centres, residues = measure.frequency_residues(tank, time, vtune, presets["kvco"], free, PRERUN, DRIFT_WINDOW)
-    span = min(DRIFT_SPAN, PRERUN - free)
-    move = measure.largest_span_move(centres, residues, span)
-    begin = OSCILLATOR_SETTLE + free
-    say(f"top drift beside vtune with the reference running: {move / 1e6:.3f} MHz at most over any "
-        f"{span * 1e9:.0f} ns, read from {begin * 1e9:.0f} to {(OSCILLATOR_SETTLE + PRERUN) * 1e9:.0f} ns "
-        f"after the oscillator's start")
+    slope = held["hold_slope"]
+    drift = measure.frequency_drift(tank, time, vtune, slope, free, PRERUN, DRIFT_WINDOW)
+    windows = [(begin, begin + DRIFT_WINDOW)
+               for begin in np.arange(free, time[point] - DRIFT_WINDOW * (1 - 1e-9), DRIFT_WINDOW / 2)]
+    readings = measure.window_readings(tank, time, vtune, windows) if windows else (np.zeros(0),) * 3
 
     # Restart at a saved point just after that edge, with div still high
-    point = int(np.searchsorted(time, edge + RESTART_AFTER_EDGE))
     if wave["div"][point] < corner.vmid:
         raise SystemExit(f"loop: div is low {(time[point] - edge) * 1e12:.0f} ps after its edge at {edge * 1e9:.3f} ns")
     state = {name[2:-1]: float(values[point]) for name, values in vectors.items()
@@ -617,53 +682,51 @@ def top_prerun(corner, presets, image):
     next_edge = div[ends[0] + 1] - time[point]
     say(f"restart at {time[point] * 1e9:.3f} ns after the edge that ends counts {counts[ends[0] - 2]} and "
         f"{counts[ends[0] - 1]}, next divider edge {next_edge * 1e9:.3f} ns later, oscillator at "
-        f"{frequency / 1e9:.5f} GHz with vtune free since {HOLD_RELEASE * 1e9:.0f} ns from {presets['vtune']:.4f} V, "
+        f"{frequency / 1e9:.5f} GHz with vtune free since {HOLD_RELEASE * 1e9:.0f} ns from {held['hold_c_v']:.4f} V, "
         f"drifting {drift * 100e-9 / 1e6:+.2f} MHz in 100 ns beside vtune")
-    return {"state": state, "currents": currents, "first_div_edge": next_edge, "drift": drift,
-            "drift_move": move, "drift_span": span}, frequency
+    return {"state": state, "currents": currents, "first_div_edge": next_edge, "drift": drift, "slope": slope,
+            "time": float(time[point]), "free": free, "windows": readings,
+            "vtune": held["hold_c_v"]}, frequency
 
 
 def top_presets(corner, presets, image):
-    """Operating point and prerun, with vtune moved until the top's oscillator runs on the target.
+    """Operating point, oscillator state and prerun, until the top's oscillator runs on the target.
 
-    The first move uses Kvco at the model's lock point and later ones the slope between
-    the last two preruns, since at fast a 130 mV move overshot by 7 MHz.
+    The prerun sets its own vtune while it holds it. A later round, if the free
+    oscillator still misses, reruns the prerun alone from the same operating point
+    and oscillator state, with vtune moved by the top's own slope.
     """
     presets = dict(presets)
-    points = []
-    for rounds in range(1, PRESET_ROUNDS + 1):
-        (presets["state"], presets["inductors"]), (oscillator, presets["oscillator_currents"], alone) = side_by_side([
-            lambda: operating_point(corner, presets, image), lambda: oscillator_state(corner, presets)])
-        presets["state"] |= oscillator
+    (presets["state"], presets["inductors"]), (oscillator, presets["oscillator_currents"], alone) = side_by_side([
+        lambda: operating_point(corner, presets, image), lambda: oscillator_state(corner, presets)])
+    presets["state"] |= oscillator
 
-        # Move vtune by what the oscillator's own deck missed, before the first prerun
-        # reads the top. Only vtune and the filter move, and the varactor gates'
-        # network settles from the step well before the prerun's reading. Later
-        # rounds move by what the top itself missed.
-        if rounds == 1 and abs(alone - F_TARGET) > PRESET_TOLERANCE / 2:
-            presets["vtune"] += (F_TARGET - alone) / presets["kvco"]
-            for node in ("xtop.vtune", "xtop.xfilter.zero", "xtop.xfilter.rmid"):
-                presets["state"][node] = presets["vtune"]
-            say(f"the oscillator alone ran {(alone - F_TARGET) / 1e6:+.2f} MHz off, so vtune moves to "
-                f"{presets['vtune']:.4f} V")
+    # Move vtune by what the oscillator's own deck missed, before the prerun reads the
+    # top. Only vtune and the filter move, and the varactor gates' network settles
+    # from the step well before the prerun's first reading.
+    if abs(alone - F_TARGET) > PRESET_TOLERANCE / 2:
+        move_vtune(presets, presets["vtune"] + (F_TARGET - alone) / presets["kvco"])
+        say(f"the oscillator alone ran {(alone - F_TARGET) / 1e6:+.2f} MHz off, so vtune moves to "
+            f"{presets['vtune']:.4f} V")
+    for rounds in range(1, PRESET_ROUNDS + 1):
         restart, frequency = top_prerun(corner, presets, image)
-        points.append((presets["vtune"], frequency))
         say(f"preset round {rounds}: the top runs {(frequency - F_TARGET) / 1e6:+.2f} MHz off the target")
         if abs(frequency - F_TARGET) < PRESET_TOLERANCE or rounds == PRESET_ROUNDS:
             break
-        slope = presets["kvco"]
-        if len(points) > 1:
-            (volts, hertz), (last_volts, last_hertz) = points[-2:]
-            secant = (last_hertz - hertz) / (last_volts - volts) if last_volts != volts else 0.0
-            if 0.3 * slope < secant < 3 * slope:
-                slope = secant
-        presets["vtune"] += (F_TARGET - frequency) / slope
-        say(f"preset vtune moved to {presets['vtune']:.4f} V")
+        move_vtune(presets, restart["vtune"] + (F_TARGET - frequency) / restart["slope"])
+        say(f"preset vtune moved to {presets['vtune']:.4f} V for the next prerun")
     print(f"preset_rounds = {rounds}", flush=True)
     if abs(frequency - F_TARGET) > 2.5 * PRESET_TOLERANCE:
         raise SystemExit(f"loop: the top's oscillator stayed {(frequency - F_TARGET) / 1e6:.2f} MHz off the target")
     return presets | {"restart": restart, "first_div_edge": restart["first_div_edge"], "frequency": frequency,
-                      "rounds": rounds}
+                      "rounds": rounds, "top_slope": restart["slope"]}
+
+
+def move_vtune(presets, volts):
+    """Set the preset vtune, and the filter's nodes with it in the start state."""
+    presets["vtune"] = volts
+    for node in ("xtop.vtune", "xtop.xfilter.zero", "xtop.xfilter.rmid"):
+        presets["state"][node] = volts
 
 
 def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
@@ -676,7 +739,8 @@ def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
     stop = first_ref_edge + presets["offset_delay"] + (cycles - 1) * T_REF + 9.5e-9
     ngspice(corner, name, top_deck(corner, presets, image, first_ref_edge, stop, waves=name))
     names = ["v(div)", "v(xtop.ref_dly)", "v(xtop.vtune)", "v(xtop.xfilter.zero)", "v(xtop.ck_mmd)", "i(vdd)",
-             *(f"v({bit})" for bit in RATIO_BITS), *(f"v({monitor}_in)" for monitor in MONITORS)]
+             "v(xtop.tank_p)", "v(xtop.tank_n)", *(f"v({bit})" for bit in RATIO_BITS),
+             *(f"v({monitor}_in)" for monitor in MONITORS)]
     waves = measure.read_wrdata(corner.folder / f"{name}.txt", names)
     time, half = waves["time"], corner.vmid
     div = measure.crossings(time, waves["v(div)"], half, "rise", hysteresis=0.1)
@@ -689,6 +753,43 @@ def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
     power = measure.mean_power(time, np.full_like(time, corner.vdd), -waves["i(vdd)"], last[0], last[-1]) * 1e3
     return {"name": name, "time": time, "waves": waves, "div_edges": div, "ref": ref, "ck": ck, "power_mw": power,
             "vtune_wave": waves["v(xtop.vtune)"], "zero_wave": waves["v(xtop.xfilter.zero)"]}
+
+
+def top_drift(restart, runs):
+    """Largest move of the top's frequency beside vtune over any DRIFT_SPAN, the slope used, and the record's length.
+
+    The two runs restart from one state and share its drift. Their difference gives
+    the slope and their mean the drift, which is joined to the prerun's windows
+    from release to the restart. Each run's window starts PULSE_MARGIN before a
+    delayed reference edge of the no-step run and holds one whole pump pulse.
+    The tuning path's slow share lags the pump's steps and left about 0.1 MHz in
+    either run's residue at tt. The runs move vtune in opposite directions, so the
+    mean takes most of that out.
+    """
+    gain, step = runs
+    end = min(gain["time"][-1], step["time"][-1])
+    begins = [gain["time"][0], *(gain["ref"] - PULSE_MARGIN)]
+    windows = list(zip(begins, [*begins[1:], end]))
+    readings = []
+    for run in runs:
+        time, waves = run["time"], run["waves"]
+        tank = measure.crossings(time, waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"], 0.0, "rise")
+        readings.append(measure.window_readings(tank, time, waves["v(xtop.vtune)"], windows))
+    slope = measure.paired_slope(readings[0][1:], readings[1][1:], DRIFT_LEAST_APART)
+    residues = [frequencies - slope * means for _, frequencies, means in readings]
+    centres = restart["time"] + (readings[0][0] + readings[1][0]) / 2
+
+    early_centres, early_frequencies, early_means = restart["windows"]
+    first = restart["free"] if len(early_centres) else restart["time"]
+    bounds = (first, restart["time"] + end)
+    record = np.concatenate([early_frequencies - slope * early_means, (residues[0] + residues[1]) / 2])
+    move = measure.record_move(np.concatenate([early_centres, centres]), record, bounds, DRIFT_SPAN)
+    alone = [measure.largest_span_move(centres, values, DRIFT_SPAN) for values in residues]
+    say(f"top drift beside vtune at {slope / 1e6:.1f} MHz/V from the two runs' difference, with the reference "
+        f"running: {move / 1e6:.3f} MHz at most over any {DRIFT_SPAN * 1e9:.0f} ns, read from "
+        f"{(OSCILLATOR_SETTLE + bounds[0]) * 1e9:.0f} to {(OSCILLATOR_SETTLE + bounds[1]) * 1e9:.0f} ns after the "
+        f"oscillator's start ({alone[0] / 1e6:.3f} and {alone[1] / 1e6:.3f} MHz in the no-step and step runs alone)")
+    return move, slope, bounds[1] - bounds[0]
 
 
 def cycles_of(run, presets, half):
@@ -726,11 +827,14 @@ def step_error(presets, run):
                  "r_ohm": fit["r_ohm"], "c1_f": presets["c1"], "c2_f": presets["c2"], "f_ref": F_REF, "ratio": RATIO}
 
     # Read the state before the first pulse, with the filter's voltages averaged over
-    # the tank's ripple and the oscillator's frequency from the run's own edges
+    # the tank's ripple and the oscillator's frequency from the tank's own edges.
+    # The MMD clock's periods alternate by about 5 ps, which moved its reading by up
+    # to 1.9 MHz.
     before = min(run["ref"][0], run["div"][0]) - STATE_MARGIN
     vtune, vc1 = (float(measure.triangle_means(run["time"], run[wave], [before], CHARGE_AVERAGE)[0])
                   for wave in ("vtune_wave", "zero_wave"))
-    frequency = 2 * measure.frequency(run["ck"], STATE_MARGIN, before)
+    tank = measure.crossings(run["time"], run["waves"]["v(xtop.tank_p)"] - run["waves"]["v(xtop.tank_n)"], 0.0, "rise")
+    frequency = measure.frequency(tank, STATE_MARGIN, before)
     say(f"model state: vtune {vtune:.5f} V, behind the resistor {vc1:.5f} V, oscillator {frequency / 1e9:.5f} GHz")
     state = {
         "error_s": run["errors"][0],
@@ -756,7 +860,14 @@ def transistor_runs(corner, presets, right, off):
     """
     step, gain = side_by_side([lambda: top_run(corner, presets, right, "top_step", STEP_ERROR),
                                lambda: top_run(corner, presets, off, "top_gain", 0.0)])
-    figures = {"power_mw": step["power_mw"], "top_frequency_error_mhz": (presets["frequency"] - F_TARGET) / 1e6}
+    figures = {"power_mw": step["power_mw"], "top_frequency_error_mhz": (presets["frequency"] - F_TARGET) / 1e6,
+               "top_slope_mhz_per_v": presets["top_slope"] / 1e6}
+    try:
+        move, slope, covered = top_drift(presets["restart"], (gain, step))
+        figures |= {"top_drift_mhz": move / 1e6, "top_drift_slope_mhz_per_v": slope / 1e6,
+                    "top_drift_record_ns": covered * 1e9}
+    except MeasureError as error:
+        say(f"top_drift_mhz is not measured: {error}")
     try:
         step = cycles_of(step, presets, corner.vmid)
         gain = cycles_of(gain, presets, corner.vmid)
@@ -806,27 +917,76 @@ def whole_run(corner, presets):
     }
 
 
+def committed_plant(corner):
+    """The band curves of the corner's committed plant, which the model bench holds within 5 % of its fit."""
+    path = ROOT / "tests" / "cases" / f"plant_{corner.name}.txt"
+    if not path.exists():
+        raise SystemExit(f"loop: no committed plant {path.relative_to(ROOT)}")
+    values = model.bench.read_plant(path.read_text())
+    if abs(values.get("vdd", 0.0) - corner.vdd) > 1e-6:
+        raise SystemExit(f"loop: {path.relative_to(ROOT)} holds vdd {values.get('vdd')}, not {corner.vdd}")
+    bands = []
+    for index in range(model.bench.BANDS):
+        names = [f"{name}_{index}" for name in ("band_f_vmid_hz", "band_kvco_hz_per_v", "band_kvco2_hz_per_v2")]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SystemExit(f"loop: {path.relative_to(ROOT)} has no {', '.join(missing)}")
+        f_mid, kvco, kvco2 = (values[name] for name in names)
+        points = [(volts, f_mid + kvco * (volts - corner.vmid) + kvco2 * (volts - corner.vmid) ** 2, 0.0)
+                  for volts in (corner.vmid - model.bench.GAIN_STEP, corner.vmid, corner.vmid + model.bench.GAIN_STEP)]
+        bands.append(model.bench.Band(index, corner.vmid, points))
+    return path, bands
+
+
+def lock_fit(corner):
+    """Band curves from the committed plant, and the blocks and lock point measured again at this corner.
+
+    The transistor runs need the pump, detector and DTC, and Kvco and the vtune
+    capacitance at the lock point, as the schematics give them now. The bands
+    only choose the band and the Icp code and shape the settling run's oscillator.
+    """
+    path, bands = committed_plant(corner)
+    index, volts = model.bench.search_band(bands, F_TARGET, corner)
+    plateaus = [volts - model.bench.LOCAL_STEP, volts + model.bench.LOCAL_STEP, volts - model.bench.LOCAL_STEP]
+    pump, detector, dtc, points = side_by_side([
+        lambda: model.bench.pump_fit(corner), lambda: model.bench.detector_fit(corner),
+        lambda: model.bench.dtc_fit(corner),
+        lambda: model.bench.oscillator_run(corner, index, plateaus, f"local{index}")])
+    fit = pump | detector | dtc
+    fit["detector_ratio"] = fit["detector_gain_a"] / fit["icp_a_code"][model.bench.NOMINAL_CODE]
+    lock = model.bench.local_lock(index, F_TARGET, points)
+    loop, code, wanted, difference = model.bench.loop_at(fit, bands[index], lock, F_TARGET, corner)
+    say(f"from {path.relative_to(ROOT)}: the band curves, which give band {index}, the Icp trim's count "
+        f"difference {difference} (multiplier {wanted:.3f}, code {code}) and the settling run's oscillator")
+    say(f"measured here: pump, detector, DTC, and at the lock point {lock['vtune_v']:.4f} V "
+        f"{lock['kvco_hz_per_v'] / 1e6:.1f} MHz/V and {lock['vtune_cap_f'] * 1e15:.0f} fF on vtune")
+    print(f"lock_kvco_mhz_per_v = {lock['kvco_hz_per_v'] / 1e6:.4g}")
+    print(f"lock_bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.4f}")
+    print(f"lock_phase_margin_deg = {loop.phase_margin_deg():.3f}")
+    return fit | {"bands": bands, "lock": lock | {"icp_code": code, "loop": loop},
+                  "c1_f": fit["c1_filter_f"], "c2_f": loop.c2}
+
+
 def loop_presets(corner, fit):
-    """Band, lock voltage, trim and filter at 3.125 GHz from the model bench's fit."""
-    lock = fit["targets"][F_TARGET]
+    """Band, lock voltage, trim and filter at 3.125 GHz."""
+    lock = fit["lock"]
     band = fit["bands"][lock["band"]]
 
-    # Move the lock voltage to the top's step, since the model bench reads its bands at a finer one.
-    # The settling run's behavioural oscillator has no such error and starts at the model's own.
-    shift = F_TARGET * (trapezoid_lowering(F_TARGET, OSCILLATOR_STEP) - trapezoid_lowering(F_TARGET, model.bench.STEP))
+    # Start the oscillator's own deck lower by what the trapezoidal rule takes at its
+    # step, since the model's frequencies are corrected for it. The settling run's
+    # behavioural oscillator has no such error and starts on the plant's own curve.
+    shift = F_TARGET * measure.trapezoid_lowering(F_TARGET, OSCILLATOR_STEP)
+    lock_vtune = band.lock_voltage(F_TARGET)
+    if lock_vtune is None:
+        raise SystemExit(f"loop: band {lock['band']} of the plant does not reach {F_TARGET / 1e9:.4f} GHz")
     return {
         "band": lock["band"], "band_curve": band, "vtune": lock["vtune_v"] + shift / lock["kvco_hz_per_v"],
-        "lock_vtune": lock["vtune_v"],
+        "lock_vtune": lock_vtune,
         "kvco": lock["kvco_hz_per_v"], "kvco2": band.kvco2, "vtune_cap": lock["vtune_cap_f"],
         "icp_code": lock["icp_code"], "icp": lock["loop"].icp, "bal": model.bench.BALANCE_CODE,
         "c1": fit["c1_f"], "c2": fit["c2_f"], "dtc_step": fit["dtc_step_s"],
         "offset_delay": fit["dtc_offset_s"] + fit["dtc_step_s"] * OFFSET_CODE, "fit": fit,
     }
-
-
-def trapezoid_lowering(frequency, step):
-    """Share by which the trapezoidal rule at this step lowers a tank's frequency, (2 pi f h)^2 / 12."""
-    return (2 * math.pi * frequency * step) ** 2 / 12
 
 
 def attempt(task):
@@ -844,19 +1004,16 @@ def main():
         print(f"bench_cpu_s = {model.bench.cpu_seconds():.1f}")
         print(f"bench_wall_s = {clock.monotonic() - start:.1f}")
         return
-    if sys.argv[1:]:
-        raise SystemExit(f"loop: unknown arguments {sys.argv[1:]}; the only one is --model")
+    if sys.argv[1:] not in ([], ["--whole"]):
+        raise SystemExit(f"loop: unknown arguments {sys.argv[1:]}; the bench takes --model or --whole")
+    mode = "whole" if sys.argv[1:] == ["--whole"] else "two_runs"
 
-    mode = os.environ.get("LOOP_RUN", "two_runs")
-    if mode not in ("two_runs", "whole"):
-        raise SystemExit(f"loop: LOOP_RUN is two_runs or whole, not {mode!r}")
-
-    # Fit the model at this corner first
+    # Take the bands from the plant and measure the rest
     start = clock.monotonic()
     corner = Corner()
     say(f"corner {corner.name}, vdd {corner.vdd} V, {mode.replace('_', ' ')}, "
         f"{model.bench.job_count()} ngspice runs at once")
-    presets = loop_presets(corner, model.bench.main())
+    presets = loop_presets(corner, lock_fit(corner))
     print(f"preset_band = {presets['band']}")
     print(f"preset_vtune_v = {presets['vtune']:.4f}")
     print(f"preset_icp_code = {presets['icp_code']}", flush=True)
@@ -879,8 +1036,6 @@ def main():
         if start_error is not None:
             say(f"the preset rounds failed, so the transistor runs' figures are not measured: {start_error}")
         else:
-            restart = started["restart"]
-            figures = {"top_drift_mhz": restart["drift_move"] / 1e6, "top_drift_span_ns": restart["drift_span"] * 1e9}
             runs, error = attempt(lambda: transistor_runs(corner, started, right, off))
             if error is not None:
                 say(f"the transistor runs failed, so their figures are not measured: {error}")

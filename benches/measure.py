@@ -142,6 +142,71 @@ def frequency_residues(edges, time, vtune, kvco, start, stop, window):
     return np.array(centres), np.array(residues)
 
 
+def window_readings(edges, time, vtune, bounds):
+    """Centre time, frequency and mean vtune of each window (begin, end) in bounds.
+
+    The frequency comes from the edges inside a window and vtune is averaged over
+    the same whole periods, so a window laid around a pump pulse takes in all of
+    the vtune that the pulse moved.
+    """
+    time, vtune = _check(time, vtune)
+    edges = np.asarray(edges, float)
+    if len(bounds) == 0:
+        raise MeasureError("no windows to read")
+    centres, frequencies, means = [], [], []
+    for begin, end in bounds:
+        if not time[0] <= begin < end <= time[-1]:
+            raise MeasureError(f"the window {begin:.4g} to {end:.4g} s is not inside the run")
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if len(inside) < 3:
+            raise MeasureError(f"fewer than three edges in the window from {begin:.4g} s")
+        means.append(window_means(time, vtune, [inside[-1]], inside[-1] - inside[0])[0])
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        centres.append((inside[0] + inside[-1]) / 2)
+    return np.array(centres), np.array(frequencies), np.array(means)
+
+
+def window_residues(edges, time, vtune, slope, bounds):
+    """Centre times and the frequency less slope times mean vtune of each window (begin, end) in bounds."""
+    centres, frequencies, means = window_readings(edges, time, vtune, bounds)
+    return centres, frequencies - slope * means
+
+
+def paired_slope(first, second, least):
+    """Frequency against vtune from two runs that start from one state, each given as (frequencies, vtune means).
+
+    The runs share any drift of the free oscillator, so the slope comes from their
+    differences alone, as a fit through zero. Runs whose vtune differ by less
+    than least give no slope.
+    """
+    f_first, v_first = (np.asarray(part, float) for part in first)
+    f_second, v_second = (np.asarray(part, float) for part in second)
+    if not (f_first.shape == v_first.shape == f_second.shape == v_second.shape) or len(f_first) < 2:
+        raise MeasureError("the two runs need the same windows, at least two")
+    apart, moved = v_first - v_second, f_first - f_second
+    if not np.all(np.isfinite(apart)) or not np.all(np.isfinite(moved)):
+        raise MeasureError("a window's reading is not finite")
+    if not np.max(np.abs(apart)) >= least:
+        raise MeasureError(f"the runs' vtune differ by at most {np.max(np.abs(apart)) * 1e3:.2f} mV, "
+                           f"less than {least * 1e3:.2f} mV")
+    return float(np.sum(apart * moved) / np.sum(apart * apart))
+
+
+def trapezoid_lowering(frequency, steps):
+    """Share by which the trapezoidal rule lowers a tank's frequency over the given time steps.
+
+    A step of length h turns a lossless tank's phase by 2 atan(w h / 2) instead of
+    w h, which is (w h)^2 / 12 short to second order.
+    """
+    steps = np.atleast_1d(np.asarray(steps, float))
+    if len(steps) == 0 or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise MeasureError("the time steps must be positive")
+    if not frequency > 0:
+        raise MeasureError("the frequency must be positive")
+    omega = 2 * math.pi * frequency
+    return float(1 - np.sum(2 * np.arctan(omega * steps / 2)) / (omega * np.sum(steps)))
+
+
 def phase_errors(div_edges, ref_edges, period):
     """Divider edge minus the nearest reference edge, one for each reference edge.
 
@@ -334,6 +399,21 @@ def largest_span_move(centres, values, span):
         near = np.abs(centres[index:] - centres[index]) <= span * (1 + 1e-9)
         worst = max(worst, float(np.max(np.abs(values[index:][near] - values[index]))))
     return worst
+
+
+def record_move(centres, values, bounds, span):
+    """Largest move over any span of a record of window values, which must itself cover the span.
+
+    bounds is the record's first and last instant, so a record shorter than the
+    span is an error and never reads as a small move.
+    """
+    begin, end = bounds
+    if not end - begin >= span * (1 - 1e-9):
+        raise MeasureError(f"the record covers {(end - begin) * 1e9:.1f} ns, less than the {span * 1e9:.1f} ns span")
+    centres = np.asarray(centres, float)
+    if len(centres) and (centres.min() < begin or centres.max() > end):
+        raise MeasureError("a window lies outside the record")
+    return largest_span_move(centres, values, span)
 
 
 def step_move(edges, step, hold, window):

@@ -1163,3 +1163,56 @@ at 30.01 with the gain 30 % low) and up to 275 cycles in the R5 warm starts on t
 plant, where the offset loop slews from code 32. No run length separates a tracked
 step from ordinary pull-in, so the counter was removed (logic bench at run length 60,
 build/logic_s5/var_V1). Closing the case needs a window comparator on vtune.
+
+Top above the oscillator alone at the same vtune
+------------------------------------------------
+
+In the last CI run the top ran 2.8 to 7.3 MHz above the oscillator-alone deck at the
+same vtune, and the offset changed from round to round, so the preset took three
+rounds at tt and two at fast. Two causes add up. The top's logic and divider cut the
+time step below the oscillator deck's fixed 10 ps (8.4, 9.7 and 7.2 ps effective in
+that run's preruns at tt, slow and fast), so the trapezoidal rule lowered the tank's
+frequency by 7.1, 9.4 and 5.2 MHz instead of 10.0 MHz. The prerun also held vtune
+through 1 ohm, which shorted the tank's ripple on vtune, and at release the frequency
+rose by another 0.6 to 0.8 MHz beyond what vtune's mean explains.
+
+The prerun now finds vtune from the top's own frequency while it holds it. It reads
+the first level, moves by the model's Kvco plus a 15 mV probe, reads again and holds
+the level that the slope between the two readings gives until release. vtune is held
+through 100 ohm, which leaves it the ripple, and the filter's capacitor is held with
+it. Two trial versions failed on the way:
+
+* Holding vtune alone left the capacitor 15 mV above the last level. After release
+  the free oscillator rose 1.3 MHz in 20 ns as the capacitor pulled vtune back, and
+  at tt the step run's error crossed zero within the ten cycles, where a cycle at
+  +11.2 ps carried -1.22 fC and correction_sign read -1 (loop_tt_try).
+* Holding vtune through 1 ohm, vtune's mean jumped by -2.9, -4.3 and +14 mV at
+  release at tt, slow and fast, with the tank's phase at that instant, and the free
+  oscillator at fast ran +3.2 MHz off (loop_fast_try).
+
+With the change the final tt run took one round and ran -0.36 MHz off (loop_tt,
+schematic). The trials took one round at slow (-0.23 MHz) and fast (-0.63 MHz).
+
+Top drift over 100 ns
+---------------------
+
+The drift row was read over 25 ns of the prerun. It is now read from release to the
+end of the two ten-cycle runs, about 110 ns, one window a reference cycle. With the
+lock point's Kvco (221 MHz/V at tt) or the slope read while the prerun held vtune
+(233 MHz/V), the no-step run's residue moved 0.27 MHz at tt (loop_tt_try2), because
+the top's tank follows a slow vtune move at about 250 MHz/V. The held slope reads
+low because the tuning path's slow share has not settled 5 ns after the step. The
+two runs restart from one state and share its drift, so their difference now gives
+the slope and their mean the drift. In the final tt run that is 256.7 MHz/V and
+0.107 MHz, while either run alone reads 0.165 and 0.210 MHz, since the slow share
+lags each pump step (loop_tt, schematic).
+
+Model state still read from the MMD clock
+-----------------------------------------
+
+The change described under "Model state read from the MMD clock" was not in the loop
+bench, which still read the model's starting frequency from ck_mmd. In the slow
+trial (loop_slow_try) ck_mmd gave 3.12341 GHz against 3.12421 GHz from the tank, and
+step_error_pct read 53 %. The bench now reads the tank. The trials then read 10.8 %
+at slow and 2.6 % at fast (loop_slow_try2, loop_fast_try2), and the final tt run
+2.3 % (loop_tt).

@@ -122,9 +122,9 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Update the gain only in a window of a few cycles after each wrap of the residue,
        hold it at fraction zero, and arm the run criterion once the gain has converged.
      - Logic bench at 30.00, 30.01, 31.00 and 31.25 with the gain 10 % and 30 % off each
-       way, on the three corners' plants, against a run length of 54 (logic_bench,
-       loss_of_lock). With the gain 30 % high at 30.01 on the tt plant an in-lock run
-       reaches 54, a listed miss.
+       way, on the three corners' plants, against a run length of 57 (logic_bench,
+       loss_of_lock). The longest in-lock run of the lock monitor is 54 cycles over three
+       sampler seeds, and a 1 % step is flagged within 61 cycles.
    * - R13
      - A band chosen at one temperature extreme leaves too little tuning reserve for
        the other, because the bands are about 48 MHz apart and the tank drifts with
@@ -241,7 +241,9 @@ test or run that covers it. A cover marked "not built yet" stands in
        reference from its own leg, filtered at about 7 kHz and precharged the same
        way. The tail and the gate bias each take a current leg from the bias core.
      - vco_settle_drift on the vco_settle bench and top_drift on the loop bench at
-       every corner, model_agreement, and ``make loop CORNER=tt``.
+       every corner (read over 109 ns from release, through both ten-cycle runs),
+       model_agreement, and ``make loop CORNER=tt``, whose last 20 of 100 cycles lie
+       within 22.4 ps.
    * - R25
      - The varactor gates, coupled through 2.6 pF and biased through 20.4 kOhm, put a
        pole and zero near 1 MHz into the tuning path (fast share 0.81, the rest over
@@ -328,12 +330,13 @@ test or run that covers it. A cover marked "not built yet" stands in
      - A 4-bit balance with 1 ps steps covered only about +-7.5 ps at a 250 ps reset,
        against about +-14.5 ps needed, so at 30.00 nothing armed.
      - High
-     - A centred 5-bit balance trim covering about +-15 ps at the shortest reset, with a
-       step of at most about 1 ps at the longest.
+     - A centred balance trim covering about +-15 ps at the shortest reset, with a
+       step of at most about 1 ps at the longest. Fifteen steps of under 1 ps cannot
+       reach 15 ps, so the trim has six bits centred at code 32.
      - The pump bench's balance range and step at every corner (pump_balance_range,
        pump_balance_step), and the logic bench at 30.00 with 5 % mismatch and 2 ps offset
-       on the three plants. The balance reaches 13.9 to 14.5 ps upward, so both the pump's
-       range row and the slow plant's case at -5 % and -2 ps are open.
+       on the three plants. The balance reaches 28.7 to 30.9 ps either way with steps of
+       0.905 to 0.968 ps (pump bench at tt, slow and fast).
    * - R35
      - Gate resistors of 1 MOhm or more would leave the gain counts reading 6 to 23 % short
        of the gain that the loop sees.
@@ -395,8 +398,9 @@ The design departs from the architecture in these places, each for the reason gi
 * The DTC offset resets to 254, and the gain and its preset are limited to 253 code
   steps, so the code stays within range at any preset (R2). A preset of 30 % above the
   gain at ratio 30 therefore loads as about 25 % above it.
-* The loss-of-lock run length is 54 cycles, measured against in-lock runs of up to 48
-  cycles at ratio 30.01 with the sampler's noise (R12).
+* The loss-of-lock run length is 57 cycles, against in-lock runs of up to 54 cycles over
+  three sampler seeds on the three plants, and a 1 % step is flagged at most 4 cycles
+  after the run length (R12, R27).
 * In the loop bench's transistor runs, each lane driver is loaded by the sampler's
   clocked devices with its outputs held high, not by the whole StrongARM latch. The
   latch's regeneration cost about a fifth of the whole top's simulation time, and the

@@ -548,3 +548,139 @@ def test_triangle_means_take_out_a_ripple_a_plain_mean_leaves():
     print(f"ripple left: plain {plain * 1e3:.3f} mV, triangle {shaped * 1e3:.4f} mV")
     assert abs(plain) > 0.2e-3
     assert abs(shaped) < 0.05e-3
+
+
+# Trapezoidal lowering
+
+def trapezoid_tank(frequency, steps):
+    """Zero crossings of x'' = -w^2 x integrated by the trapezoidal rule over the given steps."""
+    omega = 2 * np.pi * frequency
+    system = np.array([[0.0, 1.0], [-omega ** 2, 0.0]])
+    state, time, values, times = np.array([1.0, 0.0]), 0.0, [1.0], [0.0]
+    for step in steps:
+        state = np.linalg.solve(np.eye(2) - step / 2 * system, (np.eye(2) + step / 2 * system) @ state)
+        time += step
+        values.append(state[0])
+        times.append(time)
+    return measure.crossings(np.array(times), np.array(values), 0.0, "rise")
+
+
+@pytest.mark.parametrize("steps", [[10e-12], [5e-12, 15e-12]])
+def test_trapezoid_lowering_matches_the_rule_on_a_tank(steps):
+    pattern = np.tile(steps, 4000 // len(steps))
+    found = 1 - measure.frequency(trapezoid_tank(3.125e9, pattern)) / 3.125e9
+    predicted = measure.trapezoid_lowering(3.125e9, pattern)
+    print(f"steps {steps}: lowering {found * 100:.4f} % on the tank, {predicted * 100:.4f} % predicted")
+    assert predicted == pytest.approx(found, rel=2e-3)
+
+
+def test_trapezoid_lowering_by_hand():
+    # (2 pi 3.125e9 x 10e-12)^2 / 12 = 0.0032128 to second order, 0.0031950 in full.
+    # 5, 5 and 10 ps weigh as 7.9 ps to second order.
+    assert measure.trapezoid_lowering(3.125e9, 10e-12) == pytest.approx(0.0031950, rel=1e-3)
+    uneven = measure.trapezoid_lowering(3.125e9, [5e-12, 5e-12, 10e-12])
+    assert uneven == pytest.approx(0.0032128 * 62.5 / 100, rel=5e-3)
+
+
+def test_trapezoid_lowering_refuses_bad_steps():
+    for steps in ([], [0.0], [-1e-12, 2e-12], [float("nan")]):
+        with pytest.raises(MeasureError):
+            measure.trapezoid_lowering(3e9, steps)
+    with pytest.raises(MeasureError):
+        measure.trapezoid_lowering(0.0, [1e-12])
+
+
+# Drift over a record of windows
+
+def pumped_record(drift, kvco=250e6, stop=120e-9):
+    """Edges of an oscillator following a vtune kicked up and down each 10 ns, plus a steady drift."""
+    time = np.arange(0, stop, 1e-12)
+    kicks = np.where(np.floor(time / 10e-9) % 2, 4e-3, -3e-3)
+    vtune = 0.8 + 1e5 * time + kicks * np.exp(-(time % 10e-9) / 3e-9)
+    edges = profile_edges(lambda t: 3.1e9 + kvco * np.interp(t, time, vtune) + drift * t, stop)
+    return time, vtune, edges
+
+
+def test_window_residues_take_out_vtune_pulse_by_pulse():
+    time, vtune, edges = pumped_record(1e6 / 100e-9)
+    windows = [(begin, begin + 10e-9) for begin in np.arange(0, 110e-9, 10e-9)]
+    centres, residues = measure.window_residues(edges, time, vtune, 250e6, windows)
+    print(f"residues {(residues - residues[0]) / 1e6} MHz")
+    assert len(centres) == 11
+    assert centres == pytest.approx(np.arange(11) * 10e-9 + 5e-9, abs=0.4e-9)
+    assert residues == pytest.approx(3.1e9 + 1e13 * centres, abs=0.03e6)
+
+
+def test_window_residues_refuse_garbled_windows():
+    time, vtune, edges = pumped_record(0.0, stop=30e-9)
+    for windows in ([], [(5e-9, 4e-9)], [(20e-9, 40e-9)], [(1e-9, 1.5e-9)]):
+        with pytest.raises(MeasureError):
+            measure.window_residues(edges, time, vtune, 250e6, windows)
+    with pytest.raises(MeasureError):
+        measure.window_residues(edges, time, vtune[:-1], 250e6, [(0, 10e-9)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_record_move_is_the_largest_over_the_span_in_either_order(order):
+    # 0.25 MHz over the whole 120 ns, 0.2 MHz within any 100 ns
+    centres = np.arange(13) * 10e-9
+    values = 3.1e9 + np.linspace(0, 0.24e6, 13)[::order]
+    move = measure.record_move(centres, values, (-5e-9, 125e-9), 100e-9)
+    assert move == pytest.approx(0.2e6, rel=1e-6)
+
+
+def test_record_move_reads_a_drifting_record_end_to_end():
+    time, vtune, edges = pumped_record(-3e6 / 100e-9)
+    windows = [(begin, begin + 10e-9) for begin in np.arange(0, 110e-9, 10e-9)]
+    centres, residues = measure.window_residues(edges, time, vtune, 250e6, windows)
+    move = measure.record_move(centres, residues, (0.0, 110e-9), 100e-9)
+    assert move == pytest.approx(3e6, rel=0.02)
+
+
+def test_record_move_refuses_a_short_record_or_a_window_outside_it():
+    centres = np.arange(10) * 10e-9
+    with pytest.raises(MeasureError):
+        measure.record_move(centres, np.zeros(10), (0.0, 95e-9), 100e-9)
+    with pytest.raises(MeasureError):
+        measure.record_move(centres, np.zeros(10), (10e-9, 110e-9), 100e-9)
+    with pytest.raises(MeasureError):
+        measure.record_move(centres, [0.0] * 9 + [float("nan")], (0.0, 100e-9), 100e-9)
+
+
+# Slope from two runs that share a drift
+
+def two_runs(drift, slope=255e6):
+    """Window readings of two runs from one state, vtune moving apart, with a common drift."""
+    centres = np.arange(11) * 10e-9 + 5e-9
+    rising = 0.806 + 8e-3 * (1 - np.exp(-centres / 30e-9)) + 1e-3 * (np.arange(11) % 2)
+    falling = 0.806 - 6e-3 * (1 - np.exp(-centres / 30e-9)) - 2e-3 * (np.arange(11) % 2)
+    return [(2.9e9 + slope * volts + drift * centres, volts) for volts in (rising, falling)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_paired_slope_ignores_a_shared_drift_in_either_order(order):
+    first, second = two_runs(-1e6 / 100e-9)[::order]
+    assert measure.paired_slope(first, second, 3e-3) == pytest.approx(255e6, rel=1e-9)
+
+    # A fit of one run alone takes the drift into its slope
+    frequencies, volts = first
+    alone = np.polyfit(volts, frequencies, 1)[0]
+    assert abs(alone / 255e6 - 1) > 0.05
+
+
+def test_paired_slope_refuses_close_unequal_or_garbled_runs():
+    first, second = two_runs(0.0)
+    with pytest.raises(MeasureError):
+        measure.paired_slope(first, second, 20e-3)
+    with pytest.raises(MeasureError):
+        measure.paired_slope(first, (second[0][:-1], second[1][:-1]), 3e-3)
+    with pytest.raises(MeasureError):
+        measure.paired_slope(first, (second[0], np.where(np.arange(11) == 3, np.nan, second[1])), 3e-3)
+
+
+def test_window_readings_give_each_window_its_frequency_and_vtune():
+    time, vtune, edges = pumped_record(0.0)
+    windows = [(begin, begin + 10e-9) for begin in np.arange(0, 110e-9, 10e-9)]
+    centres, frequencies, means = measure.window_readings(edges, time, vtune, windows)
+    assert frequencies == pytest.approx(3.1e9 + 250e6 * means, abs=0.03e6)
+    assert means[0] == pytest.approx(np.mean(vtune[(time > 0.3e-9) & (time < 9.7e-9)]), abs=0.2e-3)

@@ -10,7 +10,7 @@ import pytest
 
 from model import bench
 from model.bench import Band, BenchError, filter_values, quadratic, sampler_offset, search_band, trim_code
-from model.bench import MeasureError
+from model.bench import MeasureError, measure
 
 
 class Window:
@@ -240,6 +240,19 @@ def test_plateau_readings_give_frequency_and_charge():
     assert drawn[2] - drawn[1] == pytest.approx(0.8e-12 * 0.3, rel=0.02)
 
 
+def test_plateau_readings_take_out_the_trapezoid_lowering():
+    # A tank stepped at 15 ps turns 2 atan(w h / 2) a step, 0.72 % slow at 3.1 GHz
+    plateaus = [0.9]
+    end = bench.plateau_times(1)[-1]
+    time = np.arange(0, end + 15e-12, 15e-12)
+    omega = 2 * np.pi * 3.1e9
+    tank = np.sin(2 * np.arctan(omega * 15e-12 / 2) * np.arange(len(time)))
+    raw = measure.frequency(measure.crossings(time, tank, 0.0, "rise"), end - bench.READ, end)
+    assert raw == pytest.approx(3.1e9 * (1 - 0.0072), rel=2e-4)
+    readings = bench.plateau_readings(time, tank, np.zeros_like(time), plateaus)
+    assert readings[0][1] == pytest.approx(3.1e9, rel=5e-5)
+
+
 def test_plateau_without_oscillation_fails():
     plateaus = [0.6, 0.9]
     time, tank, current = synthetic_oscillator([3.0e9, 3.0e9], 0.8e-12, plateaus)
@@ -384,7 +397,7 @@ def test_instance_follows_the_cell_ports_with_ground_and_renames():
 
 def test_balance_code_matches_the_pump_width():
     assert bench.BALANCE_BITS == bench.bits_of("cp", "bal")
-    assert bench.BALANCE_CODE == (16 if bench.BALANCE_BITS == 5 else 11)
+    assert (bench.BALANCE_BITS, bench.BALANCE_CODE) == (6, 32)
 
 
 def test_top_body_leaves_out_the_skipped_blocks_and_their_wires():

@@ -40,6 +40,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", default=DEFAULT_DATA)
     parser.add_argument("--image", default=DEFAULT_IMAGE)
+    parser.add_argument("--whole", action="store_true", help="the data come from make loop's whole.csv")
     arguments = parser.parse_args()
 
     # Read the cycles
@@ -52,8 +53,12 @@ def main():
     upper.plot(time, [row[2] for row in cycles], marker=".", linewidth=0.8)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("div - ref_dly (ps)")
-    upper.set_title("Settling run at tt, ratio 31.25: detectors, pump, filter and DTC on transistors\n"
-                    "(schematic), oscillator and dividers behavioural", fontsize=9)
+    if arguments.whole:
+        upper.set_title("Whole loop at tt, ratio 31.25, from a 200 ps error: every block on\n"
+                        "transistors (schematic), logic in co-simulation", fontsize=9)
+    else:
+        upper.set_title("Settling run at tt, ratio 31.25: detectors, pump, filter and DTC on transistors\n"
+                        "(schematic), oscillator and dividers behavioural", fontsize=9)
     lower.plot(time, [row[3] for row in cycles], marker=".", linewidth=0.8, color="tab:green")
     lower.set_ylabel("vtune (V)")
     lower.set_xlabel("time (ns)")

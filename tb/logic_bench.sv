@@ -624,6 +624,16 @@ module logic_bench;
     // level sampler reads the divider's level as the StrongARM does, which
     // differs from the detector's sign only far from lock, where the divider
     // is aligned before release.
+    // Find the 1/16 ratio between bands 4 and 2 at vmid, so the search must try a
+    // band above the stop whichever way its counts round
+    task automatic r4_crossing_ratio(output real total_ratio);
+        real middle;
+        load_plant(plant_path);
+        middle = (oscillator_hz(4, vdd() / 2) + oscillator_hz(2, vdd() / 2)) / (2 * f_ref());
+        middle = $floor(middle * 16 + 0.5) / 16;
+        total_ratio = middle < 30.0625 ? 30.0625 : middle > 31.4375 ? 31.4375 : middle;
+    endtask
+
     task automatic r4_divider_stop(input bit level, input real total_ratio);
         int    lock_cycle, quiet, worst_quiet, stalls, released_stalls;
         real   peak_hz, now_hz, target;
@@ -991,8 +1001,11 @@ module logic_bench;
         if (wanted("R2")) r2_fractions();
         if (wanted("R3")) r3_kvco();
         if (wanted("R4")) begin
+            real crossing;
             r4_divider_stop(1'b0, 31.5);
             r4_divider_stop(1'b1, 31.4375);
+            r4_crossing_ratio(crossing);
+            r4_divider_stop(1'b1, crossing);
         end
         if (wanted("R5")) r5_offsets();
         if (wanted("R7")) r7_sweep(corner == "slow" ? sweep_step_mhz : 10);

@@ -27,18 +27,12 @@ bang-bang sampler at the detector.
 Every figure below is from a schematic simulation: the hand-written transistor
 netlists with junction areas and estimated wire loads, in ngspice 45 on the SKY130
 models, or from the model fitted to those benches. Nothing comes from an extracted
-layout yet. Each row names its bench. Unless a row says otherwise, the figures come from
-one `bash .ci/run` with an empty HOME on a clean clone of commit 18a6ac6 (`signoff run
-signoff/lobbyclock.toml`, 8 cores). In that run the model bench and the logic bench
-ran out of their time-outs (20 and 6 minutes) with every bench running side by side,
-so the model rows below are the model part of the loop bench, which is the same script
-at the same corner, and the logic rows are from `make bist` on commit 549c7be. That run
-ended SIGNOFF FAIL. Its only items off the pending list were those two time-outs, and
-the lms_sign fault, which signoff cannot judge while the logic bench fails without it
-(with the fault the bench reports 58 failures against 5). The time-outs are now 60 and
-20 minutes and the fault is on the pending list, and that commit has not had a whole CI
-run of its own. The pump_mirror fault moved the bandwidth to 0.85 to 1.11 MHz at tt and
-slow and the dtc_msb fault cut the DTC range to 417 to 472 ps, both outside their rows.
+layout yet. Unless a row says otherwise, the figures come from one `bash .ci/run` with
+an empty HOME on a clean clone of commit 4827316 (`signoff run signoff/lobbyclock.toml`,
+8 cores). That run ended SIGNOFF OPEN, with every failing item on the pending list, in
+29 minutes and 177 CPU-minutes. The pump_mirror fault moved the bandwidth to 0.87 to
+1.22 MHz and the dtc_msb fault cut the DTC range to 417 to 472 ps, so both were caught.
+The lms_sign fault can't be judged while the logic bench fails without it.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -49,36 +43,44 @@ slow and the dtc_msb fault cut the DTC range to 417 to 472 ps, both outside thei
 | Drift at held vtune in 100 ns (MHz, own row) | at most 0.2 | 0.084 | 0.091 | 0.112 | `vco_settle`, schematic |
 | 1 mV held on the bias line, move in 100 ns (MHz, own row) | at most 0.05 | 0.015 | 0.016 | 0.011 | `vco_settle`, schematic |
 | Share of a vtune step within 5 ns (own row) | at least 0.9 | 0.911 | 0.946 | 0.917 | `vco_settle`, schematic |
-| Top's drift with the reference running (MHz, own row, 25 ns window) | at most 0.2 | 0.181 | 0.121 | 0.117 | `loop` prerun, schematic |
-| Loop bandwidth (MHz), every lock target and count reading | 1.5 to 2.5 | 1.56 to 1.76 | 1.60 to 2.14 | 1.63 to 2.27 | `loop` model part, model fitted to schematic |
-| Phase margin (deg) | at least 50 | 57.7 to 57.8 | 58.0 to 59.0 | 54.6 to 56.3 | `loop` model part, model fitted to schematic |
-| Icp trim end stops (own row) | 0 | 0 | 0 | 0 | `loop` model part, model fitted to schematic |
-| Icp x R against design (%, own row) | within 5 | +0.34 | +0.06 | +1.61 | `loop` model part, schematic |
-| Fit against the committed plant (%, own row) | at most 5 | 0.42 | 0 | 0 | `loop` model part, schematic |
+| Top's drift with the reference running, any 100 ns (MHz, own row) | at most 0.2 | 0.107 | 0.136 | 0.097 | `loop` transistor runs, schematic |
+| Loop bandwidth (MHz), every lock target and count reading | 1.5 to 2.5 | 1.58 to 1.77 | 1.66 to 2.25 | 1.60 to 2.24 | `model`, model fitted to schematic |
+| Phase margin (deg) | at least 50 | 57.6 to 57.8 | 57.6 to 59.0 | 54.3 to 56.3 | `model`, model fitted to schematic |
+| Icp trim end stops (own row) | 0 | 0 | 0 | 0 | `model`, model fitted to schematic |
+| Icp x R against design (%, own row) | within 5 | +0.34 | +0.06 | +1.61 | `model`, schematic |
+| Fit against the committed plant (%, own row) | at most 5 | 0 | 0 | 0 | `model`, schematic |
 | DTC range (ps) | at least 700 | 903 | 936 | 834 | `dtc`, schematic |
 | Detector reset pulse (ps, own row) | 150 to 250 | 191.5 to 192.3 | 238.7 to 240.2 | 164.8 to 165.2 | `pfd`, schematic |
 | Sampler offset (ps, own row) | within 2 | +1.27 | +0.42 | +1.02 | `bbpd`, schematic |
-| Pump up against down over the window (%, own row) | within 2 | -0.63 to +0.88 | -0.95 to +0.81 | -0.47 to +1.13 | `pump`, schematic |
-| Pump balance range upward (ps, own row) | at least 15 | 14.13 | 13.89 | 14.51 | `pump`, schematic |
+| Pump up against down over the window (%, own row) | within 2 | -0.64 to +0.88 | -0.95 to +0.81 | -0.48 to +1.13 | `pump`, schematic |
+| Pump balance reach either way from code 32 (ps, own row) | at least 15 | 29.19 | 28.70 | 29.99 | `pump`, schematic |
 | Pump balance step (ps, own row) | at most 1 | 0.942 | 0.926 | 0.968 | `pump`, schematic |
-| Pump gain between the signs (%, own row) | within 5 | -1.46 to +1.19 | -1.06 to +0.87 | -4.65 to +1.61 | `pump`, schematic |
-| Phase error in lock (ps) | at most 100 | 11.6 | 4.5 | 23.8 | `loop` settling run, schematic with behavioural oscillator and dividers |
+| Pump gain between the signs (%, own row) | within 5 | -1.44 to +1.19 | -1.06 to +0.87 | -4.64 to +1.61 | `pump`, schematic |
+| Phase error in lock (ps) | at most 100 | 18.2 | 8.4 | 31.0 | `loop` settling run, schematic with behavioural oscillator and dividers |
+| Phase error, whole loop on transistors, last 20 of 100 cycles (ps) | at most 100 | 22.4 | | | `make loop` on commit 69e4742, schematic |
 | Divider periods off the selected modulus | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
 | Sampler decisions against the measured error | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
 | Pump charge against the error, every cycle | 1 | 1 | 1 | 1 | `loop` transistor runs, schematic |
-| Transistor cycles against the model (%) | at most 20 | 2.9 | 20.9 | 59.3 | `loop` transistor runs and model |
-| Power in lock (mW) | at most 90 | 28.7 | 23.9 | 35.0 | `loop` first transistor run, schematic |
+| Transistor cycles against the model (%) | at most 20 | 2.3 | 10.9 | 6.9 | `loop` transistor runs and model |
+| Power in lock (mW) | at most 90 | 28.7 | 24.0 | 35.0 | `loop` first transistor run, schematic |
 | Counter over 1024 cycles | 1023 to 1025 | 1024 | | | `logic`, RTL |
-| Loss of lock after a 1 % step (cycles) | at most 64 | 60 | | | `logic`, RTL |
+| Loss of lock after a 1 % step (cycles) | at most 64 | 61 | | | `logic`, RTL |
 | Dead reference flagged (cycles) | at most 64 | 8 | | | `logic`, RTL |
-| Logic bench failures | 0 | 5 | | | `logic`, RTL around the real-number plant of each corner |
+| Logic bench failures | 0 | 2 | | | `logic`, RTL around the real-number plant of each corner |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, RTL in Icarus |
 
-![Tuning curves](doc/plots/tuning_curves.png)
-![Lock transient of the settling run](doc/plots/lock_transient.png)
+The logic bench's two failures are one listed case. R4's level-sampler case at ratio
+31.4375 lets the plant's divider stop 20 MHz above the target, and on the tt plant that
+the model bench wrote for this design the search never reaches that frequency, so the
+case no longer tests the watchdog. The same case at a ratio between bands 4 and 2,
+which the search must cross, passes on all three plants (`make bist`, after the CI run).
 
-The tuning curves come from the `vco` bench at tt and the lock transient from the
-loop bench's settling run at tt in the CI run named above; `make plots` draws both
+![Tuning curves](doc/plots/tuning_curves.png)
+![Lock transient of the whole loop](doc/plots/lock_transient.png)
+
+The tuning curves come from the `vco` bench at tt, and the lock transient from
+`make loop CORNER=tt` on commit 69e4742 (`doc/plots/lock_transient.py --whole` on its
+`whole.csv`). `make plots` draws the tuning curves and the settling run's transient
 again from the last runs.
 
 ### Oscillator bias and tuning path
@@ -91,59 +93,59 @@ also from a leg of its own and filtered at about 7 kHz. Both filters are prechar
 through switches across their resistors while the logic's `settle` output is
 asserted, from reset until the bank search starts. With vtune held at 0.80 V in band 2
 from the precharge, the `vco_settle` bench reads a frequency move of at most 0.084,
-0.091 and 0.112 MHz in any 100 ns from 200 ns after the start at tt, slow and fast. A 1 mV step held on the bias core's shared gate line moves
-it by at most 0.016 MHz in 100 ns, and a held 20 mV vtune step arrives 0.91 to 0.95 of
-the way within 5 ns, so the gate network's corner lies above about 20 MHz. The same
-bench gives the frequency's sensitivity to the tail current, about -0.52 MHz per % at
-tt, and the noise densities at the tail's gate and at vgate for the noise budget.
+0.091 and 0.112 MHz in any 100 ns from 200 ns after the start at tt, slow and fast. A
+1 mV step held on the bias core's shared gate line moves it by at most 0.016 MHz in
+100 ns, and a held 20 mV vtune step arrives 0.91 to 0.95 of the way within 5 ns, so
+the gate network's corner lies above about 20 MHz. The same bench gives the
+frequency's sensitivity to the tail current, about -0.52 MHz per % at tt, and the noise
+densities at the tail's gate and at vgate for the noise budget.
 
-The loop bench's prerun reads the top's drift beside vtune with the reference running
-(`top_drift`) at 0.181, 0.121 and 0.117 MHz at tt, slow and fast, over a 25 ns window from 225 ns after the
-oscillator's start. That window is shorter than the row's 100 ns, which the open items
-say.
+In the top, with the reference running, the frequency beside vtune moves by at most
+0.107, 0.136 and 0.097 MHz over any 100 ns from the prerun's release to the end of the
+two ten-cycle runs (about 110 ns). The two runs restart from one state, so their
+difference gives the tank's slope against vtune and their mean gives the drift.
 
 ### Transistor runs
 
-The two ten-cycle transistor runs of the loop bench start in lock at every corner. They
-restart from a 50 ns prerun just after a divider edge that ends two full periods, and
-carry every node voltage and inductor current over. The prerun starts from the top's
-operating point with the oscillator, its divide-by-2 and the bias taken from a 200 ns
-run of their own, with `settle` asserted for the first 100 ns. A single preset round put the top within
-2 MHz of the target at slow, and tt and fast took three and two. In the CI run the first
-run took the error from 112.5, 121.4 and 107.3 ps at tt, slow and fast to 49.4, 50.2 and
-78.5 ps in ten cycles. The divider counted every period right, the sampler's decisions
-matched the measured error, and the pump's charge opposed the error in every judged
-cycle. The power figure is the whole top with its four lane drivers over the first run.
+The loop bench takes the bands from the committed plant of its corner
+(`tests/cases/plant_CORNER.txt`, which the model bench writes and holds to within 5 %
+of its own fit), and measures the pump, detector, DTC and the lock point's oscillator
+again. The two ten-cycle transistor runs restart from a prerun just after a divider
+edge and carry every node voltage and inductor current over. The prerun starts from the
+top's operating point with the oscillator, its divide-by-2 and the bias taken from a
+200 ns run of their own, with `settle` asserted for the first 100 ns. It reads the top's
+own frequency while it holds vtune and moves vtune by the slope it reads, so one preset
+round put the top within 0.36, 0.28 and 0.51 MHz of the target at tt, slow and fast.
+The first run took the error from 111.9, 122.3 and 105.9 ps to 61.1, 68.0 and 70.0 ps in
+ten cycles. The divider counted every period right, the sampler's decisions matched
+the measured error, and the pump's charge opposed the error in every judged cycle.
+The power figure is the whole top with its four lane drivers over the first run.
 
-The model from the same state follows the transistor cycles within 2.9 % of its
-correction at tt and 20.9 % at slow, against the 20 % row, and 59.3 % at fast, where
-the transistors held the error near 100 ps for five cycles while the model predicts a
-steady correction to 36.5 ps. The fast corner's detector and pump put +1.5 fC on vtune
-at zero error (pump bench), about 6 ps of equivalent offset, and its fitted mismatch is
-5.6 %, which the ten-cycle run starts with the balance at its zero code; that this
-explains the gap is a likely reading that has not been checked by a run. This was the fourth attempt at
-the row, made after the oscillator's drift was removed at its cause and with the model's
-oscillator fitted with the top's own loads (nine converters on I and nine on Q). The row
-stays on the pending list with these figures.
+The model from the same state follows the transistor cycles within 2.3, 10.9 and 6.9 %
+of its correction at tt, slow and fast. The fourth attempt at this row had read 59.3 %
+at fast, because the model's starting frequency came from the MMD clock, whose periods
+alternate by about 5 ps, and the preset left the top 1.4 MHz off the target. The
+frequency is now read from the tank, and the preset lands in one round.
+
+### Whole loop on transistors
+
+`make loop CORNER=tt` runs every block on transistors (schematic) with the logic in
+co-simulation, from a 200 ps error over 100 reference cycles at 31.25. On commit
+69e4742 the error crossed zero after about 20 cycles, undershot to -52.6 ps and settled
+slowly through the filter's zero, and the last 20 cycles lay within 22.4 ps with every
+divider period right. The run took 66 minutes and 75 CPU-minutes at tt, of which the
+100-cycle transient took 49 CPU-minutes. That commit had the five-bit balance and the
+run length of 54, which no transistor in the loop sees in 100 cycles.
 
 ### Run time
 
-The CI run of commit 18a6ac6 took 72 minutes on 8 cores and 388 CPU-minutes
-(`/usr/bin/time` around `bash .ci/run`), against the 60 minutes and 200 CPU-minutes
-that CI must keep to, so the CPU time stays on the pending list. The last block bench
-finished 40 minutes in, because the model and loop benches' own side-by-side decks
-kept more than 8 ngspice runs going for the first half hour. The three loop benches ran
-their independent decks side by side, one ngspice thread each, and took 74, 56 and 78 CPU-minutes (59, 43
-and 58 minutes) at tt, slow and fast, of which the model part took 28 to 31 CPU-minutes.
-The model bench runs three times a corner (the model bench itself, the loop bench's model
-part and the pump_mirror fault), and its sampler deck, which now drives the sampler as
-the top does, costs about 4 CPU-minutes of each. The pump bench takes about 3
-CPU-minutes a corner and `vco_settle` about 6.
-
-The whole transistor loop (`make loop CORNER=tt`), from a 200 ps error over 100
-reference cycles, has no figure for this design. A run started on an unfinished state
-of it reached 20 of its 100 cycles in 56 minutes and was stopped, and a whole run needs
-about four hours at tt.
+The CI run of commit 4827316 took 29 minutes on 8 cores and 177 CPU-minutes
+(`/usr/bin/time` around `bash .ci/run`). The three loop benches took 23, 18 and 26
+CPU-minutes (18, 15 and 20 minutes) at tt, slow and fast, and the model bench 10, 9 and
+11 CPU-minutes, measured with every bench running side by side. The model bench runs
+twice a corner, as the model bench itself and in the pump_mirror fault. Its oscillator
+decks run at a 15 ps step and correct each reading for the trapezoidal rule's known
+lowering, which agreed with a 6 ps run within 0.2 MHz on band 2 at tt.
 
 ## Getting started
 
@@ -163,7 +165,7 @@ pending list in `signoff/pending`, which `make test` prints.
 
 | Target | What it does |
 |---|---|
-| `make loop CORNER=tt` | The whole loop on transistors from a 200 ps error, with progress lines; it takes hours |
+| `make loop CORNER=tt` | The whole loop on transistors from a 200 ps error (`benches/whole_loop.toml`), about an hour at tt |
 | `make test` | Unit tests, the logic's quick check, `signoff run` on every configuration, the open items |
 | `make corners` | `signoff run` at tt, slow and fast, then the block benches at the crossings |
 | `make model CORNER=tt` | Block fits, loop equations over the lock targets and the real-number loop at one corner |
@@ -183,10 +185,10 @@ Each bench also runs on its own while you work, for example
 | `dtc` | DTC delay over its codes, loaded by the detector and sampler |
 | `mmd` | Multi-modulus divider fed the 5/8 and 1/2 ratio sequences at 1.75 GHz |
 | `pfd`, `bbpd` | Detector reset pulse, sampler offset and hold timing, driven as in the top |
-| `pump` | Currents over the window, the balance trim's 32 codes, charge against error for both signs |
+| `pump` | Currents over the window, the balance trim's 64 codes, charge against error for both signs |
 | `behavioural` | The loop on behavioural blocks around the logic in d_cosim |
 | `model` | Block fits, loop equations at each lock target, Icp trim, real-number loop |
-| `loop` | The model bench, then the settling run and the two ten-cycle transistor runs |
+| `loop` | The lock point's fits, then the settling run and the two ten-cycle transistor runs |
 | `logic` | The self-checking logic bench and the reset test, in Icarus |
 
 The benches `div2` and `lane` and the crossings of the specification's ranges are in

@@ -70,7 +70,11 @@ osc-review:
 budget:
 	$(PYTHON) -m model.budget
 
-div2-layout datasheet:
+# Draw the divide-by-2 into build/div2.gds with the Python that has the klayout module
+div2-layout:
+	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/div2.py
+
+datasheet:
 	@echo "make $@: not built yet; the open items are in signoff/pending" >&2; exit 1
 
 plots:

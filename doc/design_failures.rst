@@ -1220,3 +1220,25 @@ trial (loop_slow_try) ck_mmd gave 3.12341 GHz against 3.12421 GHz from the tank,
 step_error_pct read 53 %. The bench now reads the tank. The trials then read 10.8 %
 at slow and 2.6 % at fast (loop_slow_try2, loop_fast_try2), and the final tt run
 2.3 % (loop_tt).
+
+Cut sizes and gate contacts in the first div2 drawing
+-----------------------------------------------------
+
+The first drawing of the divide-by-2 failed DRC in 11 rule groups (layout_s5 run1,
+KLayout and Magic). Cut edges were rounded one by one to the 5 nm grid, so some via1 and
+via2 cuts came out 5 nm too wide. Cuts are now placed by snapping the centre and adding
+the exact half size. The end contacts of the gate bars hung 0.01 um outside the poly
+(12 licon.1 and licon.8 errors), because the bars stop at the outer edge of the first and
+last finger. The bars are now contacted only away from their ends, and the dummy heads
+are 0.27 um wide so that they keep 0.21 um from the bars. LVS matched from the first run.
+
+Coupling between the output tracks of div2
+------------------------------------------
+
+The four output tracks first ran on met4 at 0.8 um pitch about the middle of the data
+row. The extraction gave 9 to 10 fF between neighbouring I and Q wires but 1.8 fF between
+i_p and q_p, a differential I to Q coupling of -7.6 fF. On the extraction the div2 bench
+read 0.30 deg of quadrature error at tt against 0.12 deg on the schematic (layout_s5
+div2_ext_tt). Moving q_p and i_p out to 2.1 um from the middle brought the coupling to
+-0.6 fF, and the bench read 0.14 deg (layout_s5 div2_ext2_tt). The block grew from 2905
+to 2988 um2.

@@ -1242,3 +1242,45 @@ read 0.30 deg of quadrature error at tt against 0.12 deg on the schematic (layou
 div2_ext_tt). Moving q_p and i_p out to 2.1 um from the middle brought the coupling to
 -0.6 fF, and the bench read 0.14 deg (layout_s5 div2_ext2_tt). The block grew from 2905
 to 2988 um2.
+
+Slave latch state in the oscillator fixture's operating point
+-------------------------------------------------------------
+
+In 30 fixed-seed mismatch samples at tt, the vco_op deck (oscillator review
+configuration, build/oscop/op_mc) was voided in samples 17, 23 and 28 by ``cosh()``
+overflows of the varactor model, and samples 4, 9, 10 and 14 fell back to source
+stepping without an error. The div2 deck, run the same way at tt (build/osc_s5/div2_mc),
+was voided in samples 10, 17 and 28, and samples 4, 9, 14 and 23 stepped. In every
+such sample the first Newton pass had failed. The fixture's initial conditions tilt
+the tank and the master latch's outputs, but the slave latch's outputs q_p and q_n
+had no guess and started from 0 V, so Newton had to find the slave latch's
+regenerative state from far away, and the mismatch of the latch and its converters
+decided whether it got there within 300 iterations. In vco_op's sample 17 the
+sample's own solution on q_p and q_n alone let the first pass converge, while the
+solution on all the nodes of the bias core, on all those of the oscillator or on all
+those of the converters did not.
+
+The overflow itself came from vgate. In a debug copy of vco_op's sample 23, a source
+holding vgate (or gp and gn) at its solution removed the overflow from source
+stepping, while a source on igate, or a copy of the varactor model with a linear
+well resistor, did not. At the low supplies of source stepping the gate amplifier is
+off and vgate has only its 56 kOhm resistor to igate, which does little to hold a
+Newton iterate. The overflow needs about 90 V or more between a varactor's gate and
+its well.
+
+The fixture now guesses q_p at 1.8 V and q_n at 1.4 V, the state that the tilted
+master sets and that the converter guesses already assume. All 30 samples of vco_op
+and of the div2 deck at tt then converge in the first pass, with no source stepping
+at any point (build/osc_s5/op_mc_q and build/osc_s5/div2_mc_q, schematic). vco_op
+took 3.1 CPU-minutes in place of 10.1. The div2 deck's quadrature error lies between
+0.011 and 0.400 degrees in magnitude over the samples, and the seven samples that
+had stepped moved by at most 0.0009 degrees. A second draw (``--seed 2``) of both
+decks at tt and 30 samples of vco_op at slow and at fast also converge in the first
+pass everywhere (build/osc_s5/div2_mc_seed2, op_mc_seed2, op_mc_slow and op_mc_fast).
+vco and vco_drift at tt, slow and fast and vco_settle at tt and fast give the earlier
+figures (build/oscop) to within 0.001 % of band overlap, 0.001 mV of reserve and
+0.04 % of the noise figures, and vco_settle at slow meets its rows.
+
+Source stepping can still overflow whenever the first pass fails. With the vgate
+resistor at about 23 kOhm, sample 23 completed source stepping without an overflow,
+but vgate moved by about -5 mV, so the resistor was left at 56 kOhm.

@@ -1284,3 +1284,35 @@ figures (build/oscop) to within 0.001 % of band overlap, 0.001 mV of reserve and
 Source stepping can still overflow whenever the first pass fails. With the vgate
 resistor at about 23 kOhm, sample 23 completed source stepping without an overflow,
 but vgate moved by about -5 mV, so the resistor was left at 56 kOhm.
+
+Ripple adders in the routed logic
+---------------------------------
+
+The logic routed clean through the stock flow with the platform's settings
+(build/flow_s5/run1, repeated to the last digit in build/flow_s5/run4), but setup
+missed at slow by 0.53 ns. Two adders came out of synthesis as ripple chains of
+full-adder cells. The ratio sum (``ratio_div`` plus carry and slip, then the range
+check) reaches the ``ratio`` outputs 0.53 ns late against the 8.88 ns divider clock,
+and the counter's 14-bit subtraction (``edges_base`` to ``count``) takes 11 ``fa_2``
+stages of 0.77 ns each and misses by 0.47 ns against clk_ref. The falling-edge
+handover of ``bal[5]`` misses its output budget by 0.10 ns, because a falling-edge
+flop with a set is built from an inverter and a ``dfstp``.
+
+Without the platform's adder map (build/flow_s5/run2) the counter and the ratio
+passed, but the DTC code's 35-bit carry resolve (``held_sum`` plus ``held_carry``)
+became a chain of ``maj3`` cells and missed by 0.82 ns after global routing, so that
+run was stopped in detailed routing. The flow's wrapped parallel-prefix operators
+(SYNTH_WRAPPED_OPERATORS, build/flow_s5/run3) crash yosys-abc with return code 134
+on every wrapped adder, and that run was stopped in synthesis. A counter synthesised
+alone with the same steps keeps a parallel-prefix carry, so the ripple comes from
+the whole design's synthesis and was not traced further. The flow keeps the
+platform's map, and the two adders are left to the RTL.
+
+Antenna report empty when clean
+-------------------------------
+
+The first report reader expected check_antennas's summary in the route stage's
+antenna report, which the flow leaves empty when no net breaks the rule. Run1's
+figures were therefore unread and the script failed. The script now reads the
+route stage's DRC and antenna counts and the final slacks from the flow's own
+metrics (``5_2_route.json`` and ``6_report.json``).

@@ -243,7 +243,7 @@ test or run that covers it. A cover marked "not built yet" stands in
      - vco_settle_drift on the vco_settle bench and top_drift on the loop bench at
        every corner (read over 109 ns from release, through both ten-cycle runs),
        model_agreement, and ``make loop CORNER=tt``, whose last 20 of 100 cycles lie
-       within 22.4 ps.
+       within 15.7 ps.
    * - R25
      - The varactor gates, coupled through 2.6 pF and biased through 20.4 kOhm, put a
        pole and zero near 1 MHz into the tuning path (fast share 0.81, the rest over

@@ -1,0 +1,55 @@
+# lobbyclock logic constraints
+
+current_design lobbyclock_logic
+
+# Divider clock first, because the flow hands the first period it finds to
+# synthesis. The fastest divider cycle is a 14 at the top of the lock range:
+# 3.15 GHz halved is 1.575 GHz into the MMD, and the phase alignment slips a
+# 15 down by one input period (112.5 MHz, 8.89 ns). The bank search sees no
+# shorter cycle, since it divides by 15 or 16 and the top band ends near
+# 3.30 GHz (9.09 ns). Ratios below 14 lie outside the frequency plan.
+create_clock -name clk_div -period 8.88 [get_ports clk_div]
+create_clock -name clk_ref -period 10.0 [get_ports clk_ref]
+
+# Derate every delay by 5 %
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Port delays count from the clock ports, not from the registers' mean clock
+# arrival, because the MMD and the DTC are clocked ahead of this block's own
+# clock tree.
+
+# Register port and reset
+set ref_inputs [get_ports {rst_n reg_write reg_address[*] reg_data[*]}]
+set_input_delay -clock clk_ref -max 2.0 $ref_inputs
+set_input_delay -clock clk_ref -min 0.5 $ref_inputs
+
+# The sampler's decision changes on the falling edge of ref_dly, which in lock
+# comes half a reference period after the divider edge.
+set_input_delay -clock clk_div -max 5.0 [get_ports late]
+set_input_delay -clock clk_div -min 4.5 [get_ports late]
+
+# Divider-clock outputs
+set div_outputs [get_ports {ratio[*] late_used gain_up gain_down}]
+set_output_delay -clock clk_div -max 1.8 $div_outputs
+set_output_delay -clock clk_div -min 0.0 $div_outputs
+
+# Reference-clock outputs
+set ref_outputs [get_ports {code[*] bal[*] bank[*] icp[*] force_code[*] locked settle status[*] reg_read_data[*]}]
+set_output_delay -clock clk_ref -max 2.0 $ref_outputs
+set_output_delay -clock clk_ref -min 0.0 $ref_outputs
+
+# Port loads
+set_load 0.02 [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+
+# Bound every crossing to one period of the capturing clock, and drop its hold
+# check, since the two clocks are related only in lock.
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks clk_div] -rise_to [get_clocks clk_ref]
+set_max_delay 8.88 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_div]
+set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_div]
+
+# The code and balance pass to the falling edge of clk_ref, about 4 ns after
+# the divider edge in lock, so that handover gets the tighter bound.
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk_div] -fall_to [get_clocks clk_ref]

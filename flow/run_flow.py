@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Logic through the stock OpenROAD flow"""
+
+import argparse
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "config.mk"
+DESIGN = "sky130hd/lobbyclock_logic/base"
+
+
+class ReportError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"flow: {message}", file=sys.stderr, flush=True)
+
+
+def read_metrics(path):
+    if not path.is_file():
+        raise ReportError(f"missing report {path}")
+    try:
+        metrics = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ReportError(f"unreadable report {path}: {error}") from error
+    if not isinstance(metrics, dict):
+        raise ReportError(f"unreadable report {path}: no metrics")
+    return metrics
+
+
+def metric(metrics, key):
+    value = metrics.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ReportError(f"no number for {key}")
+    # Treat OpenSTA's 1e30 for an unconstrained design as unread
+    if not math.isfinite(value) or abs(value) >= 1e29:
+        raise ReportError(f"no finite value for {key}")
+    return value
+
+
+def count(metrics, key):
+    value = metric(metrics, key)
+    if value < 0 or value != int(value):
+        raise ReportError(f"{key} is no count: {value}")
+    return int(value)
+
+
+def slacks(final):
+    """Worst setup and hold slack (ns) over the slow and fast corners"""
+    return metric(final, "finish__timing__setup__ws"), metric(final, "finish__timing__hold__ws")
+
+
+def violations(route):
+    """Routing violations and nets that break the antenna rule after the last repair"""
+    return (count(route, "detailedroute__route__drc_errors")
+            + count(route, "detailedroute__antenna__violating__nets"))
+
+
+def figures(work):
+    logs = work / "logs" / DESIGN
+    setup, hold = slacks(read_metrics(logs / "6_report.json"))
+    return setup, hold, violations(read_metrics(logs / "5_2_route.json"))
+
+
+def run_flow(work, threads):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise ReportError("FLOW_HOME is not set")
+
+    # Clear the flow's own folders, so no earlier report is read
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder, ignore_errors=True)
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Run every stage up to the final report
+    log = work / "flow.log"
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+               f"NUM_CORES={threads}", "finish"]
+    progress(" ".join(command))
+    progress(f"log in {log}")
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
+    progress(f"make exited with {result.returncode} after {time.monotonic() - start:.0f} s")
+    if result.returncode != 0:
+        raise ReportError(f"flow failed, see {log}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--work", type=Path, help="WORK_HOME of the run")
+    parser.add_argument("--threads", type=int, default=4)
+    parser.add_argument("--reports-only", action="store_true", help="read an earlier run's reports")
+    arguments = parser.parse_args(argv)
+
+    # Pick the run folder
+    work = arguments.work
+    if work is None:
+        base = os.environ.get("SIGNOFF_DIR")
+        work = Path(base) / "flow" if base else ROOT / "build" / "flow"
+    work = work.resolve()
+
+    try:
+        if not arguments.reports_only:
+            run_flow(work, arguments.threads)
+        setup, hold, total = figures(work)
+    except (ReportError, OSError) as error:
+        progress(str(error))
+        return 1
+
+    print(f"setup_slack_ns = {setup}")
+    print(f"hold_slack_ns = {hold}")
+    print(f"violations = {total}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -57,7 +57,7 @@ The lms_sign fault can't be judged while the logic bench fails without it.
 | Pump balance step (ps, own row) | at most 1 | 0.942 | 0.926 | 0.968 | `pump`, schematic |
 | Pump gain between the signs (%, own row) | within 5 | -1.44 to +1.19 | -1.06 to +0.87 | -4.64 to +1.61 | `pump`, schematic |
 | Phase error in lock (ps) | at most 100 | 18.2 | 8.4 | 31.0 | `loop` settling run, schematic with behavioural oscillator and dividers |
-| Phase error, whole loop on transistors, last 20 of 100 cycles (ps) | at most 100 | 22.4 | | | `make loop` on commit 69e4742, schematic |
+| Phase error, whole loop on transistors, last 20 of 100 cycles (ps) | at most 100 | 15.7 | | | `make loop` on commit bedef63, schematic |
 | Divider periods off the selected modulus | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
 | Sampler decisions against the measured error | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
 | Pump charge against the error, every cycle | 1 | 1 | 1 | 1 | `loop` transistor runs, schematic |
@@ -79,7 +79,7 @@ which the search must cross, passes on all three plants (`make bist`, after the 
 ![Lock transient of the whole loop](doc/plots/lock_transient.png)
 
 The tuning curves come from the `vco` bench at tt, and the lock transient from
-`make loop CORNER=tt` on commit 69e4742 (`doc/plots/lock_transient.py --whole` on its
+`make loop CORNER=tt` on commit bedef63 (`doc/plots/lock_transient.py --whole` on its
 `whole.csv`). `make plots` draws the tuning curves and the settling run's transient
 again from the last runs.
 
@@ -130,12 +130,25 @@ frequency is now read from the tank, and the preset lands in one round.
 ### Whole loop on transistors
 
 `make loop CORNER=tt` runs every block on transistors (schematic) with the logic in
-co-simulation, from a 200 ps error over 100 reference cycles at 31.25. On commit
-69e4742 the error crossed zero after about 20 cycles, undershot to -52.6 ps and settled
-slowly through the filter's zero, and the last 20 cycles lay within 22.4 ps with every
-divider period right. The run took 66 minutes and 75 CPU-minutes at tt, of which the
-100-cycle transient took 49 CPU-minutes. That commit had the five-bit balance and the
-run length of 54, which no transistor in the loop sees in 100 cycles.
+co-simulation, from a 200 ps error over 100 reference cycles at 31.25
+(`benches/whole_loop.toml`). On commit bedef63 the error crossed zero after 24 cycles,
+undershot to -34.8 ps and settled slowly through the filter's zero, and the last 20
+cycles lay within 15.7 ps with every divider period right. The run took 65 minutes and
+65 CPU-minutes at tt, of which the 100-cycle transient took 59. An earlier run on commit
+69e4742, with the five-bit balance and three preset rounds, ended within 22.4 ps.
+
+### Divide-by-2 layout
+
+`make div2-layout` draws the divide-by-2 into `build/div2.gds` (`layout/div2.py`, with
+`$PYTHON_EXE`). The slave latch mirrors the master, each pair is interleaved with
+shorted dummies at the row ends, and the tails and the bias filter sit between the
+latches. In a trial configuration outside CI, signoff's DRC found no errors and LVS
+matched, the block measures 92.2 x 32.4 um (2988 um2), and the extraction gives 460 fF
+of wiring, 43 to 47 fF on each output against the schematic's 5 fF estimates. The
+div2 deck on that extraction at tt read 0.14 deg of quadrature error against 0.12 deg
+on the schematic. The loop and its benches still simulate the schematic.
+
+![Divide-by-2 layout](doc/plots/div2_layout.png)
 
 ### Run time
 

@@ -28,9 +28,9 @@ Every figure below is from a schematic simulation: the hand-written transistor
 netlists with junction areas and estimated wire loads, in ngspice 45 on the SKY130
 models, or from the model fitted to those benches. Nothing comes from an extracted
 layout yet. Unless a row says otherwise, the figures come from one `bash .ci/run` with
-an empty HOME on a clean clone of commit 4827316 (`signoff run signoff/lobbyclock.toml`,
+an empty HOME on a clean clone of commit c97de6b (`signoff run signoff/lobbyclock.toml`,
 8 cores). That run ended SIGNOFF OPEN, with every failing item on the pending list, in
-29 minutes and 177 CPU-minutes. The pump_mirror fault moved the bandwidth to 0.87 to
+30 minutes and 186 CPU-minutes. The pump_mirror fault moved the bandwidth to 0.87 to
 1.22 MHz and the dtc_msb fault cut the DTC range to 417 to 472 ps, so both were caught.
 The lms_sign fault can't be judged while the logic bench fails without it.
 
@@ -40,7 +40,7 @@ The lms_sign fault can't be judged while the logic bench fails without it.
 | Highest band edge (GHz) | at least 3.15 | 3.389 | 3.266 | 3.486 | `vco`, schematic |
 | Band overlap (%) | at least 20 | 63.7 | 53.7 | 64.1 | `vco`, schematic |
 | Temperature reserve (mV, own row) | at least 50 | 258.3 | 189.9 | 259.6 | `vco_drift`, schematic |
-| Drift at held vtune in 100 ns (MHz, own row) | at most 0.2 | 0.084 | 0.091 | 0.112 | `vco_settle`, schematic |
+| Drift at held vtune in 100 ns (MHz, own row) | at most 0.2 | 0.084 | 0.090 | 0.112 | `vco_settle`, schematic |
 | 1 mV held on the bias line, move in 100 ns (MHz, own row) | at most 0.05 | 0.015 | 0.016 | 0.011 | `vco_settle`, schematic |
 | Share of a vtune step within 5 ns (own row) | at least 0.9 | 0.911 | 0.946 | 0.917 | `vco_settle`, schematic |
 | Top's drift with the reference running, any 100 ns (MHz, own row) | at most 0.2 | 0.107 | 0.136 | 0.097 | `loop` transistor runs, schematic |
@@ -73,7 +73,7 @@ The logic bench's two failures are one listed case. R4's level-sampler case at r
 31.4375 lets the plant's divider stop 20 MHz above the target, and on the tt plant that
 the model bench wrote for this design the search never reaches that frequency, so the
 case no longer tests the watchdog. The same case at a ratio between bands 4 and 2,
-which the search must cross, passes on all three plants (`make bist`, after the CI run).
+which the search must cross, passes on all three plants.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 ![Lock transient of the whole loop](doc/plots/lock_transient.png)
@@ -93,7 +93,7 @@ also from a leg of its own and filtered at about 7 kHz. Both filters are prechar
 through switches across their resistors while the logic's `settle` output is
 asserted, from reset until the bank search starts. With vtune held at 0.80 V in band 2
 from the precharge, the `vco_settle` bench reads a frequency move of at most 0.084,
-0.091 and 0.112 MHz in any 100 ns from 200 ns after the start at tt, slow and fast. A
+0.090 and 0.112 MHz in any 100 ns from 200 ns after the start at tt, slow and fast. A
 1 mV step held on the bias core's shared gate line moves it by at most 0.016 MHz in
 100 ns, and a held 20 mV vtune step arrives 0.91 to 0.95 of the way within 5 ns, so
 the gate network's corner lies above about 20 MHz. The same bench gives the
@@ -152,13 +152,15 @@ on the schematic. The loop and its benches still simulate the schematic.
 
 ### Run time
 
-The CI run of commit 4827316 took 29 minutes on 8 cores and 177 CPU-minutes
-(`/usr/bin/time` around `bash .ci/run`). The three loop benches took 23, 18 and 26
-CPU-minutes (18, 15 and 20 minutes) at tt, slow and fast, and the model bench 10, 9 and
-11 CPU-minutes, measured with every bench running side by side. The model bench runs
-twice a corner, as the model bench itself and in the pump_mirror fault. Its oscillator
-decks run at a 15 ps step and correct each reading for the trapezoidal rule's known
-lowering, which agreed with a 6 ps run within 0.2 MHz on band 2 at tt.
+The CI run of commit c97de6b took 30 minutes on 8 cores and 186 CPU-minutes
+(`/usr/bin/time` around `bash .ci/run`). The three loop benches took 24, 19 and 30
+CPU-minutes (19, 15 and 22 minutes) at tt, slow and fast, and the model bench 11, 10
+and 13 CPU-minutes, measured with every bench running side by side. The model bench
+runs twice a corner, as the model bench itself and in the pump_mirror fault. Its
+oscillator decks run at a 15 ps step and correct each reading for the trapezoidal
+rule's known lowering, which agreed with a 6 ps run within 0.2 MHz on band 2 at tt.
+The loop bench takes its bands from the committed plant and lands its preset in one
+round, which cut it from 56 to 78 CPU-minutes a corner before.
 
 ## Getting started
 

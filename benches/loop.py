@@ -746,12 +746,14 @@ def top_run(corner, presets, image, name, error, cycles=TRANSISTOR_CYCLES):
     div = measure.crossings(time, waves["v(div)"], half, "rise", hysteresis=0.1)
     ref = measure.crossings(time, waves["v(xtop.ref_dly)"], half, "rise", hysteresis=0.1)
     ck = measure.crossings(time, waves["v(xtop.ck_mmd)"], half, "rise", hysteresis=0.1)
+    tank = measure.crossings(time, waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"], 0.0, "rise")
     ref = ref[:cycles]
     if len(ref) < cycles:
         raise SystemExit(f"loop: {name} saw {len(ref)} delayed reference edges, not {cycles}")
     last = ref[-min(len(ref), LAST):]
     power = measure.mean_power(time, np.full_like(time, corner.vdd), -waves["i(vdd)"], last[0], last[-1]) * 1e3
-    return {"name": name, "time": time, "waves": waves, "div_edges": div, "ref": ref, "ck": ck, "power_mw": power,
+    return {"name": name, "time": time, "waves": waves, "div_edges": div, "ref": ref, "ck": ck, "tank": tank,
+            "power_mw": power,
             "vtune_wave": waves["v(xtop.vtune)"], "zero_wave": waves["v(xtop.xfilter.zero)"]}
 
 
@@ -772,9 +774,7 @@ def top_drift(restart, runs):
     windows = list(zip(begins, [*begins[1:], end]))
     readings = []
     for run in runs:
-        time, waves = run["time"], run["waves"]
-        tank = measure.crossings(time, waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"], 0.0, "rise")
-        readings.append(measure.window_readings(tank, time, waves["v(xtop.vtune)"], windows))
+        readings.append(measure.window_readings(run["tank"], run["time"], run["vtune_wave"], windows))
     slope = measure.paired_slope(readings[0][1:], readings[1][1:], DRIFT_LEAST_APART)
     residues = [frequencies - slope * means for _, frequencies, means in readings]
     centres = restart["time"] + (readings[0][0] + readings[1][0]) / 2
@@ -833,8 +833,7 @@ def step_error(presets, run):
     before = min(run["ref"][0], run["div"][0]) - STATE_MARGIN
     vtune, vc1 = (float(measure.triangle_means(run["time"], run[wave], [before], CHARGE_AVERAGE)[0])
                   for wave in ("vtune_wave", "zero_wave"))
-    tank = measure.crossings(run["time"], run["waves"]["v(xtop.tank_p)"] - run["waves"]["v(xtop.tank_n)"], 0.0, "rise")
-    frequency = measure.frequency(tank, STATE_MARGIN, before)
+    frequency = measure.frequency(run["tank"], STATE_MARGIN, before)
     say(f"model state: vtune {vtune:.5f} V, behind the resistor {vc1:.5f} V, oscillator {frequency / 1e9:.5f} GHz")
     state = {
         "error_s": run["errors"][0],

@@ -620,10 +620,6 @@ module logic_bench;
         end
     endtask
 
-    // R4: the divider stops above a set frequency during the search. The
-    // level sampler reads the divider's level as the StrongARM does, which
-    // differs from the detector's sign only far from lock, where the divider
-    // is aligned before release.
     // Find the 1/16 ratio between bands 4 and 2 at vmid, so the search must try a
     // band above the stop whichever way its counts round
     task automatic r4_crossing_ratio(output real total_ratio);
@@ -634,6 +630,10 @@ module logic_bench;
         total_ratio = middle < 30.0625 ? 30.0625 : middle > 31.4375 ? 31.4375 : middle;
     endtask
 
+    // R4: the divider stops above a set frequency during the search. The
+    // level sampler reads the divider's level as the StrongARM does, which
+    // differs from the detector's sign only far from lock, where the divider
+    // is aligned before release.
     task automatic r4_divider_stop(input bit level, input real total_ratio);
         int    lock_cycle, quiet, worst_quiet, stalls, released_stalls;
         real   peak_hz, now_hz, target;

@@ -194,9 +194,12 @@ def synthetic_run(volts, drift, stop=110e-9, step=2e-12):
     time = np.arange(0, stop, step)
     frequency = 3.1e9 + 250e6 * volts(time) + drift * time
     phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[:-1] * step)])
+    import measure
     waves = {"v(xtop.tank_p)": 0.9 + 0.4 * np.sin(phase), "v(xtop.tank_n)": 0.9 - 0.4 * np.sin(phase),
              "v(xtop.vtune)": volts(time)}
-    return {"time": time, "waves": waves, "ref": 9.9e-9 + 10e-9 * np.arange(10)}
+    tank = measure.crossings(time, waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"], 0.0, "rise")
+    return {"time": time, "waves": waves, "tank": tank, "vtune_wave": waves["v(xtop.vtune)"],
+            "ref": 9.9e-9 + 10e-9 * np.arange(10)}
 
 
 @pytest.mark.parametrize("drift", [1.5e12, -1.5e12])

@@ -69,7 +69,7 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Logic bench at fraction 0 and 31.25 with pump mismatch, sampler offset and noise:
        no false loss of lock in 10,000 cycles, a 1 % step flagged (loss_of_lock), on the
        three corners' plants. At 30.00 on the slow plant with -5 % mismatch and -2 ps
-       offset the balance reaches its end stop, a listed miss (logic_bench).
+       offset the balance now stays inside its six-bit range (logic_bench).
    * - R6
      - A bypassed fourth MMD cell that keeps toggling re-enters half a period off, so
        31.25 divides as 15, 8, 15, 8, 16 and never locks.
@@ -324,8 +324,9 @@ test or run that covers it. A cover marked "not built yet" stands in
        above the in-lock runs on every corner's plant.
      - Logic bench: a step between release and arming at 30.01, steps just after
        ``locked`` rises, no false loss of lock on the three plants. On the slow plant the
-       step before arming ends with lock flagged and vtune 6 mV above the window, which
-       nothing in the logic watches, a listed miss (logic_bench).
+       step before arming ends with lock flagged and vtune 47 mV inside the window.
+       Nothing in the logic watches vtune's window in lock, so the margin is the
+       plant's (logic_bench).
    * - R34
      - A 4-bit balance with 1 ps steps covered only about +-7.5 ps at a 250 ps reset,
        against about +-14.5 ps needed, so at 30.00 nothing armed.

@@ -14,8 +14,8 @@ PLANT := model/plant_models.sv model/plant.sv
 
 all: build
 
-# Build the co-simulation image of the logic
-build: $(LOGIC_VVP)
+# Build the co-simulation image of the logic and draw the divide-by-2
+build: $(LOGIC_VVP) div2-layout
 
 $(LOGIC_VVP): $(RTL) benches/lobbyclock_cosim.sv
 	@mkdir -p $(dir $@)
@@ -74,8 +74,12 @@ budget:
 div2-layout:
 	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/div2.py
 
-datasheet:
-	@echo "make $@: not built yet; the open items are in signoff/pending" >&2; exit 1
+# Write doc/datasheet.md from the last sign-off run of every configuration
+datasheet: $(CONFIGS:signoff/%.toml=build/signoff/%/report.json)
+	$(PYTHON) doc/datasheet.py
+
+build/signoff/%/report.json:
+	@echo "make datasheet: $@ is missing; 'signoff run signoff/$*.toml' (or make signoff) writes it" >&2; exit 1
 
 plots:
 	$(PYTHON) doc/plots/tuning_curves.py

@@ -1316,3 +1316,110 @@ antenna report, which the flow leaves empty when no net breaks the rule. Run1's
 figures were therefore unread and the script failed. The script now reads the
 route stage's DRC and antenna counts and the final slacks from the flow's own
 metrics (``5_2_route.json`` and ``6_report.json``).
+
+Fixed tank capacitor in the quadrature bench
+--------------------------------------------
+
+The quadrature bench drives the divide-by-2 through the coil and a MIM pair. With the
+pair sized once for tt (18 x 20 um each), the tank's zero-phase frequency was 3.297 GHz
+at tt, 3.064 GHz at slow and 3.558 GHz at fast (build/quadrature_s6/q_tt, q_slow
+and q_fast), so the 3.15 GHz drive would have met a different impedance and a beat
+with the tank's own ringing at every corner. The deck now tunes the pair to the
+drive before the transient, from an AC sweep of the tank's phase with one step and
+one secant step on the MIM width. It lands within 0.01 %
+(19.80, 16.98 and 23.24 um at tt, slow and fast, build/quadrature_s6/q_all), as the
+loop's bank and varactor would tune the oscillator. A charge kick at the first crest
+sets the steady swing at once, and the spacings settle within 0.003 deg of their
+10 ns value by 2.5 ns (build/quadrature_s6/long_tt).
+
+Tank and lane schematics listed in the divide-by-2 configuration
+----------------------------------------------------------------
+
+The first signoff/div2.toml listed bias, coil, cml2cmos and inv_chain beside div2,
+so that the quadrature deck found their schematics. The spec check then failed
+quadrature_drawn with "no layout yet, met on the schematic", although every corner
+read 0.15 to 0.16 deg (a first signoff run into build/quadrature_s6/div2_signoff,
+which the passing run replaced). The configuration now lists div2 alone, and the
+deck includes the other blocks' schematics itself. The loop's configuration drops
+those copies and supplies its own, so both configurations give the same 0.150 deg
+at tt.
+
+Fractional spur at ratio 30.01
+------------------------------
+
+The model bench at slow (build/spur_s6/model_slow, schematic) estimates the worst
+fractional spur at -44.56 dBc at a quadrature output, 500.5 kHz from the carrier at
+ratio 30.01, against the -45 dBc stretch row. Ratio 31.25 gives -71.10 dBc at
+12.5 MHz and ratio 31.0 gives -94.11 dBc. At 30.01 the residue ramps through the
+whole code range in about 200 cycles, so the DTC's bow (3.12 ps of INL at slow in
+the dtc fit) becomes a 500 kHz sawtooth inside the loop's band, which the loop
+passes to the oscillator unattenuated. Rounding to whole codes alone gives about
+-61 dBc on the typical plant. The estimate takes the bow as a parabola through the
+three fitted codes, of either sign, and the gain one LMS step either side of its
+least-squares value. A DTC whose INL stays under about 1.5 ps at every corner, or a
+second LMS term that takes out the bow, would meet the row. Neither is done.
+
+Spur bench edges and tolerances
+-------------------------------
+
+The spur bench's detector run, with behavioural clock sources and 100 ps largest
+steps at ngspice's default tolerances, gave reference and divider edges that moved
+by up to 20 ps from cycle to cycle while the sources held still, first with tanh
+edges and then with sine sources squared by a clkbuf_1. No breakpoint marks a
+behavioural edge, and the default truncation tolerance let the kit buffers switch
+within one or two steps. At 20 ps steps the skew held to 0.01 ps, but the pump's
+charge at a fixed skew still wandered by 0.3 fC from cycle to cycle, about a
+quarter of the charge at zero error. Both of the bench's decks therefore run at
+reltol 1e-4 and trtol 1, where 100 ps steps hold the skew to 0.3 ps and the charge
+to 0.07 fC. Against that setting, 20 ps steps moved the ripple by 0.1 dB, reltol
+1e-5 by 0.27 dB and a 30-cycle run by 0.04 dB (tt, build/spur_s6/proto).
+
+Carry-select adders folded back into ripples
+--------------------------------------------
+
+The counter's 14-bit subtraction was first split in plain RTL into a carry-select
+adder, with two high-half differences picked on the low half's borrow. Yosys merges
+a mux of two sums that share an operand into one ripple with the mux on its input,
+which was checked on the counter alone (two 7-bit ``$alu`` cells became one). With
+the pick written in gates the cells survived the coarse steps, but the whole
+design's synthesis still mapped a single chain of 12 adder cells from
+``edges_base[0]`` to ``count[13]`` (10.2 ns at ss with ideal clocks against 9.7 ns,
+build/flow_s6/run2). The flow's repair closed that run at +0.30 ns on the counter,
+with no margin left to the RTL. The high half is now subtracted a cycle ahead in
+registers, once against the base and once against a register holding the base's
+high half plus one, and the last cycle only adds the low half and picks on its
+borrow. The counter then has +1.5 ns at slow (build/flow_s6/run3) and its counts
+are unchanged.
+
+A first registered split took the low half from the Gray decode in the cycle
+before. The decode came out as a chain of nine XOR gates ahead of the 7-bit ripple
+and missed by 0.31 ns after routing (build/flow_s6/run1), so the decode now feeds only
+the 6-bit high half.
+
+The same carry select in the DTC code's odd multiples, whose 11-bit high half
+missed by 0.19 ns in run1, is partly chained again by synthesis but gave +0.42 and
++0.41 ns after repair (run2 and run3). It stays among the thinner paths at slow.
+
+Ratio outputs constrained against a buffer that does not exist
+--------------------------------------------------------------
+
+The ratio outputs had an output delay of 1.8 ns, and clk_div was driven through a
+modelled buf_4, which delayed every launch by about 0.2 ns against the MMD. The MMD
+captures the ratio on the rising edge of div, the net that is clk_div itself, in a
+dfxtp_1 behind one buf_2. An STA of that buffer and flop with the flow's 5 % derate
+gives 0.53 ns for setup at slow and 0.08 ns for hold at fast, and these are now
+the ratio's output delays. clk_div gets its 40 ps edge in place of a driver. The
+ratio sum itself is now registered a cycle ahead from the MASH's early carry, so
+the ratio outputs have +4.7 ns at slow and +0.97 ns of hold at fast (run3).
+
+Falling-edge handover flops with a set
+--------------------------------------
+
+The code and balance outputs that reset to 1 were built from an inverted clock and a
+``dfstp``, which left ``bal[5]`` 0.23 ns behind the other balance bits and 0.10 ns
+short of its half cycle. The handover flops now hold the difference from the reset
+values, so every one of them is a ``dfrtn`` that resets to 0, and an inverter after
+the flop restores the bits that reset to 1. ``bal[5]`` then has +0.24 ns at slow
+(build/flow_s6/run3). The worst handover output is now ``bal[0]`` at +0.11 ns, which
+is also the worst setup slack of the design, because a half cycle less the 2 ns
+output delay, the clock tree and the flop leaves little for the output buffer.

@@ -27,11 +27,4 @@ xrs1 vdd q_p vss sky130_fd_pr__res_high_po_5p73 l=3.2
 xrs2 vdd q_n vss sky130_fd_pr__res_high_po_5p73 l=3.2
 xmts tails biasf vss vss sky130_fd_pr__nfet_01v8 w=370 l=1 ad=107.3 as=107.3 pd=740.58 ps=740.58
 
-* wire loads
-cw_i_p i_p vss 5f ; 50 um, master output to slave input
-cw_i_n i_n vss 5f ; 50 um
-cw_q_p q_p vss 5f ; 50 um, slave output back to master input
-cw_q_n q_n vss 5f ; 50 um
-cw_tailm tailm vss 3f ; 30 um
-cw_tails tails vss 3f ; 30 um
 .ends

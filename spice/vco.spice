@@ -88,7 +88,7 @@ xcg7 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcg8 vgate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * fixed tank capacitance
-xcf tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20.65 l=20.65 ; places the top band
+xcf tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20.45 l=20.45 ; places the top band with the drawn divide-by-2 on the tank (17 fF of its input and wiring)
 
 * varactors, gate coupled to the tank and well on vtune
 xccp tank_p gp sky130_fd_pr__cap_mim_m3_1 w=36 l=36 ; 2.6 pF, 2.5 times the varactors' largest capacitance, so the coupling keeps most of their tuning range

@@ -142,13 +142,27 @@ cycles lay within 15.7 ps with every divider period right. The run took 65 minut
 ### Divide-by-2 layout
 
 `make div2-layout` draws the divide-by-2 into `build/div2.gds` (`layout/div2.py`, with
-`$PYTHON_EXE`). The slave latch mirrors the master, each pair is interleaved with
-shorted dummies at the row ends, and the tails and the bias filter sit between the
-latches. In a trial configuration outside CI, signoff's DRC found no errors and LVS
-matched, the block measures 92.2 x 32.4 um (2988 um2), and the extraction gives 460 fF
-of wiring, 43 to 47 fF on each output against the schematic's 5 fF estimates. The
-div2 deck on that extraction at tt read 0.14 deg of quadrature error against 0.12 deg
-on the schematic. The loop and its benches still simulate the schematic.
+`$PYTHON_EXE`), and `make build` draws it before every sign-off run. The slave latch
+mirrors the master, each pair is interleaved with shorted dummies at the row ends, and
+the tails and the bias filter sit between the latches. `signoff run signoff/div2.toml`
+signs the block off alone: no DRC errors, an LVS match, 92.2 x 32.4 um (2988 um2) and
+460 fF of wiring from the extraction, and quadrature_drawn at 0.150, 0.160 and 0.148 deg
+at tt, slow and fast (runs in build/quadrature_s6 on the commit that added the
+configuration, extracted layout). The div2_load_contact fault leaves out the via stack
+of one load in each latch, and LVS catches it.
+
+Every bench of `signoff/lobbyclock.toml` that holds the divide-by-2 now simulates its
+extraction in place of the schematic's estimated wire loads. Against the schematic with
+those estimates, on the same oscillator at tt, the extraction moved the lowest band edge
+by -11 MHz (2.7736 to 2.7627 GHz) and the highest by -19 MHz (3.3894 to 3.3701 GHz), and
+the quadrature bench's error rose from 0.004 to 0.150 deg. The divider still halved
+cleanly at every point of a sweep up to 10 GHz in at tt and 8 GHz at slow, so its highest
+toggle frequency lies above the sweep. The lower bands put the slow corner's lock points
+near 1.0 V, where the local gain is half its value at mid-window, and the model bench read
+1.29 MHz of bandwidth there. The tank's fixed capacitor was therefore cut by the
+extraction's 17 fF (20.65 to 20.45 um a side), which brought the bandwidth back to 1.68 to
+2.35 MHz at slow and the fitted plants within 1.3 % of the committed ones (model bench at
+tt, slow and fast, extracted divide-by-2).
 
 ![Divide-by-2 layout](doc/plots/div2_layout.png)
 

@@ -30,9 +30,17 @@ set_input_delay -clock clk_div -max 5.0 [get_ports late]
 set_input_delay -clock clk_div -min 4.5 [get_ports late]
 
 # Divider-clock outputs
-set div_outputs [get_ports {ratio[*] late_used gain_up gain_down}]
+set div_outputs [get_ports {late_used gain_up gain_down}]
 set_output_delay -clock clk_div -max 1.8 $div_outputs
 set_output_delay -clock clk_div -min 0.0 $div_outputs
+
+# The MMD loads the ratio on the rising edge of div, the net that is also
+# clk_div, into dfxtp_1 flops behind one buf_2 for each bit. The ratio standing
+# at that edge sets the count to the next one, so the bits get a whole divider
+# cycle. The external delays are that buffer and flop alone (buf_2 into 2 fF and
+# the flop, 5 % derate): 0.53 ns for setup at slow and 0.08 ns for hold at fast.
+set_output_delay -clock clk_div -max 0.53 [get_ports {ratio[*]}]
+set_output_delay -clock clk_div -min 0.08 [get_ports {ratio[*]}]
 
 # Reference-clock outputs
 set ref_outputs [get_ports {code[*] bal[*] bank[*] icp[*] force_code[*] locked settle status[*] reg_read_data[*]}]
@@ -41,7 +49,14 @@ set_output_delay -clock clk_ref -min 0.0 $ref_outputs
 
 # Port loads
 set_load 0.02 [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk_ref]
+
+# Give clk_div its edge rate instead of a driver. The port is the div net
+# itself, after the MMD's clkbuf_16 that also clocks the ratio capture, so a
+# driver model here would delay this block against the MMD by a buffer that
+# does not exist.
+set_input_transition 0.04 [get_ports clk_div]
 
 # Bound every crossing to one period of the capturing clock, and drop its hold
 # check, since the two clocks are related only in lock.

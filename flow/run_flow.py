@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -66,14 +67,41 @@ def violations(route):
 
 def figures(work):
     logs = work / "logs" / DESIGN
-    setup, hold = slacks(read_metrics(logs / "6_report.json"))
-    return setup, hold, violations(read_metrics(logs / "5_2_route.json"))
+    final = read_metrics(logs / "6_report.json")
+    setup, hold = slacks(final)
+    total = violations(read_metrics(logs / "5_2_route.json"))
+
+    # Report the size without judging it
+    try:
+        cells = count(final, "finish__design__instance__count__stdcell")
+        taps = count(final, "finish__design__instance__count__class:tap_cell")
+        area = metric(final, "finish__design__instance__area__stdcell")
+        progress(f"{cells - taps} cells and {taps} taps (fill left out), {area:.0f} um2, "
+                 f"{100 * metric(final, 'finish__design__instance__utilization'):.1f} % of the core")
+    except ReportError as error:
+        progress(f"no size: {error}")
+    return setup, hold, total
 
 
-def run_flow(work, threads):
+def check_tools():
+    """The flow's home, its tools and the two corners' Liberty files"""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise ReportError("FLOW_HOME is not set")
+    if not (Path(flow_home) / "Makefile").is_file():
+        raise ReportError(f"no flow Makefile in {flow_home}")
+    for tool in ("make", "yosys", "openroad", "klayout"):
+        if shutil.which(tool) is None:
+            raise ReportError(f"{tool} is not on PATH")
+    liberty = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    for corner in ("ss_100C_1v60", "ff_n40C_1v95"):
+        if not (liberty / f"sky130_fd_sc_hd__{corner}.lib").is_file():
+            raise ReportError(f"no {corner} Liberty file under {liberty}")
+    return flow_home
+
+
+def run_flow(work, threads):
+    flow_home = check_tools()
 
     # Clear the flow's own folders, so no earlier report is read
     for folder in ("logs", "objects", "reports", "results"):
@@ -89,7 +117,9 @@ def run_flow(work, threads):
     start = time.monotonic()
     with open(log, "w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
-    progress(f"make exited with {result.returncode} after {time.monotonic() - start:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"make exited with {result.returncode} after {time.monotonic() - start:.0f} s, "
+             f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU-minutes")
     if result.returncode != 0:
         raise ReportError(f"flow failed, see {log}")
 
@@ -97,7 +127,7 @@ def run_flow(work, threads):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", type=Path, help="WORK_HOME of the run")
-    parser.add_argument("--threads", type=int, default=4)
+    parser.add_argument("--threads", type=int, default=2)
     parser.add_argument("--reports-only", action="store_true", help="read an earlier run's reports")
     arguments = parser.parse_args(argv)
 

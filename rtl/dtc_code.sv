@@ -46,6 +46,7 @@ module dtc_code #(
     logic                     low_carry [4];
     logic [MULTIPLE-HALF-1:0] high_first [4];
     logic [MULTIPLE-HALF-1:0] high_second [4];
+    logic [MULTIPLE-HALF-1:0] high_sum [4];
     logic [MULTIPLE-1:0]      first_term [4];
     logic [MULTIPLE-1:0]      second_term [4];
     logic [7:0][SUM-1:0]      multiples;
@@ -71,6 +72,17 @@ module dtc_code #(
     assign first_term[3]  = MULTIPLE'(gain) << 3;
     assign second_term[3] = -MULTIPLE'(gain);
 
+    // Add the high halves with a carry select, since a ripple over them
+    // misses the cycle at slow
+    for (genvar index = 0; index < 4; index++) begin : high_adders
+        carry_select_adder #(.WIDTH(MULTIPLE-HALF)) adder (
+            .a        (high_first[index]),
+            .b        (high_second[index]),
+            .carry_in (low_carry[index]),
+            .sum      (high_sum[index])
+        );
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int index = 0; index < 4; index++) begin
@@ -86,8 +98,7 @@ module dtc_code #(
                                                        + {1'b0, second_term[index][HALF-1:0]};
                 high_first[index]  <= first_term[index][MULTIPLE-1:HALF];
                 high_second[index] <= second_term[index][MULTIPLE-1:HALF];
-                odd_multiples[index] <= {high_first[index] + high_second[index] + (MULTIPLE-HALF)'(low_carry[index]),
-                                         low_half[index]};
+                odd_multiples[index] <= {high_sum[index], low_half[index]};
             end
         end
     end

@@ -94,7 +94,7 @@ module lobbyclock_logic #(
     logic        run_hold_ref;
 
     // Divider-clock side
-    logic        carry;
+    logic        carry_next;
     logic [15:0] residue;
     logic [15:0] residue_ahead;
     logic [15:0] residue_code;
@@ -115,8 +115,11 @@ module lobbyclock_logic #(
     logic        align_div;
     logic        aligned;
     logic signed [1:0] slip;
+    logic [4:0]  ratio_next;
     logic [4:0]  ratio_standard;
-    logic [5:0]  ratio_slipped;
+    logic [4:0]  ratio_up;
+    logic [4:0]  ratio_down;
+    logic [13:0] handover;
 
     regs #(
         .RATIO_RESET    (RATIO),
@@ -301,7 +304,7 @@ module lobbyclock_logic #(
         .rst_n         (rst_n),
         .frac          (fraction_div),
         .code_run      (code_run_div),
-        .carry         (carry),
+        .carry_next    (carry_next),
         .residue       (residue),
         .residue_ahead (residue_ahead),
         .residue_code  (residue_code)
@@ -325,10 +328,32 @@ module lobbyclock_logic #(
         .aligned (aligned)
     );
 
-    // Select modulus 16 on carry, else 15, and take a slip only inside 8 to 31
-    assign ratio_standard = ratio_div + 5'(carry);
-    assign ratio_slipped  = {1'b0, ratio_standard} + {{4{slip[1]}}, slip};
-    assign ratio = ratio_slipped >= 6'd8 && ratio_slipped <= 6'd31 ? ratio_slipped[4:0] : ratio_standard;
+    // Take a slip only where it keeps the ratio inside 8 to 31
+    function automatic logic [4:0] slipped(input logic [4:0] standard, input logic signed [1:0] step);
+        logic [5:0] moved;
+        moved = {1'b0, standard} + {{4{step[1]}}, step};
+        return moved >= 6'd8 && moved <= 6'd31 ? moved[4:0] : standard;
+    endfunction
+
+    // Select modulus 16 on carry, else 15. The sum and both slipped ratios
+    // are registered a cycle ahead from the early carry, so the ratio port
+    // sees a flop and a select on the slip. A written ratio therefore reaches
+    // the divider one cycle after ratio_div takes it.
+    assign ratio_next = ratio_div + 5'(carry_next);
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            ratio_standard <= 5'(RATIO);
+            ratio_up       <= slipped(5'(RATIO), 2'sd1);
+            ratio_down     <= slipped(5'(RATIO), -2'sd1);
+        end else begin
+            ratio_standard <= ratio_next;
+            ratio_up       <= slipped(ratio_next, 2'sd1);
+            ratio_down     <= slipped(ratio_next, -2'sd1);
+        end
+    end
+
+    assign ratio = slip == 2'sd1 ? ratio_up : slip == -2'sd1 ? ratio_down : ratio_standard;
 
     dtc_lms #(
         .GAIN_RESET    (GAIN),
@@ -362,15 +387,19 @@ module lobbyclock_logic #(
     // Hand the code and balance over on the falling edge of clk_ref, because
     // the DTC takes a new code only while the reference is low. In lock this
     // edge comes about 4 ns after clk_div, which is the margin of this crossing.
+    // The flops hold the difference from the reset values so that all of them
+    // reset to 0. sky130hd has no falling-edge flop with a set, and the inverted
+    // clock and set flop that replace it cost about 0.2 ns of this half cycle.
+    localparam logic [13:0] HANDOVER_RESET = {8'(OFFSET), 6'(BAL)};
+
     always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            code <= 8'(OFFSET);
-            bal  <= 6'(BAL);
-        end else begin
-            code <= code_divided;
-            bal  <= bal_divided;
-        end
+        if (!rst_n)
+            handover <= '0;
+        else
+            handover <= {code_divided, bal_divided} ^ HANDOVER_RESET;
     end
+
+    assign {code, bal} = handover ^ HANDOVER_RESET;
 
     // Drop lock at once when the reference stops, since clk_ref then stands,
     // and on the run criterion's trip, a cycle ahead of the sequencer

@@ -10,7 +10,7 @@ module mash1 #(
     input  logic             rst_n,
     input  logic [WIDTH-1:0] frac,
     input  logic             code_run,
-    output logic             carry,
+    output logic             carry_next,
     output logic [WIDTH-1:0] residue,
     output logic [WIDTH-1:0] residue_ahead,
     output logic [WIDTH-1:0] residue_code
@@ -35,7 +35,6 @@ module mash1 #(
     logic [LOW-1:0]   low_held;
     logic [HIGH-1:0]  high_ahead;
     logic             carry_ahead;
-    logic             carry_next;
     logic [WIDTH-1:0] residue_next;
     logic [LOW-1:0]   low_code;
     logic [HIGH-1:0]  high_code;
@@ -69,7 +68,6 @@ module mash1 #(
             carry_ahead  <= CARRY_2;
             carry_next   <= CARRY_1;
             residue_next <= WIDTH'(RESIDUE_1);
-            carry        <= 1'b0;
             residue      <= WIDTH'(RESET_FRACTION);
         end else begin
             {low_carry, low_ahead}    <= low_sum;
@@ -77,7 +75,6 @@ module mash1 #(
             {carry_ahead, high_ahead} <= high_sum;
             carry_next                <= carry_ahead;
             residue_next              <= residue_ahead;
-            carry                     <= carry_next;
             residue                   <= residue_next;
         end
     end

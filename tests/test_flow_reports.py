@@ -1,6 +1,7 @@
 """Flow report reading"""
 
 import json
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -107,3 +108,85 @@ def test_report_that_is_no_object_fails(tmp_path):
     path.write_text(json.dumps([0.1, 0.2]))
     with pytest.raises(ReportError):
         read_metrics(path)
+
+
+def fake_flow(tmp_path, monkeypatch, recipe):
+    """A flow home whose finish target runs recipe, with stand-ins for the tools and kit"""
+    home = tmp_path / "flow_home"
+    home.mkdir()
+    (home / "Makefile").write_text("finish:\n" + "".join(f"\t{line}\n" for line in recipe))
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    for tool in ("yosys", "openroad", "klayout"):
+        (tools / tool).write_text("#!/bin/sh\nexit 0\n")
+        (tools / tool).chmod(0o755)
+    liberty = tmp_path / "pdk" / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    liberty.mkdir(parents=True)
+    for corner in ("ss_100C_1v60", "ff_n40C_1v95"):
+        (liberty / f"sky130_fd_sc_hd__{corner}.lib").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path / "work"
+
+
+def test_flow_run_passes_its_work_home_and_reads_the_new_reports(tmp_path, monkeypatch, capsys):
+    logs = f"$(WORK_HOME)/logs/{DESIGN}"
+    work = fake_flow(tmp_path, monkeypatch, [
+        f"mkdir -p {logs}",
+        f"cp {CASES}/flow_finish_hold_miss.json {logs}/6_report.json",
+        f"cp {CASES}/flow_route_dirty.json {logs}/5_2_route.json",
+    ])
+    assert main(["--work", str(work)]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "setup_slack_ns = 0.412",
+        "hold_slack_ns = -0.083",
+        "violations = 5",
+    ]
+
+
+def test_failed_flow_step_fails(tmp_path, monkeypatch, capsys):
+    work = fake_flow(tmp_path, monkeypatch, ["exit 3"])
+    assert main(["--work", str(work)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "flow failed" in captured.err
+
+
+def test_earlier_reports_are_not_read_again(tmp_path, monkeypatch, capsys):
+    work = fake_flow(tmp_path, monkeypatch, ["true"])
+    work_tree(work, "flow_finish_hold_miss.json", "flow_route_clean.json")
+    assert main(["--work", str(work)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "missing report" in captured.err
+
+
+def test_missing_flow_home_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    assert main(["--work", str(tmp_path / "work")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "FLOW_HOME is not set" in captured.err
+
+
+def test_missing_slow_liberty_fails(tmp_path, monkeypatch, capsys):
+    work = fake_flow(tmp_path, monkeypatch, ["true"])
+    (tmp_path / "pdk" / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+     / "sky130_fd_sc_hd__ss_100C_1v60.lib").unlink()
+    assert main(["--work", str(work)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no ss_100C_1v60 Liberty" in captured.err
+
+
+def test_missing_openroad_fails(tmp_path, monkeypatch, capsys):
+    work = fake_flow(tmp_path, monkeypatch, ["true"])
+    tools = tmp_path / "tools"
+    (tools / "openroad").unlink()
+    (tools / "make").symlink_to(shutil.which("make"))
+    monkeypatch.setenv("PATH", str(tools))
+    assert main(["--work", str(work)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "openroad is not on PATH" in captured.err

@@ -1423,3 +1423,18 @@ the flop restores the bits that reset to 1. ``bal[5]`` then has +0.24 ns at slow
 (build/flow_s6/run3). The worst handover output is now ``bal[0]`` at +0.11 ns, which
 is also the worst setup slack of the design, because a half cycle less the 2 ns
 output delay, the clock tree and the flop leaves little for the output buffer.
+
+Lock points pushed up the window by the drawn divide-by-2
+---------------------------------------------------------
+
+With the divide-by-2's extraction in place of its estimated wire loads, the bands fell
+by 0.41 to 0.55 % at tt (band 0 at mid-window from 3.300 to 3.282 GHz, band 7 from 2.851
+to 2.839 GHz), which is a fixed 17 fF more on the tank. The search then put the slow
+corner's lock points near 1.0 V, where the varactors' local gain is about half its
+mid-window value, and the gain count between mid-window and the tap above it overstated
+that gain. The model bench at slow read 1.29 to 2.40 MHz of bandwidth, four readings
+under the 1.5 MHz row (build/lead/model_ext_slow, schematic with the divide-by-2
+extracted). The tank's fixed capacitor was cut by those 17 fF, from 20.65 to 20.45 um a
+side, which moved the slow lock points back to 0.72 to 0.92 V and the bandwidth to 1.68 to
+2.35 MHz (build/lead/model_ext2_slow). The fitted plants then lay within 0.6, 1.0 and
+1.3 % of the committed ones at tt, slow and fast, so the logic bench's plants stay.

@@ -84,6 +84,7 @@ build/signoff/%/report.json:
 plots:
 	$(PYTHON) doc/plots/tuning_curves.py
 	$(PYTHON) doc/plots/lock_transient.py
+	$(PYTHON) doc/plots/phase_noise.py
 
 clean:
 	rm -rf build

@@ -1438,3 +1438,54 @@ extracted). The tank's fixed capacitor was cut by those 17 fF, from 20.65 to 20.
 side, which moved the slow lock points back to 0.72 to 0.92 V and the bandwidth to 1.68 to
 2.35 MHz (build/lead/model_ext2_slow). The fitted plants then lay within 0.6, 1.0 and
 1.3 % of the committed ones at tt, slow and fast, so the logic bench's plants stay.
+
+DTC ramp noise sets the jitter
+------------------------------
+
+The first jitter estimate of the model bench missed the 1.5 ps row at slow with 1.55 ps, and gave
+1.60 ps at tt and 1.57 ps at fast (build/jitter_s6/r2/model_slow, model_tt and model_fast, schematic
+with the divide-by-2 extracted). The DTC alone gave 1.50, 1.56 and 1.54 ps, against 0.43 ps or less
+for every other source together. Its ramp current of 0.81 mA is the 20 uA bias leg mirrored 40 times
+from a unit diode of w=1 and l=0.5, so the noise of the mirror chain and of the bias leg reaches the
+ramp 40-fold. At code 255 the ramp takes 1.25 ns to reach mid-supply at slow, and the current's
+noise (7.4 nA/rtHz at 1 kHz and 0.45 nA/rtHz at 1 MHz, from .noise with the ramp held at
+mid-supply) moves the edge by the ramp time times the current's relative change, which the loop's
+low-pass passes below about 2 MHz. The fix belongs to the DTC. A larger diode with a smaller
+mirror ratio, or an RC on nbias with its corner below 10 kHz, cuts the noise by the same ratio. The
+split of the noise between the devices was not run.
+
+Noise plots counted by number
+-----------------------------
+
+The first noise decks read each spectrum with ``setplot noise1``, ``noise3`` and so on. After DC
+sweeps and operating points the numbering skipped, and a noise analysis at a single frequency makes
+no integrated plot, so the decks read the wrong plot or none. Each spectrum is now read with
+``setplot previous`` right after its analysis. The ``meas`` of ngspice 45 has no ``deriv``, so edge
+rates are read from the times of the 40 % and 60 % crossings.
+
+DC sweeps slow under signoff's HSPICE mode
+------------------------------------------
+
+The sampler's threshold deck took 210 s of CPU in the model bench at slow and 8 s when run by hand.
+The run folder of signoff holds a ``.spiceinit`` that sets ``ngbehavior=hsa``, and under it the
+detector's kit flip-flops on div's edge needed gmin stepping at every point of the sweep. With those
+flip-flops off div's edge and the sweeps cut to 40 steps after the coarse one, the deck took 11 s at
+slow and 17 s at tt, but at fast the sampler's and the reference buffer's decks still took 198 s and
+155 s. Slow transient ramps of the input found the crossings at fast in 25 s each, but at slow and
+tt the buffer's output lagged the ramp by more than the next window and the runs failed, so the
+sweeps stay. Noise decks must be tried with the run folder's ``.spiceinit``.
+
+Tail held at its own voltage carries no current
+-----------------------------------------------
+
+Holding the tail node at its own voltage to read the tail's current noise gave 14 nA in the holding
+source, because the pair still carried the tail current, and the source's noise held the pair's
+noise as well. With the tank held at ground the pair is cut off, so the source carries the tail's
+own current (3.3 mA at slow) and the noise of the tail and its gate network alone.
+
+TSPC divider as a DC load
+-------------------------
+
+The MMD converter's threshold sweep with the whole divider as its load had not finished its first
+sweep after two minutes of CPU, because the TSPC cells hold no DC state. The divider's retiming
+buffer and a kit buffer for its first cell's clock gates load the converter in that deck instead.

@@ -1141,6 +1141,13 @@ def main():
     except SpurError as error:
         raise BenchError(f"fractional spur: {error}") from None
 
+    # Estimate random jitter from device noise at 3.125 GHz. The import stays here
+    # because model.noise builds on this module.
+    from model import budget, noise
+    try:
+        print(f"jitter_ps = {noise.jitter(corner, fit, locks) * 1e12:.4f}")
+    except (noise.NoiseError, budget.BudgetError) as error:
+        raise BenchError(f"noise budget: {error}") from None
     print(f"model_cpu_s = {cpu_seconds() - start:.1f}")
     print(f"model_wall_s = {time.monotonic() - wall:.1f}")
     return fit

@@ -1,7 +1,9 @@
 """Noise budget"""
 
+import json
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -124,50 +126,245 @@ def oscillator_bias(f, inputs):
     return levels, pending
 
 
-# Sources at a quadrature output, each with its path through the loop
+# Edge and current noise as timing at the detector or the output
+
+def log_interp(f, f_noise, density):
+    """A noise density (per rtHz) read at f, interpolated on log scales."""
+    f, f_noise, density = (np.asarray(value, float) for value in (f, f_noise, density))
+    if f_noise.ndim != 1 or f_noise.shape != density.shape or len(f_noise) < 2:
+        raise BudgetError("a noise spectrum needs equal frequency and density arrays of two points or more")
+    if not (np.all(np.isfinite(f_noise)) and np.all(f_noise > 0) and np.all(np.diff(f_noise) > 0)):
+        raise BudgetError("a noise spectrum's frequencies must be positive and rise")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise BudgetError("a noise density must be positive and finite")
+    if np.any(f < f_noise[0]) or np.any(f > f_noise[-1]):
+        raise BudgetError(f"the noise spectrum from {f_noise[0]:g} to {f_noise[-1]:g} Hz does not cover the band")
+    return np.exp(np.interp(np.log(f), np.log(f_noise), np.log(density)))
+
+
+def folded(f_noise, power, rate):
+    """Power above half the rate, spread evenly over 0 to half the rate, per Hz."""
+    above = f_noise >= rate / 2
+    if above.sum() < 2:
+        return 0.0
+    return float(np.trapezoid(power[above], f_noise[above])) / (rate / 2)
+
+
+def edge_timing(f, f_noise, density, slope, rate):
+    """Timing noise (s^2/Hz) of edges at rate whose threshold carries the noise density (V/rtHz) at slope (V/s).
+
+    Each edge moves by the noise voltage over the slope ("Clock-chain noise
+    accounting", Rule 4, Step 1). Noise below half the rate moves the edges as it
+    is. Noise above it is sampled once an edge and folds into the band as white.
+    """
+    if not (math.isfinite(slope) and slope != 0 and math.isfinite(rate) and rate > 0):
+        raise BudgetError(f"an edge needs a slope and a rate, not {slope} V/s and {rate} Hz")
+    direct = log_interp(f, f_noise, density) ** 2
+    return (direct + folded(np.asarray(f_noise, float), np.asarray(density, float) ** 2, rate)) / slope ** 2
+
+
+def ramp_timing(f, f_noise, density, current, duration, rate):
+    """Timing noise (s^2/Hz) of a ramp that a current (A) with the noise density (A/rtHz) runs for duration (s).
+
+    A slow change of the current moves the edge by duration times its share of
+    the current. Faster noise is integrated over the ramp, which weights it by
+    sinc^2, and folds into the band as white.
+    """
+    if not (math.isfinite(current) and current != 0 and duration > 0 and rate > 0):
+        raise BudgetError(f"a ramp needs a current, a duration and a rate, not {current}, {duration}, {rate}")
+    f_noise = np.asarray(f_noise, float)
+    power = np.asarray(density, float) ** 2 * np.sinc(f_noise * duration) ** 2
+    direct = log_interp(f, f_noise, density) ** 2 * np.sinc(np.asarray(f, float) * duration) ** 2
+    return duration ** 2 * (direct + folded(f_noise, power, rate)) / current ** 2
+
+
+def current_timing(f, f_noise, density, icp, f_ref=F_REF):
+    """Timing noise (s^2/Hz) at the detector of a noise current (A/rtHz) into vtune, against the detector's gain."""
+    if not (math.isfinite(icp) and icp > 0):
+        raise BudgetError(f"a detector gain of {icp} A carries no current noise")
+    return (log_interp(f, f_noise, density) / (icp * f_ref)) ** 2
+
+
+def timing(level, carrier):
+    """Timing noise (s^2/Hz) of an SSB phase noise level in dBc/Hz on a carrier."""
+    return 2 * 10 ** (np.asarray(level, float) / 10) / (2 * math.pi * carrier) ** 2
+
+
+def level(noise, carrier):
+    """SSB phase noise in dBc/Hz on a carrier of a timing noise (s^2/Hz)."""
+    return 10 * np.log10(np.asarray(noise, float) * (2 * math.pi * carrier) ** 2 / 2)
+
+
+def oscillator_isf(f, white, sensitivity_dc, f_noise, low_density):
+    """Oscillator phase noise in dBc/Hz from its impulse sensitivity and tank noise currents.
+
+    This is the formula of A. Hajimiri and T. H. Lee, "A General Theory of Phase
+    Noise in Electrical Oscillators" (IEEE J. Solid-State Circuits, 1998), with
+    Gamma / q_max measured directly as h, the phase step per coulomb of a kick.
+    white is the cycle's mean of h^2 S_i at the carrier (rad^2/s^2/Hz), which
+    weights the noise by the bias point it comes from. The tank's low-frequency
+    noise current is carried by the mean of h, as Gamma_dc carries flicker noise.
+    """
+    if not (math.isfinite(white) and white > 0 and math.isfinite(sensitivity_dc)):
+        raise BudgetError("the oscillator term needs a positive white sum and a finite mean sensitivity")
+    low = sensitivity_dc ** 2 * log_interp(f, f_noise, low_density) ** 2
+    return 10 * np.log10((white + low) / (2 * (2 * math.pi * np.asarray(f, float)) ** 2))
+
+
+def jitter_timing(f, noise, band=BAND):
+    """RMS jitter in seconds of a timing noise (s^2/Hz) over band."""
+    f, noise = np.asarray(f, float), np.asarray(noise, float)
+    if f.ndim != 1 or f.shape != noise.shape or len(f) < 2:
+        raise BudgetError("frequency and timing noise must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(noise)) and np.all(noise >= 0) and np.all(np.diff(f) > 0)):
+        raise BudgetError("timing noise must be finite and positive on rising frequencies")
+    # Allow for the rounding of a log-spaced grid at the band's ends
+    low, high = band
+    slack = 1e-9
+    if not (f[0] <= low * (1 + slack) and low < high and high * (1 - slack) <= f[-1]):
+        raise BudgetError(f"the band {low:g} to {high:g} Hz lies outside the spectrum")
+    inside = (f >= low * (1 - slack)) & (f <= high * (1 + slack))
+    return math.sqrt(float(np.trapezoid(noise[inside], f[inside])))
+
+
+# Sources at a quadrature output, each with its path through the loop: "low" is
+# timing at the detector through the low-pass, "high" timing at the oscillator
+# or the divide-by-2 through the high-pass, "output" timing added at the output
 SOURCES = [
-    ("reference", "reference buffer, times N^2 through the low-pass"),
-    ("detector_pump", "detector and pump current noise, through the low-pass"),
-    ("filter_resistor", "filter resistor, through the oscillator gain and the high-pass"),
-    ("dtc", "DTC delay noise, times N^2 through the low-pass"),
-    ("oscillator", "oscillator, through the high-pass"),
-    ("tail_gate", "tail gate noise through the tail current and the frequency's sensitivity, through the high-pass"),
-    ("vgate_amplifier", "vgate amplifier noise through the frequency's sensitivity, through the high-pass"),
-    ("dividers_sampler", "divide-by-2, divider and sampler, times N^2 through the low-pass"),
-    ("lane_driver", "lane driver floor, added in power after the divide-by-2"),
+    ("reference_buffer", "low", "reference buffer edge at its threshold, through the low-pass"),
+    ("pump", "low", "pump current noise while up and down are both on, and off, into the detector's gain"),
+    ("filter_resistor", "low", "filter's Norton noise current into vtune, which the loop treats as the pump's"),
+    ("dtc", "low", "DTC ramp at code 255, through the low-pass"),
+    ("oscillator", "high", "tank noise currents through the impulse sensitivity, through the high-pass"),
+    ("tail_gate", "high", "tail current noise through the tail's sensitivity, through the high-pass"),
+    ("vgate_amplifier", "high", "vgate amplifier noise through the frequency's sensitivity, through the high-pass"),
+    ("divide_by_2", "high", "divide-by-2 edge, seen by the lanes and the feedback alike, through the high-pass"),
+    ("mmd_converter", "low", "MMD converter edge once a reference cycle, through the low-pass"),
+    ("lane_driver", "output", "lane driver floor, added after the divide-by-2"),
 ]
 
+PATHS = {"low": lowpass, "high": highpass}
 
-# Bias inputs measured so far, None while pending
-OSCILLATOR_BIAS = {name: None for _, names in BIAS_TERMS.values() for name in names}
+
+def shaped(loop, f, noise, path):
+    """Timing noise at the output after its path."""
+    if path == "output":
+        return np.asarray(noise, float)
+    if path not in PATHS:
+        raise BudgetError(f"no path {path!r} through the loop")
+    return np.asarray(noise, float) * PATHS[path](loop, f)
+
+
+def spectrum(record, name):
+    """Frequencies and densities of one spectrum in a noise record."""
+    try:
+        f_noise, density = record["spectra"][name]
+    except (KeyError, TypeError, ValueError):
+        raise BudgetError(f"the noise record has no spectrum {name}") from None
+    return np.asarray(f_noise, float), np.asarray(density, float)
+
+
+def value(record, name):
+    try:
+        number = float(record["values"][name])
+    except (KeyError, TypeError, ValueError):
+        raise BudgetError(f"the noise record has no value {name}") from None
+    if not math.isfinite(number):
+        raise BudgetError(f"the noise record's {name} is {number}")
+    return number
+
+
+def source_timing(record, f):
+    """Timing noise of each source before its path: at the detector, the oscillator or the output."""
+    f_osc, f_out, f_ref = value(record, "f_osc_hz"), value(record, "f_out_hz"), value(record, "f_ref_hz")
+    icp = value(record, "icp_a")
+    noise = {}
+    for name, rate in (("reference_buffer", f_ref), ("mmd_converter", f_ref), ("divide_by_2", f_out),
+                       ("lane_driver", f_out)):
+        noise[name] = edge_timing(f, *spectrum(record, name), value(record, f"{name}_slope_v_per_s"), rate)
+    # The pump's noise while both sides are on is charge over the reset pulse, a ramp of its own
+    on = value(record, "pump_on_s")
+    if not 0 < on < 1 / f_ref:
+        raise BudgetError(f"a pump on for {on} s is not a share of the cycle")
+    noise["pump"] = (ramp_timing(f, *spectrum(record, "pump_on"), icp, on, f_ref)
+                     + (1 - on * f_ref) * current_timing(f, *spectrum(record, "pump_off"), icp, f_ref))
+    noise["filter_resistor"] = current_timing(f, *spectrum(record, "filter"), icp, f_ref)
+    noise["dtc"] = ramp_timing(f, *spectrum(record, "dtc"), value(record, "dtc_ramp_current_a"),
+                               value(record, "dtc_ramp_s"), f_ref)
+    oscillator = oscillator_isf(f, value(record, "isf_white"), value(record, "isf_dc_rad_per_c"),
+                                *spectrum(record, "tank_low"))
+    noise["oscillator"] = timing(oscillator, f_osc)
+    # Refer the tail's current noise to its gate, as the bias terms take it
+    tail_f, tail_noise = spectrum(record, "tail")
+    vgate_f, vgate_noise = spectrum(record, "vgate")
+    current, gm = value(record, "tail_current_a"), value(record, "tail_gm_s")
+    if not (current > 0 and gm > 0):
+        raise BudgetError(f"a tail of {current} A and {gm} S has no gate to refer its noise to")
+    inputs = {"tail_gate_noise_v": log_interp(f, tail_f, tail_noise) / gm,
+              "tail_mhz_per_pct": value(record, "tail_hz_per_a") * current / 100 / 1e6,
+              "tail_pct_per_mv": 100 * gm / current / 1e3,
+              "vgate_noise_v": log_interp(f, vgate_f, vgate_noise),
+              "vgate_mhz_per_mv": value(record, "vgate_hz_per_v") / 1e9}
+    levels, pending = oscillator_bias(f, inputs)
+    if pending:
+        raise BudgetError(f"the bias terms {', '.join(pending)} have no inputs")
+    for name, bias_level in levels.items():
+        noise[name] = timing(bias_level, f_osc)
+    return noise
+
+
+def estimate(record, points=2001):
+    """Timing noise at the output and jitter of each source, and the total, from one noise record."""
+    loop_values = record.get("loop") if isinstance(record, dict) else None
+    if not isinstance(loop_values, dict):
+        raise BudgetError("the noise record has no loop")
+    try:
+        loop = Loop(**{key: float(loop_values[key]) for key in ("icp", "kvco", "r", "c1", "c2", "ratio")})
+    except (KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"the noise record's loop is incomplete: {error}") from None
+    f = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), points)
+    noise = source_timing(record, f)
+    output, jitters = {}, {}
+    for name, path, _ in SOURCES:
+        output[name] = shaped(loop, f, noise[name], path)
+        jitters[name] = jitter_timing(f, output[name])
+    total = jitter_timing(f, sum(output.values()))
+    return f, output, jitters, total
+
+
+def latest_records(root, corners=("slow", "tt", "fast")):
+    """The newest noise record under root for each corner that has one."""
+    found = {}
+    for corner in corners:
+        paths = sorted(Path(root).glob(f"**/noise_{corner}.json"), key=lambda path: path.stat().st_mtime)
+        if paths:
+            found[corner] = paths[-1]
+    return found
 
 
 def main():
-    print("budget: loop shaping at the plan's values (Icp 200 uA, Kvco 100 MHz/V, R 13 kOhm, C1 37 pF, C2 2.9 pF)",
-          flush=True)
-    loop = Loop(icp=200e-6, kvco=100e6, r=13e3, c1=37e-12, c2=2.9e-12, ratio=RATIO)
-    f = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 4001)
-    gain = lowpass(loop, f)
-    print(f"budget: low-pass peak {10 * math.log10(gain.max()):.2f} dB, "
-          f"-3 dB at {loop.bandwidth_hz() / 1e6:.3f} MHz; divide-by-2 takes {times(2):.2f} dB")
-
-    # Take the oscillator's bias terms once their inputs are measured
-    levels, pending = oscillator_bias(f, OSCILLATOR_BIAS)
-    for term in pending:
-        names = ", ".join(BIAS_TERMS[term][1])
-        print(f"budget: {term} is pending, it needs {names} from the oscillator's .noise and sensitivity runs")
-
-    # Device noise comes from .noise and the oscillator's impulse sensitivity, which are not run yet
-    missing = []
-    for name, path in SOURCES:
-        if name in levels:
-            continue
-        print(f"budget: {name:18s} {path}: no simulated spectrum")
-        missing.append(name)
-    if missing:
-        print(f"budget: no jitter estimate, {len(missing)} sources have no simulated spectrum", file=sys.stderr)
+    root = Path(__file__).resolve().parents[1]
+    records = latest_records(root / "build")
+    if not records:
+        print("budget: no noise record under build/, run the model bench first (make model CORNER=slow)",
+              file=sys.stderr)
         return 1
-    return 0
+    status = 0
+    for corner, path in records.items():
+        try:
+            record = json.loads(path.read_text())
+            print(f"budget: corner {corner}, from {path.relative_to(root)}, an estimate from simulated "
+                  f"sensitivities and device noise on the {record.get('origin', 'netlist the record does not name')}",
+                  flush=True)
+            _, _, jitters, total = estimate(record)
+        except (BudgetError, ValueError) as error:
+            print(f"budget: {corner}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for name, path_name, about in SOURCES:
+            print(f"budget:   {name:18s} {jitters[name] * 1e15:8.1f} fs  ({path_name}) {about}")
+        print(f"budget:   {'total':18s} {total * 1e15:8.1f} fs, 10 kHz to 50 MHz at a quadrature output")
+    return status
 
 
 if __name__ == "__main__":

@@ -11,9 +11,11 @@ import math
 import numpy as np
 import pytest
 
-from model.budget import (OSCILLATOR_BIAS, SOURCES, BudgetError, divided, highpass, highpass_second_order, jitter,
-                          lowpass, lowpass_second_order, oscillator_bias, power_sum, tail_gate, through_loop, times,
-                          vgate_amplifier)
+from model import budget
+from model.budget import (SOURCES, BudgetError, current_timing, divided, edge_timing, estimate, highpass,
+                          highpass_second_order, jitter, jitter_timing, level, lowpass, lowpass_second_order,
+                          oscillator_bias, oscillator_isf, power_sum, ramp_timing, shaped, tail_gate, through_loop,
+                          times, timing, vgate_amplifier)
 from model.equations import Loop
 
 F = np.logspace(4, 8, 20001)
@@ -147,9 +149,8 @@ def test_bias_terms_pending_while_absent():
     assert levels["vgate_amplifier"] == pytest.approx(-102.18, abs=0.01)
 
 
-def test_bias_terms_are_pending_in_the_budget_until_measured():
-    assert all(value is None for value in OSCILLATOR_BIAS.values())
-    assert {"tail_gate", "vgate_amplifier"} <= {name for name, _ in SOURCES}
+def test_bias_terms_are_sources_of_the_budget():
+    assert {"tail_gate", "vgate_amplifier"} <= {name for name, _, _ in SOURCES}
 
 
 def test_garbled_bias_inputs_fail():
@@ -177,3 +178,152 @@ def test_garbled_spectrum_fails():
         jitter(F, level, 2.5e9)
     with pytest.raises(BudgetError):
         jitter(F[::-1], np.full_like(F, FLOOR), 2.5e9)
+
+
+# Edge, ramp and current noise as timing
+
+NOISE_F = np.logspace(3, 11, 161)
+BAND_F = np.logspace(4, math.log10(5e7), 4001)
+
+
+def test_white_edge_noise_folds_into_the_band():
+    # 1 nV/rtHz to 100 GHz is 316 uV rms, which at 1e10 V/s is 31.6 fs, all of it inside 0 to 50 MHz
+    noise = edge_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 1e-9), 1e10, 1e8)
+    assert jitter_timing(BAND_F, noise) == pytest.approx(31.6e-15, rel=0.01)
+
+
+def test_edge_noise_follows_density_and_slope():
+    base = jitter_timing(BAND_F, edge_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 1e-9), 1e10, 1e8))
+    double = jitter_timing(BAND_F, edge_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 2e-9), 1e10, 1e8))
+    steep = jitter_timing(BAND_F, edge_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 1e-9), 2e10, 1e8))
+    assert double / base == pytest.approx(2, rel=1e-6)
+    assert steep / base == pytest.approx(0.5, rel=1e-6)
+
+
+def test_low_frequency_edge_noise_moves_edges_as_it_is():
+    # Noise confined below 1 MHz passes unfolded, so 1 uV/rtHz at 1e9 V/s is 1e-30 s^2/Hz at 100 kHz
+    density = np.where(NOISE_F < 1e6, 1e-6, 1e-15)
+    noise = edge_timing(np.array([1e5]), NOISE_F, density, 1e9, 1e8)
+    assert noise[0] == pytest.approx(1e-30, rel=0.01)
+
+
+def test_white_ramp_noise_is_charge_over_current():
+    # 1e-11 A/rtHz over 1 ns is sqrt(5e-32) C rms, 224 fs at 1 mA
+    noise = ramp_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 1e-11), 1e-3, 1e-9, 1e8)
+    assert jitter_timing(BAND_F, noise) == pytest.approx(223.6e-15, rel=0.02)
+
+
+def test_ramp_noise_follows_current_and_duration():
+    base = jitter_timing(BAND_F, ramp_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 1e-11), 1e-3, 1e-9, 1e8))
+    strong = jitter_timing(BAND_F, ramp_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 1e-11), 2e-3, 1e-9, 1e8))
+    long = jitter_timing(BAND_F, ramp_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 1e-11), 1e-3, 4e-9, 1e8))
+    assert strong / base == pytest.approx(0.5, rel=1e-6)
+    assert long / base == pytest.approx(2, rel=0.03)
+
+
+def test_current_noise_against_the_detector_gain():
+    # 1e-11 A/rtHz against 100 uA at 100 MHz is 1e-30 s^2/Hz, 7.07 ps over 50 MHz
+    noise = current_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 1e-11), 100e-6, 1e8)
+    assert noise[0] == pytest.approx(1e-30, rel=1e-6)
+    assert jitter_timing(BAND_F, noise) == pytest.approx(7.07e-12, rel=0.01)
+
+
+def test_timing_and_level_of_a_carrier():
+    assert timing(-120.0, 1e9) == pytest.approx(2e-12 / (2 * math.pi * 1e9) ** 2, rel=1e-9)
+    assert level(timing(-120.0, 1e9), 1e9) == pytest.approx(-120.0, abs=1e-9)
+    assert level(timing(-120.0, 1e9), 2e9) == pytest.approx(-120.0 + 6.02, abs=0.01)
+
+
+def test_oscillator_white_term_known_answer():
+    white = 2 * (2 * math.pi * 1e6) ** 2 * 1e-12
+    levels = oscillator_isf(np.array([1e6, 1e7]), white, 0.0, NOISE_F, np.full_like(NOISE_F, 1e-9))
+    assert levels == pytest.approx([-120.0, -140.0], abs=1e-6)
+
+
+def test_oscillator_low_frequency_term_follows_the_mean_sensitivity():
+    # 1 nA/rtHz through 1e11 rad/C at 10 kHz is 10 log(1e4 / (2 (2 pi 1e4)^2)) dBc/Hz
+    low = oscillator_isf(np.array([1e4]), 1e-30, 1e11, NOISE_F, np.full_like(NOISE_F, 1e-9))
+    assert low[0] == pytest.approx(-58.97, abs=0.01)
+    assert oscillator_isf(np.array([1e4]), 1e-30, -1e11, NOISE_F, np.full_like(NOISE_F, 1e-9)) == pytest.approx(low)
+
+
+def test_garbled_noise_inputs_fail():
+    bad = np.full_like(NOISE_F, 1e-9)
+    bad[3] = np.nan
+    with pytest.raises(BudgetError):
+        edge_timing(BAND_F, NOISE_F, bad, 1e10, 1e8)
+    with pytest.raises(BudgetError):
+        edge_timing(BAND_F, NOISE_F, -np.abs(bad), 1e10, 1e8)
+    with pytest.raises(BudgetError):
+        edge_timing(BAND_F, NOISE_F, np.full_like(NOISE_F, 1e-9), 0.0, 1e8)
+    with pytest.raises(BudgetError):
+        ramp_timing(BAND_F, NOISE_F[::-1], np.full_like(NOISE_F, 1e-11), 1e-3, 1e-9, 1e8)
+    with pytest.raises(BudgetError):
+        current_timing(BAND_F, NOISE_F[80:], np.full_like(NOISE_F[80:], 1e-11), 100e-6, 1e8)
+    with pytest.raises(BudgetError):
+        oscillator_isf(BAND_F, 0.0, 0.0, NOISE_F, np.full_like(NOISE_F, 1e-9))
+
+
+# A whole noise record with flat spectra
+
+def flat(density):
+    return [list(NOISE_F), [density] * len(NOISE_F)]
+
+
+def record():
+    values = {"f_osc_hz": 3.125e9, "f_out_hz": 1.5625e9, "f_ref_hz": 1e8, "icp_a": 150e-6, "pump_on_s": 0.25e-9,
+              "dtc_ramp_current_a": 8e-4, "dtc_ramp_s": 0.7e-9, "isf_white": 60.0, "isf_dc_rad_per_c": 2e9,
+              "tail_hz_per_a": -1.2e10, "tail_current_a": 3.5e-3, "tail_gm_s": 0.03, "vgate_hz_per_v": 2e8}
+    for name in ("reference_buffer", "mmd_converter", "divide_by_2", "lane_driver"):
+        values[f"{name}_slope_v_per_s"] = 1e10
+    spectra = {name: flat(1e-12) for name in ("pump_on", "pump_off", "filter", "tail", "dtc", "tank_low")}
+    spectra |= {name: flat(1e-9) for name in ("vgate", "reference_buffer", "mmd_converter", "divide_by_2",
+                                               "lane_driver")}
+    loop = {"icp": 150e-6, "kvco": 2e8, "r": 7e3, "c1": 89e-12, "c2": 6.5e-12, "ratio": 31.25}
+    return {"loop": loop, "values": values, "spectra": spectra}
+
+
+def test_total_is_the_sum_of_the_sources_in_power():
+    _, _, jitters, total = estimate(record())
+    assert set(jitters) == {name for name, _, _ in SOURCES}
+    assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in jitters.values())), rel=1e-6)
+
+
+def test_a_source_moved_to_the_other_path_changes_its_jitter(monkeypatch):
+    _, _, jitters, _ = estimate(record())
+    swapped = [(name, "high" if name == "dtc" else path, about) for name, path, about in SOURCES]
+    monkeypatch.setattr(budget, "SOURCES", swapped)
+    _, _, moved, _ = estimate(record())
+    # White noise mostly lies above the loop's band, which the high-pass keeps
+    assert moved["dtc"] > 2 * jitters["dtc"]
+    assert moved["pump"] == jitters["pump"]
+
+
+def test_low_and_high_paths_differ_for_the_same_noise():
+    f = np.array([1e4, 1e7])
+    noise = np.full(2, 1e-30)
+    low, high = shaped(PLAN, f, noise, "low"), shaped(PLAN, f, noise, "high")
+    assert low[0] > 100 * high[0] and high[1] > 10 * low[1]
+    with pytest.raises(BudgetError):
+        shaped(PLAN, f, noise, "sideways")
+
+
+def test_missing_or_garbled_record_fails():
+    for change in (lambda r: r["spectra"].pop("dtc"), lambda r: r["values"].pop("icp_a"),
+                   lambda r: r.pop("loop"), lambda r: r["values"].update(pump_on_s=20e-9),
+                   lambda r: r["values"].update(tail_gm_s=float("nan")),
+                   lambda r: r["spectra"].update(tail=[list(NOISE_F), [-1e-12] * len(NOISE_F)])):
+        broken = record()
+        change(broken)
+        with pytest.raises(BudgetError):
+            estimate(broken)
+
+
+def test_pump_noise_is_charge_over_the_reset_pulse():
+    # 1 pA/rtHz white while on for 0.25 ns of 10 ns is S t / (Icp^2 f_ref) = 1.11e-34 s^2/Hz at 150 uA
+    quiet = record()
+    quiet["spectra"]["pump_off"] = flat(1e-15)
+    noise = budget.source_timing(quiet, BAND_F)["pump"]
+    assert noise[0] == pytest.approx(1.111e-34, rel=0.03)
+    quiet["values"]["pump_on_s"] = 0.5e-9
+    assert budget.source_timing(quiet, BAND_F)["pump"][0] == pytest.approx(2 * noise[0], rel=0.03)

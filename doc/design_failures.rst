@@ -1489,3 +1489,21 @@ TSPC divider as a DC load
 The MMD converter's threshold sweep with the whole divider as its load had not finished its first
 sweep after two minutes of CPU, because the TSPC cells hold no DC state. The divider's retiming
 buffer and a kit buffer for its first cell's clock gates load the converter in that deck instead.
+
+Filtered gate on the DTC's ramp source
+--------------------------------------
+
+The DTC's 0.81 mA ramp current mirrors a w=1 l=0.5 diode 40 times, and the model
+bench's estimate puts 1.50 ps of the 1.555 ps at slow on its flicker noise. Six
+280 kOhm resistors and 9.8 pF between the diode and the ramp source's gate (a 10 kHz
+corner) took the estimate to 0.49 ps at slow and tt (build/lead/model_rc_slow and
+model_rc_tt, schematic with the divide-by-2 extracted). The same change moved the DTC
+bench's step from 3.51 to 3.81 ps and its INL from 2.6 to 3.5 ps at tt, because the
+gate no longer recovers from the tail's switching kick within a cycle but follows its
+average over about 16 us, and the bench steps its codes faster than that. On the tt
+plant fitted to those runs, the logic bench's R5 case at 31.25 with +5 % pump mismatch,
+-2 ps sampler offset and no noise did not flag lock within 6000 cycles. With either the
+old step or the old INL in that plant it passed. The filter was therefore taken out
+again, and the jitter row stays open. A cascode between the ramp source and its switch,
+which keeps the tail's swing off the gate, should let the filter go back in without
+moving the DTC's linearity.

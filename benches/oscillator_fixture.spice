@@ -79,9 +79,10 @@ cw_dummy_ck dummy_ck 0 2f ; stub matching the MMD converter's route
 .nodeset v(xvco.amp_s)=0.42 v(xvco.amp_d)=0.55 v(xvco.vgate)=1.2 v(xvco.gp)=1.2 v(xvco.gn)=1.2
 .nodeset v(tank_p)=0.95 v(tank_n)=0.95
 
-* Guess the slave latch's outputs in the state that the tilted master sets.
-* Started from 0 V on both, the first Newton pass has to find the latch's own
-* state and fails in some mismatch samples.
+* Guess both latches' outputs in the state that the .ic tilts them to.
+* Started from 0 V, the first Newton pass has to find the latches' own state,
+* and fails in some mismatch samples and, on the extracted divide-by-2, at fast.
+.nodeset v(i_p)=1.7 v(i_n)=1.5
 .nodeset v(q_p)=1.8 v(q_n)=1.4
 
 * Start the bank nodes at ground whatever the code. At fast the first Newton

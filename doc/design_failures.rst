@@ -1507,3 +1507,14 @@ old step or the old INL in that plant it passed. The filter was therefore taken 
 again, and the jitter row stays open. A cascode between the ramp source and its switch,
 which keeps the tail's swing off the gate, should let the filter go back in without
 moving the DTC's linearity.
+
+Master latch left free in the oscillator fixture
+------------------------------------------------
+
+With the drawn divide-by-2's extraction in place, the first Newton pass of the
+vco_settle bench's operating point failed at fast, and source stepping then overflowed
+the varactor model's cosh() ("-749.644 out of range for cosh" in b.xvco.xvn4.bcg). The
+stepping still completed, but ngspice's error line made the bench's three rows fail
+(`bash .ci/run` on commit fc88add). The fixture guessed only the slave latch's outputs.
+It now guesses the master's as well, at the values of its .ic, and the operating points
+of the vco and vco_settle decks converge on the first pass at tt, slow and fast.

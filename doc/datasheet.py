@@ -457,6 +457,12 @@ def judge_rows(configuration, report, source):
     for item in report["checks"]["spec"]["items"]:
         items.setdefault(item["name"], []).append(item)
     names = [row["name"] for row in configuration["spec"]]
+
+    # Take the drawn block's corner item only when it names exactly the configuration's corners
+    for item in items.pop("corners", []):
+        listed = [corner["name"] for corner in configuration.get("corner", [])]
+        if "corners" in names or item["text"] != ", ".join(listed):
+            raise DatasheetError(f"{report['path']}: corner item {item['text']!r} is not the corners {listed}")
     for name in items:
         if name.split("/")[0] not in names:
             raise DatasheetError(f"{report['path']}: item {name} is no row of {configuration['path']}")

@@ -112,7 +112,9 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Medium
      - A dummy converter on Q.
      - Dummy converter and matched stub on Q in the top and the oscillator fixture
-       (div2 bench, no mismatch, under 0.1 deg). The quadrature rows are not built yet.
+       (div2 bench, no mismatch, under 0.1 deg). quadrature_corners on the extracted
+       divide-by-2 reads 0.150 deg at tt, and the 30-sample quadrature row at most
+       0.690 deg (quadrature bench).
    * - R12
      - At ratio 30.01 each accumulator wrap steps the detector error by 67 ps, which the
        loop tracks and reverses within about 22 cycles. The sign product then has the
@@ -265,7 +267,8 @@ test or run that covers it. A cover marked "not built yet" stands in
        mid-swing, not from injection, and dummy switches moved it by under 0.1 fC, so
        they were left out.
      - The pump bench at every corner (pump_mismatch, pump_sign_asymmetry), and the
-       reference spur rows once the spur bench is built.
+       reference spur rows: -84.0 dBc at worst over the corners and -83.3 dBc over ten
+       mismatch samples (spur bench).
    * - R27
      - ``locked`` rose long before the loss-of-lock run criterion was armed, so a 1 %
        reference step 200 cycles into lock went unflagged for 4000 cycles.
@@ -315,7 +318,9 @@ test or run that covers it. A cover marked "not built yet" stands in
        Gray decode and the register read port are registered. A Yosys mapping to
        sky130_fd_sc_hd timed by OpenSTA at ss, 100 C and 1.60 V with 10 ns clocks
        and a 5 % derate gave +0.28 ns of setup slack on the unsized netlist.
-     - setup_slack and hold_slack from the flow script (not built yet).
+     - setup_slack and hold_slack from the flow bench: +0.106 ns at slow and +0.161 ns
+       of hold at fast, routed, after the ratio sum, the counter's subtraction and the
+       handover flops were reworked for the routed paths.
    * - R33
      - No second detector armed from lock can flag a tracked 1 % step within 64 cycles
        without tripping on every wrap at 30.01.
@@ -375,8 +380,9 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Medium
      - The tail gate's corner is slow, and the budget takes the tail's sensitivity times
        the noise at its gate, and the vgate amplifier's noise.
-     - The jitter row (pending until device noise feeds the budget), with the sensitivity
-       printed by the vco_settle bench.
+     - The jitter row, whose estimate carries the tail gate (79 fs at slow) and the vgate
+       amplifier (274 fs) terms, from the tail's sensitivity that the model bench's
+       impulse-sensitivity run measures and the .noise at each gate.
    * - R41
      - A tail cascode has no headroom at ss, 1.71 V and 105 C.
      - Low

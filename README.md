@@ -24,64 +24,75 @@ bang-bang sampler at the detector.
 
 ## Results
 
-Every figure below is from a schematic simulation: the hand-written transistor
-netlists with junction areas and estimated wire loads, in ngspice 45 on the SKY130
-models, or from the model fitted to those benches. Nothing comes from an extracted
-layout yet. Unless a row says otherwise, the figures come from one `bash .ci/run` with
-an empty HOME on a clean clone of commit c97de6b (`signoff run signoff/lobbyclock.toml`,
-8 cores). That run ended SIGNOFF OPEN, with every failing item on the pending list, in
-30 minutes and 186 CPU-minutes. The pump_mirror fault moved the bandwidth to 0.87 to
-1.22 MHz and the dtc_msb fault cut the DTC range to 417 to 472 ps, so both were caught.
-The lms_sign fault had not been judged in that run, because the logic bench still counted its listed miss as a failure.
+The analog blocks are hand-written transistor netlists with junction areas, simulated in
+ngspice 45 on the SKY130 models. The divide-by-2 is drawn, and every bench that holds it
+simulates its extraction (capacitance only). The other blocks carry estimated wire loads.
+Rows marked model come from the real-number model fitted to those benches at the same
+corner, and the jitter is an estimate from simulated sensitivities and device noise.
+Unless a row says otherwise, the figures come from one `bash .ci/run` with an empty HOME
+on a clean clone of commit acfa776 on 8 cores (`make test`, which runs `signoff run` on
+both configurations). That run ended SIGNOFF PASS for `signoff/div2.toml` and SIGNOFF
+OPEN for `signoff/lobbyclock.toml`, with every failing item on the pending list, in
+66 minutes and 372 CPU-minutes. The pump_mirror fault moved the bandwidth to 0.87 to 1.22 MHz, the dtc_msb fault cut the DTC range to 417 to 472 ps, the lms_sign fault gave 56 logic bench failures, and LVS caught the div2_load_contact fault, so all four were caught.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest band edge (GHz) | at most 3.00 | 2.774 | 2.639 | 2.907 | `vco`, schematic |
-| Highest band edge (GHz) | at least 3.15 | 3.389 | 3.266 | 3.486 | `vco`, schematic |
-| Band overlap (%) | at least 20 | 63.7 | 53.7 | 64.1 | `vco`, schematic |
-| Temperature reserve (mV, own row) | at least 50 | 258.3 | 189.9 | 259.6 | `vco_drift`, schematic |
-| Drift at held vtune in 100 ns (MHz, own row) | at most 0.2 | 0.084 | 0.090 | 0.112 | `vco_settle`, schematic |
-| 1 mV held on the bias line, move in 100 ns (MHz, own row) | at most 0.05 | 0.015 | 0.016 | 0.011 | `vco_settle`, schematic |
-| Share of a vtune step within 5 ns (own row) | at least 0.9 | 0.911 | 0.946 | 0.917 | `vco_settle`, schematic |
-| Top's drift with the reference running, any 100 ns (MHz, own row) | at most 0.2 | 0.107 | 0.136 | 0.097 | `loop` transistor runs, schematic |
-| Loop bandwidth (MHz), every lock target and count reading | 1.5 to 2.5 | 1.58 to 1.77 | 1.66 to 2.25 | 1.60 to 2.24 | `model`, model fitted to schematic |
-| Phase margin (deg) | at least 50 | 57.6 to 57.8 | 57.6 to 59.0 | 54.3 to 56.3 | `model`, model fitted to schematic |
-| Icp trim end stops (own row) | 0 | 0 | 0 | 0 | `model`, model fitted to schematic |
-| Icp x R against design (%, own row) | within 5 | +0.34 | +0.06 | +1.61 | `model`, schematic |
-| Fit against the committed plant (%, own row) | at most 5 | 0 | 0 | 0 | `model`, schematic |
-| DTC range (ps) | at least 700 | 903 | 936 | 834 | `dtc`, schematic |
+| Lowest band edge (GHz) | at most 3.00 | 2.773 | 2.640 | 2.905 | `vco`, schematic, divide-by-2 extracted |
+| Highest band edge (GHz) | at least 3.15 | 3.389 | 3.267 | 3.482 | `vco`, schematic, divide-by-2 extracted |
+| Band overlap (%) | at least 20 | 63.7 | 53.6 | 64.1 | `vco`, schematic, divide-by-2 extracted |
+| Temperature reserve (mV, own row) | at least 50 | 253.7 | 191.4 | 259.7 | `vco_drift`, schematic, divide-by-2 extracted |
+| Loop bandwidth (MHz), every lock target and count reading | 1.5 to 2.5 | 1.578 to 1.788 | 1.676 to 2.354 | 1.583 to 2.248 | `model`, model fitted to transistor benches |
+| Phase margin (deg) | at least 50 | 57.6 to 57.8 | 57.1 to 58.9 | 54.2 to 56.3 | `model`, model fitted to transistor benches |
+| Random jitter, 10 kHz to 50 MHz (ps, estimate) | at most 1.5 at slow (1.2 stretch) | 1.596 | 1.555 | 1.573 | `model`, estimate from .noise and the impulse sensitivity |
+| Reference spur at a quadrature output (dBc) | at most -42 | -90.3 | -93.0 | -84 | `spur`, schematic with a behavioural oscillator of the measured gain |
+| Reference spur, 10 mismatch samples (dBc) | at most -42 | -104.0 to -83.3 |  |  | `spur`, as above |
+| Fractional spur after LMS (dBc, stretch) | at most -45 | -45.0 | -44.9 | -46.9 | `model` |
+| DTC range (ps) | at least 700 | 902.7 | 935.8 | 833.7 | `dtc`, schematic |
+| Quadrature error (deg) | at most 2 | 0.15 | 0.16 | 0.147 | `quadrature`, divide-by-2 extracted |
+| Quadrature error, 30 mismatch samples (deg) | at most 2 | 0.0808 to 0.69 |  |  | `quadrature`, divide-by-2 extracted |
+| Phase error in lock (ps) | at most 100 | 20.4 | 8.450 | 31.1 | `loop` settling run, schematic with behavioural oscillator and dividers |
+| Phase error, whole loop on transistors, last 20 of 100 cycles (ps) | at most 100 | 18.6 | | | `make loop` on commit acfa776, divide-by-2 extracted |
+| Divider periods off the selected modulus | 0 | 0 | 0 | 0 | `loop` transistor runs, divide-by-2 extracted |
+| Sampler decisions against the measured error | 0 | 0 | 0 | 0 | `loop` transistor runs |
+| Pump charge against the error, every cycle | 1 | 1 | 1 | 1 | `loop` transistor runs |
+| Transistor cycles against the model (%) | at most 20 | 2.399 | 15.9 | 13.1 | `loop` transistor runs and model |
+| Power in lock (mW) | at most 90 | 28.7 |  |  | `loop` first transistor run |
+| Top's drift with the reference running, any 100 ns (MHz, own row) | at most 0.2 | 0.15 | 0.182 | 0.118 | `loop` transistor runs |
+| Counter over 1024 cycles | 1023 to 1025 | 1024 |  |  | `logic`, RTL |
+| Loss of lock after a 1 % step (cycles) | at most 64 | 61 |  |  | `logic`, RTL |
+| Dead reference flagged (cycles) | at most 64 | 8 |  |  | `logic`, RTL |
+| Logic bench failures (one listed miss apart) | 0 | 0 |  |  | `logic`, RTL around the plant of each corner |
+| Unknown outputs after reset | 0 | 0 |  |  | `logic`, RTL in Icarus |
+| Worst setup slack, slow and fast (ns) | at least 0 | 0.106 |  |  | `flow`, routed by the stock flow |
+| Worst hold slack, slow and fast (ns) | at least 0 | 0.161 |  |  | `flow`, routed by the stock flow |
+| Routing and antenna violations | 0 | 0 |  |  | `flow`, routed by the stock flow |
+| Icp trim end stops (own row) | 0 | 0 | 0 | 0 | `model` |
+| Icp x R against design (%, own row) | within 5 | 0.341 | 0.0563 | 1.608 | `model`, schematic |
+| Fit against the committed plant (%, own row) | at most 5 | 0.617 | 0.974 | 1.313 | `model` |
 | Detector reset pulse (ps, own row) | 150 to 250 | 191.5 to 192.3 | 238.7 to 240.2 | 164.8 to 165.2 | `pfd`, schematic |
-| Sampler offset (ps, own row) | within 2 | +1.27 | +0.42 | +1.02 | `bbpd`, schematic |
-| Pump up against down over the window (%, own row) | within 2 | -0.64 to +0.88 | -0.95 to +0.81 | -0.48 to +1.13 | `pump`, schematic |
-| Pump balance reach either way from code 32 (ps, own row) | at least 15 | 29.19 | 28.70 | 29.99 | `pump`, schematic |
-| Pump balance step (ps, own row) | at most 1 | 0.942 | 0.926 | 0.968 | `pump`, schematic |
-| Pump gain between the signs (%, own row) | within 5 | -1.44 to +1.19 | -1.06 to +0.87 | -4.64 to +1.61 | `pump`, schematic |
-| Phase error in lock (ps) | at most 100 | 18.2 | 8.4 | 31.0 | `loop` settling run, schematic with behavioural oscillator and dividers |
-| Phase error, whole loop on transistors, last 20 of 100 cycles (ps) | at most 100 | 15.7 | | | `make loop` on commit bedef63, schematic |
-| Divider periods off the selected modulus | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
-| Sampler decisions against the measured error | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
-| Pump charge against the error, every cycle | 1 | 1 | 1 | 1 | `loop` transistor runs, schematic |
-| Transistor cycles against the model (%) | at most 20 | 2.3 | 10.9 | 6.9 | `loop` transistor runs and model |
-| Power in lock (mW) | at most 90 | 28.7 | 24.0 | 35.0 | `loop` first transistor run, schematic |
-| Counter over 1024 cycles | 1023 to 1025 | 1024 | | | `logic`, RTL |
-| Loss of lock after a 1 % step (cycles) | at most 64 | 61 | | | `logic`, RTL |
-| Dead reference flagged (cycles) | at most 64 | 8 | | | `logic`, RTL |
-| Logic bench failures | 0 | 0, and one listed miss of 2 checks | | | `make bist` on the commit that listed the miss, RTL around the real-number plant of each corner |
-| Unknown outputs after reset | 0 | 0 | | | `logic`, RTL in Icarus |
+| Sampler offset (ps, own row) | within 2 | 1.273 | 0.418 | 1.018 | `bbpd`, schematic |
+| Pump up against down over the window (%, own row) | within 2 | -0.641 to 0.883 | -0.954 to 0.812 | -0.478 to 1.129 | `pump`, schematic |
+| Pump balance reach from code 32 (ps, own row) | at least 15 | 29.2 to 30.1 | 28.7 to 29.6 | 30.0 to 30.9 | `pump`, schematic |
+| Pump balance step (ps, own row) | at most 1 | 0.919 to 0.942 | 0.905 to 0.926 | 0.944 to 0.968 | `pump`, schematic |
+| Pump gain between the signs (%, own row) | within 5 | -1.438 to 1.187 | -1.059 to 0.873 | -4.644 to 1.610 | `pump`, schematic |
+| Drift at held vtune in 100 ns (MHz, own row) | at most 0.2 | 0.0999 | 0.087 | 0.0874 | `vco_settle`, schematic, divide-by-2 extracted |
+| 1 mV held on the bias line, move in 100 ns (MHz, own row) | at most 0.05 | 0.0216 | 0.0128 | 0.0173 | `vco_settle`, as above |
+| Share of a vtune step within 5 ns (own row) | at least 0.9 | 0.91 | 0.943 | 0.92 | `vco_settle`, as above |
 
-The logic bench has one listed miss, which it prints and counts apart from its failures
-(`listed_failures`), and a listed case that passes counts as a failure so that the list
-follows the plants. R4's level-sampler case at ratio 31.4375 lets the plant's divider
-stop 20 MHz above the target, and on the tt plant that the model bench wrote for this
-design the search never reaches that frequency, so the case no longer tests the
-watchdog. The same case at a ratio between bands 4 and 2, which the search must cross,
-passes on all three plants.
+The jitter row is the only row of the specification that misses (see Random jitter
+below), and the fractional spur misses its stretch row at slow. The logic bench has one
+listed miss, which it prints and counts apart from its failures (`listed_failures`),
+and a listed case that passes counts as a failure so that the list follows the plants.
+R4's level-sampler case at ratio 31.4375 lets the plant's divider stop 20 MHz above the
+target, and on the tt plant that the model bench wrote for this design the search never
+reaches that frequency, so the case no longer tests the watchdog. The same case at a
+ratio between bands 4 and 2, which the search must cross, passes on all three plants.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 ![Lock transient of the whole loop](doc/plots/lock_transient.png)
 
 The tuning curves come from the `vco` bench at tt, and the lock transient from
-`make loop CORNER=tt` on commit bedef63 (`doc/plots/lock_transient.py --whole` on its
+`make loop CORNER=tt` on commit acfa776 (`doc/plots/lock_transient.py --whole` on its
 `whole.csv`). `make plots` draws the tuning curves and the settling run's transient
 again from the last runs.
 
@@ -94,16 +105,16 @@ about 1.7 kOhm from a unity-gain NMOS-input amplifier on a VBE plus I x R refere
 also from a leg of its own and filtered at about 7 kHz. Both filters are precharged
 through switches across their resistors while the logic's `settle` output is
 asserted, from reset until the bank search starts. With vtune held at 0.80 V in band 2
-from the precharge, the `vco_settle` bench reads a frequency move of at most 0.084,
-0.090 and 0.112 MHz in any 100 ns from 200 ns after the start at tt, slow and fast. A
-1 mV step held on the bias core's shared gate line moves it by at most 0.016 MHz in
-100 ns, and a held 20 mV vtune step arrives 0.91 to 0.95 of the way within 5 ns, so
+from the precharge, the `vco_settle` bench reads a frequency move of at most 0.100,
+0.087 and 0.087 MHz in any 100 ns from 200 ns after the start at tt, slow and fast. A
+1 mV step held on the bias core's shared gate line moves it by at most 0.022 MHz in
+100 ns, and a held 20 mV vtune step arrives 0.91 to 0.94 of the way within 5 ns, so
 the gate network's corner lies above about 20 MHz. The same bench gives the
-frequency's sensitivity to the tail current, about -0.52 MHz per % at tt, and the noise
+frequency's sensitivity to the tail current, about -0.53 MHz per % at tt, and the noise
 densities at the tail's gate and at vgate for the noise budget.
 
 In the top, with the reference running, the frequency beside vtune moves by at most
-0.107, 0.136 and 0.097 MHz over any 100 ns from the prerun's release to the end of the
+0.150, 0.182 and 0.118 MHz over any 100 ns from the prerun's release to the end of the
 two ten-cycle runs (about 110 ns). The two runs restart from one state, so their
 difference gives the tank's slope against vtune and their mean gives the drift.
 
@@ -117,27 +128,25 @@ edge and carry every node voltage and inductor current over. The prerun starts f
 top's operating point with the oscillator, its divide-by-2 and the bias taken from a
 200 ns run of their own, with `settle` asserted for the first 100 ns. It reads the top's
 own frequency while it holds vtune and moves vtune by the slope it reads, so one preset
-round put the top within 0.36, 0.28 and 0.51 MHz of the target at tt, slow and fast.
-The first run took the error from 111.9, 122.3 and 105.9 ps to 61.1, 68.0 and 70.0 ps in
+round put the top within 0.31, 0.23 and 0.66 MHz of the target at tt, slow and fast.
+The first run took the error from 115.5, 124.1 and 109.0 ps to 63.5, 65.9 and 73.9 ps in
 ten cycles. The divider counted every period right, the sampler's decisions matched
 the measured error, and the pump's charge opposed the error in every judged cycle.
 The power figure is the whole top with its four lane drivers over the first run.
 
-The model from the same state follows the transistor cycles within 2.3, 10.9 and 6.9 %
-of its correction at tt, slow and fast. The fourth attempt at this row had read 59.3 %
-at fast, because the model's starting frequency came from the MMD clock, whose periods
-alternate by about 5 ps, and the preset left the top 1.4 MHz off the target. The
-frequency is now read from the tank, and the preset lands in one round.
+The model from the same state follows the transistor cycles within 2.4, 15.9 and 13.1 %
+of its correction at tt, slow and fast. The model's starting frequency is read from the
+tank, because the MMD clock's periods alternate by about 5 ps.
 
 ### Whole loop on transistors
 
-`make loop CORNER=tt` runs every block on transistors (schematic) with the logic in
-co-simulation, from a 200 ps error over 100 reference cycles at 31.25
-(`benches/whole_loop.toml`). On commit bedef63 the error crossed zero after 24 cycles,
-undershot to -34.8 ps and settled slowly through the filter's zero, and the last 20
-cycles lay within 15.7 ps with every divider period right. The run took 65 minutes and
-65 CPU-minutes at tt, of which the 100-cycle transient took 59. An earlier run on commit
-69e4742, with the five-bit balance and three preset rounds, ended within 22.4 ps.
+`make loop CORNER=tt` runs every block on transistors, the divide-by-2 from its
+extraction, with the logic in co-simulation, from a 200 ps error over 100 reference
+cycles at 31.25 (`benches/whole_loop.toml`). On commit acfa776 the error crossed zero
+after 25 cycles, undershot to -38.1 ps and settled slowly through the filter's zero, and
+the last 20 cycles lay within 18.6 ps with every divider period right. The run took 116
+minutes and 81 CPU-minutes at tt, beside the whole CI run. An earlier run on commit
+bedef63, on the schematic with estimated wire loads, ended within 15.7 ps.
 
 ### Divide-by-2 layout
 
@@ -166,44 +175,111 @@ tt, slow and fast, extracted divide-by-2).
 
 ![Divide-by-2 layout](doc/plots/div2_layout.png)
 
+### Logic through the stock flow
+
+`flow/run_flow.py`, the `flow` bench, takes the logic through the kit's stock OpenROAD
+flow on sky130hd, routed, and times it at slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) with a 5 % derate. clk_ref runs at 10 ns and clk_div at 8.88 ns, the divider's
+shortest period. In the CI run the worst setup slack was +0.106 ns at slow and the
+worst hold slack +0.161 ns at fast, with no routing or antenna violation, on 5620 cells
+and 1742 taps (65956 um2, 50.9 % of the core). The flow took 24 minutes and 26
+CPU-minutes on two threads. Setup closed once the ratio to the divider was registered a
+cycle early from the modulator's next carry, the counter's subtraction was split over
+two cycles, and the handover flops that reset to 1 were rebuilt as flops that reset to
+0 with an inverter after them. The ratio outputs are constrained against the divider's
+own capture flop (0.53 ns of setup at slow, 0.08 ns of hold at fast).
+
+### Spurs
+
+The `spur` bench measures the oscillator's gain at the lock point of the band in use,
+then closes the detector, pump and filter on transistors through a behavioural
+oscillator of that gain, at ratio 30 with the DTC idle and the balance at the code that
+cancels the pump's charge at zero error. The vtune ripple's 100 MHz tone over ten cycles
+in lock, taken as narrow-band FM and less 6.02 dB for the divide-by-2, gives the
+reference spur at a quadrature output: -90.3, -93.0 and -84.0 dBc at tt, slow and fast,
+and at worst -83.3 dBc over ten mismatch samples at tt (schematic, divide-by-2
+extracted in the gain run). The model bench estimates the worst fractional spur after
+the LMS converges from the modulator's residue, the DTC's fitted step and bow, and the
+loop's response. It reads -45.0, -44.9 and -46.9 dBc at tt, slow and fast, worst at
+ratio 30.01 where the DTC's bow becomes an in-band sawtooth, so the stretch row misses
+at slow.
+
+### Random jitter (estimate)
+
+The jitter figure is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient. The
+model bench kicks the oscillator 20 times with 4 fC at different phases in one
+transient and reads the impulse sensitivity from the phase each kick leaves against a
+twin run with no kicks (Gamma_rms 0.75 at slow). `.noise` at bias points of the cycle
+gives each block's sources, and the budget passes each through the loop's low-pass or
+high-pass and adds them in power. At slow, 10 kHz to 50 MHz at a quadrature output and
+ratio 31.25, the model bench in the CI run gave:
+
+| Source | Path | Jitter (fs) |
+|---|---|---|
+| Reference buffer | low-pass | 25.3 |
+| Pump | low-pass | 198.2 |
+| Filter resistor | low-pass | 158.0 |
+| DTC at code 255 | low-pass | 1503.9 |
+| Oscillator, impulse sensitivity | high-pass | 87.6 |
+| Tail gate | high-pass | 79.1 |
+| vgate amplifier | high-pass | 273.8 |
+| Divide-by-2 | high-pass | 12.7 |
+| MMD converter | low-pass | 25.1 |
+| Lane driver | added at the output | 34.5 |
+| Total | | 1555 |
+
+The DTC's ramp current dominates. It mirrors a small diode 40 times, and the diode's
+flicker noise falls below the loop's bandwidth, so the row misses by 0.055 ps. A filter
+on the ramp source's gate took the estimate to 0.49 ps but moved the DTC's step and INL
+(doc/design_failures.rst), so it is not in yet. `make budget` prints the same table for
+every corner from the newest noise record.
+
+![Phase noise by source at slow](doc/plots/phase_noise.png)
+
 ### Run time
 
-The CI run of commit c97de6b took 30 minutes on 8 cores and 186 CPU-minutes
-(`/usr/bin/time` around `bash .ci/run`). The three loop benches took 24, 19 and 30
-CPU-minutes (19, 15 and 22 minutes) at tt, slow and fast, and the model bench 11, 10
-and 13 CPU-minutes, measured with every bench running side by side. The model bench
-runs twice a corner, as the model bench itself and in the pump_mirror fault. Its
-oscillator decks run at a 15 ps step and correct each reading for the trapezoidal
-rule's known lowering, which agreed with a 6 ps run within 0.2 MHz on band 2 at tt.
-The loop bench takes its bands from the committed plant and lands its preset in one
-round, which cut it from 56 to 78 CPU-minutes a corner before.
+The CI run of commit acfa776 took 66 minutes on 8 cores and 372 CPU-minutes
+(`/usr/bin/time` around `bash .ci/run`, with `make loop CORNER=tt` running beside it on
+one core). That is above the 60 minutes and about 200 CPU-minutes that CI aims at, and it
+would not finish within 120 minutes on a 2-core machine, so it stands in the pending list.
+signoff starts every corner, mismatch sample and fault at once, which kept the machine at
+a load of 12 to 23 and slowed each bench. Under that load the three loop benches took 32,
+26 and 38 CPU-minutes at tt, slow and fast, the model bench 24, 23 and 33, the flow 26 on
+two threads, and the faults ran for 17 minutes, most of it the model bench again at three
+corners for pump_mirror. The model bench's noise decks cost about 3 CPU-minutes a corner,
+and about 10 at fast, where every DC sweep point needs gmin stepping.
 
 ## Getting started
 
 You need the tools of this machine image: ngspice 45 with XSPICE and d_cosim, Icarus
-Verilog 13, the SKY130 PDK in `$PDK_ROOT`, Python 3 with NumPy and pytest, and
-`signoff`. `bash .ci/run` installs the Debian and Python packages that the project
-uses and then runs the tests.
+Verilog 13, the SKY130 PDK in `$PDK_ROOT`, the stock OpenROAD flow in `$FLOW_HOME` with
+yosys and openroad, `signoff`, and in `$PYTHON_EXE` a Python with the klayout module.
+Two commands set up a clone:
 
-    make loop CORNER=tt      # whole loop at 31.25 on transistors, ngspice
-    make test                # unit tests, logic checks, signoff run, open items
+    bash .ci/run                 # install the Debian and Python packages, build, run make test
+    . build/venv/bin/activate    # the Python with NumPy, pytest and Matplotlib that .ci/run made
 
 `signoff` is the sign-off tool this project needs. It runs the benches named in
 `signoff/lobbyclock.toml` at the locked corners and holds each figure to the limits in
-`signoff/lobbyclock.limits.toml`. The last line it prints is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
-pending list in `signoff/pending`, which `make test` prints.
+`signoff/lobbyclock.limits.toml`, and `signoff/div2.toml` signs the drawn divide-by-2
+off alone. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is on the pending list in
+`signoff/pending`, which `make test` prints.
 
 | Target | What it does |
 |---|---|
-| `make loop CORNER=tt` | The whole loop on transistors from a 200 ps error (`benches/whole_loop.toml`), about an hour at tt |
+| `make build` | The logic's co-simulation image and the drawn divide-by-2 (`build/div2.gds`) |
 | `make test` | Unit tests, the logic's quick check, `signoff run` on every configuration, the open items |
+| `make loop CORNER=tt` | The whole loop on transistors from a 200 ps error (`benches/whole_loop.toml`), about an hour at tt |
 | `make corners` | `signoff run` at tt, slow and fast, then the block benches at the crossings |
-| `make model CORNER=tt` | Block fits, loop equations over the lock targets and the real-number loop at one corner |
+| `make model CORNER=tt` | Block fits, loop equations over the lock targets, real-number loop and noise estimate at one corner |
 | `make bist` | The logic bench around the real-number plant, with the reset test |
+| `make budget` | The jitter estimate by source from the newest noise record of each corner |
+| `make div2-layout` | Draws the divide-by-2 into `build/div2.gds` with `$PYTHON_EXE` |
+| `make datasheet` | `doc/datasheet.md` from the last sign-off report of every configuration; it fails while a report or a listed plot is missing |
 | `make osc-review CORNER=tt` | The oscillator's 2 us run at held vtune and its held vtune step, outside CI |
-| `make budget` | The noise budget's known-answer cases; it fails until device noise is simulated |
-| `make plots` | Tuning curves and lock transient from the last runs |
+| `make plots` | Tuning curves, lock transient and phase noise from the last runs |
 
 Each bench also runs on its own while you work, for example
 `signoff sim signoff/lobbyclock.toml vco --corner slow`.
@@ -217,10 +293,13 @@ Each bench also runs on its own while you work, for example
 | `mmd` | Multi-modulus divider fed the 5/8 and 1/2 ratio sequences at 1.75 GHz |
 | `pfd`, `bbpd` | Detector reset pulse, sampler offset and hold timing, driven as in the top |
 | `pump` | Currents over the window, the balance trim's 64 codes, charge against error for both signs |
+| `quadrature` | The extracted divide-by-2 driven at 3.15 GHz through the tank, loaded by its converters and lanes |
+| `spur` | Oscillator gain run, then detector, pump and filter closed through a behavioural oscillator of that gain |
 | `behavioural` | The loop on behavioural blocks around the logic in d_cosim |
-| `model` | Block fits, loop equations at each lock target, Icp trim, real-number loop |
+| `model` | Block fits, loop equations at each lock target, Icp trim, real-number loop, fractional spur, noise estimate |
 | `loop` | The lock point's fits, then the settling run and the two ten-cycle transistor runs |
 | `logic` | The self-checking logic bench and the reset test, in Icarus |
+| `flow` | The logic through the stock OpenROAD flow on sky130hd, routed, timed at slow and fast |
 
 The benches `div2` and `lane` and the crossings of the specification's ranges are in
 `benches/crossings.toml`, which `make corners` runs outside CI, and the results are in
@@ -232,8 +311,10 @@ The benches `div2` and `lane` and the crossings of the specification's ranges ar
 |---|---|
 | `spice/` | One block a file, and the levels `mmd`, `lane_driver` and `lobbyclock` |
 | `rtl/`, `tb/` | Logic, its file list, and its testbenches |
-| `model/` | Real-number models, loop equations, cycle predictor, noise budget, block fits |
-| `benches/` | ngspice decks, the loop bench script, the co-simulation wrapper and measurements |
-| `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design failures and plots |
+| `model/` | Real-number models, loop equations, cycle predictor, noise budget, spurs, block fits |
+| `benches/` | ngspice decks, the loop and spur bench scripts, the co-simulation wrapper and measurements |
+| `layout/` | The divide-by-2 drawing script and its plot |
+| `flow/` | The stock flow's configuration and constraints for the logic, and its script |
+| `signoff/` | Configurations, the locked limits and the pending list |
+| `doc/` | Datasheet and its generator, design review table, design failures and plots |
 | `tests/` | Unit tests, `cases/`, `fixtures/` and the planted faults in `faults/` |

@@ -147,60 +147,62 @@ A missing reference or a divider that stops for 4 reference cycles sends the seq
 
 ## Results
 
-The lobbyclock rows come from `signoff run` of lobbyclock on commit c97de6b, report of 2026-12-22 02:07 UTC (signoff 1.6c, verdict OPEN).
+The lobbyclock rows come from `signoff run` of lobbyclock on commit acfa776, report of 2026-12-22 07:23 UTC (signoff 1.6c, verdict OPEN).
+The div2 rows come from `signoff run` of div2 on commit acfa776, report of 2026-12-22 07:23 UTC (signoff 1.6c, verdict PASS).
 
 Each row gives its figure at every corner where it is judged, and a range where a bench prints several values at one corner (lock targets, trim codes or samples). The source says whether a figure comes from the model, the schematic or an extracted layout. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-| Row | Limit | Unit | tt | slow | fast | Source | Status |
-|---|---|---|---|---|---|---|---|
-| Lowest band reaches 3.00 GHz | at most 3 | GHz | 2.774 | 2.639 | 2.907 | `vco`, schematic | met |
-| Highest band reaches 3.15 GHz | at least 3.15 | GHz | 3.389 | 3.266 | 3.486 | `vco`, schematic | met |
-| Adjacent band overlap | at least 20 | % | 63.69 | 53.67 | 64.06 | `vco`, schematic | met |
-| Closed-loop -3 dB bandwidth | 1.5 to 2.5 | MHz | 1.585 to 1.775 | 1.663 to 2.25 | 1.603 to 2.244 | `model`, model fitted to the schematic benches | met |
-| Open-loop phase margin | at least 50 | deg | 57.64 to 57.82 | 57.56 to 58.96 | 54.28 to 56.27 | `model`, model fitted to the schematic benches | met |
-| Integrated random jitter, estimate | at most 1.5 | ps |  |  |  | `model`, model fitted to the schematic benches | pending |
-| Integrated random jitter, stretch | at most 1.2 | ps |  |  |  | `model`, model fitted to the schematic benches | not measured (stretch) |
-| Reference spur | at most -42 | dBc |  |  |  | `spur`, schematic, behavioural oscillator of the measured gain | pending |
-| Reference spur over mismatch | at most -42 | dBc |  |  |  | `spur`, schematic, behavioural oscillator of the measured gain | pending |
-| DTC full-scale range | at least 700 | ps | 902.7 | 935.8 | 833.7 | `dtc`, schematic | met |
-| Quadrature error over mismatch | at most 2 | deg |  |  |  | `quadrature`, schematic | pending |
-| Quadrature error at corners | at most 2 | deg |  |  |  | `quadrature`, schematic | pending |
-| Counter over 1024 reference cycles in lock | 1023 to 1025 | counts | 1024 |  |  | `logic`, RTL around the real-number plant | met |
-| Loss of lock after a 1 % reference step | at most 64 | cycles | 61 |  |  | `logic`, RTL around the real-number plant | met |
-| Loss of lock after the reference stops | at most 64 | cycles | 8 |  |  | `logic`, RTL around the real-number plant | met |
-| Self-checking logic bench failures | at most 0 | checks | 2 |  |  | `logic`, RTL around the real-number plant | pending |
-| Unknown outputs after reset | at most 0 | outputs | 0 |  |  | `logic`, RTL around the real-number plant | met |
-| Supply power in lock | at most 90 | mW | 28.66 |  |  | `loop`, schematic, first ten-cycle transistor run | met |
-| Residual phase error in lock, typical | at most 100 | ps | 18.23 |  |  | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic | met |
-| Residual phase error in lock, every corner | at most 100 | ps | 18.23 | 8.449 | 31.05 | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic | met |
-| Divider periods off the selected modulus, transistors, typical | at most 0 | periods | 0 |  |  | `loop`, schematic, two ten-cycle transistor runs | met |
-| Divider periods off the selected modulus, transistors, every corner | at most 0 | periods | 0 | 0 | 0 | `loop`, schematic, two ten-cycle transistor runs | met |
-| Sign of the pump's correction in lock, transistors, typical | at least 1 |  | 1 |  |  | `loop`, schematic, two ten-cycle transistor runs | met |
-| Sign of the pump's correction in lock, transistors, every corner | at least 1 |  | 1 | 1 | 1 | `loop`, schematic, two ten-cycle transistor runs | met |
-| Sampler decision against the measured error, transistors, every corner | at most 0 | cycles | 0 | 0 | 0 | `loop`, schematic, two ten-cycle transistor runs | met |
-| Model against transistors, phase step | at most 20 | % | 2.319 | 10.91 | 6.933 | `loop`, transistor runs (schematic) against the model | met |
-| Worst fractional spur after LMS | at most -45 | dBc |  |  |  | `model`, model fitted to the schematic benches | not measured (stretch) |
-| Worst setup slack, slow and fast | at least 0 | ns |  |  |  | `flow`, logic routed by the stock flow | pending |
-| Worst hold slack, slow and fast | at least 0 | ns |  |  |  | `flow`, logic routed by the stock flow | pending |
-| Routing and antenna violations | at most 0 | violations |  |  |  | `flow`, logic routed by the stock flow | pending |
-| Lock voltage inside the tuning window at one temperature extreme, band chosen at the other | at least 50 | mV | 258.3 | 189.9 | 259.6 | `vco_drift`, schematic | met |
-| Divide-by-2 and MMD converter edges off half the tank's, every band at both window ends | at most 0 | edges | 0 | 0 | 0 | `vco`, schematic | met |
-| Divider periods off the fraction 5/8 and 1/2 ratio sequences at 1.75 GHz | at most 0 | periods | 0 | 0 | 0 | `mmd`, schematic | met |
-| Detector up and down pulse width with aligned inputs | 150 to 250 | ps | 191.5 to 192.3 | 238.7 to 240.2 | 164.8 to 165.2 | `pfd`, schematic | met |
-| DTC code steps whose delay falls | at most 0 | steps | 0 | 0 | 0 | `dtc`, schematic | met |
-| Bang-bang sampler offset, div against ref_dly | -2 to 2 | ps | 1.273 | 0.4181 | 1.018 | `bbpd`, schematic | met |
-| Bands whose Icp trim lands on an end stop after the gain measurement | at most 0 | bands | 0 | 0 | 0 | `model`, model fitted to the schematic benches | met |
-| Icp x R against the value the loop filter was sized for | -5 to 5 | % | 0.3415 | 0.05625 | 1.608 | `model`, model fitted to the schematic benches | met |
-| Largest difference between the model's fit and the committed plant of its corner, over the fields the logic reads | at most 5 | % | 0 | 0 | 0 | `model`, model fitted to the schematic benches | met |
-| Free-running frequency move beside vtune in the top with the reference running, over any 100 ns from release | at most 0.2 | MHz | 0.1075 | 0.1361 | 0.09706 | `loop`, schematic, two ten-cycle transistor runs | met |
-| Largest frequency move over any 100 ns with vtune held, from 200 ns after the start | at most 0.2 | MHz | 0.0843 | 0.08982 | 0.1122 | `vco_settle`, schematic | met |
-| Frequency move within 100 ns of a 1 mV step held on the bias core's shared PTAT gate line | at most 0.05 | MHz | 0.01473 | 0.01612 | 0.0111 | `vco_settle`, schematic | met |
-| Share of a held 20 mV vtune step reached within 5 ns, which puts the gate network's corner above about 20 MHz | at least 0.9 | share | 0.9108 | 0.9455 | 0.9171 | `vco_settle`, schematic | met |
-| Up against down current at the nominal Icp code, 0.4 V to vdd - 0.4 V | -2 to 2 | % | -0.6408 to 0.8832 | -0.9536 to 0.8122 | -0.4778 to 1.129 | `pump`, schematic | met |
-| Balance trim reach from code 32 either way, as equivalent offset | at least 15 | ps | 29.19 to 30.11 | 28.7 to 29.6 | 29.99 to 30.93 | `pump`, schematic | met |
-| Largest balance trim step, as equivalent offset | at most 1 | ps | 0.9188 to 0.9422 | 0.905 to 0.9263 | 0.9437 to 0.9679 | `pump`, schematic | met |
-| Pump gain for a 20 ps error of one sign against the other, at the window ends and vmid | -5 to 5 | % | -1.438 to 1.187 | -1.059 to 0.8735 | -4.644 to 1.61 | `pump`, schematic | met |
-| Pump bench measurements that failed | at most 0 | measures | 0 | 0 | 0 | `pump`, schematic | met |
+| Row | Limit | Unit | tt | slow | fast | Run | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Lowest band reaches 3.00 GHz | at most 3 | GHz | 2.773 | 2.64 | 2.905 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
+| Highest band reaches 3.15 GHz | at least 3.15 | GHz | 3.389 | 3.267 | 3.482 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
+| Adjacent band overlap | at least 20 | % | 63.7 | 53.65 | 64.07 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
+| Closed-loop -3 dB bandwidth | 1.5 to 2.5 | MHz | 1.578 to 1.788 | 1.676 to 2.354 | 1.583 to 2.248 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
+| Open-loop phase margin | at least 50 | deg | 57.64 to 57.82 | 57.12 to 58.87 | 54.18 to 56.3 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
+| Integrated random jitter, estimate | at most 1.5 | ps |  | 1.555 |  | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | pending |
+| Integrated random jitter, stretch | at most 1.2 | ps | 1.596 | 1.555 | 1.573 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | missed (stretch) |
+| Reference spur | at most -42 | dBc | -90.34 | -93.03 | -84 | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
+| Reference spur over mismatch | at most -42 | dBc | -104 to -83.26 (10 samples) |  |  | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
+| DTC full-scale range | at least 700 | ps | 902.7 | 935.8 | 833.7 | lobbyclock | `dtc`, schematic | met |
+| Quadrature error over mismatch | at most 2 | deg | 0.0808 to 0.6896 (30 samples) |  |  | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
+| Quadrature error at corners | at most 2 | deg | 0.1503 | 0.1602 | 0.1475 | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
+| Counter over 1024 reference cycles in lock | 1023 to 1025 | counts | 1024 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
+| Loss of lock after a 1 % reference step | at most 64 | cycles | 61 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
+| Loss of lock after the reference stops | at most 64 | cycles | 8 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
+| Self-checking logic bench failures | at most 0 | checks | 0 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
+| Unknown outputs after reset | at most 0 | outputs | 0 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
+| Supply power in lock | at most 90 | mW | 28.67 |  |  | lobbyclock | `loop`, schematic, first ten-cycle transistor run (divide-by-2 extracted) | met |
+| Residual phase error in lock, typical | at most 100 | ps | 20.35 |  |  | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
+| Residual phase error in lock, every corner | at most 100 | ps | 20.35 | 8.45 | 31.07 | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
+| Divider periods off the selected modulus, transistors, typical | at most 0 | periods | 0 |  |  | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
+| Divider periods off the selected modulus, transistors, every corner | at most 0 | periods | 0 | 0 | 0 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
+| Sign of the pump's correction in lock, transistors, typical | at least 1 |  | 1 |  |  | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
+| Sign of the pump's correction in lock, transistors, every corner | at least 1 |  | 1 | 1 | 1 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
+| Sampler decision against the measured error, transistors, every corner | at most 0 | cycles | 0 | 0 | 0 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
+| Model against transistors, phase step | at most 20 | % | 2.399 | 15.86 | 13.13 | lobbyclock | `loop`, transistor runs (schematic) against the model (divide-by-2 extracted) | met |
+| Worst fractional spur after LMS | at most -45 | dBc | -45.05 | -44.88 | -46.87 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | missed (stretch) |
+| Worst setup slack, slow and fast | at least 0 | ns | 0.1055 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
+| Worst hold slack, slow and fast | at least 0 | ns | 0.1606 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
+| Routing and antenna violations | at most 0 | violations | 0 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
+| Lock voltage inside the tuning window at one temperature extreme, band chosen at the other | at least 50 | mV | 253.7 | 191.4 | 259.7 | lobbyclock | `vco_drift`, schematic (divide-by-2 extracted) | met |
+| Divide-by-2 and MMD converter edges off half the tank's, every band at both window ends | at most 0 | edges | 0 | 0 | 0 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
+| Divider periods off the fraction 5/8 and 1/2 ratio sequences at 1.75 GHz | at most 0 | periods | 0 | 0 | 0 | lobbyclock | `mmd`, schematic | met |
+| Detector up and down pulse width with aligned inputs | 150 to 250 | ps | 191.5 to 192.3 | 238.7 to 240.2 | 164.8 to 165.2 | lobbyclock | `pfd`, schematic | met |
+| DTC code steps whose delay falls | at most 0 | steps | 0 | 0 | 0 | lobbyclock | `dtc`, schematic | met |
+| Bang-bang sampler offset, div against ref_dly | -2 to 2 | ps | 1.273 | 0.4181 | 1.018 | lobbyclock | `bbpd`, schematic | met |
+| Bands whose Icp trim lands on an end stop after the gain measurement | at most 0 | bands | 0 | 0 | 0 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
+| Icp x R against the value the loop filter was sized for | -5 to 5 | % | 0.3415 | 0.05625 | 1.608 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
+| Largest difference between the model's fit and the committed plant of its corner, over the fields the logic reads | at most 5 | % | 0.6168 | 0.9736 | 1.313 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
+| Free-running frequency move beside vtune in the top with the reference running, over any 100 ns from release | at most 0.2 | MHz | 0.1499 | 0.1824 | 0.1181 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
+| Largest frequency move over any 100 ns with vtune held, from 200 ns after the start | at most 0.2 | MHz | 0.09986 | 0.08703 | 0.08739 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
+| Frequency move within 100 ns of a 1 mV step held on the bias core's shared PTAT gate line | at most 0.05 | MHz | 0.02158 | 0.01285 | 0.01732 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
+| Share of a held 20 mV vtune step reached within 5 ns, which puts the gate network's corner above about 20 MHz | at least 0.9 | share | 0.9104 | 0.9427 | 0.9196 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
+| Up against down current at the nominal Icp code, 0.4 V to vdd - 0.4 V | -2 to 2 | % | -0.6408 to 0.8832 | -0.9536 to 0.8122 | -0.4778 to 1.129 | lobbyclock | `pump`, schematic | met |
+| Balance trim reach from code 32 either way, as equivalent offset | at least 15 | ps | 29.19 to 30.11 | 28.7 to 29.6 | 29.99 to 30.93 | lobbyclock | `pump`, schematic | met |
+| Largest balance trim step, as equivalent offset | at most 1 | ps | 0.9188 to 0.9422 | 0.905 to 0.9263 | 0.9437 to 0.9679 | lobbyclock | `pump`, schematic | met |
+| Pump gain for a 20 ps error of one sign against the other, at the window ends and vmid | -5 to 5 | % | -1.438 to 1.187 | -1.059 to 0.8735 | -4.644 to 1.61 | lobbyclock | `pump`, schematic | met |
+| Pump bench measurements that failed | at most 0 | measures | 0 | 0 | 0 | lobbyclock | `pump`, schematic | met |
+| Quadrature error of the drawn divide-by-2, every corner | at most 2 | deg | 0.1503 | 0.1602 | 0.1475 | div2 | `quadrature`, extracted layout | met |
 
 Rows judged at one corner alone:
 
@@ -218,27 +220,28 @@ Rows judged at one corner alone:
 - hold_slack: the flow script times its own slow and fast corners
 - route_violations: the flow script routes once, with no corner
 
+### Layout
+
+| Run | Check | Cell | Status | Result |
+|---|---|---|---|---|
+| div2 | DRC | div2 | pass | no violation |
+| div2 | LVS | div2 | pass | 20 devices and 9 ports match |
+| div2 | PEX | div2 | pass | 460.2 fF and 0 resistors of wiring in build/signoff/div2/netlists/div2.spice |
+
+| Run | Figure | Value |
+|---|---|---|
+| div2 | div2.area_um2 | 2988 |
+| div2 | div2.wiring_fF | 460.2 |
+
 ### Open items
 
 A pending row is printed and judged, and it stays open until it is met. The project's own items are parts and runs that are not finished.
 
 | Item | Reason |
 |---|---|
-| jitter | device noise (.noise at the cycle's bias points and the oscillator's impulse sensitivity) does not feed the budget yet, so the model bench prints no jitter estimate |
-| reference_spur | the spur bench (detector, pump and filter around a behavioural oscillator) is not built yet |
-| reference_spur_mismatch | the spur bench is not built yet, so its mismatch samples are not run |
-| quadrature | the quadrature bench and the drawn, extracted divide-by-2 are not built yet |
-| quadrature_corners | the quadrature bench and the drawn, extracted divide-by-2 are not built yet |
-| logic_bench | 2 failures in one listed miss (make bist on the plants the model bench regenerated, RTL): R4's level-sampler case at 31.4375 on the tt plant no longer drives the oscillator above its divider stop (target + 20 MHz), so it does not test the watchdog; band 2 now reads 7.5 MHz above the target, the second search trial counts 257 and the search never tries band 1, while the logic and the plant behave as specified (a trace of the search, the bands and the taps); a ratio taken from each plant would restore the stimulus |
-| setup_slack | flow/run_flow.py routes the logic through the stock flow but is not a CI bench yet; run outside CI it gave -0.53 ns at slow with the 5 % derate: the ratio sum to the ratio outputs and the counter's 14-bit subtraction map to ripple adders, and bal[5], which resets to 1, becomes an inverter and a set flop |
-| hold_slack | flow/run_flow.py is not a CI bench yet; run outside CI it gave +0.18 ns at fast |
-| route_violations | flow/run_flow.py is not a CI bench yet; run outside CI it gave 0 routing and 0 antenna violations |
-| budget | the noise budget and its known-answer tests are built, but no device noise spectra feed it yet |
-| spur | reference spur bench with the oscillator's gain |
-| div2_layout | layout/div2.py draws the block with 0 DRC errors and an LVS match in a trial configuration outside CI (2988 um2, 460 fF of wiring from the extraction, 0.14 deg quadrature on the div2 deck at tt); signoff/div2.toml, the layout key in signoff/lobbyclock.toml and the removal of the schematic's wire loads are not in yet |
-| flow | flow/ takes the logic through the stock flow at slow and fast with a 5 % derate (8 minutes, 22 CPU-minutes on 4 threads), but it is not a bench of signoff/lobbyclock.toml yet and setup misses at slow |
-| datasheet | datasheet and make target |
-| fault_layout | a layout slip in the drawn divide-by-2 |
+| jitter | the model bench's estimate (schematic, divide-by-2 extracted) is 1.555 ps at slow against 1.5 ps, of which the DTC's ramp current noise is 1.50 ps: the ramp source mirrors a w=1 l=0.5 diode 40 times, whose flicker noise the loop passes below its bandwidth (build/jitter_s6/r2/model_slow); a 10 kHz filter on the ramp source's gate gave 0.49 ps at slow but moved the DTC's step and INL, so it is not in (first attempt) |
+| ci_cpu | the CI run of commit acfa776 took 66 minutes and 372 CPU-minutes on 8 cores against about 60 and 200: signoff starts every corner, sample and fault at once (a load of 12 to 23), the model bench runs again at three corners in the pump_mirror fault with its noise runs, and the flow takes 27 CPU-minutes |
+| model_noise_cpu | the noise decks add 575 s of CPU to the model bench at fast against about 200 s at tt and slow, because every DC sweep point of the kit cells needs gmin stepping under the HSPICE compatibility mode of the run folder's .spiceinit |
 | r4_level_sampler_tt | listed miss of the logic bench, printed as listed_failures = 2 and not counted in logic.failures: R4's level-sampler case at 31.4375 on the tt plant no longer drives the oscillator above its divider stop (target + 20 MHz), so it does not test the watchdog; band 2 reads 7.5 MHz above the target, the second search trial counts 257 and the search never tries band 1, while the logic and the plant behave as specified (a trace of the search, the bands and the taps); the case at a ratio between bands 4 and 2 of each plant passes on all three plants |
 | icp_mid_trim | typical takes Icp code 2 at trim target 133, not the mid-trim code 3, because a target that centres typical puts two slow bands on an end stop and the fast bandwidth at 2.63 MHz with the trim's 0.2 steps |
 | pump_crossing_mismatch | at the fast_hot_low crossing (ff, 1.71 V, 105 C) the pump's up and down currents differ by up to 2.69 % over the window against the project's 2 % (pump bench outside CI, schematic) |
@@ -259,7 +262,9 @@ Phase error and vtune at each reference cycle at tt, from the loop bench's settl
 
 ### Phase noise by source
 
-The plot `doc/plots/phase_noise.png` is not in this tree yet. Its generator `doc/plots/phase_noise.py` is not in this tree either. Phase noise at a quadrature output by source. It is an estimate from simulated sensitivities and device noise.
+![Phase noise by source](plots/phase_noise.png)
+
+Phase noise at a quadrature output by source. It is an estimate from simulated sensitivities and device noise. Drawn by `doc/plots/phase_noise.py`.
 
 ### Divide-by-2 layout
 

@@ -217,6 +217,9 @@ class Script:
     def text(self):
         return "\n".join(self.lines)
 
+    def control(self):
+        return "\n".join([".control", "set num_threads=1", "option numdgt=12", self.text(), ".endc", ".end", ""])
+
 
 def tank_noise_deck(corner, band, volts, points):
     """The oscillator with its tank held at each (tank_p, tank_n) point, read for its noise currents.
@@ -273,13 +276,7 @@ rft ftail xvco.tail 1e12 noisy=0
 ht nt 0 vst 1
 itrim 0 itail dc 0
 
-.control
-set num_threads=1
-option numdgt=12
-{script.text()}
-.endc
-.end
-"""
+{script.control()}"""
 
 
 def pump_noise_deck(corner, volts, code):
@@ -317,13 +314,7 @@ vsf fvt fvtune 0
 hf nfilter 0 vsf 1
 xfilter fvtune 0 loop_filter
 
-.control
-set num_threads=1
-option numdgt=12
-{script.text()}
-.endc
-.end
-"""
+{script.control()}"""
 
 
 # Switching blocks: each input is swept until the output sits at mid-supply,
@@ -385,13 +376,7 @@ vdig vdig 0 {{vdd}}
 
 {circuit}
 
-.control
-set num_threads=1
-option numdgt=12
-{script.text()}
-.endc
-.end
-"""
+{script.control()}"""
 
 
 def code_high():

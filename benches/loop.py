@@ -13,10 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
 import model.bench  # noqa: E402
+import model.budget  # noqa: E402
 import model.cycles  # noqa: E402
 import model.equations  # noqa: E402
+import model.noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model.bench import BenchError, Corner, side_by_side  # noqa: E402
+from model.netlist import NetlistError, instance, subckt_ports, top_body  # noqa: E402
+import model.runner  # noqa: E402
+from model.runner import BenchError, Corner, cpu_seconds, job_count, side_by_side  # noqa: E402
 
 ROOT = Path.cwd()
 F_REF = 100e6
@@ -109,7 +113,7 @@ SAMPLER_INPUT = model.bench.SAMPLER_INPUT
 LEVELS = ["spice/mmd.spice", "spice/lane_driver.spice", "spice/lobbyclock.spice", "benches/sampler_clock.spice"]
 LOGIC_TOP = "benches/lobbyclock_cosim.sv"
 LOGIC_SOURCES = "rtl/sources.f"
-TOP_PORTS = model.bench.subckt_ports(ROOT / "spice/lobbyclock.spice", "lobbyclock")
+TOP_PORTS = subckt_ports(ROOT / "spice/lobbyclock.spice", "lobbyclock")
 
 
 def logic_outputs(text):
@@ -154,7 +158,7 @@ def say(text):
 
 
 def ngspice(corner, name, deck):
-    return model.bench.ngspice(corner, name, deck, tell=say)
+    return model.runner.ngspice(corner, name, deck, tell=say)
 
 
 def buffered(names, supply="vdig"):
@@ -270,12 +274,12 @@ rdivq div_raw divq 1k
 xdivbuf divq 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_16
 
 * Transistor blocks
-{model.bench.instance("xbias", "bias")}
+{instance("xbias", "bias")}
 xrefbuf ref 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
-{model.bench.instance("xdtc", "dtc", {"ref": "ref_buf"})}
-{model.bench.instance("xpfd", "pfd", {"ref": "ref_dly"})}
-{model.bench.instance("xbbpd", "bbpd")}
-{model.bench.instance("xcp", "cp")}
+{instance("xdtc", "dtc", {"ref": "ref_buf"})}
+{instance("xpfd", "pfd", {"ref": "ref_dly"})}
+{instance("xbbpd", "bbpd")}
+{instance("xcp", "cp")}
 xfilter vtune 0 loop_filter
 cw_ref_dly ref_dly 0 8f
 cw_div div 0 15f
@@ -316,7 +320,7 @@ def settling_run(corner, presets):
         try:
             ngspice(corner, "settle", settling_deck(corner, presets, image, first_ref_edge, stop, max_step))
             break
-        except model.bench.BenchError as error:
+        except BenchError as error:
             if "Timestep too small" not in str(error) or max_step == SETTLE_MAX_STEPS[-1]:
                 raise
             say(f"the settling run stopped with a time step too small at a {max_step * 1e12:.0f} ps largest "
@@ -604,7 +608,7 @@ def oscillator_names(vectors):
     The lane loads sit outside the top in both decks and keep their names. Supplies,
     vtune and the controls keep the top's own operating point.
     """
-    body, kept = model.bench.top_body(model.bench.OSCILLATOR_SKIPPED)
+    body, kept = top_body(model.bench.OSCILLATOR_SKIPPED)
     nets = set()
     for line in body.splitlines():
         words = line.split(";")[0].split()
@@ -996,11 +1000,30 @@ def attempt(task):
         return None, error
 
 
+def model_bench():
+    """Block fits, loop equations at every lock target, fractional spur, noise estimate, plant and real-number loop."""
+    corner = Corner()
+    say(f"corner {corner.name}, vdd {corner.vdd} V, model, {job_count()} ngspice runs at once")
+    fit, bands, locks = model.bench.close_loops(corner)
+    model.bench.print_fractional_spur(fit)
+
+    # Estimate random jitter from device noise at 3.125 GHz
+    try:
+        total, record = model.noise.jitter(corner, fit, locks)
+        fit["sampler_noise_s"] = model.noise.sampler_jitter(record)
+    except (model.noise.NoiseError, model.budget.BudgetError) as error:
+        raise BenchError(f"noise budget: {error}") from None
+    print(f"jitter_ps = {total * 1e12:.4f}")
+
+    # Write the plant with the sampler's measured noise
+    model.bench.check_plant(corner, fit, bands)
+
+
 def main():
     if sys.argv[1:] == ["--model"]:
         start = clock.monotonic()
-        model.bench.main()
-        print(f"bench_cpu_s = {model.bench.cpu_seconds():.1f}")
+        model_bench()
+        print(f"bench_cpu_s = {cpu_seconds():.1f}")
         print(f"bench_wall_s = {clock.monotonic() - start:.1f}")
         return
     if sys.argv[1:] not in ([], ["--whole"]):
@@ -1011,7 +1034,7 @@ def main():
     start = clock.monotonic()
     corner = Corner()
     say(f"corner {corner.name}, vdd {corner.vdd} V, {mode.replace('_', ' ')}, "
-        f"{model.bench.job_count()} ngspice runs at once")
+        f"{job_count()} ngspice runs at once")
     presets = loop_presets(corner, lock_fit(corner))
     print(f"preset_band = {presets['band']}")
     print(f"preset_vtune_v = {presets['vtune']:.4f}")
@@ -1043,12 +1066,13 @@ def main():
             print(f"{name} = {value:.6g}")
         if settle_error is not None:
             raise SystemExit(f"loop: the settling run failed: {settle_error}")
-    print(f"bench_cpu_s = {model.bench.cpu_seconds():.1f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
     print(f"bench_wall_s = {clock.monotonic() - start:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, model.bench.BenchError, model.cycles.CycleError, model.equations.LoopError) as error:
+    except (MeasureError, BenchError, model.cycles.CycleError, model.equations.LoopError,
+            NetlistError) as error:
         raise SystemExit(f"loop: {error}") from None

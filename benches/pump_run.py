@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model.bench import failed_lines  # noqa: E402
+from model.runner import failed_lines  # noqa: E402
 
 # The pulse deck waits for the detector's reset pulse and the pump's currents,
 # so the decks run in two pairs.

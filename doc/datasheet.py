@@ -16,6 +16,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.netlist import NetlistError, subckt_ports  # noqa: E402
+
 DEFAULT_OUT = ROOT / "doc" / "datasheet.md"
 DEFAULT_REPORTS = "build/signoff"
 TOP_SPICE = "spice/lobbyclock.spice"
@@ -516,20 +519,6 @@ def judge_rows(configuration, report, source):
 
 # Ports and registers
 
-def spice_ports(path, name):
-    lines = Path(path).read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise DatasheetError(f"{path} holds no subcircuit {name}")
-
-
 def module_text(path, name):
     text = re.sub(r"//[^\n]*", "", Path(path).read_text())
     match = re.search(rf"\bmodule\s+{name}\b(.*?)\bendmodule\b", text, re.S)
@@ -736,7 +725,10 @@ def results_table(judged, corners):
 
 
 def write_datasheet(root, configurations, reports, runs, judged, pending, allowed_missing):
-    top_ports = spice_ports(root / TOP_SPICE, "lobbyclock")
+    try:
+        top_ports = subckt_ports(root / TOP_SPICE, "lobbyclock")
+    except NetlistError as error:
+        raise DatasheetError(str(error)) from None
     logic = logic_ports(root / TOP_LOGIC, "lobbyclock_logic")
     register_map = registers(root / REGISTERS, root / TOP_LOGIC)
     bits = status_bits(root / TOP_LOGIC)

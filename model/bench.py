@@ -1,14 +1,8 @@
 """Model bench"""
 
 import math
-import os
-import re
-import resource
 import subprocess
 import sys
-import threading
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,13 +12,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-from model.cycles import CycleError  # noqa: E402
-from model.equations import Loop, LoopError  # noqa: E402
+from model.equations import Loop  # noqa: E402
+from model.netlist import bits_of, instance, subckt_ports, top_body  # noqa: E402, F401
+from model.runner import BenchError, ngspice, say, side_by_side  # noqa: E402
 
 F_REF = 100e6
 T_REF = 1 / F_REF
 TARGETS = [3.000e9, 3.0375e9, 3.075e9, 3.1125e9, 3.125e9, 3.150e9]
-WINDOW_MARGIN = 0.4
 BANDS = 8
 
 # Gain measurement and Icp trim, as the logic runs them
@@ -88,202 +82,9 @@ DETECTOR_FIRST_SKEW = -100e-12
 DETECTOR_ALIGNED = 2
 
 
-def say(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
-
-
-class BenchError(RuntimeError):
-    """A simulation or measurement that failed."""
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set; run this through signoff") from None
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-        self.vmid = self.vdd / 2
-        self.vtune_min = WINDOW_MARGIN
-        self.vtune_max = self.vdd - WINDOW_MARGIN
-
-    def includes(self, levels=()):
-        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        return "\n".join(lines + [f'.include "{ROOT / level}"' for level in levels])
-
-
-def job_count():
-    """ngspice runs allowed at once, from NGSPICE_JOBS."""
-    text = os.environ.get("NGSPICE_JOBS", "3")
-    try:
-        count = int(text)
-    except ValueError:
-        raise BenchError(f"NGSPICE_JOBS = {text!r} is not a whole number") from None
-    if count < 1:
-        raise BenchError(f"NGSPICE_JOBS = {count} must be at least 1")
-    return count
-
-
-SLOTS = threading.BoundedSemaphore(job_count())
-
-
-def ngspice(corner, name, deck, tell=None):
-    """Run one deck in the corner's folder, one ngspice thread, and return its log.
-
-    At most NGSPICE_JOBS decks run at once, whatever thread starts them. The
-    logic's progress lines are passed on as they come.
-    """
-    tell = tell or say
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    path.write_text(deck)
-    lines = []
-    with SLOTS:
-        tell(f"running {name}")
-        start = time.monotonic()
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            lines.append(line)
-            if line.startswith("progress:"):
-                tell(f"{name} {line[9:].strip()}")
-        process.stdout.close()
-
-        # Reap the run here to read its own CPU time, since runs overlap
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        wall = time.monotonic() - start
-    text = "".join(lines)
-    log.write_text(text)
-    bad = failed_lines(text)
-    if process.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name} (exit {process.returncode}): {bad[:2]}; see {log}")
-    tell(f"{name} took {usage.ru_utime + usage.ru_stime:.0f} s of CPU in {wall:.0f} s")
-    return text
-
-
-def side_by_side(tasks):
-    """Results of the callables, run at once in threads. The first failure is raised once all have ended."""
-    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
-        futures = [pool.submit(task) for task in tasks]
-        results, failure = [], None
-        for future in futures:
-            try:
-                results.append(future.result())
-            except BaseException as error:  # noqa: BLE001
-                failure = failure or error
-                results.append(None)
-    if failure is not None:
-        raise failure
-    return results
-
-
-def cpu_seconds():
-    """CPU time of every finished child so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-# Netlist helpers
-
-def subckt_ports(path, name):
-    """Port names of a subcircuit, from its .subckt line and the lines that continue it."""
-    lines = Path(path).read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise BenchError(f"{path} holds no subcircuit {name}")
-
-
-def cell_ports(cell):
-    """Port names of one of the project's cells, as the run's netlist holds it, else as its file does."""
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist and Path(netlist).exists():
-        try:
-            return subckt_ports(netlist, cell)
-        except BenchError:
-            pass
-    return subckt_ports(ROOT / "spice" / f"{cell}.spice", cell)
-
-
-def instance(label, cell, nets=None):
-    """An instance of one of the project's cells by its port names, each renamed through nets."""
-    nets = nets or {}
-    ports = cell_ports(cell)
-    return f"{label} " + " ".join(nets.get(port, "0" if port == "vss" else port) for port in ports) + f" {cell}"
-
-
-def bits_of(cell, name):
-    """How many single-bit ports name0, name1, ... the cell has."""
-    return sum(1 for port in cell_ports(cell) if re.fullmatch(rf"{name}\d+", port))
-
-
-def top_body(skipped):
-    """The analog top's lines without the instances in skipped, as a deck's own lines on ground.
-
-    Capacitors and resistors on nets that no kept instance reaches are dropped too.
-    """
-    lines, inside, header = [], False, False
-    for line in (ROOT / "spice/lobbyclock.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and words[1] == "lobbyclock":
-            inside, header = True, True
-            continue
-        if header and line.startswith("+"):
-            continue
-        header = False
-        if not inside:
-            continue
-        if words and words[0].lower() == ".ends":
-            break
-        lines.append(re.sub(r"\bvss\b", "0", line))
-    kept, nets = [], set()
-    for line in lines:
-        words = line.split(";")[0].split()
-        if words and words[0][0].lower() == "x" and words[0].lower() not in skipped:
-            kept.append(line)
-            nets.update(words[1:-1])
-    body = []
-    for line in lines:
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            body.append(line)
-        elif words[0][0].lower() == "x":
-            if words[0].lower() not in skipped:
-                body.append(line)
-        elif all(net == "0" or net in nets for net in words[1:3]):
-            body.append(line)
-    names = [line.split()[0].lower() for line in kept]
-    return "\n".join(body), names
-
-
 # The balance trim is centred at its top bit, code 32 of six bits
 BALANCE_BITS = bits_of("cp", "bal")
 BALANCE_CODE = 1 << (BALANCE_BITS - 1)
-
-
-def failed_lines(text):
-    """Lines of an ngspice log that void its run.
-
-    The varactor model's cosh() overflows in the first Newton steps of an
-    oscillator's operating point, which ngspice then finds by gmin or source
-    stepping. That message is accepted only where a transient went on to finish.
-    """
-    finished = "No. of Data Rows" in text
-    return [line for line in text.splitlines()
-            if (line.lower().startswith(("error", "fatal")) and not (finished and "out of range for cosh" in line))
-            or "simulation(s) aborted" in line or "Timestep too small" in line]
 
 
 def buffered(name, level, supply="vdig"):
@@ -948,16 +749,16 @@ def plant_lines(fit, bands, corner):
         values[f"band_kvco_hz_per_v_{band.index}"] = band.kvco
     for band in bands:
         values[f"band_kvco2_hz_per_v2_{band.index}"] = band.kvco2
-    values |= {key: fit[key] for key in ("dtc_offset_s", "dtc_step_s", "dtc_inl_s", "sampler_offset_s")}
+    values |= {key: fit[key] for key in ("dtc_offset_s", "dtc_step_s", "dtc_inl_s", "sampler_offset_s",
+                                         "sampler_noise_s")}
 
-    # The sampler's noise needs .noise, and the oscillator's slow bias settling a
-    # run far longer than this bench's, so both stand at zero, which the plant
-    # reads as absent
-    values["sampler_noise_s"] = 0.0
     values["bal_step_s"] = fit["bal_step_s"]
+
+    # The oscillator's slow bias settling needs a run far longer than this
+    # bench's, so it stands at zero, which the plant reads as settled
     values["bias_offset_hz"] = 0.0
     values["bias_tau_s"] = 0.0
-    heading = (f"# Generated by the model bench (model/bench.py, make model CORNER={corner.name}) "
+    heading = (f"# Generated by the model bench (benches/loop.py --model with model/bench.py, make model CORNER={corner.name}) "
                f"from transistor runs at corner {corner.name} (schematics, the divide-by-2 from its extracted layout)")
     return [heading] + [f"{name} {value:.9g}" for name, value in values.items()]
 
@@ -1044,10 +845,8 @@ def balance_step(detector, probe, steps):
     return (offsets[1] - offsets[0]) / steps
 
 
-def main():
-    corner = Corner()
-    say(f"corner {corner.name}, vdd {corner.vdd} V, {job_count()} ngspice runs at once")
-    start, wall = cpu_seconds(), time.monotonic()
+def close_loops(corner):
+    """Fit the blocks at the corner and close the loop at every lock target; return the fit, bands and lock points."""
 
     # Measure the blocks
     fit, bands, locks = measure_blocks(corner)
@@ -1116,7 +915,22 @@ def main():
     print(f"vtune_cap_pf = {mid['vtune_cap_f'] * 1e12:.4g}")
     print(f"c2_total_pf = {fit['c2_f'] * 1e12:.4g}")
 
-    # Write the plant and compare it with the committed one
+    fit["bands"] = bands
+    fit["f_ref"] = F_REF
+    return fit, bands, locks
+
+
+def print_fractional_spur(fit):
+    """Print the worst fractional spur after LMS convergence."""
+    from model.spurs import SpurError, worst_fractional_spur
+    try:
+        print(f"fractional_spur_dbc = {worst_fractional_spur(fit, say):.2f}")
+    except SpurError as error:
+        raise BenchError(f"fractional spur: {error}") from None
+
+
+def check_plant(corner, fit, bands):
+    """Write the fitted plant, compare it with the committed one and run the real-number loop on it."""
     plant = corner.folder / f"plant_{corner.name}.txt"
     plant.write_text("\n".join(plant_lines(fit, bands, corner)) + "\n")
     say(f"plant written to {plant}")
@@ -1130,31 +944,3 @@ def main():
     lock_cycles, failures = real_number_loop(corner, plant)
     print(f"rnm_lock_us = {lock_cycles * T_REF * 1e6:.2f}")
     print(f"rnm_failures = {failures:.0f}")
-
-    fit["bands"] = bands
-    fit["f_ref"] = F_REF
-
-    # Estimate the worst fractional spur after LMS convergence
-    from model.spurs import SpurError, worst_fractional_spur
-    try:
-        print(f"fractional_spur_dbc = {worst_fractional_spur(fit, say):.2f}")
-    except SpurError as error:
-        raise BenchError(f"fractional spur: {error}") from None
-
-    # Estimate random jitter from device noise at 3.125 GHz. The import stays here
-    # because model.noise builds on this module.
-    from model import budget, noise
-    try:
-        print(f"jitter_ps = {noise.jitter(corner, fit, locks) * 1e12:.4f}")
-    except (noise.NoiseError, budget.BudgetError) as error:
-        raise BenchError(f"noise budget: {error}") from None
-    print(f"model_cpu_s = {cpu_seconds() - start:.1f}")
-    print(f"model_wall_s = {time.monotonic() - wall:.1f}")
-    return fit
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasureError, LoopError, CycleError) as error:
-        raise SystemExit(f"model: {error}") from None

@@ -332,32 +332,61 @@ def estimate(record, points=2001):
     return f, output, jitters, total
 
 
-def latest_records(root, corners=("slow", "tt", "fast")):
-    """The newest noise record under root for each corner that has one."""
+# The main sign-off run's model bench, and make model's runs
+MAIN_RUN = Path("build/signoff/lobbyclock/spec/model")
+MODEL_RUNS = Path("build/model")
+
+
+def from_fault(path):
+    """Whether a record lies in a planted fault's folder of a sign-off run."""
+    return "faults" in Path(path).parts
+
+
+def run_records(root, corners=("slow", "tt", "fast")):
+    """The noise record of each corner: the main sign-off run's, else the newest that make model wrote.
+
+    A record from a planted fault's run describes a broken design, so it is never taken.
+    """
+    root = Path(root)
     found = {}
     for corner in corners:
-        paths = sorted(Path(root).glob(f"**/noise_{corner}.json"), key=lambda path: path.stat().st_mtime)
+        main = root / MAIN_RUN / corner / f"noise_{corner}.json"
+        if main.is_file():
+            found[corner] = main
+            continue
+        paths = [path for path in (root / MODEL_RUNS).glob(f"**/noise_{corner}.json")
+                 if not from_fault(path.relative_to(root))]
         if paths:
-            found[corner] = paths[-1]
+            found[corner] = max(paths, key=lambda path: path.stat().st_mtime)
     return found
 
 
-def main():
-    root = Path(__file__).resolve().parents[1]
-    records = latest_records(root / "build")
+def main(arguments=None, root=None):
+    root = Path(root) if root is not None else Path(__file__).resolve().parents[1]
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments:
+        records = {}
+        for text in arguments:
+            path = Path(text).resolve()
+            if from_fault(path):
+                print(f"budget: {text} comes from a planted fault's run, so it is not read", file=sys.stderr)
+                return 1
+            records[path.stem.removeprefix("noise_")] = path
+    else:
+        records = run_records(root)
     if not records:
-        print("budget: no noise record under build/, run the model bench first (make model CORNER=slow)",
-              file=sys.stderr)
+        print(f"budget: no noise record in {MAIN_RUN} or {MODEL_RUNS}, run the model bench first "
+              "(make model CORNER=slow)", file=sys.stderr)
         return 1
     status = 0
     for corner, path in records.items():
         try:
             record = json.loads(path.read_text())
-            print(f"budget: corner {corner}, from {path.relative_to(root)}, an estimate from simulated "
-                  f"sensitivities and device noise on the {record.get('origin', 'netlist the record does not name')}",
-                  flush=True)
+            print(f"budget: corner {corner}, from {path.relative_to(root) if path.is_relative_to(root) else path}, "
+                  f"an estimate from simulated sensitivities and device noise on the "
+                  f"{record.get('origin', 'netlist the record does not name')}", flush=True)
             _, _, jitters, total = estimate(record)
-        except (BudgetError, ValueError) as error:
+        except (BudgetError, ValueError, OSError) as error:
             print(f"budget: {corner}: {error}", file=sys.stderr)
             status = 1
             continue

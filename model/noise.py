@@ -7,6 +7,8 @@ import numpy as np
 
 import model.bench as bench
 from model import budget
+from model.netlist import instance, top_body
+from model.runner import ngspice, say, side_by_side
 from measure import crossings, read_figure, read_wrdata, trapezoid_lowering
 
 TARGET = 3.125e9
@@ -228,7 +230,7 @@ def tank_noise_deck(corner, band, volts, points):
     the tank at that point of the cycle. vgate and the tail's voltage are read at
     the first point, where the tank is balanced.
     """
-    body, _ = bench.top_body(bench.OSCILLATOR_SKIPPED | LANES)
+    body, _ = top_body(bench.OSCILLATOR_SKIPPED | LANES)
     script = Script()
     first_p, first_n = points[0]
     script.lines += ["op", "let vtail = v(xvco.tail)", 'set tail_volts = "$&vtail"', 'echo "tail_volts = $tail_volts"']
@@ -295,11 +297,11 @@ vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 
 * pump held at the lock point's vtune
-{bench.instance("xbias", "bias")}
+{instance("xbias", "bias")}
 vtm vt 0 dc {volts:.5f} ac 1
 vsm vt vtune 0
 hm npump 0 vsm 1
-{bench.instance("xpump", "cp")}
+{instance("xpump", "cp")}
 {bench.buffered("up", 0)}
 {bench.buffered("upb", "{vdd}")}
 {bench.buffered("dn", 0)}
@@ -372,7 +374,7 @@ def block_deck(corner, title, circuit, script, levels=()):
 {NOISE_HEADER}
 vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
-{bench.instance("xbias", "bias")}
+{instance("xbias", "bias")}
 
 {circuit}
 
@@ -544,10 +546,10 @@ def noise_record(corner, fit, locks):
     folder = corner.folder
 
     # Kicked run, its twin and the pump side by side
-    bench.side_by_side([
-        lambda: bench.ngspice(corner, "isf_kick", isf_deck(corner, band, volts, times, 1.0, "isf_kick")),
-        lambda: bench.ngspice(corner, "isf_twin", isf_deck(corner, band, volts, times, 0.0, "isf_twin")),
-        lambda: bench.ngspice(corner, "pump_noise", pump_noise_deck(corner, volts, target["icp_code"]))])
+    side_by_side([
+        lambda: ngspice(corner, "isf_kick", isf_deck(corner, band, volts, times, 1.0, "isf_kick")),
+        lambda: ngspice(corner, "isf_twin", isf_deck(corner, band, volts, times, 0.0, "isf_twin")),
+        lambda: ngspice(corner, "pump_noise", pump_noise_deck(corner, volts, target["icp_code"]))])
     names = ["v(tank_p)", "v(tank_n)", "v(i_p)", "v(i_n)"]
     kicked = read_wrdata(folder / "isf_kick.txt", names)
     twin = read_wrdata(folder / "isf_twin.txt", names)
@@ -576,8 +578,8 @@ def noise_record(corner, fit, locks):
     # Tank noise at the bias points and the switching blocks side by side
     decks = {"tank": tank_noise_deck(corner, band, volts, points)}
     decks |= {name: deck for name, deck in switching_decks(corner, common, clock).items()}
-    logs = dict(zip(decks, bench.side_by_side([
-        lambda name=name, deck=deck: bench.ngspice(corner, f"noise_{name}", deck) for name, deck in decks.items()])))
+    logs = dict(zip(decks, side_by_side([
+        lambda name=name, deck=deck: ngspice(corner, f"noise_{name}", deck) for name, deck in decks.items()])))
     white = [read_spectrum(folder / f"tank_white_{index}.txt")[1][0] ** 2 for index in range(len(points))]
     lows = [read_spectrum(folder / f"tank_low_{index}.txt") for index in range(len(points))]
     point_phases = np.arange(len(points)) * 2 * math.pi / len(points)
@@ -651,20 +653,20 @@ def sampler_jitter(record):
 
 
 def jitter(corner, fit, locks):
-    """Run the noise decks, write the corner's noise record and print its figures; return the jitter in s."""
+    """Run the noise decks, write the corner's noise record and print its figures; return the jitter in s and the record."""
     record = noise_record(corner, fit, locks)
     path = corner.folder / f"noise_{corner.name}.json"
     path.write_text(json.dumps(record, indent=1) + "\n")
-    bench.say(f"noise record written to {path}")
+    say(f"noise record written to {path}")
     _, _, jitters, total = budget.estimate(record)
     values = record["values"]
     charge = tank_charge(values["tank_swing_v"], corner)
-    bench.say(f"impulse sensitivity: rms {values['isf_rms_rad_per_c']:.4g} rad/C, mean {values['isf_dc_rad_per_c']:.4g} "
+    say(f"impulse sensitivity: rms {values['isf_rms_rad_per_c']:.4g} rad/C, mean {values['isf_dc_rad_per_c']:.4g} "
               f"rad/C, fundamental {values['isf_first_rad_per_c']:.4g} rad/C; the {LINEARITY_CHARGE * 1e15:g} fC kick "
               f"reads {values['kick_linearity']:.4f} of the {KICK_CHARGE * 1e15:g} fC curve at "
               f"{values['kick_linearity_phase_deg']:.0f} deg")
     for name, _, _ in budget.SOURCES:
-        bench.say(f"jitter estimate, {name}: {jitters[name] * 1e15:.1f} fs")
+        say(f"jitter estimate, {name}: {jitters[name] * 1e15:.1f} fs")
     figures = {"isf_gamma_rms": values["isf_rms_rad_per_c"] * charge,
                "isf_gamma_dc": values["isf_dc_rad_per_c"] * charge,
                "isf_gamma_first": values["isf_first_rad_per_c"] * charge,
@@ -674,7 +676,7 @@ def jitter(corner, fit, locks):
     figures |= {f"jitter_{name}_fs": jitters[name] * 1e15 for name, _, _ in budget.SOURCES}
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
-    return total
+    return total, record
 
 
 def tank_charge(swing, corner):

@@ -7,6 +7,7 @@ and Steps 5 to 7.
 """
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -327,3 +328,40 @@ def test_pump_noise_is_charge_over_the_reset_pulse():
     assert noise[0] == pytest.approx(1.111e-34, rel=0.03)
     quiet["values"]["pump_on_s"] = 0.5e-9
     assert budget.source_timing(quiet, BAND_F)["pump"][0] == pytest.approx(2 * noise[0], rel=0.03)
+
+
+# Records that make budget reads
+
+def write_record(path, age):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("{}")
+    os.utime(path, (age, age))
+    return path
+
+
+def test_main_run_record_comes_before_newer_model_runs(tmp_path):
+    main = write_record(tmp_path / budget.MAIN_RUN / "slow" / "noise_slow.json", 1000)
+    write_record(tmp_path / budget.MODEL_RUNS / "slow/spec/model/slow/noise_slow.json", 2000)
+    assert budget.run_records(tmp_path, ("slow",)) == {"slow": main}
+
+
+def test_newest_model_run_record_without_a_main_run(tmp_path):
+    write_record(tmp_path / budget.MODEL_RUNS / "a/noise_tt.json", 1000)
+    newer = write_record(tmp_path / budget.MODEL_RUNS / "b/noise_tt.json", 2000)
+    assert budget.run_records(tmp_path, ("tt",)) == {"tt": newer}
+    newest = write_record(tmp_path / budget.MODEL_RUNS / "0/noise_tt.json", 3000)
+    assert budget.run_records(tmp_path, ("tt",)) == {"tt": newest}
+
+
+def test_fault_records_are_never_taken(tmp_path):
+    write_record(tmp_path / budget.MODEL_RUNS / "faults/pump_mirror/run/noise_fast.json", 5000)
+    kept = write_record(tmp_path / budget.MODEL_RUNS / "fast/noise_fast.json", 1000)
+    assert budget.run_records(tmp_path, ("fast",)) == {"fast": kept}
+    fault = write_record(tmp_path / "build/signoff/lobbyclock/faults/pump_mirror/run/spec/model/slow/noise_slow.json", 9)
+    assert budget.run_records(tmp_path, ("slow",)) == {}
+    assert budget.main([str(fault)]) == 1
+
+
+def test_no_record_fails(tmp_path):
+    assert budget.run_records(tmp_path) == {}
+    assert budget.main([], root=tmp_path) == 1

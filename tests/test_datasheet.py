@@ -202,7 +202,7 @@ def test_run_inputs_against_the_tree(tmp_path):
 # Ports, registers and modes
 
 def test_ports_of_the_analog_top():
-    ports = datasheet.spice_ports(ROOT / datasheet.TOP_SPICE, "lobbyclock")
+    ports = datasheet.subckt_ports(ROOT / datasheet.TOP_SPICE, "lobbyclock")
     logic = datasheet.logic_ports(ROOT / datasheet.TOP_LOGIC, "lobbyclock_logic")
     groups = {group[0]: group for group in datasheet.group_analog_ports(ports, logic, "1.71 to 1.89 V")}
     print("analog port groups:", list(groups))
@@ -214,14 +214,14 @@ def test_ports_of_the_analog_top():
 
 
 def test_undescribed_port_fails():
-    ports = datasheet.spice_ports(ROOT / datasheet.TOP_SPICE, "lobbyclock") + ["spare"]
+    ports = datasheet.subckt_ports(ROOT / datasheet.TOP_SPICE, "lobbyclock") + ["spare"]
     logic = datasheet.logic_ports(ROOT / datasheet.TOP_LOGIC, "lobbyclock_logic")
     with pytest.raises(DatasheetError, match="spare"):
         datasheet.group_analog_ports(ports, logic, "1.8 V")
 
 
 def test_bus_width_against_the_logic_fails():
-    ports = [port for port in datasheet.spice_ports(ROOT / datasheet.TOP_SPICE, "lobbyclock") if port != "bal5"]
+    ports = [port for port in datasheet.subckt_ports(ROOT / datasheet.TOP_SPICE, "lobbyclock") if port != "bal5"]
     logic = datasheet.logic_ports(ROOT / datasheet.TOP_LOGIC, "lobbyclock_logic")
     with pytest.raises(DatasheetError, match="bal is 6 bits wide"):
         datasheet.group_analog_ports(ports, logic, "1.8 V")

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.bench import failed_lines  # noqa: E402
+from model.runner import failed_lines  # noqa: E402
 
 COSH = "Error: -740.143 out of range for cosh"
 

@@ -50,7 +50,7 @@ def main():
     arguments = parser.parse_args()
 
     # Take the newest record at slow unless one is named
-    path = Path(arguments.record) if arguments.record else budget.latest_records(ROOT / "build", ("slow",)).get("slow")
+    path = Path(arguments.record) if arguments.record else budget.run_records(ROOT, ("slow",)).get("slow")
     if path is None:
         print("error: no noise record at slow under build/, run the model bench at slow first", file=sys.stderr)
         return 1

@@ -178,6 +178,42 @@ def ramp_timing(f, f_noise, density, current, duration, rate):
     return duration ** 2 * (direct + folded(f_noise, power, rate)) / current ** 2
 
 
+def line_distance(f, line, rate):
+    """Distance (Hz) of f from a line of a sequence sampled at rate, taken over the line's images."""
+    return np.abs(np.mod(np.asarray(f, float) - line + rate / 2, rate) - rate / 2)
+
+
+def sequence_ramp_timing(f, f_noise, density, current, durations, rate):
+    """Timing noise (s^2/Hz) of a ramp whose duration steps through a repeating sequence, as its mean and its lines.
+
+    The current's slow noise moves each edge by that cycle's duration times its
+    share of the current. The mean duration carries it as ramp_timing does; the
+    sequence's other Fourier components carry it to lines at multiples of rate
+    over the sequence's length. Noise closer to a line than the spectrum's lowest
+    frequency is read at that frequency. Fast noise folds as white with the mean
+    square duration.
+    """
+    durations = np.asarray(durations, float)
+    if durations.ndim != 1 or len(durations) < 1 or not np.all(np.isfinite(durations)) or np.any(durations <= 0):
+        raise BudgetError(f"a ramp sequence needs positive durations, not {durations}")
+    if not (math.isfinite(current) and current != 0 and rate > 0):
+        raise BudgetError(f"a ramp needs a current and a rate, not {current} and {rate}")
+    mean = float(np.mean(durations))
+    steady = ramp_timing(f, f_noise, density, current, mean, rate)
+    f_noise = np.asarray(f_noise, float)
+    power = np.asarray(density, float) ** 2 * np.sinc(f_noise * mean) ** 2
+    white = (float(np.mean(durations ** 2)) - mean ** 2) * folded(f_noise, power, rate)
+    coefficients = np.fft.fft(durations) / len(durations)
+    lines = np.full(np.shape(f), white, dtype=float)
+    for index in range(1, len(durations)):
+        weight = abs(coefficients[index]) ** 2
+        if weight == 0:
+            continue
+        distance = np.maximum(line_distance(f, index * rate / len(durations), rate), f_noise[0])
+        lines = lines + weight * log_interp(distance, f_noise, density) ** 2 * np.sinc(distance * mean) ** 2
+    return steady, lines / current ** 2
+
+
 def current_timing(f, f_noise, density, icp, f_ref=F_REF):
     """Timing noise (s^2/Hz) at the detector of a noise current (A/rtHz) into vtune, against the detector's gain."""
     if not (math.isfinite(icp) and icp > 0):
@@ -234,7 +270,7 @@ SOURCES = [
     ("reference_buffer", "low", "reference buffer edge at its threshold, through the low-pass"),
     ("pump", "low", "pump current noise while up and down are both on, and off, into the detector's gain"),
     ("filter_resistor", "low", "filter's Norton noise current into vtune, which the loop treats as the pump's"),
-    ("dtc", "low", "DTC ramp at code 255, through the low-pass"),
+    ("dtc", "low", "DTC ramp over the codes of the record's ratio, through the low-pass"),
     ("oscillator", "high", "tank noise currents through the impulse sensitivity, through the high-pass"),
     ("tail_gate", "high", "tail current noise through the tail's sensitivity, through the high-pass"),
     ("vgate_amplifier", "high", "vgate amplifier noise through the frequency's sensitivity, through the high-pass"),
@@ -274,6 +310,42 @@ def value(record, name):
     return number
 
 
+FULL_CODE = 255
+
+
+def dtc_durations(record):
+    """Ramp duration at each code that the logic drives, from the ramp at full code and the DTC's step."""
+    codes = record.get("dtc_codes") if isinstance(record, dict) else None
+    if not isinstance(codes, list) or not codes or not all(isinstance(code, int) and 0 <= code <= FULL_CODE
+                                                           for code in codes):
+        raise BudgetError(f"the noise record's dtc_codes must be a list of codes 0 to {FULL_CODE}, not {codes!r}")
+    ramp, step = value(record, "dtc_ramp_s"), value(record, "dtc_step_s")
+    durations = ramp - step * (FULL_CODE - np.array(codes, float))
+    if not (step > 0 and np.all(durations > 0)):
+        raise BudgetError(f"a ramp of {ramp} s at code {FULL_CODE} with steps of {step} s leaves no ramp at code "
+                          f"{min(codes)}")
+    return durations
+
+
+def dtc_timing(record, f):
+    """Timing noise of the DTC at the detector: its mean ramp over the code sequence, and the sequence's lines."""
+    f_noise, density = spectrum(record, "dtc")
+    steady, lines = sequence_ramp_timing(f, f_noise, density, value(record, "dtc_ramp_current_a"),
+                                         dtc_durations(record), value(record, "f_ref_hz"))
+    return {"dtc_mean": steady, "dtc_lines": lines}
+
+
+def dtc_terms(record, points=2001):
+    """Jitter (s) of the DTC's mean ramp, of its lines and of a ramp held at full code, each through the low-pass."""
+    loop = record_loop(record)
+    f = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), points)
+    terms = dtc_timing(record, f)
+    f_noise, density = spectrum(record, "dtc")
+    terms["dtc_code255"] = ramp_timing(f, f_noise, density, value(record, "dtc_ramp_current_a"),
+                                       value(record, "dtc_ramp_s"), value(record, "f_ref_hz"))
+    return {name: jitter_timing(f, shaped(loop, f, noise, "low")) for name, noise in terms.items()}
+
+
 def source_timing(record, f):
     """Timing noise of each source before its path: at the detector, the oscillator or the output."""
     f_osc, f_out, f_ref = value(record, "f_osc_hz"), value(record, "f_out_hz"), value(record, "f_ref_hz")
@@ -289,8 +361,7 @@ def source_timing(record, f):
     noise["pump"] = (ramp_timing(f, *spectrum(record, "pump_on"), icp, on, f_ref)
                      + (1 - on * f_ref) * current_timing(f, *spectrum(record, "pump_off"), icp, f_ref))
     noise["filter_resistor"] = current_timing(f, *spectrum(record, "filter"), icp, f_ref)
-    noise["dtc"] = ramp_timing(f, *spectrum(record, "dtc"), value(record, "dtc_ramp_current_a"),
-                               value(record, "dtc_ramp_s"), f_ref)
+    noise["dtc"] = sum(dtc_timing(record, f).values())
     oscillator = oscillator_isf(f, value(record, "isf_white"), value(record, "isf_dc_rad_per_c"),
                                 *spectrum(record, "tank_low"))
     noise["oscillator"] = timing(oscillator, f_osc)
@@ -313,15 +384,20 @@ def source_timing(record, f):
     return noise
 
 
-def estimate(record, points=2001):
-    """Timing noise at the output and jitter of each source, and the total, from one noise record."""
+def record_loop(record):
+    """The loop that a noise record was taken in."""
     loop_values = record.get("loop") if isinstance(record, dict) else None
     if not isinstance(loop_values, dict):
         raise BudgetError("the noise record has no loop")
     try:
-        loop = Loop(**{key: float(loop_values[key]) for key in ("icp", "kvco", "r", "c1", "c2", "ratio")})
+        return Loop(**{key: float(loop_values[key]) for key in ("icp", "kvco", "r", "c1", "c2", "ratio")})
     except (KeyError, TypeError, ValueError) as error:
         raise BudgetError(f"the noise record's loop is incomplete: {error}") from None
+
+
+def estimate(record, points=2001):
+    """Timing noise at the output and jitter of each source, and the total, from one noise record."""
+    loop = record_loop(record)
     f = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), points)
     noise = source_timing(record, f)
     output, jitters = {}, {}
@@ -386,6 +462,7 @@ def main(arguments=None, root=None):
                   f"an estimate from simulated sensitivities and device noise on the "
                   f"{record.get('origin', 'netlist the record does not name')}", flush=True)
             _, _, jitters, total = estimate(record)
+            terms = dtc_terms(record)
         except (BudgetError, ValueError, OSError) as error:
             print(f"budget: {corner}: {error}", file=sys.stderr)
             status = 1
@@ -393,6 +470,10 @@ def main(arguments=None, root=None):
         for name, path_name, about in SOURCES:
             print(f"budget:   {name:18s} {jitters[name] * 1e15:8.1f} fs  ({path_name}) {about}")
         print(f"budget:   {'total':18s} {total * 1e15:8.1f} fs, 10 kHz to 50 MHz at a quadrature output")
+        print(f"budget:   the DTC's {jitters['dtc'] * 1e15:.1f} fs are its mean ramp over the codes "
+              f"{record['dtc_codes']} ({terms['dtc_mean'] * 1e15:.1f} fs) and their lines "
+              f"({terms['dtc_lines'] * 1e15:.1f} fs); a ramp held at code {FULL_CODE} would give "
+              f"{terms['dtc_code255'] * 1e15:.1f} fs")
     return status
 
 

@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 import model.bench as bench
-from model import budget
+from model import budget, spurs
 from model.netlist import instance, top_body
 from model.runner import ngspice, say, side_by_side
 from measure import crossings, read_figure, read_wrdata, trapezoid_lowering
@@ -598,6 +598,7 @@ def noise_record(corner, fit, locks):
         "pump_on_s": fit["t_reset_s"],
         "dtc_ramp_current_a": ramp_current,
         "dtc_ramp_s": ramp_cap * corner.vdd / 2 / ramp_current,
+        "dtc_step_s": fit["dtc_step_s"],
         "isf_white": float(np.mean(weights * np.array(white))),
         "isf_rms_rad_per_c": sensitivity_rms, "isf_dc_rad_per_c": sensitivity_dc,
         "isf_first_rad_per_c": first, "isf_baseline_rad": result["baseline_rad"],
@@ -628,11 +629,20 @@ def noise_record(corner, fit, locks):
         "corner": corner.name, "origin": origin, "band": band, "vtune_v": volts,
         "loop": {"icp": loop.icp, "kvco": loop.kvco, "r": loop.r, "c1": loop.c1, "c2": loop.c2, "ratio": loop.ratio},
         "values": values,
+        "dtc_codes": ratio_codes(fit["dtc_step_s"]),
         "spectra": {name: [list(map(float, f_noise)), list(map(float, density))]
                     for name, (f_noise, density) in spectra.items()},
         "isf": {"phase_rad": list(map(float, result["phase_rad"])),
                 "sensitivity_rad_per_c": list(map(float, result["sensitivity_rad_per_c"]))},
     }
+
+
+def ratio_codes(step, ratio=TARGET / bench.F_REF):
+    """DTC codes of one period of the modulator at ratio, on the gain that the LMS settles to for a DTC of this step."""
+    sequence = spurs.residues(spurs.fraction_word(ratio))
+    delays = step * np.arange(spurs.CODES)
+    gain = spurs.best_gain(sequence, delays, 2 / (ratio * bench.F_REF))
+    return [int(code) for code in spurs.dtc_codes(sequence, gain)]
 
 
 def netlist_origin(netlist):
@@ -674,6 +684,9 @@ def jitter(corner, fit, locks):
                "tail_mhz_per_pct": values["tail_hz_per_a"] * values["tail_current_a"] / 100 / 1e6,
                "sampler_noise_ps": sampler_jitter(record) * 1e12}
     figures |= {f"jitter_{name}_fs": jitters[name] * 1e15 for name, _, _ in budget.SOURCES}
+    figures |= {f"jitter_{name}_fs": number * 1e15 for name, number in budget.dtc_terms(record).items()}
+    say(f"the DTC runs codes {record['dtc_codes']} at ratio {TARGET / bench.F_REF:g}, and its term takes their "
+        f"mean ramp and lines; a ramp held at code {budget.FULL_CODE} is printed as a bound")
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     return total, record

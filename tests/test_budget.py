@@ -280,8 +280,9 @@ def record():
     spectra = {name: flat(1e-12) for name in ("pump_on", "pump_off", "filter", "tail", "dtc", "tank_low")}
     spectra |= {name: flat(1e-9) for name in ("vgate", "reference_buffer", "mmd_converter", "divide_by_2",
                                                "lane_driver")}
+    values["dtc_step_s"] = 3.5e-12
     loop = {"icp": 150e-6, "kvco": 2e8, "r": 7e3, "c1": 89e-12, "c2": 6.5e-12, "ratio": 31.25}
-    return {"loop": loop, "values": values, "spectra": spectra}
+    return {"loop": loop, "values": values, "spectra": spectra, "dtc_codes": [255]}
 
 
 def test_total_is_the_sum_of_the_sources_in_power():
@@ -365,3 +366,74 @@ def test_fault_records_are_never_taken(tmp_path):
 def test_no_record_fails(tmp_path):
     assert budget.run_records(tmp_path) == {}
     assert budget.main([], root=tmp_path) == 1
+
+
+# DTC over the codes that the ratio drives
+
+def flicker(corner_hz=1e6, white=1e-11):
+    """A current noise density with a 1/f part meeting its white floor at corner_hz."""
+    return white * np.sqrt(1 + corner_hz / NOISE_F)
+
+
+def test_a_constant_code_gives_the_held_ramp_exactly():
+    density = flicker()
+    for code, ramp in ((255, 0.7e-9), (170, 0.7e-9 - 3.5e-12 * 85)):
+        steady, lines = budget.sequence_ramp_timing(BAND_F, NOISE_F, density, 8e-4, [ramp] * 8, 1e8)
+        assert np.allclose(steady, ramp_timing(BAND_F, NOISE_F, density, 8e-4, ramp, 1e8), rtol=1e-12, atol=0)
+        assert np.allclose(lines, 0.0, rtol=0, atol=1e-40)
+    held = record()
+    held["dtc_codes"] = [255] * 8
+    terms = budget.dtc_terms(held)
+    assert terms["dtc_mean"] == pytest.approx(terms["dtc_code255"], rel=1e-9)
+    assert terms["dtc_lines"] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_two_codes_give_their_mean_and_a_line_at_half_the_reference():
+    # 1.0 and 0.6 ns alternating: mean 0.8 ns, a line of (0.2 ns)^2 at 50 MHz
+    density = flicker()
+    steady, lines = budget.sequence_ramp_timing(BAND_F, NOISE_F, density, 8e-4, [1.0e-9, 0.6e-9], 1e8)
+    assert np.allclose(steady, ramp_timing(BAND_F, NOISE_F, density, 8e-4, 0.8e-9, 1e8), rtol=1e-12, atol=0)
+    near = np.argmin(np.abs(BAND_F - 49e6))
+    distance = 50e6 - BAND_F[near]
+    white_fold = (0.68e-18 - 0.64e-18) * budget.folded(NOISE_F, density ** 2 * np.sinc(NOISE_F * 0.8e-9) ** 2, 1e8)
+    expected = ((0.2e-9) ** 2 * budget.log_interp(distance, NOISE_F, density) ** 2 * np.sinc(distance * 0.8e-9) ** 2
+                + white_fold) / 8e-4 ** 2
+    assert lines[near] == pytest.approx(expected, rel=1e-9)
+
+    # The line's flicker rises toward 50 MHz and is far below it at low offsets
+    line = lines - white_fold / 8e-4 ** 2
+    assert line[-2] > 5 * line[np.argmin(np.abs(BAND_F - 10e6))]
+    swapped = budget.sequence_ramp_timing(BAND_F, NOISE_F, density, 8e-4, [0.6e-9, 1.0e-9], 1e8)[1]
+    assert np.allclose(swapped, lines, rtol=1e-12)
+
+
+def test_lines_lie_at_the_sequence_period():
+    # A period of eight cycles puts its first line at 12.5 MHz, not at 50 MHz
+    durations = 0.8e-9 + 0.2e-9 * np.cos(2 * np.pi * np.arange(8) / 8)
+    _, lines = budget.sequence_ramp_timing(BAND_F, NOISE_F, flicker(), 8e-4, durations, 1e8)
+    assert lines[np.argmin(np.abs(BAND_F - 12.49e6))] > 10 * lines[np.argmin(np.abs(BAND_F - 30e6))]
+
+
+def test_the_ratio_codes_shorten_the_dtc_term():
+    # A sequence below full code gives less than the held ramp, by about its mean duration
+    codes = record()
+    codes["dtc_codes"] = [254, 140, 231, 117, 208, 163, 185, 94]
+    terms = budget.dtc_terms(codes)
+    mean = np.mean(0.7e-9 - 3.5e-12 * (255 - np.array(codes["dtc_codes"])))
+    assert terms["dtc_mean"] == pytest.approx(terms["dtc_code255"] * mean / 0.7e-9, rel=0.02)
+    assert terms["dtc_lines"] < terms["dtc_mean"]
+
+
+def test_garbled_dtc_codes_fail():
+    for codes in ([], [256], [12.5], "255", None):
+        bad = record()
+        bad["dtc_codes"] = codes
+        with pytest.raises(BudgetError):
+            estimate(bad)
+    short = record()
+    short["dtc_codes"] = [0]
+    short["values"]["dtc_step_s"] = 3e-12
+    with pytest.raises(BudgetError, match="leaves no ramp"):
+        estimate(short)
+    with pytest.raises(BudgetError):
+        budget.sequence_ramp_timing(BAND_F, NOISE_F, flicker(), 8e-4, [0.7e-9, -1e-12], 1e8)

@@ -941,7 +941,7 @@ def committed_plant(corner):
     return path, bands
 
 
-def lock_fit(corner):
+def lock_fit(corner, dtc=True):
     """Band curves from the committed plant, and the blocks and lock point measured again at this corner.
 
     The transistor runs need the pump, detector and DTC, and Kvco and the vtune
@@ -951,17 +951,18 @@ def lock_fit(corner):
     path, bands = committed_plant(corner)
     index, volts = model.bench.search_band(bands, F_TARGET, corner)
     plateaus = [volts - model.bench.LOCAL_STEP, volts + model.bench.LOCAL_STEP, volts - model.bench.LOCAL_STEP]
-    pump, detector, dtc, points = side_by_side([
-        lambda: model.bench.pump_fit(corner), lambda: model.bench.detector_fit(corner),
-        lambda: model.bench.dtc_fit(corner),
-        lambda: model.bench.oscillator_run(corner, index, plateaus, f"local{index}")])
-    fit = pump | detector | dtc
+    runs = [lambda: model.bench.pump_fit(corner), lambda: model.bench.detector_fit(corner),
+            lambda: model.bench.oscillator_run(corner, index, plateaus, f"local{index}")]
+    if dtc:
+        runs.append(lambda: model.bench.dtc_fit(corner))
+    pump, detector, points, *rest = side_by_side(runs)
+    fit = pump | detector | (rest[0] if rest else {})
     fit["detector_ratio"] = fit["detector_gain_a"] / fit["icp_a_code"][model.bench.NOMINAL_CODE]
     lock = model.bench.local_lock(index, F_TARGET, points)
     loop, code, wanted, difference = model.bench.loop_at(fit, bands[index], lock, F_TARGET, corner)
     say(f"from {path.relative_to(ROOT)}: the band curves, which give band {index}, the Icp trim's count "
         f"difference {difference} (multiplier {wanted:.3f}, code {code}) and the settling run's oscillator")
-    say(f"measured here: pump, detector, DTC, and at the lock point {lock['vtune_v']:.4f} V "
+    say(f"measured here: pump, detector{', DTC' if dtc else ''}, and at the lock point {lock['vtune_v']:.4f} V "
         f"{lock['kvco_hz_per_v'] / 1e6:.1f} MHz/V and {lock['vtune_cap_f'] * 1e15:.0f} fF on vtune")
     print(f"lock_kvco_mhz_per_v = {lock['kvco_hz_per_v'] / 1e6:.4g}")
     print(f"lock_bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.4f}")
@@ -1020,14 +1021,19 @@ def model_bench():
 
 
 def main():
-    if sys.argv[1:] == ["--model"]:
+    if sys.argv[1:] in (["--model"], ["--gain"]):
         start = clock.monotonic()
-        model_bench()
+        if sys.argv[1:] == ["--model"]:
+            model_bench()
+        else:
+            corner = Corner()
+            say(f"corner {corner.name}, vdd {corner.vdd} V, the loop's gain at {F_TARGET / 1e9:.4f} GHz")
+            lock_fit(corner, dtc=False)
         print(f"bench_cpu_s = {cpu_seconds():.1f}")
         print(f"bench_wall_s = {clock.monotonic() - start:.1f}")
         return
     if sys.argv[1:] not in ([], ["--whole"]):
-        raise SystemExit(f"loop: unknown arguments {sys.argv[1:]}; the bench takes --model or --whole")
+        raise SystemExit(f"loop: unknown arguments {sys.argv[1:]}; the bench takes --model, --gain or --whole")
     mode = "whole" if sys.argv[1:] == ["--whole"] else "two_runs"
 
     # Take the bands from the plant and measure the rest

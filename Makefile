@@ -5,6 +5,12 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Share the cores between sign-off runs and the ngspice runs that each bench
+# script starts, so that the machine is never loaded past its cores
+CORES ?= $(shell nproc)
+export NGSPICE_JOBS ?= 2
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) / $(NGSPICE_JOBS) > 1 ? $(CORES) / $(NGSPICE_JOBS) : 1 )))
+
 RTL := $(shell cat rtl/sources.f)
 LOGIC_VVP := build/logic/lobbyclock_cosim.vvp
 BENCH_VVP := build/logic/logic_bench.vvp
@@ -43,7 +49,7 @@ signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; \
 	echo "== open items (signoff/pending)"; \
 	cat signoff/pending; \
@@ -55,8 +61,8 @@ loop: build
 
 # Run every bench at every corner, then the block benches at the crossings
 corners: build
-	$(SIGNOFF) run signoff/lobbyclock.toml
-	$(SIGNOFF) run benches/crossings.toml
+	$(SIGNOFF) run signoff/lobbyclock.toml -j $(SIGNOFF_JOBS)
+	$(SIGNOFF) run benches/crossings.toml -j $(SIGNOFF_JOBS)
 
 # Fit the model to the block benches at one corner and close the loop over the lock targets
 model:

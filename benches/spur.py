@@ -13,7 +13,9 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import model.bench as bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model.bench import BenchError, code_bits, instance  # noqa: E402
+from model.bench import code_bits  # noqa: E402
+from model.netlist import cell_ports, instance  # noqa: E402
+from model.runner import BenchError, Corner, cpu_seconds, ngspice, side_by_side  # noqa: E402
 from model.spurs import SpurError, divided_dbc, fm_spur_dbc, tone_amplitude  # noqa: E402
 
 F_REF = 100e6
@@ -94,7 +96,7 @@ def two_point_lock(index, points):
 
 def bias_lines():
     """The bias block, with the oscillator's legs into diodes of their own."""
-    legs = [port for port in bench.cell_ports("bias") if port not in ("vdd", "vss", "bias")]
+    legs = [port for port in cell_ports("bias") if port not in ("vdd", "vss", "bias")]
     diodes = "\n".join(f"xm{leg} {leg} {leg} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
                        for leg in legs)
     return f"{instance('xbias', 'bias')}\n{diodes}"
@@ -279,7 +281,7 @@ def ripple(corner):
 
 
 def main():
-    corner = bench.Corner()
+    corner = Corner()
     say(f"corner {corner.name}, vdd {corner.vdd} V, ratio {RATIO}")
     start = clock.monotonic()
 
@@ -292,9 +294,9 @@ def main():
 
     # Measure the oscillator's gain and the pump at zero error side by side
     plateaus = [volts - bench.LOCAL_STEP, volts + bench.LOCAL_STEP]
-    points, detector = bench.side_by_side([
+    points, detector = side_by_side([
         lambda: bench.oscillator_run(corner, index, plateaus, "gain"),
-        lambda: bench.ngspice(corner, "spur_detector", detector_deck(corner, volts, icp_code), say)])
+        lambda: ngspice(corner, "spur_detector", detector_deck(corner, volts, icp_code), say)])
     lock = two_point_lock(index, points)
     step, charge, gain, skew = zero_error(detector, corner.folder, corner.vdd)
     balance = cancel_code(step, charge)
@@ -303,7 +305,7 @@ def main():
         f"{gain * 1e6:.1f} uA detector gain, balance step {step * 1e9:.2f} nA, code {balance}")
 
     # Close the loop and read the ripple in lock
-    bench.ngspice(corner, "spur_loop", loop_deck(corner, lock, icp_code, balance, skew), say)
+    ngspice(corner, "spur_loop", loop_deck(corner, lock, icp_code, balance, skew), say)
     amplitude, errors, window = ripple(corner)
     worst = float(window[np.argmax(np.abs(window))])
     say(f"detector error {errors[0] * 1e12:.2f} ps first, {window[0] * 1e12:.2f} to {window[-1] * 1e12:.2f} ps "
@@ -322,7 +324,7 @@ def main():
     print(f"spur_ripple_uv = {amplitude * 1e6:.4g}")
     print(f"spur_oscillator_dbc = {at_oscillator:.2f}")
     print(f"reference_spur_dbc = {divided_dbc(at_oscillator, DIVIDE):.2f}")
-    print(f"spur_cpu_s = {bench.cpu_seconds():.1f}")
+    print(f"spur_cpu_s = {cpu_seconds():.1f}")
     say(f"done in {clock.monotonic() - start:.0f} s")
 
 

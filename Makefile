@@ -5,11 +5,14 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Share the cores between sign-off runs and the ngspice runs that each bench
-# script starts, so that the machine is never loaded past its cores
+# Share the cores between sign-off runs, the ngspice runs that each bench script
+# starts and the flow's threads. Only the model, loop, lock_gain and spur benches start
+# two ngspice runs at once, so signoff gets three runs for every four cores.
 CORES ?= $(shell nproc)
-export NGSPICE_JOBS ?= 2
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) / $(NGSPICE_JOBS) > 1 ? $(CORES) / $(NGSPICE_JOBS) : 1 )))
+export NGSPICE_JOBS ?= $(shell [ $(CORES) -ge 6 ] && echo 2 || echo 1)
+export FLOW_THREADS ?= $(shell [ $(CORES) -ge 6 ] && echo 4 || echo $(CORES))
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 3 / (2 * $(NGSPICE_JOBS)) < $(CORES) ? \
+  ($(CORES) * 3 / (2 * $(NGSPICE_JOBS)) > 1 ? $(CORES) * 3 / (2 * $(NGSPICE_JOBS)) : 1) : $(CORES) )))
 
 RTL := $(shell cat rtl/sources.f)
 LOGIC_VVP := build/logic/lobbyclock_cosim.vvp

@@ -127,7 +127,7 @@ def run_flow(work, threads):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", type=Path, help="WORK_HOME of the run")
-    parser.add_argument("--threads", type=int, default=2)
+    parser.add_argument("--threads", type=int, default=int(os.environ.get("FLOW_THREADS", "2")))
     parser.add_argument("--reports-only", action="store_true", help="read an earlier run's reports")
     arguments = parser.parse_args(argv)
 

@@ -1475,6 +1475,37 @@ slow and 17 s at tt, but at fast the sampler's and the reference buffer's decks 
 tt the buffer's output lagged the ramp by more than the next window and the runs failed, so the
 sweeps stay. Noise decks must be tried with the run folder's ``.spiceinit``.
 
+In HSPICE mode ngspice 45 runs a full operating point, from the junction guesses, at every point
+of a DC sweep. A circuit that holds an event-driven instance takes the XSPICE path instead, which
+starts each point from the last and falls back to the full operating point only where Newton fails
+there. Every block deck therefore holds an ``adc_bridge`` on vdd whose output goes nowhere, and the
+sampler's deck sets nodesets on both detectors' latches and flops. Without those nodesets the
+sampler's ``.op`` at its threshold at fast settled with the SR latch at its balance point (0.85 V
+on decide and early), and each fine sweep and the ``.op`` needed stepping three times. Nodesets
+on the bias block's nodes were tried as well and left out, because they saved no CPU in total.
+Note that an XSPICE instance also makes ngspice lower trtol to 1 in the slope transients.
+
+The switching decks were run alone with the run folder's ``.spiceinit``, on the schematic with
+the extracted layout of div2, before and after the change (build/noise_work/committed_fast,
+final_fast, committed_tt and final_tt). Thresholds, levels, slopes and noise densities agreed
+within 0.03 % at both corners. The lane driver and the MMD converter were read there at a common
+mode of 1.69 V, and at the bench's 1.625 V (committed_levels_fast and final_levels_fast) they
+took 21 s and 10 s before and 3 s and 1 s after, with the same figures.
+
+========================  ==============  ==============  ============  ============
+Deck                      fast, before    fast, after     tt, before    tt, after
+========================  ==============  ==============  ============  ============
+reference buffer          178 s           22 s            12 s          2 s
+sampler                   202 s           27 s            18 s          4 s
+lane driver               19 s            2 s             4 s           1 s
+MMD converter             11 s            1 s             4 s           1 s
+divide-by-2 and DTC       3 s             3 s             2 s           2 s
+========================  ==============  ==============  ============  ============
+
+The reference buffer's deck still needs stepping 27 times at fast, against 221 times before. In the whole
+model bench at fast (build/noise_work/model_fast) the switching and tank decks took 80 s of CPU
+and the kick runs, their twin and the pump 214 s, out of 1002 s for the bench.
+
 Tail held at its own voltage carries no current
 -----------------------------------------------
 

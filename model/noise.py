@@ -340,6 +340,22 @@ SLOPES = {"reference_buffer": "ref", "sampler": "div_edge"}
 # each 40 steps across two steps of the one before
 SWEEP_STEPS = (0.01, 5e-4, 2.5e-5, 1.25e-6)
 
+# Under signoff's HSPICE mode ngspice solves every point of a DC sweep from scratch, and at
+# ff and -40 C the reference buffer's and the sampler's decks then take gmin and source
+# stepping at every point. An event-driven instance sends the sweep down ngspice's XSPICE
+# path, which starts each point from the last. Note that it also lowers trtol to 1 in the
+# slope transients.
+SWEEP_PROBE = """asweep [vdd] [vdd_bit] sweep_probe
+.model sweep_probe adc_bridge(in_low={vdd/4} in_high={3*vdd/4})"""
+
+# Both detectors with their SR latch and flop holding late low, and the nodes that
+# their NMOS hold low
+DETECTOR_LEVELS = {"decide": "0", "early": "{vdd}", "m_1": "0", "m_2": "{vdd}", "m_3": "0", "s_1": "{vdd}",
+                   "s_2": "0", "s_3": "{vdd}", "clk": "0", "sample_n": "0"}
+DETECTOR_GUESS = "\n".join(
+    ".nodeset " + " ".join(f"v({detector}.{node})={level}" for node, level in DETECTOR_LEVELS.items())
+    for detector in ("xbbpd", "xbbpd_edge"))
+
 
 def threshold_lines(corner, name):
     """Find the input at which the output crosses mid-supply, coarse then fine, and read the noise there."""
@@ -375,6 +391,9 @@ def block_deck(corner, title, circuit, script, levels=()):
 vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 {instance("xbias", "bias")}
+
+* start each sweep point from the last
+{SWEEP_PROBE}
 
 {circuit}
 
@@ -427,16 +446,22 @@ xrefbuf ref 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
 xdtc vdd 0 ref_buf ref_dly code0 code1 code2 code3 code4 code5 code6 code7 bias dtc
 cw_ref_dly ref_dly 0 8f ; 80 um to detector, sampler""", threshold_lines(corner, "reference_buffer"))
 
-    decks["sampler"] = block_deck(corner, "sampler input at its threshold", """vdv div 0 dc 0 ac 1
+    decks["sampler"] = block_deck(corner, "sampler input at its threshold", f"""vdv div 0 dc 0 ac 1
 cw_div div 0 15f ; 150 um to detector, sampler, logic
 vref_low ref_low 0 0
 xbbpd vdd 0 ref_low div late bbpd
 
 * div's edge from the divider's output buffer, loaded as in the top
-vedge edge_src 0 pulse(0 {vdd} 1n 200p 200p 2n 10n)
+vedge edge_src 0 pulse(0 {{vdd}} 1n 200p 200p 2n 10n)
 xbedge edge_src 0 0 vdig vdig div_edge sky130_fd_sc_hd__clkbuf_16
 cw_div_edge div_edge 0 15f ; 150 um to detector, sampler, logic
-xbbpd_edge vdd 0 ref_low div_edge late_edge bbpd""", threshold_lines(corner, "sampler"))
+xbbpd_edge vdd 0 ref_low div_edge late_edge bbpd
+
+* Guess both detectors' latches and the nodes their NMOS hold low. Unguessed, a cold
+* start at fast takes stepping and can settle with a latch at its balance point.
+{DETECTOR_GUESS}
+.nodeset v(late)=0 v(late_edge)=0 v(xbbpd_edge.sample_p)=0 v(xbbpd_edge.arm)=0 v(div_edge)=0""",
+        threshold_lines(corner, "sampler"))
 
     script = Script()
     script.noise("v(i_p,i_n)", "vqd", NOISE_SWEEP, "divide_by_2_noise")

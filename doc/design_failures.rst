@@ -1539,6 +1539,94 @@ again, and the jitter row stays open. A cascode between the ramp source and its 
 which keeps the tail's swing off the gate, should let the filter go back in without
 moving the DTC's linearity.
 
+Filtered reference leg of the DTC
+---------------------------------
+
+The noise of the DTC's ramp current was split by device with the model bench's DTC deck (ramp held
+at mid-supply, code 255) at slow, with ngspice printing each generator, and integrated from 10 kHz
+to 10 MHz relative to the 0.813 mA ramp current. These decks ran outside signoff on the corner's
+include lines and ``.spiceinit`` from the DTC bench's run folder (build/dtc_work/noise, schematic).
+The committed circuit gave 1398 ppm rms, shared as follows:
+
+======================================== ============ =================
+Device                                   Share        Flicker in it
+======================================== ============ =================
+XMb4 (the w=1 l=0.5 diode)               45.7 %       93 %
+bias line's output device (xbias.xno)    16.4 %       68 %
+XMb1                                     16.4 %       67 %
+bias core (xm4, xm1, xpo, xco, xc1)      10.0 %       3 to 30 %
+bias core resistors (xr1a to xr1d)       2.5 %        none
+XMb3 and XMb2                            4.5 %        15 %
+XMs1                                     1.0 %        92 %
+======================================== ============ =================
+
+Every candidate was run on the DTC bench at slow, tt and fast and compared with the committed
+circuit's run (build/dtc_work/dtc_0), whose step is 3.670, 3.540 and 3.269 ps and whose INL is
+4.53, 3.08 and 1.85 ps (1.235, 0.869 and 0.566 LSB). The step had to stay within 2 % and the INL
+within about 0.2 ps at each corner.
+
+================================ ======= ======================== ===================== =========================
+Candidate                        Noise   Step slow, tt, fast (ps) INL (LSB)             Run
+================================ ======= ======================== ===================== =========================
+ten diode units at 200 uA        1067    3.771, 3.696, 3.506      0.664, 0.075, 0.671   build/dtc_work/dtc_v1
+ten diode units and RC on pbias  341     3.770, 3.695, 3.504      0.671, 0.077, 0.675   build/dtc_work/dtc_2
+RC on pbias (kept)               979     3.670, 3.540, 3.269      1.237, 0.870, 0.566   build/dtc_work/dtc_final
+stacked diode and RC on pbias    382     3.644, 3.585, 3.373      1.318, 0.945, 0.640   build/dtc_work/dtc_v6b
+================================ ======= ======================== ===================== =========================
+
+Noise is in ppm rms at slow. The ten diode units (w=1 l=0.5 each) take ten XMb3 units, so the
+mirror ratio falls from 40 to 4. The stacked diode is three strings of three w=1 l=0.5 units in
+series, with XMb2 and XMb3 at w=16 l=2 and XMs1 narrowed to w=35.5. Its 382 ppm was read with XMs1
+at w=40, and it gives 411 ppm at tt with w=35.5.
+
+Ten diode units at 200 uA cut the diode's share as expected, but the step grew by 2.8, 4.4 and
+7.2 %. The DC ramp current did not move (0.8131 mA at slow), while the ramp's slope fell from 0.870
+to 0.817 V/ns at tt. The committed step therefore includes the switching kick. The rising tail
+lifts nbias through XMs1's gate-drain capacitance, and the w=1 diode with xcb (a time constant of
+several ns by estimate) holds that lift through the whole ramp, while a diode with ten times the gm
+lets nbias return within the ramp. The same slow recovery gave the committed circuit its INL, which
+fell from 3.08 to 0.28 ps at tt with the ten units. The stacked diode keeps the unit's shape but not
+its current (+14 %), and after XMs1 was narrowed to hold the current at tt, the step still moved by
++3.2 % at fast and the INL grew by about 0.3 ps at every corner. Single long diodes at w=2 l=1 and
+w=3 l=1.5 gave only 0.56 and 0.48 mA with XMs1 unchanged (689 to 787 ppm) and were not put on the
+bench.
+
+The RC on pbias alone keeps the step and INL to four digits, because no kick lands on pbias. Six
+300 um xhigh_po resistors and a 45 x 45 um MIM to vdd sit between XMb2's diode and XMb3's gate. A
+one-resistor deck on the corner's models gave 2.54 MOhm a resistor and 4.57 pF at slow, and
+2.21 MOhm and 4.08 pF at tt (build/dtc_work/rcheck), so the corner is 2.3 kHz at slow and 2.9 kHz
+at tt. With the filter alone the model bench gave 0.929 ps at slow and 0.954 ps at tt
+(build/dtc_work/model_slow and model_tt, schematic), and the diode XMb4 then carried 93 % of the
+remaining noise.
+
+The ten diode units and the RC together were then taken further, with plants fitted again to their
+step. The model bench gave 0.497, 0.466 and 0.438 ps at slow, tt and fast, and the fractional spur
+-51.6, -54.7 and -50.5 dBc (build/me/model_slow, model_tt and model_fast, schematic). On the plants
+it wrote, the logic bench failed ten cases, all but the listed one on the slow plant: R5 at 31.25
+with -2 ps offset and no noise, R8 and R12 at 31.00, where the LMS gain settled 6 % from its ideal
+code and the lock dropped (build/me/bist.log, and build/me/bist0.log with the sampler noise at the
+bench's 0.5 ps). Why the larger step upsets the LMS at 31.00 on the slow plant was not found in
+the time left, so the design keeps the unit diode and the filter alone, and the ten units wait for
+that analysis.
+
+The filter alone with the wider precharge device below gives, on the DTC bench, a step of 3.684,
+3.548 and 3.277 ps, INL of 1.12, 0.90 and 0.65 LSB and a range of 939, 905 and 836 ps at slow, tt
+and fast (build/me/dtc_f3, schematic), within 0.4 % of the committed step, so the committed plants
+stand. The model bench then gave the jitter as 0.936, 0.961 and 0.938 ps at slow, tt and fast, of
+which the DTC carries 849 fs at slow (build/me/model4_slow, model4_tt and model4_fast, schematic),
+and the fractional spur as -44.24, -44.52 and -46.02 dBc.
+
+The kit's xhigh_po body is a voltage-dependent resistor, which ngspice's .noise treats as noiseless,
+so neither the split nor the model bench counts the filter's thermal noise. With the six resistors
+replaced by linear 2.544 MOhm resistors in the split deck, the total rose from 979 to 983 ppm
+(0.6 % of the power, 3 % more density at 10 kHz).
+
+Note that pfilt follows vdd through xcf at power-up and then settles through the resistors with a
+time constant of about 55 us, so the ramp current reaches its value only some 300 us after the bias
+core starts. No bench sees this, because every bench starts from the operating point. Until then
+the ramp current is low and the DTC's gain with it, which no run has checked against the LMS. A switch across the resistors on the settle line, as
+on the oscillator's filters, would remove the wait and is not built.
+
 Master latch left free in the oscillator fixture
 ------------------------------------------------
 
@@ -1549,3 +1637,21 @@ stepping still completed, but ngspice's error line made the bench's three rows f
 (`bash .ci/run` on commit fc88add). The fixture guessed only the slave latch's outputs.
 It now guesses the master's as well, at the values of its .ic, and the operating points
 of the vco and vco_settle decks converge on the first pass at tt, slow and fast.
+
+Late code at the DTC
+--------------------
+
+The code leaves the logic on the falling edge of the reference, and the flow's constraints gave it
+2.0 ns before the next rising edge with no derivation. The control_setup bench steps the code at
+a swept arrival before the DTC's reference edge and finds the latest arrival that keeps the DTC's
+delay within a quarter step of its value after an early change. At slow the committed DTC needed
+the code 4.52 ns before the edge for a change from 0 to 255 (build/flow_work/control_setup,
+schematic), which the falling-edge handover cannot meet: the flow put the code's arrival 2.47 ns
+before the edge at slow, 1.94 ns late (build/flow_work/flow). A change arriving 3.1 ns before the
+edge left the delay 30 ps short, because the ramp's precharge device (w=8) charges the full bank
+with a time constant of about 0.5 ns. The precharge device is now three times wider, with the
+reference buffer's second stage doubled to drive it. The same change needs the code 2.01 ns before
+the edge and holds it 1.32 ns after (build/me/control_setup_f3, slow, schematic), and the step moves
+by under 0.4 %. The fractional spur's estimate moved from -44.87 to -44.24 dBc at slow and from
+-45.07 to -44.52 dBc at tt with the DTC's bow, which is a small price against a delay error of tens
+of ps that the model does not see.

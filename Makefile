@@ -19,7 +19,7 @@ LOGIC_VVP := build/logic/lobbyclock_cosim.vvp
 BENCH_VVP := build/logic/logic_bench.vvp
 PLANT := model/plant_models.sv model/plant.sv
 
-.PHONY: all build test unit logic-check signoff loop corners model osc-review budget div2-layout bist datasheet plots clean
+.PHONY: all build test unit logic-check signoff loop corners control-setup model osc-review budget div2-layout bist datasheet plots clean
 
 all: build
 
@@ -66,6 +66,10 @@ loop: build
 corners: build
 	$(SIGNOFF) run signoff/lobbyclock.toml -j $(SIGNOFF_JOBS)
 	$(SIGNOFF) run benches/crossings.toml -j $(SIGNOFF_JOBS)
+
+# Find the code's and balance's output delays against the DTC and the pump
+control-setup:
+	$(SIGNOFF) sim benches/control_setup.toml control_setup --corner slow,tt,fast -j $(SIGNOFF_JOBS) --out build/control_setup
 
 # Fit the model to the block benches at one corner and close the loop over the lock targets
 model:

@@ -42,8 +42,24 @@ set_output_delay -clock clk_div -min 0.0 $div_outputs
 set_output_delay -clock clk_div -max 0.53 [get_ports {ratio[*]}]
 set_output_delay -clock clk_div -min 0.08 [get_ports {ratio[*]}]
 
-# Reference-clock outputs
-set ref_outputs [get_ports {code[*] bal[*] bank[*] icp[*] force_code[*] locked settle status[*] reg_read_data[*]}]
+# The code and balance leave on the falling edge of clk_ref. Each max output delay
+# is the latest arrival at the port, ahead of the DTC's reference edge or the
+# detector's pulse, that keeps that cycle's DTC delay or pump charge within a
+# quarter step of its value after an early change, and the code's min output
+# delay holds it until the ramp has tripped. The top's buffer and wire are inside
+# those arrivals. Nothing clocks the pump's trim, so the balance has no hold.
+# The figures come from the control_setup bench at slow on the schematic (make
+# control-setup), the worst corner when the bench ran at slow, tt and fast before
+# the DTC's precharge device was widened: code 0 to 255 needs 2.01 ns, 255 to 0
+# holds 1.32 ns, and the balance from 31 to 32 needs 0.54 ns.
+set_output_delay -clock clk_ref -max 2.01 [get_ports {code[*]}]
+set_output_delay -clock clk_ref -min -1.32 [get_ports {code[*]}]
+set_output_delay -clock clk_ref -max 0.54 [get_ports {bal[*]}]
+set_output_delay -clock clk_ref -min 0.0 [get_ports {bal[*]}]
+
+# No clocked block samples the other reference-clock outputs, which change during
+# calibration or report status, so 2.0 ns is a budget for the top's routes.
+set ref_outputs [get_ports {bank[*] icp[*] force_code[*] locked settle status[*] reg_read_data[*]}]
 set_output_delay -clock clk_ref -max 2.0 $ref_outputs
 set_output_delay -clock clk_ref -min 0.0 $ref_outputs
 

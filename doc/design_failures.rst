@@ -1609,12 +1609,24 @@ bench's 0.5 ps). Why the larger step upsets the LMS at 31.00 on the slow plant w
 the time left, so the design keeps the unit diode and the filter alone, and the ten units wait for
 that analysis.
 
-The filter alone with the wider precharge device below gives, on the DTC bench, a step of 3.684,
-3.548 and 3.277 ps, INL of 1.12, 0.90 and 0.65 LSB and a range of 939, 905 and 836 ps at slow, tt
-and fast (build/me/dtc_f3, schematic), within 0.4 % of the committed step, so the committed plants
-stand. The model bench then gave the jitter as 0.936, 0.961 and 0.938 ps at slow, tt and fast, of
-which the DTC carries 849 fs at slow (build/me/model4_slow, model4_tt and model4_fast, schematic),
-and the fractional spur as -44.24, -44.52 and -46.02 dBc.
+The filter alone, with the wider precharge device of the next section, gave a step of 3.684, 3.548
+and 3.277 ps, INL of 1.12, 0.90 and 0.65 LSB and a range of 939, 905 and 836 ps at slow, tt and fast
+on the DTC bench (build/me/dtc_f3, schematic), within 0.4 % of the committed step, and the model
+bench gave the jitter as 0.936, 0.961 and 0.938 ps (build/me/model4_slow, model4_tt and
+model4_fast). The loop bench then failed its top_drift row at every corner: the top's frequency
+beside vtune moved by 0.230, 0.430 and 0.328 MHz in 100 ns at slow, tt and fast with the reference
+running, against 0.182, 0.150 and 0.118 MHz before (build/me/loop4_slow, loop4_tt and loop4_fast).
+The filter alone, without the wider precharge device, gave 0.222 MHz at slow, and the committed DTC
+0.182 MHz on the same code (build/loop_filter_slow and build/loop_base_slow in the worktrees of
+those runs), so the filter causes most of it. How a node that sits behind 13 MOhm and 4 pF moves
+the oscillator was not found. The kit's xhigh_po resistor is a behavioural resistor whose value
+follows its own voltage, and whether it changes the simulator's steps, which set the oscillator's
+frequency in these decks, was not checked. The filter is therefore out again.
+
+This is the third recorded attempt at the ramp source's noise, after the filter on the gate of
+the previous section and the ten diode units, and each moved another row. The DTC keeps its unit
+diode, and its jitter term over the codes of ratio 31.25 holds the jitter row, while the stretch
+row stays pending.
 
 The kit's xhigh_po body is a voltage-dependent resistor, which ngspice's .noise treats as noiseless,
 so neither the split nor the model bench counts the filter's thermal noise. With the six resistors
@@ -1652,6 +1664,23 @@ edge left the delay 30 ps short, because the ramp's precharge device (w=8) charg
 with a time constant of about 0.5 ns. The precharge device is now three times wider, with the
 reference buffer's second stage doubled to drive it. The same change needs the code 2.01 ns before
 the edge and holds it 1.32 ns after (build/me/control_setup_f3, slow, schematic), and the step moves
-by under 0.4 %. The fractional spur's estimate moved from -44.87 to -44.24 dBc at slow and from
--45.07 to -44.52 dBc at tt with the DTC's bow, which is a small price against a delay error of tens
-of ps that the model does not see.
+by under 0.4 % (build/me/dtc_b3). On the DTC without the reference leg's filter the bench gave the
+same 2.01 and 1.32 ns (build/me/control_setup_b3), and the loop bench met every row at slow and tt
+(build/me/loop5_slow and loop5_tt). The fractional spur's estimate moved from -44.87 to -44.24 dBc
+at slow with the DTC's bow (build/me/model5_slow), which is a small price against a delay error of
+tens of ps that the model does not see.
+
+CI run time
+-----------
+
+CI aims at 30 minutes and 200 CPU-minutes on 8 cores, measured with ``/usr/bin/time`` around
+``bash .ci/run`` on a clean clone with an empty HOME and nothing beside it, so that it also ends
+within 120 minutes on a 2-core machine. The CI run of commit acfa776 took 66 minutes and 372
+CPU-minutes with ``make loop`` beside it on one core, and the same measurement on commit 35c4600
+with nothing beside it took 55 minutes and 337 CPU-minutes. signoff started every corner, sample
+and fault at once, which loaded the machine to 12 to 23 runs and slowed each, and the pump_mirror
+fault ran the model bench again at three corners with its noise runs.
+
+The pump fault is now planted on the lock_gain bench (about 1 CPU-minute a corner), the noise
+decks no longer step at every sweep point at fast, and ``make signoff`` gives signoff three runs
+for every four cores, each bench script two ngspice runs and the flow four threads. CI_FIGURES

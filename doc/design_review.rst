@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work against the requirements alone, by
 working concrete cases through it. Two later readings added R12 and R13 after the first
 blocks landed, and R14 to R16 after the plan changed for them. R24 to R41 came from the
-review of the whole loop and of the plan's changes for it. The table keeps each
+review of the whole loop and of the plan's changes for it, and R42 to R51 from a third
+review of the jitter estimate and of the CI run's time. The table keeps each
 fault that could be shown, how severe it is, what the design does about it, and the
 test or run that covers it. A cover marked "not built yet" stands in
 ``signoff/pending``.
@@ -388,6 +389,94 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Low
      - Rejected, the slow filter of R39 isolates the tail instead.
      - The vco rows at slow.
+   * - R42
+     - The DTC's jitter term held the ramp at code 255, which ratio 31.25 never drives. The
+       residue steps through eight values there, and the codes run from 94 to 254, so the
+       term overstated the in-band timing noise by about the ratio of the ramp times.
+     - Medium
+     - The term is taken over the codes that the logic drives at 31.25 on the corner's
+       fitted gain: the mean ramp time carries the current's slow noise in band, and the
+       sequence's other components carry it to lines at multiples of 12.5 MHz, each
+       through the loop's low-pass. Code 255 stays as a printed bound.
+     - Known-answer tests (a constant code gives the held ramp exactly, two codes give their
+       mean and a line at 50 MHz), and the jitter row on the model bench at slow.
+   * - R43
+     - The ramp source mirrored a w=1 l=0.5 diode 40 times, so the diode's flicker noise
+       reached the ramp 40-fold and set 1.50 of the 1.555 ps at slow.
+     - High
+     - Not repaired. An RC of about 3 kHz on the PMOS reference leg's gate cut the term by a
+       third but moved the top's drift past its row at every corner, and a diode of ten
+       units at a ratio of 4 with that RC cut it by three quarters but moved the step by 3
+       to 7 %, and the logic bench failed on plants fitted to it (Design failures, "Filtered
+       reference leg of the DTC"). With R42 the jitter row is met, and the stretch row stays
+       pending after three attempts.
+     - The jitter row at slow, and dtc_range, dtc_monotonic and plant_current at every
+       corner.
+   * - R44
+     - The pump fault reran the whole model bench, noise runs included, at three corners,
+       about a sixth of the CI run's CPU time.
+     - Medium
+     - The fault is planted on a short lock_gain bench (pump, detector and the 3.125 GHz
+       lock point's oscillator run, the committed plant's bands, the loop equations), whose
+       own rows hold the specification's bandwidth and phase-margin limits. See the
+       departures below for why the model bench keeps the locked rows.
+     - The faults check: pump_mirror puts lock_bandwidth at 0.87 MHz at slow (lock_gain
+       bench on a patched copy).
+   * - R45
+     - signoff started every corner, sample and fault at once, and each bench script ran
+       three ngspice runs of its own, so the machine ran at a load of 12 to 23 on 8 cores
+       and every run took more CPU time.
+     - Medium
+     - ``make signoff`` gives signoff three runs for every four cores, each bench script
+       two ngspice runs (NGSPICE_JOBS) and the flow four threads (FLOW_THREADS) on six
+       cores or more, and one of each on a smaller machine. Only the model, loop,
+       lock_gain and spur benches start two runs at once, so the load stays near the cores.
+     - The CI run's time and CPU, measured with /usr/bin/time around ``bash .ci/run``.
+   * - R46
+     - The noise decks' DC sweeps needed gmin stepping at every point at fast, which took
+       about 575 s of CPU there against about 200 s at tt and slow.
+     - Low
+     - An event-driven probe in every noise deck makes ngspice start each sweep point from
+       the last, and the sampler's deck guesses both detectors' latches. Bias guesses were
+       tried and did nothing, so they are not in.
+     - The model bench's deck times at fast.
+   * - R47
+     - model/bench.py and model/noise.py imported each other.
+     - Low
+     - The ngspice runner and the netlist helpers have modules of their own, and the model
+       bench's script runs the noise estimate, so model/bench.py no longer imports
+       model/noise.py.
+     - Unit tests of the runner and netlist helpers.
+   * - R48
+     - ``make budget`` read the newest noise record under build/, which after a sign-off
+       run is the pump fault's, with the pump halved.
+     - Low
+     - It reads the main sign-off run's record of each corner, else the newest of ``make
+       model``, and never one from a fault's folder, even when named.
+     - Unit tests of the record choice.
+   * - R49
+     - The plant file gave the sampler's noise as 0 while the noise runs measure it.
+     - Low
+     - The model bench writes the plant after the noise runs, with the sampler's measured
+       noise.
+     - The plant file test.
+   * - R50
+     - The datasheet generator carried its own copy of the subcircuit port reader.
+     - Low
+     - Both read ports through one netlist module.
+     - The datasheet's port tests.
+   * - R51
+     - The clk_ref output delay of 2.0 ns in the flow's constraints was not derived from
+       the blocks that read those outputs.
+     - Low
+     - A control_setup bench, run outside CI, finds the latest arrival of the code and the
+       balance before the reference edge that keeps the DTC's delay or the pump's charge
+       within a quarter step, and the code's hold. The committed DTC needed the code
+       4.52 ns ahead at slow, which the falling-edge handover could not meet, so its
+       precharge device is three times wider, and the code now needs 2.01 ns and holds
+       1.32 ns. Those figures are the code's and balance's output delays.
+     - The control_setup bench at slow (schematic), its unit tests, and the flow bench's
+       setup and hold slack.
 
 Departures from the plan
 ------------------------
@@ -437,3 +526,9 @@ The design departs from the architecture in these places, each for the reason gi
   across the lock points and the trim steps are 0.2 of the nominal current.
 * The loop bench's prerun reads the top's drift over a 25 ns window from 225 ns after
   the oscillator's start, not over 100 ns, to keep the prerun at 50 ns.
+* The bandwidth and phase-margin rows stay on the model bench, beside the noise estimate
+  and the fractional spur, rather than on a short bench of their own. The locked rows name
+  all four figures as the model bench's (``model.bandwidth_mhz``, ``model.jitter_ps`` and so
+  on), so none can move to another bench. The short lock_gain bench carries own rows with
+  the same limits at the 3.125 GHz lock point, and the pump fault is planted there (R44).
+  The model bench still fits what it needs itself and shares no result with lock_gain.

@@ -4,19 +4,8 @@
 * mirror the reference
 XMb1 pbias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA
 XMb2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* filter the reference leg
-xrf1 pbias pf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=300 ; six of 2.2 MOhm (tt) with xcf, a 3 kHz corner against the flicker of the bias line, XMb1 and XMb2
-xrf2 pf1 pf2 vss sky130_fd_pr__res_xhigh_po_0p35 l=300
-xrf3 pf2 pf3 vss sky130_fd_pr__res_xhigh_po_0p35 l=300
-xrf4 pf3 pf4 vss sky130_fd_pr__res_xhigh_po_0p35 l=300
-xrf5 pf4 pf5 vss sky130_fd_pr__res_xhigh_po_0p35 l=300
-xrf6 pf5 pfilt vss sky130_fd_pr__res_xhigh_po_0p35 l=300
-xcf pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; to vdd like XMb3's source, and away from nbias, where the kick lands
-
-* bias the ramp source
-XMb3 nbias pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMb4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the ramp source, kept because its gm and xcb set how the step recovers from the kick
+XMb3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMb4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the ramp source
 xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds nbias against the ramp switch kick
 
 * buffer the reference

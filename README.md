@@ -220,20 +220,26 @@ ratio 31.25, the model bench in the CI run gave:
 | Reference buffer | low-pass | 25.3 |
 | Pump | low-pass | 198.2 |
 | Filter resistor | low-pass | 158.0 |
-| DTC at code 255 | low-pass | 1503.9 |
+| DTC over the codes of ratio 31.25 | low-pass | 1175.5 |
 | Oscillator, impulse sensitivity | high-pass | 87.6 |
 | Tail gate | high-pass | 79.1 |
 | vgate amplifier | high-pass | 273.8 |
 | Divide-by-2 | high-pass | 12.7 |
 | MMD converter | low-pass | 25.1 |
 | Lane driver | added at the output | 34.5 |
-| Total | | 1555 |
+| Total | | 1240 |
 
-The DTC's ramp current dominates. It mirrors a small diode 40 times, and the diode's
-flicker noise falls below the loop's bandwidth, so the row misses by 0.055 ps. A filter
-on the ramp source's gate took the estimate to 0.49 ps but moved the DTC's step and INL
-(doc/design_failures.rst), so it is not in yet. `make budget` prints the same table for
-every corner from the newest noise record.
+The DTC's ramp current dominates. Its term is taken over the codes that the logic drives
+at ratio 31.25 on the corner's fitted gain (254, 145, 210, 101, 167, 232, 123 and 188 at slow). The current's noise is slow,
+so the mean ramp time over those codes carries it in band (1175 fs), and the
+sequence's other components move it to lines at multiples of 12.5 MHz, which the loop's
+low-pass attenuates (42 fs). The row takes that term, because it is the timing noise
+the DTC adds at that ratio. A ramp held at code 255, which ratio 31.25 never drives, is
+printed as a bound (1514 fs). The ramp source mirrors a unit diode 40 times, and
+the diode's flicker noise sets most of the term. Three changes that cut it each moved
+another row (see Design failures, "Filtered reference leg of the DTC"), so the stretch row
+of 1.2 ps stays open. `make budget` prints the same table for every corner from the last
+`make test` run's noise records.
 
 ![Phase noise by source at slow](doc/plots/phase_noise.png)
 
@@ -275,10 +281,11 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list in
 | `make corners` | `signoff run` at tt, slow and fast, then the block benches at the crossings |
 | `make model CORNER=tt` | Block fits, loop equations over the lock targets, real-number loop and noise estimate at one corner |
 | `make bist` | The logic bench around the real-number plant, with the reset test |
-| `make budget` | The jitter estimate by source from the newest noise record of each corner |
+| `make budget` | The jitter estimate by source for each corner, from the last `make test` run's noise record, else the newest of `make model` |
 | `make div2-layout` | Draws the divide-by-2 into `build/div2.gds` with `$PYTHON_EXE` |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off report of every configuration; it fails while a report or a listed plot is missing |
 | `make osc-review CORNER=tt` | The oscillator's 2 us run at held vtune and its held vtune step, outside CI |
+| `make control-setup` | The code's and balance's latest arrival before the reference edge against the DTC and the pump, outside CI |
 | `make plots` | Tuning curves, lock transient and phase noise from the last runs |
 
 Each bench also runs on its own while you work, for example
@@ -297,6 +304,7 @@ Each bench also runs on its own while you work, for example
 | `spur` | Oscillator gain run, then detector, pump and filter closed through a behavioural oscillator of that gain |
 | `behavioural` | The loop on behavioural blocks around the logic in d_cosim |
 | `model` | Block fits, loop equations at each lock target, Icp trim, real-number loop, fractional spur, noise estimate |
+| `lock_gain` | Pump, detector and the 3.125 GHz lock point's oscillator fits, and the loop's bandwidth and phase margin there |
 | `loop` | The lock point's fits, then the settling run and the two ten-cycle transistor runs |
 | `logic` | The self-checking logic bench and the reset test, in Icarus |
 | `flow` | The logic through the stock OpenROAD flow on sky130hd, routed, timed at slow and fast |

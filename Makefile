@@ -9,8 +9,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # starts and the flow's threads. Only the model, loop, lock_gain and spur benches start
 # two ngspice runs at once, so signoff gets three runs for every four cores.
 CORES ?= $(shell nproc)
-export NGSPICE_JOBS ?= $(shell [ $(CORES) -ge 6 ] && echo 2 || echo 1)
-export FLOW_THREADS ?= $(shell [ $(CORES) -ge 6 ] && echo 4 || echo $(CORES))
+NGSPICE_JOBS ?= $(shell [ $(CORES) -ge 6 ] && echo 2 || echo 1)
+FLOW_THREADS ?= $(shell [ $(CORES) -ge 6 ] && echo 4 || echo $(CORES))
+
+# Expand both once, because a recursive exported variable that calls the shell is
+# expanded again inside every later shell call
+NGSPICE_JOBS := $(NGSPICE_JOBS)
+FLOW_THREADS := $(FLOW_THREADS)
+export NGSPICE_JOBS FLOW_THREADS
 SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 3 / (2 * $(NGSPICE_JOBS)) < $(CORES) ? \
   ($(CORES) * 3 / (2 * $(NGSPICE_JOBS)) > 1 ? $(CORES) * 3 / (2 * $(NGSPICE_JOBS)) : 1) : $(CORES) )))
 

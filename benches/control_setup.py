@@ -1,13 +1,13 @@
 """Control setup bench"""
 
 import math
-import os
 import re
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.runner import BenchError, Corner, job_count, ngspice  # noqa: E402
 
 QUARTER_STEP = 0.25
 
@@ -48,10 +48,6 @@ SOURCE_EDGE = "40p"
 
 SAMPLE = re.compile(r"^sample (\S+) (\S+)\s*$")
 SETTLED = re.compile(r"^settled (\d+) (\S+)\s*$")
-
-
-class BenchError(RuntimeError):
-    """A simulation or measurement that failed."""
 
 
 def say(text):
@@ -203,6 +199,22 @@ def settled_lines(count, codes, measure):
     return "\n".join(lines)
 
 
+def deck_head(corner, title):
+    """Title, models, supply and the bias cell, with the oscillator's legs into diodes of their own."""
+    return f"""* control setup, {title} at {corner.name}
+.include "{corner.header}"
+.include "{corner.netlist}"
+.options method=trap
+
+vdd vdd 0 {{vdd}}
+
+* take the reference current from the bias cell
+xbias vdd 0 bias itail igate iamp bias
+xmtail itail itail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgate igate igate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmamp iamp iamp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
+
+
 DTC_MEASURE = """tran 2p 15n 0 5p
 let half = v(vdd)[0] / 2
 let t_edge = -1
@@ -217,18 +229,7 @@ let value = (t_delayed - t_edge) * 1e12"""
 
 def dtc_deck(corner, title, control):
     """The DTC with the detector and sampler on its output, as in its own bench."""
-    return f"""* control setup, {title} at {corner.name}
-.include "{corner.header}"
-.include "{corner.netlist}"
-.options method=trap
-
-vdd vdd 0 {{vdd}}
-
-* take the reference current from the bias cell
-xbias vdd 0 bias itail igate iamp bias
-xmtail itail itail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgate igate igate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmamp iamp iamp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+    return f"""{deck_head(corner, title)}
 
 * drive ref through a kit clock buffer
 vref ref_source 0 pulse(0 {{vdd}} 0.5n 50p 50p 4.95n 10n)
@@ -278,18 +279,7 @@ def pump_deck(corner, title, control):
     icp_bits = "\n".join(f"vicp{bit} icp{bit}_source 0 {{{ICP_CODE >> bit & 1}*vdd}}\n"
                          f"xbicp{bit} icp{bit}_source 0 0 vdd vdd icp{bit} sky130_fd_sc_hd__buf_2"
                          for bit in range(3))
-    return f"""* control setup, {title} at {corner.name}
-.include "{corner.header}"
-.include "{corner.netlist}"
-.options method=trap
-
-vdd vdd 0 {{vdd}}
-
-* bias the pump, with the oscillator's legs into diodes of their own
-xbias vdd 0 bias itail igate iamp bias
-xmtail itail itail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgate igate igate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmamp iamp iamp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+    return f"""{deck_head(corner, title)}
 
 * hold the icp code and release the force
 {icp_bits}
@@ -322,53 +312,9 @@ set numdgt=10
 
 # Runs
 
-def job_count():
-    """ngspice runs allowed at once, from NGSPICE_JOBS."""
-    text = os.environ.get("NGSPICE_JOBS", "2")
-    if not text.isdigit() or int(text) < 1:
-        raise BenchError(f"NGSPICE_JOBS = {text!r} must be a whole number of at least 1")
-    return int(text)
-
-
-def failed_lines(text):
-    """Lines of an ngspice log that void its run."""
-    return [line for line in text.splitlines()
-            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-            or "Timestep too small" in line]
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set; run this through signoff") from None
-
-
 def run(corner, name, deck):
     """Run one deck in the corner's folder and return its log, raising on any failure."""
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    path.write_text(deck)
-    say(f"running {name}")
-    start = time.monotonic()
-    process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=corner.folder,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = process.stdout.read()
-    process.stdout.close()
-
-    # Reap the run here to read its own CPU time, since runs overlap
-    _, status, usage = os.wait4(process.pid, 0)
-    status = os.waitstatus_to_exitcode(status)
-    log.write_text(text)
-    bad = failed_lines(text)
-    if status != 0 or bad:
-        raise BenchError(f"{name} failed (exit {status}): {bad[:2]}; see {log}")
-    say(f"{name} took {usage.ru_utime + usage.ru_stime:.0f} s of CPU in {time.monotonic() - start:.0f} s")
-    return text
+    return ngspice(corner, name, deck, tell=say)
 
 
 class Block:

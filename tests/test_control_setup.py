@@ -11,6 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import control_setup  # noqa: E402
 from control_setup import BenchError  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.runner import failed_lines  # noqa: E402
+
 NS = 1e-9
 
 # A delay that leaves code 100's 100 ps for code 104's 104 ps along a straight
@@ -175,7 +178,7 @@ echo "arrival $&arrival"
     (tmp_path / "arrival.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "arrival.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
     arrivals = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("arrival ")]
-    return float(arrivals[0]), control_setup.failed_lines(done.stdout)
+    return float(arrivals[0]), failed_lines(done.stdout)
 
 
 def test_arrival_counts_from_the_latest_bit_in_either_order(tmp_path):
@@ -198,13 +201,6 @@ def test_sweep_launches_each_arrival_before_the_edge():
     assert "alterparam tsw = 8.500000e-09" in text
     assert "alterparam tsw = 1.150000e-08" in text
     assert text.count('echo "sample $&arrival $&value"') == 2
-
-
-def test_failed_run_lines_are_found():
-    print("checking ngspice failure lines")
-    assert control_setup.failed_lines("ok\nError: no second reference edge\n") == ["Error: no second reference edge"]
-    assert control_setup.failed_lines("doAnalyses: TRAN:  Timestep too small\n")
-    assert not control_setup.failed_lines("Warning: Eta0 = -0.0286127 is negative.\n")
 
 
 def test_runs_need_signoff(monkeypatch):

@@ -43,6 +43,7 @@ SOURCES = {
     "quadrature": "schematic",
     "spur": "schematic, behavioural oscillator of the measured gain",
     "model": "model fitted to the schematic benches",
+    "lock_gain": "loop equations on the pump, detector and lock point fits (schematic)",
     "loop": "schematic, two ten-cycle transistor runs",
     "loop.phase_error_ps": "settling run, behavioural oscillator and dividers, other blocks schematic",
     "loop.step_error_pct": "transistor runs (schematic) against the model",

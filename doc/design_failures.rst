@@ -1683,4 +1683,13 @@ fault ran the model bench again at three corners with its noise runs.
 
 The pump fault is now planted on the lock_gain bench (about 1 CPU-minute a corner), the noise
 decks no longer step at every sweep point at fast, and ``make signoff`` gives signoff three runs
-for every four cores, each bench script two ngspice runs and the flow four threads. CI_FIGURES
+for every four cores, each bench script two ngspice runs and the flow four threads. The CI run
+of commit 8ea0d56 then took 32.5 minutes and 228.5 CPU-minutes with nothing beside it, so both
+still miss. The three loop benches took 1008, 1331 and 1630 s of CPU at slow, tt and fast, the
+model bench 850, 863 and 1026 s, the flow 27 CPU-minutes on four threads, the spur bench's
+thirteen runs about 60 s each and lock_gain 51 to 64 s a corner. The block benches, the 30
+quadrature samples, the logic bench, the faults, the unit tests and the build make up the other
+74 CPU-minutes or so. The loop benches were running 11 minutes in and set the end, and while
+they ran beside the flow the machine held a load of about 11. The loop benches' transistor runs
+(the oscillator state, the prerun and the two ten-cycle runs, each sized to its figure) are most
+of their time, and none of them was cut here.

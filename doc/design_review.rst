@@ -399,7 +399,8 @@ test or run that covers it. A cover marked "not built yet" stands in
        sequence's other components carry it to lines at multiples of 12.5 MHz, each
        through the loop's low-pass. Code 255 stays as a printed bound.
      - Known-answer tests (a constant code gives the held ramp exactly, two codes give their
-       mean and a line at 50 MHz), and the jitter row on the model bench at slow.
+       mean and a line at 50 MHz), and the jitter row on the model bench at slow in the CI
+       run of commit 8ea0d56 (1.240 ps, of which 1.175 ps is the DTC's).
    * - R43
      - The ramp source mirrored a w=1 l=0.5 diode 40 times, so the diode's flicker noise
        reached the ramp 40-fold and set 1.50 of the 1.555 ps at slow.
@@ -410,8 +411,8 @@ test or run that covers it. A cover marked "not built yet" stands in
        to 7 %, and the logic bench failed on plants fitted to it (Design failures, "Filtered
        reference leg of the DTC"). With R42 the jitter row is met, and the stretch row stays
        pending after three attempts.
-     - The jitter row at slow, and dtc_range, dtc_monotonic and plant_current at every
-       corner.
+     - The runs named in Design failures, "Filtered reference leg of the DTC", and the
+       jitter_stretch row in the CI run of commit 8ea0d56.
    * - R44
      - The pump fault reran the whole model bench, noise runs included, at three corners,
        about a sixth of the CI run's CPU time.
@@ -420,8 +421,8 @@ test or run that covers it. A cover marked "not built yet" stands in
        lock point's oscillator run, the committed plant's bands, the loop equations), whose
        own rows hold the specification's bandwidth and phase-margin limits. See the
        departures below for why the model bench keeps the locked rows.
-     - The faults check: pump_mirror puts lock_bandwidth at 0.87 MHz at slow (lock_gain
-       bench on a patched copy).
+     - The faults check in the CI run of commit 8ea0d56: pump_mirror puts lock_bandwidth at
+       0.87 to 0.95 MHz, and the fault took about 1 CPU-minute a corner.
    * - R45
      - signoff started every corner, sample and fault at once, and each bench script ran
        three ngspice runs of its own, so the machine ran at a load of 12 to 23 on 8 cores
@@ -431,7 +432,9 @@ test or run that covers it. A cover marked "not built yet" stands in
        two ngspice runs (NGSPICE_JOBS) and the flow four threads (FLOW_THREADS) on six
        cores or more, and one of each on a smaller machine. Only the model, loop,
        lock_gain and spur benches start two runs at once, so the load stays near the cores.
-     - The CI run's time and CPU, measured with /usr/bin/time around ``bash .ci/run``.
+     - The CI run of commit 8ea0d56, measured with /usr/bin/time around ``bash .ci/run``:
+       32.5 minutes and 228.5 CPU-minutes, still above 30 and 200, so ci_cpu stays
+       pending (Design failures, "CI run time").
    * - R46
      - The noise decks' DC sweeps needed gmin stepping at every point at fast, which took
        about 575 s of CPU there against about 200 s at tt and slow.
@@ -439,7 +442,8 @@ test or run that covers it. A cover marked "not built yet" stands in
      - An event-driven probe in every noise deck makes ngspice start each sweep point from
        the last, and the sampler's deck guesses both detectors' latches. Bias guesses were
        tried and did nothing, so they are not in.
-     - The model bench's deck times at fast.
+     - The model bench at fast (build/noise_work/model_fast): the noise runs took 294 s of
+       CPU, the kick runs 206 s of it, with the readings unchanged to 0.03 %.
    * - R47
      - model/bench.py and model/noise.py imported each other.
      - Low
@@ -475,8 +479,9 @@ test or run that covers it. A cover marked "not built yet" stands in
        4.52 ns ahead at slow, which the falling-edge handover could not meet, so its
        precharge device is three times wider, and the code now needs 2.01 ns and holds
        1.32 ns. Those figures are the code's and balance's output delays.
-     - The control_setup bench at slow (schematic), its unit tests, and the flow bench's
-       setup and hold slack.
+     - The control_setup bench at slow (schematic, build/me/control_setup_b3), its unit
+       tests, and the flow bench's slack in the CI run of commit 8ea0d56 (+0.267 ns setup,
+       +0.162 ns hold).
 
 Departures from the plan
 ------------------------

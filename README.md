@@ -30,10 +30,13 @@ simulates its extraction (capacitance only). The other blocks carry estimated wi
 Rows marked model come from the real-number model fitted to those benches at the same
 corner, and the jitter is an estimate from simulated sensitivities and device noise.
 Unless a row says otherwise, the figures come from one `bash .ci/run` with an empty HOME
-on a clean clone of commit acfa776 on 8 cores (`make test`, which runs `signoff run` on
-both configurations). That run ended SIGNOFF PASS for `signoff/div2.toml` and SIGNOFF
-OPEN for `signoff/lobbyclock.toml`, with every failing item on the pending list, in
-66 minutes and 372 CPU-minutes. The pump_mirror fault moved the bandwidth to 0.87 to 1.22 MHz, the dtc_msb fault cut the DTC range to 417 to 472 ps, the lms_sign fault gave 56 logic bench failures, and LVS caught the div2_load_contact fault, so all four were caught.
+on a clean clone of commit 8ea0d56 on 8 cores (`make test`, which runs `signoff run` on
+both configurations). That run ended SIGNOFF PASS for both `signoff/div2.toml` and
+`signoff/lobbyclock.toml`, with 48 of 48 rows and 3 of 3 faults passed, in 32.5 minutes
+and 228.5 CPU-minutes. All four planted faults were caught. The pump_mirror fault moved
+the lock_gain bench's bandwidth to 0.87 to 0.95 MHz, the dtc_msb fault cut the DTC range
+to 418 to 473 ps, the lms_sign fault gave 56 logic bench failures, and LVS caught the
+div2_load_contact fault.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -43,34 +46,36 @@ OPEN for `signoff/lobbyclock.toml`, with every failing item on the pending list,
 | Temperature reserve (mV, own row) | at least 50 | 253.7 | 191.4 | 259.7 | `vco_drift`, schematic, divide-by-2 extracted |
 | Loop bandwidth (MHz), every lock target and count reading | 1.5 to 2.5 | 1.578 to 1.788 | 1.676 to 2.354 | 1.583 to 2.248 | `model`, model fitted to transistor benches |
 | Phase margin (deg) | at least 50 | 57.6 to 57.8 | 57.1 to 58.9 | 54.2 to 56.3 | `model`, model fitted to transistor benches |
-| Random jitter, 10 kHz to 50 MHz (ps, estimate) | at most 1.5 at slow (1.2 stretch) | 1.596 | 1.555 | 1.573 | `model`, estimate from .noise and the impulse sensitivity |
+| Bandwidth at the 3.125 GHz lock point (MHz, own row) | 1.5 to 2.5 | 1.755 | 1.641 | 1.582 | `lock_gain`, loop equations on the pump, detector and lock point fits |
+| Phase margin at the 3.125 GHz lock point (deg, own row) | at least 50 | 57.64 | 58.98 | 54.53 | `lock_gain`, as above |
+| Random jitter, 10 kHz to 50 MHz (ps, estimate) | at most 1.5 at slow (1.2 stretch) | 1.256 | 1.240 | 1.219 | `model`, estimate from .noise and the impulse sensitivity |
 | Reference spur at a quadrature output (dBc) | at most -42 | -90.3 | -93.0 | -84 | `spur`, schematic with a behavioural oscillator of the measured gain |
 | Reference spur, 10 mismatch samples (dBc) | at most -42 | -104.0 to -83.3 |  |  | `spur`, as above |
-| Fractional spur after LMS (dBc, stretch) | at most -45 | -45.0 | -44.9 | -46.9 | `model` |
-| DTC range (ps) | at least 700 | 902.7 | 935.8 | 833.7 | `dtc`, schematic |
+| Fractional spur after LMS (dBc, stretch) | at most -45 | -44.55 | -44.24 | -46.02 | `model` |
+| DTC range (ps) | at least 700 | 904.8 | 939.3 | 835.6 | `dtc`, schematic |
 | Quadrature error (deg) | at most 2 | 0.15 | 0.16 | 0.147 | `quadrature`, divide-by-2 extracted |
 | Quadrature error, 30 mismatch samples (deg) | at most 2 | 0.0808 to 0.69 |  |  | `quadrature`, divide-by-2 extracted |
-| Phase error in lock (ps) | at most 100 | 20.4 | 8.450 | 31.1 | `loop` settling run, schematic with behavioural oscillator and dividers |
-| Phase error, whole loop on transistors, last 20 of 100 cycles (ps) | at most 100 | 18.6 | | | `make loop` on commit acfa776, divide-by-2 extracted |
+| Phase error in lock (ps) | at most 100 | 18.8 | 10.5 | 30.0 | `loop` settling run, schematic with behavioural oscillator and dividers |
+| Phase error, whole loop on transistors, last 20 of 100 cycles (ps) | at most 100 | 18.6 | | | `make loop` on commit acfa776, divide-by-2 extracted, before the DTC's precharge device was widened |
 | Divider periods off the selected modulus | 0 | 0 | 0 | 0 | `loop` transistor runs, divide-by-2 extracted |
 | Sampler decisions against the measured error | 0 | 0 | 0 | 0 | `loop` transistor runs |
 | Pump charge against the error, every cycle | 1 | 1 | 1 | 1 | `loop` transistor runs |
-| Transistor cycles against the model (%) | at most 20 | 2.399 | 15.9 | 13.1 | `loop` transistor runs and model |
+| Transistor cycles against the model (%) | at most 20 | 11.9 | 14.6 | 10.3 | `loop` transistor runs and model |
 | Power in lock (mW) | at most 90 | 28.7 |  |  | `loop` first transistor run |
-| Top's drift with the reference running, any 100 ns (MHz, own row) | at most 0.2 | 0.15 | 0.182 | 0.118 | `loop` transistor runs |
+| Top's drift with the reference running, any 100 ns (MHz, own row) | at most 0.2 | 0.166 | 0.159 | 0.095 | `loop` transistor runs |
 | Counter over 1024 cycles | 1023 to 1025 | 1024 |  |  | `logic`, RTL |
 | Loss of lock after a 1 % step (cycles) | at most 64 | 61 |  |  | `logic`, RTL |
 | Dead reference flagged (cycles) | at most 64 | 8 |  |  | `logic`, RTL |
 | Logic bench failures (one listed miss apart) | 0 | 0 |  |  | `logic`, RTL around the plant of each corner |
 | Unknown outputs after reset | 0 | 0 |  |  | `logic`, RTL in Icarus |
-| Worst setup slack, slow and fast (ns) | at least 0 | 0.106 |  |  | `flow`, routed by the stock flow |
-| Worst hold slack, slow and fast (ns) | at least 0 | 0.161 |  |  | `flow`, routed by the stock flow |
+| Worst setup slack, slow and fast (ns) | at least 0 | 0.267 |  |  | `flow`, routed by the stock flow |
+| Worst hold slack, slow and fast (ns) | at least 0 | 0.162 |  |  | `flow`, routed by the stock flow |
 | Routing and antenna violations | 0 | 0 |  |  | `flow`, routed by the stock flow |
 | Icp trim end stops (own row) | 0 | 0 | 0 | 0 | `model` |
 | Icp x R against design (%, own row) | within 5 | 0.341 | 0.0563 | 1.608 | `model`, schematic |
-| Fit against the committed plant (%, own row) | at most 5 | 0.617 | 0.974 | 1.313 | `model` |
+| Fit against the committed plant (%, own row) | at most 5 | 2.698 | 3.826 | 1.313 | `model` |
 | Detector reset pulse (ps, own row) | 150 to 250 | 191.5 to 192.3 | 238.7 to 240.2 | 164.8 to 165.2 | `pfd`, schematic |
-| Sampler offset (ps, own row) | within 2 | 1.273 | 0.418 | 1.018 | `bbpd`, schematic |
+| Sampler offset (ps, own row) | within 2 | 1.201 | 0.308 | 1.007 | `bbpd`, schematic |
 | Pump up against down over the window (%, own row) | within 2 | -0.641 to 0.883 | -0.954 to 0.812 | -0.478 to 1.129 | `pump`, schematic |
 | Pump balance reach from code 32 (ps, own row) | at least 15 | 29.2 to 30.1 | 28.7 to 29.6 | 30.0 to 30.9 | `pump`, schematic |
 | Pump balance step (ps, own row) | at most 1 | 0.919 to 0.942 | 0.905 to 0.926 | 0.944 to 0.968 | `pump`, schematic |
@@ -79,8 +84,8 @@ OPEN for `signoff/lobbyclock.toml`, with every failing item on the pending list,
 | 1 mV held on the bias line, move in 100 ns (MHz, own row) | at most 0.05 | 0.0216 | 0.0128 | 0.0173 | `vco_settle`, as above |
 | Share of a vtune step within 5 ns (own row) | at least 0.9 | 0.91 | 0.943 | 0.92 | `vco_settle`, as above |
 
-The jitter row is the only row of the specification that misses (see Random jitter
-below), and the fractional spur misses its stretch row at slow. The logic bench has one
+Every row of the specification is met. The jitter and the fractional spur miss their
+stretch rows, as the pending list says. The logic bench has one
 listed miss, which it prints and counts apart from its failures (`listed_failures`),
 and a listed case that passes counts as a failure so that the list follows the plants.
 R4's level-sampler case at ratio 31.4375 lets the plant's divider stop 20 MHz above the
@@ -180,14 +185,18 @@ tt, slow and fast, extracted divide-by-2).
 `flow/run_flow.py`, the `flow` bench, takes the logic through the kit's stock OpenROAD
 flow on sky130hd, routed, and times it at slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) with a 5 % derate. clk_ref runs at 10 ns and clk_div at 8.88 ns, the divider's
-shortest period. In the CI run the worst setup slack was +0.106 ns at slow and the
-worst hold slack +0.161 ns at fast, with no routing or antenna violation, on 5620 cells
-and 1742 taps (65956 um2, 50.9 % of the core). The flow took 24 minutes and 26
-CPU-minutes on two threads. Setup closed once the ratio to the divider was registered a
+shortest period. In the CI run the worst setup slack was +0.267 ns and the worst hold
+slack +0.162 ns, with no routing or antenna violation, on 5601 cells and 1742 taps
+(65739 um2, 50.8 % of the core). The flow took 13 minutes and 27 CPU-minutes on four
+threads. Setup closed once the ratio to the divider was registered a
 cycle early from the modulator's next carry, the counter's subtraction was split over
 two cycles, and the handover flops that reset to 1 were rebuilt as flops that reset to
 0 with an inverter after them. The ratio outputs are constrained against the divider's
-own capture flop (0.53 ns of setup at slow, 0.08 ns of hold at fast).
+own capture flop (0.53 ns of setup at slow, 0.08 ns of hold at fast). The code and
+balance leave on the falling edge of clk_ref, and their output delays come from the
+`control_setup` bench (`make control-setup`, outside CI). At slow the DTC needs a code
+2.01 ns before its reference edge to land within a quarter step, and holds it 1.32 ns
+after, and the pump's balance needs 0.54 ns.
 
 ### Spurs
 
@@ -200,9 +209,9 @@ reference spur at a quadrature output: -90.3, -93.0 and -84.0 dBc at tt, slow an
 and at worst -83.3 dBc over ten mismatch samples at tt (schematic, divide-by-2
 extracted in the gain run). The model bench estimates the worst fractional spur after
 the LMS converges from the modulator's residue, the DTC's fitted step and bow, and the
-loop's response. It reads -45.0, -44.9 and -46.9 dBc at tt, slow and fast, worst at
+loop's response. It reads -44.55, -44.24 and -46.02 dBc at tt, slow and fast, worst at
 ratio 30.01 where the DTC's bow becomes an in-band sawtooth, so the stretch row misses
-at slow.
+at slow and tt.
 
 ### Random jitter (estimate)
 
@@ -245,16 +254,14 @@ of 1.2 ps stays open. `make budget` prints the same table for every corner from 
 
 ### Run time
 
-The CI run of commit acfa776 took 66 minutes on 8 cores and 372 CPU-minutes
-(`/usr/bin/time` around `bash .ci/run`, with `make loop CORNER=tt` running beside it on
-one core). That is above the 60 minutes and about 200 CPU-minutes that CI aims at, and it
-would not finish within 120 minutes on a 2-core machine, so it stands in the pending list.
-signoff starts every corner, mismatch sample and fault at once, which kept the machine at
-a load of 12 to 23 and slowed each bench. Under that load the three loop benches took 32,
-26 and 38 CPU-minutes at tt, slow and fast, the model bench 24, 23 and 33, the flow 26 on
-two threads, and the faults ran for 17 minutes, most of it the model bench again at three
-corners for pump_mirror. The model bench's noise decks cost about 3 CPU-minutes a corner,
-and about 10 at fast, where every DC sweep point needs gmin stepping.
+The CI run of commit 8ea0d56 took 32.5 minutes on 8 cores and 228.5 CPU-minutes
+(`/usr/bin/time` around `bash .ci/run` with an empty HOME and nothing beside it). CI aims
+at 30 minutes and 200 CPU-minutes, so that it also ends within 120 minutes on a 2-core
+machine, and the figure stands in the pending list. `make signoff` gives signoff three
+runs for every four cores, each bench script two ngspice runs and the flow four threads
+(one of each below six cores). The three loop benches took 17, 22 and 27 CPU-minutes at
+slow, tt and fast, the model bench 14, 14 and 17, the flow 27 on four threads, and the
+spur bench's thirteen runs about one each. The loop benches set the end of the run.
 
 ## Getting started
 

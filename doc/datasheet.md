@@ -147,8 +147,8 @@ A missing reference or a divider that stops for 4 reference cycles sends the seq
 
 ## Results
 
-The lobbyclock rows come from `signoff run` of lobbyclock on commit acfa776, report of 2026-12-22 07:23 UTC (signoff 1.6c, verdict OPEN).
-The div2 rows come from `signoff run` of div2 on commit acfa776, report of 2026-12-22 07:23 UTC (signoff 1.6c, verdict PASS).
+The lobbyclock rows come from `signoff run` of lobbyclock on commit 8ea0d56, report of 2026-12-22 22:15 UTC (signoff 1.6c, verdict PASS).
+The div2 rows come from `signoff run` of div2 on commit 8ea0d56, report of 2026-12-22 21:43 UTC (signoff 1.6c, verdict PASS).
 
 Each row gives its figure at every corner where it is judged, and a range where a bench prints several values at one corner (lock targets, trim codes or samples). The source says whether a figure comes from the model, the schematic or an extracted layout. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -159,11 +159,11 @@ Each row gives its figure at every corner where it is judged, and a range where 
 | Adjacent band overlap | at least 20 | % | 63.7 | 53.65 | 64.07 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
 | Closed-loop -3 dB bandwidth | 1.5 to 2.5 | MHz | 1.578 to 1.788 | 1.676 to 2.354 | 1.583 to 2.248 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
 | Open-loop phase margin | at least 50 | deg | 57.64 to 57.82 | 57.12 to 58.87 | 54.18 to 56.3 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
-| Integrated random jitter, estimate | at most 1.5 | ps |  | 1.555 |  | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | pending |
-| Integrated random jitter, stretch | at most 1.2 | ps | 1.596 | 1.555 | 1.573 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | missed (stretch) |
+| Integrated random jitter, estimate | at most 1.5 | ps |  | 1.24 |  | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
+| Integrated random jitter, stretch | at most 1.2 | ps | 1.256 | 1.24 | 1.219 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | missed (stretch) |
 | Reference spur | at most -42 | dBc | -90.34 | -93.03 | -84 | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
 | Reference spur over mismatch | at most -42 | dBc | -104 to -83.26 (10 samples) |  |  | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
-| DTC full-scale range | at least 700 | ps | 902.7 | 935.8 | 833.7 | lobbyclock | `dtc`, schematic | met |
+| DTC full-scale range | at least 700 | ps | 904.8 | 939.3 | 835.6 | lobbyclock | `dtc`, schematic | met |
 | Quadrature error over mismatch | at most 2 | deg | 0.0808 to 0.6896 (30 samples) |  |  | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
 | Quadrature error at corners | at most 2 | deg | 0.1503 | 0.1602 | 0.1475 | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
 | Counter over 1024 reference cycles in lock | 1023 to 1025 | counts | 1024 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
@@ -171,29 +171,31 @@ Each row gives its figure at every corner where it is judged, and a range where 
 | Loss of lock after the reference stops | at most 64 | cycles | 8 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
 | Self-checking logic bench failures | at most 0 | checks | 0 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
 | Unknown outputs after reset | at most 0 | outputs | 0 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
-| Supply power in lock | at most 90 | mW | 28.67 |  |  | lobbyclock | `loop`, schematic, first ten-cycle transistor run (divide-by-2 extracted) | met |
-| Residual phase error in lock, typical | at most 100 | ps | 20.35 |  |  | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
-| Residual phase error in lock, every corner | at most 100 | ps | 20.35 | 8.45 | 31.07 | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
+| Supply power in lock | at most 90 | mW | 28.69 |  |  | lobbyclock | `loop`, schematic, first ten-cycle transistor run (divide-by-2 extracted) | met |
+| Residual phase error in lock, typical | at most 100 | ps | 18.79 |  |  | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
+| Residual phase error in lock, every corner | at most 100 | ps | 18.79 | 10.46 | 30.01 | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
 | Divider periods off the selected modulus, transistors, typical | at most 0 | periods | 0 |  |  | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
 | Divider periods off the selected modulus, transistors, every corner | at most 0 | periods | 0 | 0 | 0 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
 | Sign of the pump's correction in lock, transistors, typical | at least 1 |  | 1 |  |  | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
 | Sign of the pump's correction in lock, transistors, every corner | at least 1 |  | 1 | 1 | 1 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
 | Sampler decision against the measured error, transistors, every corner | at most 0 | cycles | 0 | 0 | 0 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
-| Model against transistors, phase step | at most 20 | % | 2.399 | 15.86 | 13.13 | lobbyclock | `loop`, transistor runs (schematic) against the model (divide-by-2 extracted) | met |
-| Worst fractional spur after LMS | at most -45 | dBc | -45.05 | -44.88 | -46.87 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | missed (stretch) |
-| Worst setup slack, slow and fast | at least 0 | ns | 0.1055 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
-| Worst hold slack, slow and fast | at least 0 | ns | 0.1606 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
+| Model against transistors, phase step | at most 20 | % | 11.9 | 14.56 | 10.3 | lobbyclock | `loop`, transistor runs (schematic) against the model (divide-by-2 extracted) | met |
+| Worst fractional spur after LMS | at most -45 | dBc | -44.55 | -44.24 | -46.02 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | missed (stretch) |
+| Worst setup slack, slow and fast | at least 0 | ns | 0.2675 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
+| Worst hold slack, slow and fast | at least 0 | ns | 0.1621 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
 | Routing and antenna violations | at most 0 | violations | 0 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
 | Lock voltage inside the tuning window at one temperature extreme, band chosen at the other | at least 50 | mV | 253.7 | 191.4 | 259.7 | lobbyclock | `vco_drift`, schematic (divide-by-2 extracted) | met |
 | Divide-by-2 and MMD converter edges off half the tank's, every band at both window ends | at most 0 | edges | 0 | 0 | 0 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
 | Divider periods off the fraction 5/8 and 1/2 ratio sequences at 1.75 GHz | at most 0 | periods | 0 | 0 | 0 | lobbyclock | `mmd`, schematic | met |
 | Detector up and down pulse width with aligned inputs | 150 to 250 | ps | 191.5 to 192.3 | 238.7 to 240.2 | 164.8 to 165.2 | lobbyclock | `pfd`, schematic | met |
 | DTC code steps whose delay falls | at most 0 | steps | 0 | 0 | 0 | lobbyclock | `dtc`, schematic | met |
-| Bang-bang sampler offset, div against ref_dly | -2 to 2 | ps | 1.273 | 0.4181 | 1.018 | lobbyclock | `bbpd`, schematic | met |
+| Bang-bang sampler offset, div against ref_dly | -2 to 2 | ps | 1.201 | 0.3078 | 1.007 | lobbyclock | `bbpd`, schematic | met |
 | Bands whose Icp trim lands on an end stop after the gain measurement | at most 0 | bands | 0 | 0 | 0 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
 | Icp x R against the value the loop filter was sized for | -5 to 5 | % | 0.3415 | 0.05625 | 1.608 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
-| Largest difference between the model's fit and the committed plant of its corner, over the fields the logic reads | at most 5 | % | 0.6168 | 0.9736 | 1.313 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
-| Free-running frequency move beside vtune in the top with the reference running, over any 100 ns from release | at most 0.2 | MHz | 0.1499 | 0.1824 | 0.1181 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
+| Closed-loop -3 dB bandwidth at the 3.125 GHz lock point, model from the pump and oscillator fits | 1.5 to 2.5 | MHz | 1.755 | 1.641 | 1.582 | lobbyclock | `lock_gain`, loop equations on the pump, detector and lock point fits (schematic) (divide-by-2 extracted) | met |
+| Open-loop phase margin at the 3.125 GHz lock point, model from the pump and oscillator fits | at least 50 | deg | 57.64 | 58.98 | 54.53 | lobbyclock | `lock_gain`, loop equations on the pump, detector and lock point fits (schematic) (divide-by-2 extracted) | met |
+| Largest difference between the model's fit and the committed plant of its corner, over the fields the logic reads | at most 5 | % | 2.698 | 3.826 | 1.313 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
+| Free-running frequency move beside vtune in the top with the reference running, over any 100 ns from release | at most 0.2 | MHz | 0.1657 | 0.1592 | 0.09492 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
 | Largest frequency move over any 100 ns with vtune held, from 200 ns after the start | at most 0.2 | MHz | 0.09986 | 0.08703 | 0.08739 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
 | Frequency move within 100 ns of a 1 mV step held on the bias core's shared PTAT gate line | at most 0.05 | MHz | 0.02158 | 0.01285 | 0.01732 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
 | Share of a held 20 mV vtune step reached within 5 ns, which puts the gate network's corner above about 20 MHz | at least 0.9 | share | 0.9104 | 0.9427 | 0.9196 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
@@ -239,11 +241,8 @@ A pending row is printed and judged, and it stays open until it is met. The proj
 
 | Item | Reason |
 |---|---|
-| jitter | the model bench's estimate (schematic, divide-by-2 extracted) is 1.555 ps at slow against 1.5 ps, of which the DTC's ramp current noise is 1.50 ps: the ramp source mirrors a w=1 l=0.5 diode 40 times, whose flicker noise the loop passes below its bandwidth (build/jitter_s6/r2/model_slow); a 10 kHz filter on the ramp source's gate gave 0.49 ps at slow but moved the DTC's step and INL, so it is not in (first attempt) |
-| ci_cpu | the CI run of commit acfa776 took 66 minutes and 372 CPU-minutes on 8 cores against about 60 and 200: signoff starts every corner, sample and fault at once (a load of 12 to 23), the model bench runs again at three corners in the pump_mirror fault with its noise runs, and the flow takes 27 CPU-minutes |
-| model_noise_cpu | the noise decks add 575 s of CPU to the model bench at fast against about 200 s at tt and slow, because every DC sweep point of the kit cells needs gmin stepping under the HSPICE compatibility mode of the run folder's .spiceinit |
+| ci_cpu | the CI run of commit 8ea0d56 took 32.5 minutes and 228.5 CPU-minutes on 8 cores with nothing beside it, against 30 and 200, and on a 2-core machine it would take about two hours: the three loop benches take 66 CPU-minutes, the model bench 46, the flow 27 and the spur bench 13, and six signoff runs of two ngspice runs each beside the flow's four threads load the machine to 11 while the loop benches run (third attempt, after 372 CPU-minutes at acfa776 and 337 at 35c4600, in Design failures, "CI run time") |
 | r4_level_sampler_tt | listed miss of the logic bench, printed as listed_failures = 2 and not counted in logic.failures: R4's level-sampler case at 31.4375 on the tt plant no longer drives the oscillator above its divider stop (target + 20 MHz), so it does not test the watchdog; band 2 reads 7.5 MHz above the target, the second search trial counts 257 and the search never tries band 1, while the logic and the plant behave as specified (a trace of the search, the bands and the taps); the case at a ratio between bands 4 and 2 of each plant passes on all three plants |
-| icp_mid_trim | typical takes Icp code 2 at trim target 133, not the mid-trim code 3, because a target that centres typical puts two slow bands on an end stop and the fast bandwidth at 2.63 MHz with the trim's 0.2 steps |
 | pump_crossing_mismatch | at the fast_hot_low crossing (ff, 1.71 V, 105 C) the pump's up and down currents differ by up to 2.69 % over the window against the project's 2 % (pump bench outside CI, schematic) |
 
 ## Plots

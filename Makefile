@@ -17,8 +17,8 @@ FLOW_THREADS ?= $(shell [ $(CORES) -ge 6 ] && echo 4 || echo $(CORES))
 NGSPICE_JOBS := $(NGSPICE_JOBS)
 FLOW_THREADS := $(FLOW_THREADS)
 export NGSPICE_JOBS FLOW_THREADS
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 3 / (2 * $(NGSPICE_JOBS)) < $(CORES) ? \
-  ($(CORES) * 3 / (2 * $(NGSPICE_JOBS)) > 1 ? $(CORES) * 3 / (2 * $(NGSPICE_JOBS)) : 1) : $(CORES) )))
+SIGNOFF_JOBS ?= $(shell jobs=$$(( $(CORES) * 3 / (2 * $(NGSPICE_JOBS)) )); \
+  [ $$jobs -gt $(CORES) ] && jobs=$(CORES); [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
 RTL := $(shell cat rtl/sources.f)
 LOGIC_VVP := build/logic/lobbyclock_cosim.vvp

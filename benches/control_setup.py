@@ -215,6 +215,20 @@ xmgate igate igate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmamp iamp iamp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
 
 
+def deck_tail(saved, port, bits, control):
+    """The saved vectors with each bit at the logic's port, and the control block."""
+    ports = " ".join(f"v({port}{bit}_port)" for bit in range(bits))
+    return f""".save {saved} {ports}
+
+.control
+set num_threads=1
+set numdgt=10
+{control}
+.endc
+.end
+"""
+
+
 DTC_MEASURE = """tran 2p 15n 0 5p
 let half = v(vdd)[0] / 2
 let t_edge = -1
@@ -246,15 +260,7 @@ xbdiv div_source 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_4
 xpfd vdd 0 ref_dly div up upb dn dnb pfd
 xbbpd vdd 0 ref_dly div late bbpd
 
-.save v(vdd) v(ref) v(ref_dly) {" ".join(f"v(code{bit}_port)" for bit in range(DTC_BITS))}
-
-.control
-set num_threads=1
-set numdgt=10
-{control}
-.endc
-.end
-"""
+{deck_tail("v(vdd) v(ref) v(ref_dly)", "code", DTC_BITS, control)}"""
 
 
 PUMP_MEASURE = """tran 5p 21.5n 0 5p
@@ -299,15 +305,7 @@ xpfd vdd 0 ref div up upb dn dnb pfd
 vtm vtune 0 {{vdd/2}}
 xpump vdd 0 up upb dn dnb vtune icp0 icp1 icp2 bal0 bal1 bal2 bal3 bal4 bal5 low low bias cp
 
-.save v(vdd) v(up) i(vtm) {" ".join(f"v(bal{bit}_port)" for bit in range(BALANCE_BITS))}
-
-.control
-set num_threads=1
-set numdgt=10
-{control}
-.endc
-.end
-"""
+{deck_tail("v(vdd) v(up) i(vtm)", "bal", BALANCE_BITS, control)}"""
 
 
 # Runs

@@ -143,7 +143,8 @@ parallel resistance a side, loads I and Q with four lane drivers, the MMD conver
 its dummy on the top's wires, and loads the lane under test with samplers. Its delay,
 duty and rise time are the worst of the four phases, which differ by less than 0.6 ps,
 0.02 % and 0.1 ps. The spacing is the largest error of the 90, 180 and 270 deg phases
-from nominal and now includes the divider's own quadrature error. The lane's power is read
+from nominal and includes the divider's own quadrature error. It is simulated without
+mismatch, so it leaves out the converters' and inverter chains' own spread. The lane's power is read
 from its own supply. A second run with the tank at 3.5 GHz gives the MMD converter's duty
 at 1.75 GHz. The bbpd offset is the skew of div against ref_dly, both at half the supply,
 where the decision turns from early to late in a sweep of 1 ps a cycle. The rise times

@@ -55,6 +55,15 @@ SOURCES = {
 EXTRACTED = "extracted layout"
 BLOCK_NAMES = {"div2": "divide-by-2"}
 
+# Row titles that name where a figure is taken, where the limits' own title does not
+ROW_TITLES = {
+    "quadrature": "Quadrature error over mismatch, at the divide-by-2's outputs",
+    "quadrature_corners": "Quadrature error at corners, at the divide-by-2's outputs",
+}
+QUADRATURE_NOTE = ("The quadrature rows hold at the divide-by-2's outputs. Each lane clock adds its own converter "
+                   "and inverter chain, whose mismatch these rows leave out, and in a fixed-seed mismatch run at tt "
+                   "the lane clocks at the samplers fail the 2° limit.")
+
 # Analog top ports: pattern, direction where the logic does not give it, logic port, level, function
 ANALOG_PORTS = [
     ("vdd", "supply", None, "{supply}", "Supply, 1.8 V nominal"),
@@ -511,7 +520,8 @@ def judge_rows(configuration, report, source):
 
         by_corner = {corner: corner_text([entry for entry in entries if entry[0] == corner])
                      for corner in configuration["corners"]}
-        judged.append({"name": row["name"], "about": row.get("about", row["name"]), "limit": limit_text(row),
+        about = ROW_TITLES.get(row["name"], row.get("about", row["name"]))
+        judged.append({"name": row["name"], "about": about, "limit": limit_text(row),
                        "unit": unit, "corners": by_corner, "status": status, "reason": reason,
                        "source": source(row), "run": report["name"],
                        "only": row.get("reason", "") if row.get("corners") else ""})
@@ -814,6 +824,8 @@ def write_datasheet(root, configurations, reports, runs, judged, pending, allowe
               "estimates from simulated sensitivities and device noise, because ngspice has no periodic noise "
               "analysis and its devices are silent in transient.", ""]
     lines += results_table(judged, corners)
+    if any(row["name"] in ROW_TITLES for row in judged):
+        lines += ["", QUADRATURE_NOTE]
     only = [row for row in judged if row["only"]]
     if only:
         lines += ["", "Rows judged at one corner alone:", ""]

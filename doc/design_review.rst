@@ -482,6 +482,13 @@ test or run that covers it. A cover marked "not built yet" stands in
      - The control_setup bench at slow (schematic, build/me/control_setup_b3), its unit
        tests, and the flow bench's slack in the CI run of commit 8ea0d56 (+0.267 ns setup,
        +0.162 ns hold).
+   * - R52
+     - The datasheet's quadrature rows did not say where they are taken, so they read as
+       the lane clocks' quadrature at the samplers.
+     - Low
+     - Both rows name the divide-by-2's outputs, and a note says the lane clocks' own
+       mismatch is left out.
+     - The datasheet generator's row title test.
 
 Departures from the plan
 ------------------------

@@ -54,6 +54,18 @@ def test_figures_by_corner():
     assert rows["jitter"]["corners"] == {"tt": "", "slow": "", "fast": ""}
 
 
+def test_quadrature_rows_name_their_node():
+    config = configuration()
+    loaded = report()
+    config["spec"].append({"name": "quadrature", "figure": "quadrature.error_deg", "max": 2, "unit": "deg",
+                           "samples": 30, "about": "Quadrature error over mismatch"})
+    loaded["checks"]["spec"]["items"].append({"name": "quadrature", "status": "pass", "text": "0.69 deg"})
+    loaded["values"]["quadrature"] = [("tt", "tt, sample 1", 0.69, "deg", "schematic")]
+    rows = {row["name"]: row for row in datasheet.judge_rows(config, loaded, lambda row: "`quadrature`")}
+    assert rows["quadrature"]["about"] == "Quadrature error over mismatch, at the divide-by-2's outputs"
+    assert rows["dtc_range"]["about"] == "DTC full-scale range"
+
+
 def test_range_at_a_corner_in_either_order():
     rows = judged()
     # tt lists the greater value first, slow the lesser

@@ -164,8 +164,8 @@ Each row gives its figure at every corner where it is judged, and a range where 
 | Reference spur | at most -42 | dBc | -90.34 | -93.03 | -84 | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
 | Reference spur over mismatch | at most -42 | dBc | -104 to -83.26 (10 samples) |  |  | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
 | DTC full-scale range | at least 700 | ps | 904.8 | 939.3 | 835.6 | lobbyclock | `dtc`, schematic | met |
-| Quadrature error over mismatch | at most 2 | deg | 0.0808 to 0.6896 (30 samples) |  |  | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
-| Quadrature error at corners | at most 2 | deg | 0.1503 | 0.1602 | 0.1475 | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
+| Quadrature error over mismatch, at the divide-by-2's outputs | at most 2 | deg | 0.0808 to 0.6896 (30 samples) |  |  | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
+| Quadrature error at corners, at the divide-by-2's outputs | at most 2 | deg | 0.1503 | 0.1602 | 0.1475 | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
 | Counter over 1024 reference cycles in lock | 1023 to 1025 | counts | 1024 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
 | Loss of lock after a 1 % reference step | at most 64 | cycles | 61 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
 | Loss of lock after the reference stops | at most 64 | cycles | 8 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
@@ -205,6 +205,8 @@ Each row gives its figure at every corner where it is judged, and a range where 
 | Pump gain for a 20 ps error of one sign against the other, at the window ends and vmid | -5 to 5 | % | -1.438 to 1.187 | -1.059 to 0.8735 | -4.644 to 1.61 | lobbyclock | `pump`, schematic | met |
 | Pump bench measurements that failed | at most 0 | measures | 0 | 0 | 0 | lobbyclock | `pump`, schematic | met |
 | Quadrature error of the drawn divide-by-2, every corner | at most 2 | deg | 0.1503 | 0.1602 | 0.1475 | div2 | `quadrature`, extracted layout | met |
+
+The quadrature rows hold at the divide-by-2's outputs. Each lane clock adds its own converter and inverter chain, whose mismatch these rows leave out, and in a fixed-seed mismatch run at tt the lane clocks at the samplers fail the 2° limit.
 
 Rows judged at one corner alone:
 

@@ -53,8 +53,8 @@ div2_load_contact fault.
 | Reference spur, 10 mismatch samples (dBc) | at most -42 | -104.0 to -83.3 |  |  | `spur`, as above |
 | Fractional spur after LMS (dBc, stretch) | at most -45 | -44.55 | -44.24 | -46.02 | `model` |
 | DTC range (ps) | at least 700 | 904.8 | 939.3 | 835.6 | `dtc`, schematic |
-| Quadrature error (deg) | at most 2 | 0.15 | 0.16 | 0.147 | `quadrature`, divide-by-2 extracted |
-| Quadrature error, 30 mismatch samples (deg) | at most 2 | 0.0808 to 0.69 |  |  | `quadrature`, divide-by-2 extracted |
+| Quadrature error at the divide-by-2's outputs (deg) | at most 2 | 0.15 | 0.16 | 0.147 | `quadrature`, divide-by-2 extracted |
+| Quadrature error at the divide-by-2's outputs, 30 mismatch samples (deg) | at most 2 | 0.0808 to 0.69 |  |  | `quadrature`, divide-by-2 extracted |
 | Phase error in lock (ps) | at most 100 | 18.8 | 10.5 | 30.0 | `loop` settling run, schematic with behavioural oscillator and dividers |
 | Phase error, whole loop on transistors, last 20 of 100 cycles (ps) | at most 100 | 18.6 | | | `make loop` on commit acfa776, divide-by-2 extracted, before the DTC's precharge device was widened |
 | Divider periods off the selected modulus | 0 | 0 | 0 | 0 | `loop` transistor runs, divide-by-2 extracted |

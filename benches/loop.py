@@ -63,6 +63,10 @@ PRERUN_REF_DELAY = 2.5e-9
 HOLD_RELEASE = 28e-9
 RELEASE_SETTLE = 5e-9
 
+# The free frequency is read over at least this long after vtune goes free, past the
+# restart edge when that edge comes sooner
+FREQUENCY_READ = 2e-9
+
 # The top runs 3 to 7 MHz faster than the oscillator alone at the same vtune,
 # because its logic and divider cut the time step below the oscillator deck's
 # fixed 10 ps, and the trapezoidal rule then lowers the tank's frequency less. So
@@ -669,7 +673,7 @@ def top_prerun(corner, presets, image):
 
     # Read the free oscillator's frequency up to the restart, and its drift to the end.
     # The residues take out vtune with the top's own slope from the held readings.
-    frequency = measure.frequency(tank, start=free, stop=edge)
+    frequency = measure.frequency(tank, start=free, stop=max(edge, free + FREQUENCY_READ))
     vtune = vectors["v(xtop.vtune)"]
     slope = held["hold_slope"]
     drift = measure.frequency_drift(tank, time, vtune, slope, free, PRERUN, DRIFT_WINDOW)

@@ -47,9 +47,10 @@ against the specification's rows and the project's own rows of the same figure n
 Every figure here is from a schematic simulation. Each entry is the run of its row's
 bench at its column's crossing.
 
-The lane, bbpd, pfd, mmd, dtc, div2, vco and pump benches were run once more after the
+The lane, bbpd, pfd, dtc, div2, vco and pump benches were run once more after the
 bias block gained the oscillator's own legs, the pump its 5-bit balance and the
-oscillator its precharge. The bbpd bench now makes ref_dly with the DTC and div with the MMD's output
+oscillator its precharge. The mmd entries are from the mmd bench as it stands, with the
+kit's standard cells simulated from their extracted layouts. The bbpd bench now makes ref_dly with the DTC and div with the MMD's output
 stage, and the lane bench takes its bias from the bias block and its I and Q from the
 divide-by-2. The model rows are from the earlier round and were not run again.
 
@@ -75,8 +76,8 @@ Transistors against temperature
      - reset pulse 237.3 to 237.9 ps
      - reset pulse 193.6 to 194.6 ps
    * - mmd
-     - no period off the ratio sequence, 0.52 mW
-     - no period off the ratio sequence, 0.57 mW
+     - no period off the ratio, retiming hold 0.237 ns and setup 0.218 ns, 0.56 mW
+     - FHL
    * - dtc
      - range 984.3 ps, 3.86 ps a code, monotonic, 0.36 mW
      - range 793.8 ps, 3.11 ps a code, monotonic, 0.41 mW
@@ -116,8 +117,8 @@ Passives against transistors
      - reset pulse 234.0 to 235.5 ps
      - reset pulse 195.0 to 195.3 ps
    * - mmd
-     - no period off the ratio sequence, 0.56 mW
-     - no period off the ratio sequence, 0.66 mW
+     - no period off the ratio, retiming hold 0.245 ns and setup 0.244 ns, 0.59 mW
+     - no period off the ratio, retiming hold 0.148 ns and setup 0.346 ns, 0.69 mW
    * - dtc
      - range 741.3 ps, 2.91 ps a code, monotonic, 0.39 mW
      - range 1092.8 ps, 4.29 ps a code, monotonic, 0.46 mW
@@ -149,6 +150,12 @@ from its own supply. A second run with the tank at 3.5 GHz gives the MMD convert
 at 1.75 GHz. The bbpd offset is the skew of div against ref_dly, both at half the supply,
 where the decision turns from early to late in a sweep of 1 ps a cycle. The rise times
 are from 20 to 80 %, ref_dly first.
+
+The mmd bench drives the extracted divide-by-2 at 3.5 GHz and clocks the MMD at 1.75 GHz
+through its converter. It holds ratio 15 for three periods, then runs the 5/8 and 1/2
+sequences, and counts every period against its ratio. The retiming hold and setup are the
+shortest times from the retiming flop's sampling edge to the next move of m2, the
+modulus signal out of the third cell, and from a move of m2 to the next sampling edge.
 
 The div2 bench runs the oscillator's band 7 at 0.4 V, band 2 at mid-supply and band 0 at
 vdd - 0.4 V, and counts the divider's edges at each point. Its swing (single-ended, on

@@ -818,9 +818,12 @@ def write_datasheet(root, configurations, reports, runs, judged, pending, allowe
             verb = "has" if len(run["changed"]) == 1 else "have"
             sentence += f" Since that run, {len(run['changed'])} of its {run['inputs']} input files {verb} changed in this tree: {shown}."
         lines.append(sentence)
+    kit_extracted = any(cell.get("parasitics") for configuration in configurations for cell in configuration["cell"])
     lines += ["", "Each row gives its figure at every corner where it is judged, and a range where a bench prints "
               "several values at one corner (lock targets, trim codes or samples). The source says whether a figure "
-              "comes from the model, the schematic or an extracted layout. Random jitter and phase noise are "
+              "comes from the model, the schematic or an extracted layout. "
+              + "The kit's standard cells are simulated from their own extracted layouts in every bench. " * kit_extracted
+              + "Random jitter and phase noise are "
               "estimates from simulated sensitivities and device noise, because ngspice has no periodic noise "
               "analysis and its devices are silent in transient.", ""]
     lines += results_table(judged, corners)

@@ -106,7 +106,7 @@ Bypassed fourth cell out of step
 Retiming margin at slow
    The mod pulse ripples 0.29 to 0.44 ns after its input edge, which left about 130 ps
    less the flop's setup time at slow when it was retimed straight on the input clock.
-   The retiming flop is clocked through two clkbuf_1 cells.
+   The retiming flop samples on ck delayed by two inverters of its own.
 
 Divider bench on the wrong supply
    The divider deck set ``.param vdd=1.8``, which replaced the corner's supply, so the
@@ -115,8 +115,9 @@ Divider bench on the wrong supply
 
 Divider bench cost
    The divider bench took about 20 CPU-minutes a corner (495 ns at 5 ps steps). An
-   XSPICE sequencer for the ratio, 50 steps a cycle, 142 ns and ``.save`` of the used
-   nodes bring it to about 3.
+   XSPICE sequencer for the ratio, 50 steps a cycle and ``.save`` of the used nodes
+   bring it to about 3. Clocked through the extracted divide-by-2 and its converter for
+   180 ns, it takes 7.5 to 9.5 CPU-minutes a corner.
 
 Half-ratio check that never ran
    The divider bench's check of the 1/2 carries ended its loop before the first 1/2
@@ -1518,8 +1519,8 @@ TSPC divider as a DC load
 -------------------------
 
 The MMD converter's threshold sweep with the whole divider as its load had not finished its first
-sweep after two minutes of CPU, because the TSPC cells hold no DC state. The divider's retiming
-buffer and a kit buffer for its first cell's clock gates load the converter in that deck instead.
+sweep after two minutes of CPU, because the TSPC cells hold no DC state. The retiming flop's
+clock inverter and a kit buffer for the first cell's clock gates load the converter in that deck instead.
 
 Filtered gate on the DTC's ramp source
 --------------------------------------

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work against the requirements alone, by
 working concrete cases through it. Two later readings added R12 and R13 after the first
 blocks landed, and R14 to R16 after the plan changed for them. R24 to R41 came from the
-review of the whole loop and of the plan's changes for it, and R42 to R51 from a third
-review of the jitter estimate and of the CI run's time. The table keeps each
+review of the whole loop and of the plan's changes for it, R42 to R51 from a third
+review of the jitter estimate and of the CI run's time, and R52 and R53 from later readings
+of the datasheet and the divider. The table keeps each
 fault that could be shown, how severe it is, what the design does about it, and the
 test or run that covers it. A cover marked "not built yet" stands in
 ``signoff/pending``.
@@ -489,6 +490,12 @@ test or run that covers it. A cover marked "not built yet" stands in
      - Both rows name the divide-by-2's outputs, and a note says the lane clocks' own
        mismatch is left out.
      - The datasheet generator's row title test.
+   * - R53
+     - With its own capacitance, the kit's retiming flop stops toggling at 1.75 GHz at
+       slow.
+     - High
+     - A TSPC retiming flop, and kit cells simulated extracted in every bench.
+     - mmd bench through the divide-by-2, every corner and slow_cold.
 
 Departures from the plan
 ------------------------

@@ -497,10 +497,7 @@ vcode_high code_high 0 {{vdd}}
 xdtc vdd 0 ref_buf ref_dly code0 code1 code2 code3 code4 code5 code6 code7 bias dtc
 
 * div from the MMD's retiming flop and clkbuf_16, loaded by its capture flops
-xckdelay1 ck 0 0 vdd vdd ckd1 sky130_fd_sc_hd__clkbuf_1
-xckdelay2 ckd1 0 0 vdd vdd ckd sky130_fd_sc_hd__clkbuf_1
-xretime ckd m2 0 0 vdd vdd divq sky130_fd_sc_hd__dfxtp_1
-cw_ckd ckd 0 1f ; 10 um
+xretime vdd 0 ck m2 divq retime
 cw_divq divq 0 1f ; 10 um
 xdivbuf divq 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_16
 cw_div_mmd div 0 6f ; 60 um, to the capture flops and the port

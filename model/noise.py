@@ -434,9 +434,10 @@ emn min mcm md 0 -0.5
 xconvm vdd 0 mip min ck_mmd bias cml2cmos
 cw_ck_mmd ck_mmd 0 3f ; 30 um
 
-* The divider's retiming buffer, and a kit buffer for its first cell's clock gates,
+* The retiming flop's clock inverter, and a kit buffer for the first cell's clock gates,
 * because the TSPC cells hold no DC state for the sweep
-xckdelay1 ck_mmd 0 0 vdd vdd ckd1 sky130_fd_sc_hd__clkbuf_1
+xretimeload ckb_load ck_mmd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xretimeloadn ckb_load ck_mmd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcellload ck_mmd 0 0 vdd vdd cell_ck sky130_fd_sc_hd__clkbuf_2""", threshold_lines(corner, "mmd_converter"))
 
     decks["reference_buffer"] = block_deck(corner, "reference buffer at its threshold", f"""vrf ref_src 0 dc 0 ac 1 pulse(0 {{vdd}} 1n 200p 200p 2n 10n)

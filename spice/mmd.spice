@@ -21,12 +21,9 @@ cw_mod2 mod2 vss 2f   ; 20 um
 xgateck3 c3 ext vss vss vdd vdd ck3 sky130_fd_sc_hd__and2_1
 xgatemod2 m3 ext_n vss vss vdd vdd mod2 sky130_fd_sc_hd__or2_1
 
-* retime from ck delayed by two buffers
-* m2 settles 0.29 to 0.44 ns after its ck edge, so the flop samples on a delayed copy of ck.
-xckdelay1 ck vss vss vdd vdd ckd1 sky130_fd_sc_hd__clkbuf_1
-xckdelay2 ckd1 vss vss vdd vdd ckd sky130_fd_sc_hd__clkbuf_1
-xretime ckd m2 vss vss vdd vdd divq sky130_fd_sc_hd__dfxtp_1
-cw_ckd ckd vss 1f   ; 10 um
+* retime m2 to ck
+* A TSPC flop of its own, because the kit's flop, with its own capacitance, stops toggling at 1.75 GHz at slow.
+xretime vdd vss ck m2 divq retime
 xdivbuf divq vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_16 ; about 40 ps edges (20 to 80 %) like ref_dly's, because a slow div edge offsets the pump's charge
 cw_divq divq vss 1f   ; 10 um
 cw_div div vss 6f   ; 60 um, to the capture flops and the port

@@ -27,6 +27,9 @@ bang-bang sampler at the detector.
 The analog blocks are hand-written transistor netlists with junction areas, simulated in
 ngspice 45 on the SKY130 models. The divide-by-2 is drawn, and every bench that holds it
 simulates its extraction (capacitance only). The other blocks carry estimated wire loads.
+The kit's standard cells (the MMD's gates, capture flops and output buffer, the reference
+buffer and the benches' drivers) are simulated from their own extracted layouts, with
+their junction and wiring capacitance.
 Rows marked model come from the real-number model fitted to those benches at the same
 corner, and the jitter is an estimate from simulated sensitivities and device noise.
 Unless a row says otherwise, the figures come from one `bash .ci/run` with an empty HOME
@@ -304,7 +307,7 @@ Each bench also runs on its own while you work, for example
 | `vco_drift` | Band chosen at one temperature extreme, lock voltage at the other, both ways |
 | `vco_settle` | Frequency at held vtune from the precharge, a held 1 mV step on the bias line, a held 20 mV vtune step |
 | `dtc` | DTC delay over its codes, loaded by the detector and sampler |
-| `mmd` | Multi-modulus divider fed the 5/8 and 1/2 ratio sequences at 1.75 GHz |
+| `mmd` | Multi-modulus divider at 1.75 GHz through the extracted divide-by-2 and its converter: ratio 15 held, then the 5/8 and 1/2 ratio sequences |
 | `pfd`, `bbpd` | Detector reset pulse, sampler offset and hold timing, driven as in the top |
 | `pump` | Currents over the window, the balance trim's 64 codes, charge against error for both signs |
 | `quadrature` | The extracted divide-by-2 driven at 3.15 GHz through the tank, loaded by its converters and lanes |

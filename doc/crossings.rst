@@ -77,7 +77,7 @@ Transistors against temperature
      - reset pulse 193.6 to 194.6 ps
    * - mmd
      - no period off the ratio, retiming hold 0.237 ns and setup 0.218 ns, 0.56 mW
-     - FHL
+     - not measured: ngspice found no operating point in 40 CPU-minutes
    * - dtc
      - range 984.3 ps, 3.86 ps a code, monotonic, 0.36 mW
      - range 793.8 ps, 3.11 ps a code, monotonic, 0.41 mW

@@ -50,7 +50,8 @@ bench at its column's crossing.
 The lane, bbpd, pfd, dtc, div2, vco and pump benches were run once more after the
 bias block gained the oscillator's own legs, the pump its 5-bit balance and the
 oscillator its precharge. The mmd entries are from the mmd bench as it stands, with the
-kit's standard cells simulated from their extracted layouts. The bbpd bench now makes ref_dly with the DTC and div with the MMD's output
+kit's standard cells simulated from their extracted layouts. The other entries were run
+with the kit's plain netlists and the MMD's earlier retiming, and were not run again. The bbpd bench now makes ref_dly with the DTC and div with the MMD's output
 stage, and the lane bench takes its bias from the bias block and its I and Q from the
 divide-by-2. The model rows are from the earlier round and were not run again.
 

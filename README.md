@@ -41,6 +41,15 @@ the lock_gain bench's bandwidth to 0.87 to 0.95 MHz, the dtc_msb fault cut the D
 to 418 to 473 ps, the lms_sign fault gave 56 logic bench failures, and LVS caught the
 div2_load_contact fault.
 
+The CI run of commit db5ce0d is the first with the kit's standard cells simulated from their
+extracted layouts and the MMD's own TSPC retiming flop. Its mmd bench, clocked through the
+divide-by-2 and its converter, counted no period off the ratio at any corner. It moved three
+of the project's own rows past their limits, which stand in `signoff/pending`: the sampler
+offset to -2.678 ps at slow (-0.798 at tt, -1.040 at fast), the top's drift to 0.222 MHz at
+slow (0.133 at tt, 0.150 at fast), and the model's distance from the committed plants to
+106.6, 74.8 and 57.8 % at slow, tt and fast, most in the sampler offset. The datasheet gives
+every figure of that run. The table below is still the run of commit 8ea0d56.
+
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
 | Lowest band edge (GHz) | at most 3.00 | 2.773 | 2.640 | 2.905 | `vco`, schematic, divide-by-2 extracted |
@@ -258,7 +267,9 @@ of 1.2 ps stays open. `make budget` prints the same table for every corner from 
 ### Run time
 
 The CI run of commit 8ea0d56 took 32.5 minutes on 8 cores and 228.5 CPU-minutes
-(`/usr/bin/time` around `bash .ci/run` with an empty HOME and nothing beside it). CI aims
+(`/usr/bin/time` around `bash .ci/run` with an empty HOME and nothing beside it). The CI
+run of commit db5ce0d, measured the same way, took 95.2 minutes and 645.5 CPU-minutes; its
+mmd bench takes about 25 of them, and where the rest of the rise comes from was not found. CI aims
 at 30 minutes and 200 CPU-minutes, so that it also ends within 120 minutes on a 2-core
 machine, and the figure stands in the pending list. `make signoff` gives signoff three
 runs for every four cores, each bench script two ngspice runs and the flow four threads

@@ -147,23 +147,23 @@ A missing reference or a divider that stops for 4 reference cycles sends the seq
 
 ## Results
 
-The lobbyclock rows come from `signoff run` of lobbyclock on commit 8ea0d56, report of 2026-12-22 22:15 UTC (signoff 1.6c, verdict PASS).
-The div2 rows come from `signoff run` of div2 on commit 8ea0d56, report of 2026-12-22 21:43 UTC (signoff 1.6c, verdict PASS).
+The lobbyclock rows come from `signoff run` of lobbyclock on commit db5ce0d, report of 2026-12-23 21:07 UTC (signoff 1.6c, verdict OPEN).
+The div2 rows come from `signoff run` of div2 on commit db5ce0d, report of 2026-12-23 19:34 UTC (signoff 1.6c, verdict PASS).
 
-Each row gives its figure at every corner where it is judged, and a range where a bench prints several values at one corner (lock targets, trim codes or samples). The source says whether a figure comes from the model, the schematic or an extracted layout. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Each row gives its figure at every corner where it is judged, and a range where a bench prints several values at one corner (lock targets, trim codes or samples). The source says whether a figure comes from the model, the schematic or an extracted layout. The kit's standard cells are simulated from their own extracted layouts in every bench. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | Unit | tt | slow | fast | Run | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Lowest band reaches 3.00 GHz | at most 3 | GHz | 2.773 | 2.64 | 2.905 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
 | Highest band reaches 3.15 GHz | at least 3.15 | GHz | 3.389 | 3.267 | 3.482 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
 | Adjacent band overlap | at least 20 | % | 63.7 | 53.65 | 64.07 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
-| Closed-loop -3 dB bandwidth | 1.5 to 2.5 | MHz | 1.578 to 1.788 | 1.676 to 2.354 | 1.583 to 2.248 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
-| Open-loop phase margin | at least 50 | deg | 57.64 to 57.82 | 57.12 to 58.87 | 54.18 to 56.3 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
+| Closed-loop -3 dB bandwidth | 1.5 to 2.5 | MHz | 1.58 to 1.79 | 1.677 to 2.355 | 1.581 to 2.245 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
+| Open-loop phase margin | at least 50 | deg | 57.64 to 57.82 | 57.11 to 58.86 | 54.17 to 56.3 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
 | Integrated random jitter, estimate | at most 1.5 | ps |  | 1.24 |  | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
 | Integrated random jitter, stretch | at most 1.2 | ps | 1.256 | 1.24 | 1.219 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | missed (stretch) |
-| Reference spur | at most -42 | dBc | -90.34 | -93.03 | -84 | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
-| Reference spur over mismatch | at most -42 | dBc | -104 to -83.26 (10 samples) |  |  | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
-| DTC full-scale range | at least 700 | ps | 904.8 | 939.3 | 835.6 | lobbyclock | `dtc`, schematic | met |
+| Reference spur | at most -42 | dBc | -90.66 | -93.51 | -84.23 | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
+| Reference spur over mismatch | at most -42 | dBc | -105.7 to -83.98 (10 samples) |  |  | lobbyclock | `spur`, schematic, behavioural oscillator of the measured gain (divide-by-2 extracted) | met |
+| DTC full-scale range | at least 700 | ps | 904.9 | 939.3 | 835.6 | lobbyclock | `dtc`, schematic | met |
 | Quadrature error over mismatch, at the divide-by-2's outputs | at most 2 | deg | 0.0808 to 0.6896 (30 samples) |  |  | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
 | Quadrature error at corners, at the divide-by-2's outputs | at most 2 | deg | 0.1503 | 0.1602 | 0.1475 | lobbyclock | `quadrature`, schematic (divide-by-2 extracted) | met |
 | Counter over 1024 reference cycles in lock | 1023 to 1025 | counts | 1024 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
@@ -171,38 +171,38 @@ Each row gives its figure at every corner where it is judged, and a range where 
 | Loss of lock after the reference stops | at most 64 | cycles | 8 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
 | Self-checking logic bench failures | at most 0 | checks | 0 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
 | Unknown outputs after reset | at most 0 | outputs | 0 |  |  | lobbyclock | `logic`, RTL around the real-number plant | met |
-| Supply power in lock | at most 90 | mW | 28.69 |  |  | lobbyclock | `loop`, schematic, first ten-cycle transistor run (divide-by-2 extracted) | met |
-| Residual phase error in lock, typical | at most 100 | ps | 18.79 |  |  | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
-| Residual phase error in lock, every corner | at most 100 | ps | 18.79 | 10.46 | 30.01 | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
+| Supply power in lock | at most 90 | mW | 28.75 |  |  | lobbyclock | `loop`, schematic, first ten-cycle transistor run (divide-by-2 extracted) | met |
+| Residual phase error in lock, typical | at most 100 | ps | 19.03 |  |  | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
+| Residual phase error in lock, every corner | at most 100 | ps | 19.03 | 15.16 | 31.43 | lobbyclock | `loop`, settling run, behavioural oscillator and dividers, other blocks schematic (divide-by-2 extracted) | met |
 | Divider periods off the selected modulus, transistors, typical | at most 0 | periods | 0 |  |  | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
 | Divider periods off the selected modulus, transistors, every corner | at most 0 | periods | 0 | 0 | 0 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
 | Sign of the pump's correction in lock, transistors, typical | at least 1 |  | 1 |  |  | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
 | Sign of the pump's correction in lock, transistors, every corner | at least 1 |  | 1 | 1 | 1 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
 | Sampler decision against the measured error, transistors, every corner | at most 0 | cycles | 0 | 0 | 0 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
-| Model against transistors, phase step | at most 20 | % | 11.9 | 14.56 | 10.3 | lobbyclock | `loop`, transistor runs (schematic) against the model (divide-by-2 extracted) | met |
-| Worst fractional spur after LMS | at most -45 | dBc | -44.55 | -44.24 | -46.02 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | missed (stretch) |
+| Model against transistors, phase step | at most 20 | % | 1.648 | 11.86 | 18.87 | lobbyclock | `loop`, transistor runs (schematic) against the model (divide-by-2 extracted) | met |
+| Worst fractional spur after LMS | at most -45 | dBc | -44.56 | -44.24 | -46.02 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | missed (stretch) |
 | Worst setup slack, slow and fast | at least 0 | ns | 0.2675 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
 | Worst hold slack, slow and fast | at least 0 | ns | 0.1621 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
 | Routing and antenna violations | at most 0 | violations | 0 |  |  | lobbyclock | `flow`, logic routed by the stock flow | met |
 | Lock voltage inside the tuning window at one temperature extreme, band chosen at the other | at least 50 | mV | 253.7 | 191.4 | 259.7 | lobbyclock | `vco_drift`, schematic (divide-by-2 extracted) | met |
 | Divide-by-2 and MMD converter edges off half the tank's, every band at both window ends | at most 0 | edges | 0 | 0 | 0 | lobbyclock | `vco`, schematic (divide-by-2 extracted) | met |
-| Divider periods off the fraction 5/8 and 1/2 ratio sequences at 1.75 GHz | at most 0 | periods | 0 | 0 | 0 | lobbyclock | `mmd`, schematic | met |
-| Detector up and down pulse width with aligned inputs | 150 to 250 | ps | 191.5 to 192.3 | 238.7 to 240.2 | 164.8 to 165.2 | lobbyclock | `pfd`, schematic | met |
+| Divider periods off the ratio at 1.75 GHz from the divide-by-2 and its converter, 15 held, then fractions 5/8 and 1/2 | at most 0 | periods | 0 | 0 | 0 | lobbyclock | `mmd`, schematic (divide-by-2 extracted) | met |
+| Detector up and down pulse width with aligned inputs | 150 to 250 | ps | 191.4 to 192.3 | 238.7 to 240.1 | 164.8 to 165.2 | lobbyclock | `pfd`, schematic | met |
 | DTC code steps whose delay falls | at most 0 | steps | 0 | 0 | 0 | lobbyclock | `dtc`, schematic | met |
-| Bang-bang sampler offset, div against ref_dly | -2 to 2 | ps | 1.201 | 0.3078 | 1.007 | lobbyclock | `bbpd`, schematic | met |
+| Bang-bang sampler offset, div against ref_dly | -2 to 2 | ps | -0.7978 | -2.678 | -1.04 | lobbyclock | `bbpd`, schematic | pending |
 | Bands whose Icp trim lands on an end stop after the gain measurement | at most 0 | bands | 0 | 0 | 0 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
 | Icp x R against the value the loop filter was sized for | -5 to 5 | % | 0.3415 | 0.05625 | 1.608 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
-| Closed-loop -3 dB bandwidth at the 3.125 GHz lock point, model from the pump and oscillator fits | 1.5 to 2.5 | MHz | 1.755 | 1.641 | 1.582 | lobbyclock | `lock_gain`, loop equations on the pump, detector and lock point fits (schematic) (divide-by-2 extracted) | met |
-| Open-loop phase margin at the 3.125 GHz lock point, model from the pump and oscillator fits | at least 50 | deg | 57.64 | 58.98 | 54.53 | lobbyclock | `lock_gain`, loop equations on the pump, detector and lock point fits (schematic) (divide-by-2 extracted) | met |
-| Largest difference between the model's fit and the committed plant of its corner, over the fields the logic reads | at most 5 | % | 2.698 | 3.826 | 1.313 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | met |
-| Free-running frequency move beside vtune in the top with the reference running, over any 100 ns from release | at most 0.2 | MHz | 0.1657 | 0.1592 | 0.09492 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | met |
-| Largest frequency move over any 100 ns with vtune held, from 200 ns after the start | at most 0.2 | MHz | 0.09986 | 0.08703 | 0.08739 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
-| Frequency move within 100 ns of a 1 mV step held on the bias core's shared PTAT gate line | at most 0.05 | MHz | 0.02158 | 0.01285 | 0.01732 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
-| Share of a held 20 mV vtune step reached within 5 ns, which puts the gate network's corner above about 20 MHz | at least 0.9 | share | 0.9104 | 0.9427 | 0.9196 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
+| Closed-loop -3 dB bandwidth at the 3.125 GHz lock point, model from the pump and oscillator fits | 1.5 to 2.5 | MHz | 1.756 | 1.642 | 1.581 | lobbyclock | `lock_gain`, loop equations on the pump, detector and lock point fits (schematic) (divide-by-2 extracted) | met |
+| Open-loop phase margin at the 3.125 GHz lock point, model from the pump and oscillator fits | at least 50 | deg | 57.64 | 58.98 | 54.52 | lobbyclock | `lock_gain`, loop equations on the pump, detector and lock point fits (schematic) (divide-by-2 extracted) | met |
+| Largest difference between the model's fit and the committed plant of its corner, over the fields the logic reads | at most 5 | % | 74.8 | 106.6 | 57.82 | lobbyclock | `model`, model fitted to the schematic benches (divide-by-2 extracted) | pending |
+| Free-running frequency move beside vtune in the top with the reference running, over any 100 ns from release | at most 0.2 | MHz | 0.1332 | 0.2222 | 0.1502 | lobbyclock | `loop`, schematic, two ten-cycle transistor runs (divide-by-2 extracted) | pending |
+| Largest frequency move over any 100 ns with vtune held, from 200 ns after the start | at most 0.2 | MHz | 0.09713 | 0.08768 | 0.08799 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
+| Frequency move within 100 ns of a 1 mV step held on the bias core's shared PTAT gate line | at most 0.05 | MHz | 0.0211 | 0.01282 | 0.01309 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
+| Share of a held 20 mV vtune step reached within 5 ns, which puts the gate network's corner above about 20 MHz | at least 0.9 | share | 0.92 | 0.9436 | 0.9228 | lobbyclock | `vco_settle`, schematic (divide-by-2 extracted) | met |
 | Up against down current at the nominal Icp code, 0.4 V to vdd - 0.4 V | -2 to 2 | % | -0.6408 to 0.8832 | -0.9536 to 0.8122 | -0.4778 to 1.129 | lobbyclock | `pump`, schematic | met |
 | Balance trim reach from code 32 either way, as equivalent offset | at least 15 | ps | 29.19 to 30.11 | 28.7 to 29.6 | 29.99 to 30.93 | lobbyclock | `pump`, schematic | met |
 | Largest balance trim step, as equivalent offset | at most 1 | ps | 0.9188 to 0.9422 | 0.905 to 0.9263 | 0.9437 to 0.9679 | lobbyclock | `pump`, schematic | met |
-| Pump gain for a 20 ps error of one sign against the other, at the window ends and vmid | -5 to 5 | % | -1.438 to 1.187 | -1.059 to 0.8735 | -4.644 to 1.61 | lobbyclock | `pump`, schematic | met |
+| Pump gain for a 20 ps error of one sign against the other, at the window ends and vmid | -5 to 5 | % | -2.262 to 0.1835 | -1.903 to -0.2625 | -4.822 to 1.164 | lobbyclock | `pump`, schematic | met |
 | Pump bench measurements that failed | at most 0 | measures | 0 | 0 | 0 | lobbyclock | `pump`, schematic | met |
 | Quadrature error of the drawn divide-by-2, every corner | at most 2 | deg | 0.1503 | 0.1602 | 0.1475 | div2 | `quadrature`, extracted layout | met |
 
@@ -243,8 +243,12 @@ A pending row is printed and judged, and it stays open until it is met. The proj
 
 | Item | Reason |
 |---|---|
-| ci_cpu | the CI run of commit 8ea0d56 took 32.5 minutes and 228.5 CPU-minutes on 8 cores with nothing beside it, against 30 and 200, and on a 2-core machine it would take about two hours: the three loop benches take 66 CPU-minutes, the model bench 46, the flow 27 and the spur bench 13, and six signoff runs of two ngspice runs each beside the flow's four threads load the machine to 11 while the loop benches run (third attempt, after 372 CPU-minutes at acfa776 and 337 at 35c4600, in Design failures, "CI run time") |
+| bbpd_offset | -2.678 ps at slow against -2 to 2 (tt -0.798, fast -1.040 ps), on the bbpd bench with the kit's cells simulated from their extracted layouts and the MMD's TSPC retiming flop (make signoff in the working tree of commit cb8f124 with this pending list, schematic); it read +1.201, +0.308 and +1.007 ps with the kit's plain netlists and the kit retiming flop, and which of the two moved div against ref_dly was not separated (first attempt) |
+| plant_current | the model's fit lies 106.6, 74.8 and 57.8 % from the committed plants at slow, tt and fast, most in sampler_offset_s (-3.09, -1.07 and -1.06 ps against +0.80, +1.55 and +0.82), since the kit's cells are simulated from their extracted layouts (same run); the plants in tests/cases were not refitted, because the logic bench on refitted plants was not run |
+| top_drift | 0.222 MHz at slow against 0.2 (tt 0.133, fast 0.150 MHz), in the loop bench with the kit's cells simulated from their extracted layouts and the MMD's TSPC retiming flop (same run, and 0.223 MHz in an earlier run that restarted one divider period later); it read 0.166 MHz at slow with the plain netlists, and the cause was not separated (first attempt) |
+| ci_cpu | the CI run of commit db5ce0d took 95.2 minutes and 645.5 CPU-minutes on 8 cores with nothing beside it, against 30 and 200 (the spec group alone 5292 s; the loop bench took 47 to 71 CPU-minutes a corner, and the loop bench of commit cb1385b, before the kit cells were extracted, took 467 and 523 CPU-seconds for its oscillator and settling runs at slow on this machine against 565 and 693 after); the CI run of commit 8ea0d56 took 32.5 minutes and 228.5 CPU-minutes, and the cause of the rise beyond the mmd bench's 25 CPU-minutes was not separated (fourth attempt open, in Design failures, "CI run time") |
 | r4_level_sampler_tt | listed miss of the logic bench, printed as listed_failures = 2 and not counted in logic.failures: R4's level-sampler case at 31.4375 on the tt plant no longer drives the oscillator above its divider stop (target + 20 MHz), so it does not test the watchdog; band 2 reads 7.5 MHz above the target, the second search trial counts 257 and the search never tries band 1, while the logic and the plant behave as specified (a trace of the search, the bands and the taps); the case at a ratio between bands 4 and 2 of each plant passes on all three plants |
+| mmd_fast_hot_low | at the fast_hot_low crossing (ff, 1.71 V, 105 C) the mmd bench, outside CI, found no operating point in 40 CPU-minutes: the analog and event-driven passes each fell back to ngspice's 10 us transient start, so the MMD's ratio there is not measured through the divide-by-2 and its converter with the extracted kit cells (a bounded 20 ns start left the bias and the divider unsettled and gave one div edge) |
 | pump_crossing_mismatch | at the fast_hot_low crossing (ff, 1.71 V, 105 C) the pump's up and down currents differ by up to 2.69 % over the window against the project's 2 % (pump bench outside CI, schematic) |
 
 ## Plots
